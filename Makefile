@@ -1,0 +1,35 @@
+# Wicta build and checks
+SHELL := /bin/bash
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/wicta.toml
+
+.PHONY: all build lock unit signoff test clean
+
+all: build
+
+include tools/sizing/sizing.mk
+include tests/rtl/rtl.mk
+
+# SET-UP AND BUILD
+build/.setup: tools/setup.sh requirements.txt
+	bash tools/setup.sh
+
+build: build/.setup rtl-build
+
+# MAIN JOB: typical-corner lock and its plot
+lock: build
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+	$(PYTHON) benches/loop/plot.py build/signoff/wicta.sim.loop/spec/loop/tt doc/plots/lock_transient.png
+
+# TESTS
+unit: build rtl-test
+	$(PYTHON) -m pytest -q tests/loop
+
+signoff: build
+	$(SIGNOFF) run $(CONFIG)
+
+test: unit signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,18 @@
+#!/usr/bin/env bash
+# Installs what the build and the benches import, and stops when a machine tool is missing.
+set -euo pipefail
+
+if ! python3 -c 'import numpy, matplotlib, pytest' 2>/dev/null; then
+    python3 -m pip install -q --disable-pip-version-check -r requirements.txt
+fi
+
+if ! command -v patch >/dev/null && command -v apt-get >/dev/null; then
+    apt-get update -qq
+    DEBIAN_FRONTEND=noninteractive apt-get install -y -qq patch
+fi
+
+for tool in signoff ngspice iverilog vvp patch; do
+    command -v "$tool" >/dev/null || { echo "setup: missing tool $tool" >&2; exit 1; }
+done
+test -d "${PDK_ROOT:?setup: PDK_ROOT is not set}/sky130A" || { echo "setup: no sky130A kit under $PDK_ROOT" >&2; exit 1; }
+mkdir -p build && touch build/.setup
