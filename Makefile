@@ -15,15 +15,15 @@ include tests/rtl/rtl.mk
 build/.setup: tools/setup.sh requirements.txt
 	bash tools/setup.sh
 
-build: build/.setup rtl-build
+build: build/.setup build/rtl/tb_loop_logic.vvp
 
 # MAIN JOB: typical-corner lock and its plot
 lock: build
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
-	$(PYTHON) benches/loop/plot.py build/signoff/wicta.sim.loop/spec/loop/tt doc/plots/lock_transient.png
+	$(PYTHON) benches/loop/plot.py build/signoff/wicta.sim.loop/spec/loop/tt/settle/loop_records.txt --output doc/plots/lock_transient.png
 
 # TESTS
-unit: build rtl-test
+unit: build test-loop-logic sizing-test
 	$(PYTHON) -m pytest -q tests/loop
 
 signoff: build

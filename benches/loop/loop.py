@@ -1,0 +1,418 @@
+import argparse
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+import measure
+
+ROOT = Path(__file__).resolve().parents[2]
+HERE = Path(__file__).resolve().parent
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+LOGIC = [HERE / "loop_bench.sv", ROOT / "rtl" / "loop_filter.sv", ROOT / "rtl" / "sigma_delta.sv"]
+
+REFERENCE_PERIOD = 20e-9
+TARGET_FREQUENCY = 1.6e9
+SPAN = 20
+TARGET = 10
+STEP_GUESS = REFERENCE_PERIOD / 32 / (2 * SPAN)
+GAINS = {"KP_ACQUIRE": 11, "KI_ACQUIRE": 6, "KP_TRACK": 9, "KI_TRACK": 3}
+ACQUIRE_CYCLES = 32
+DESIGN_FINE_GAIN = 180e3
+
+# Every run uses the same 12.5 ps step, so that the trapezoidal rule's small frequency warp of the
+# tank is common to the fits and to the run on transistors.
+MAX_STEP = 12.5e-12
+FIT_STOP = 20e-9
+FIT_FROM = 9e-9
+DIVIDER_STOP = 90e-9
+REFERENCE_START = 18e-9
+ALIGN_EDGE = 2
+ENABLE_CYCLE = ALIGN_EDGE + 1
+SETTLE_CYCLES = 56
+LOCK_CYCLES = 32
+START_CODES = 4
+TRANSISTOR_CYCLES = 10
+PRESET_CODES = 3
+
+BRIDGE_DELAY = 10e-12
+CLOCK_EDGE = 30e-12
+WORD_EDGE = 100e-12
+WORD_BITS = ["f7", "f6", "f5", "f4", "f3", "f2", "f1", "f0", "c4", "c3", "c2", "c1", "c0"]
+
+LOAD_SUBCIRCUITS = """\
+* Input of a kit inverter (inv_1), the load of a logic input
+.subckt bench_load_inverter in vdd vss
+xmn out in vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1755 ad=0.1755 ps=1.84 pd=1.84
+xmp out in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 as=0.27 ad=0.27 ps=2.54 pd=2.54
+.ends bench_load_inverter
+* Input of a kit clkbuf_16, the specified clk_out load with 100 fF
+.subckt bench_load_clkbuf in vdd vss
+xmn out in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2268 ad=0.2268 ps=2.22 pd=2.22
+xmp out in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 as=0.54 ad=0.54 ps=4.54 pd=4.54
+cload in vss 100f
+.ends bench_load_clkbuf
+"""
+CLOCK_OUTPUT_LOAD = "\nxload_clk_out clk_out vdd 0 bench_load_clkbuf"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+# RUNS
+
+class Bench:
+    def __init__(self):
+        try:
+            self.work = Path(os.environ["SIGNOFF_DIR"]).resolve()
+            self.header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+        except KeyError as missing:
+            raise SimulationError(f"environment variable {missing} is not set") from None
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SimulationError(f"{path} does not exist")
+
+    def parents(self, names):
+        lines = []
+        for name in names:
+            path = ROOT / "analog" / f"{name}.sp"
+            if name == "tdc_interp" and not path.exists():
+                continue
+            if not path.is_file():
+                raise SimulationError(f"{path} does not exist")
+            lines.append(f".include {path}")
+        cells = self.parent_cells(names)
+        return "\n".join(lines + ([f".include {cells}"] if cells else []))
+
+    def parent_cells(self, names):
+        # The netlist holds the kit cells of the leaves only, so kit cells placed in a parent are taken
+        # from the kit's library here.
+        text = "".join((ROOT / "analog" / f"{name}.sp").read_text() for name in names
+                       if (ROOT / "analog" / f"{name}.sp").exists())
+        defined = set(re.findall(r"(?im)^\.subckt\s+(\S+)", self.netlist.read_text()))
+        wanted = sorted(set(re.findall(r"sky130_fd_sc_hd__\w+", text)) - {cell.lower() for cell in defined}
+                        - defined)
+        if not wanted:
+            return None
+        library = KIT_CELLS.read_text()
+        blocks = []
+        for cell in wanted:
+            found = re.search(rf"(?ims)^\.subckt {cell}\s.*?^\.ends", library)
+            if not found:
+                raise SimulationError(f"{cell} is not in {KIT_CELLS}")
+            blocks.append(found.group(0))
+        path = self.work / ("kit_cells_" + "_".join(names) + ".spice")
+        path.write_text("\n".join(blocks) + "\n")
+        return path
+
+    def folder(self, name):
+        folder = self.work / name
+        if folder.exists():
+            shutil.rmtree(folder)
+        folder.mkdir(parents=True)
+        init = self.work / ".spiceinit"
+        if init.is_file():
+            shutil.copy(init, folder / ".spiceinit")
+        else:
+            (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+        return folder
+
+    def run(self, folder, template, fields):
+        text = (HERE / template).read_text()
+        fields = {"HEADER": self.header, "NETLIST": self.netlist, "STEP": MAX_STEP, **fields}
+        for key, value in fields.items():
+            text = text.replace(f"@{key}@", str(value))
+        left = re.findall(r"@[A-Z_]+@", text)
+        if left:
+            raise SimulationError(f"{template}: unfilled {left}")
+        (folder / "deck.sp").write_text(text)
+        with open(folder / "ngspice.log", "w") as log:
+            done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
+                                  stderr=subprocess.STDOUT)
+        problems = measure.simulation_problems((folder / "ngspice.log").read_text(errors="replace"))
+        if done.returncode != 0 or problems:
+            raise SimulationError(f"ngspice failed in {folder}: {problems[:3]}")
+        return folder
+
+    def waveforms(self, folder, file, names, stop):
+        data = measure.read_wrdata(folder / file, names)
+        last = data[names[0]][0][-1]
+        if last < stop * (1 - 1e-6):
+            raise SimulationError(f"{folder}: run ended at {last:g} s of {stop:g} s")
+        return data
+
+    def compile_logic(self, folder, parameters):
+        lines = []
+        for name, value in parameters.items():
+            if isinstance(value, (float, np.floating)):
+                lines.append(f"localparam real {name} = {float(value)!r};")
+            else:
+                lines.append(f"localparam integer {name} = {int(value)};")
+        (folder / "loop_params.svh").write_text("\n".join(lines) + "\n")
+        done = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", str(folder / "loop_bench.vvp")]
+                              + [str(path) for path in LOGIC], capture_output=True, text=True)
+        if done.returncode != 0:
+            raise SimulationError(f"iverilog failed: {done.stderr}")
+
+    def bridge_models(self, folder):
+        vdd = self.vdd
+        return "\n".join([
+            f'.model logic d_cosim simulation="ivlng" sim_args=["{folder / "loop_bench.vvp"}"] delay={BRIDGE_DELAY}',
+            f".model adc adc_bridge(in_low={0.4 * vdd:.4g} in_high={0.6 * vdd:.4g} rise_delay=20p fall_delay=20p)",
+            f".model clock dac_bridge(out_low=0 out_high={vdd:.4g} out_undef={vdd / 2:.4g} "
+            f"t_rise={CLOCK_EDGE} t_fall={CLOCK_EDGE})",
+            f".model word dac_bridge(out_low=0 out_high={vdd:.4g} out_undef={vdd / 2:.4g} "
+            f"t_rise={WORD_EDGE} t_fall={WORD_EDGE})",
+        ])
+
+
+def inverter_loads(nodes):
+    lines = [LOAD_SUBCIRCUITS]
+    lines += [f"xload_{node} {node} vdd 0 bench_load_inverter" for node in nodes]
+    return "\n".join(lines)
+
+
+def word_sources(vdd, coarse, fine):
+    lines = []
+    bits = [(f"c{i}", coarse >> i & 1) for i in range(5)] + [(f"f{i}", fine >> i & 1) for i in range(8)]
+    for name, bit in bits:
+        lines.append(f"v{name} {name}_s 0 {vdd * bit:.4g}")
+        lines.append(f"r{name} {name}_s {name} 200")
+    return "\n".join(lines)
+
+
+# FITS
+
+def oscillator_frequency(bench, coarse, fine, cache):
+    if (coarse, fine) not in cache:
+        folder = bench.folder(f"fit/band{coarse}_fine{fine}")
+        bench.run(folder, "osc_fit.sp", {
+            "PARENTS": bench.parents(["dco"]),
+            "WORDS": word_sources(bench.vdd, coarse, fine),
+            "LOADS": inverter_loads(["ck", "ckb", "clk_outb"]) + CLOCK_OUTPUT_LOAD,
+            "STOP": FIT_STOP,
+        })
+        t, v = bench.waveforms(folder, "tank.txt", ["tank"], FIT_STOP)["tank"]
+        cache[coarse, fine] = measure.frequency(t, v, FIT_FROM)
+    return cache[coarse, fine]
+
+
+def fit_oscillator(bench):
+    # A bit at 1 adds capacitance, so the frequency falls as the band rises. A secant search on the
+    # mid-scale frequency finds the band nearest the target in a few runs, then the fine word is fitted
+    # across that band's range, moving one band if the target lies outside it.
+    cache = {}
+
+    band = measure.nearest_band(lambda band: oscillator_frequency(bench, band, 128, cache), TARGET_FREQUENCY)
+    words = [0, 128, 255]
+    for _ in range(3):
+        fit = measure.fit_fine(words, [oscillator_frequency(bench, band, word, cache) for word in words])
+        ends = (measure.fitted_frequency(fit, 0), measure.fitted_frequency(fit, 255))
+        if min(ends) <= TARGET_FREQUENCY <= max(ends):
+            return band, fit
+        band += 1 if min(ends) > TARGET_FREQUENCY else -1
+        if not 0 <= band <= 31:
+            break
+    raise SimulationError("no band holds the target frequency in its fine range")
+
+
+def fit_divider(bench):
+    folder = bench.folder("fit/divider")
+    names = ["clk", "d2", "d4", "d8", "d16", "d32"]
+    bench.run(folder, "divider_fit.sp", {
+        "PARENTS": bench.parents(["divider"]),
+        "LOADS": inverter_loads(["d2", "d4", "d8", "d16", "d32"]),
+        "STOP": DIVIDER_STOP,
+    })
+    data = bench.waveforms(folder, "divider.txt", names, DIVIDER_STOP)
+    level = bench.vdd / 2
+    rises = {name: measure.crossings(*data[name], level) for name in names}
+
+    # Each stage is timed from the last input edge before its output edge, which is the edge that
+    # caused it while the stage is faster than its input period. The buffered d8 is not the clock of
+    # d16, so the d32 chain steps from d4 to d16.
+    def chain(stages):
+        return sum(measure.stage_delay(rises[before], rises[after]) for before, after in stages)
+
+    div8 = chain([("clk", "d2"), ("d2", "d4"), ("d4", "d8")])
+    div32 = chain([("clk", "d2"), ("d2", "d4"), ("d4", "d16"), ("d16", "d32")])
+    ratio = measure.cycle_counts(rises["d32"], rises["clk"])
+    if not ratio:
+        raise SimulationError("divider: fewer than two d32 periods")
+    return div8, div32, measure.count_error(ratio)
+
+
+# SETTLING RUN
+
+def logic_parameters(**values):
+    parameters = {
+        "REF_PERIOD": REFERENCE_PERIOD * 1e15, "REF_START": REFERENCE_START * 1e15,
+        "OSC_PERIOD": REFERENCE_PERIOD / 32 * 1e15, "ALIGN_EDGE": ALIGN_EDGE, "ALIGN_LEAD": 1e6, "OSC_MODEL": 1,
+        "OSC_F0": TARGET_FREQUENCY, "OSC_F1": 0.0, "OSC_F2": 0.0, "OSC_START": REFERENCE_START * 1e15 + 3e5,
+        "DIV8_DELAY": 0.0, "DIV32_DELAY": 0.0, "TDC_MODEL": 0, "TDC_LATENCY": 15e6, "TDC_OFFSET": 0.0,
+        "TDC_STEP": STEP_GUESS * 1e15, "STEP_GUESS": STEP_GUESS * 1e15, "SPAN": SPAN, "TARGET": TARGET,
+        "FINE_PRESET": 128, "COARSE_PRESET": 16, "ENABLE_CYCLE": ENABLE_CYCLE,
+        "START_CODES": float(START_CODES), "ACQUIRE_CYCLES": ACQUIRE_CYCLES, **GAINS,
+    }
+    parameters.update(values)
+    return parameters
+
+
+def gains(shift):
+    return {name: value + shift for name, value in GAINS.items()}
+
+
+def settle(bench, band, fine, fit, divider_delays, tdc_model=False):
+    folder = bench.folder("settle")
+    cycles = ENABLE_CYCLE + SETTLE_CYCLES
+    stop = REFERENCE_START + cycles * REFERENCE_PERIOD + 1e-9
+    bench.compile_logic(folder, logic_parameters(
+        OSC_F0=fit[0], OSC_F1=fit[1], OSC_F2=fit[2], DIV8_DELAY=divider_delays[0] * 1e15,
+        DIV32_DELAY=divider_delays[1] * 1e15, FINE_PRESET=fine, COARSE_PRESET=band, TDC_MODEL=int(tdc_model),
+        **gains(measure.gain_shift(fit[1], DESIGN_FINE_GAIN))))
+    bench.run(folder, "settle.sp", {
+        "PARENTS": bench.parents(["tdc_interp", "tdc"]),
+        "MODELS": bench.bridge_models(folder),
+        "LOADS": inverter_loads(["pol", "q0", "q1", "q2", "q3", "q4"]),
+        "STOP": stop,
+    })
+    records = measure.read_records(folder / "loop_records.txt")
+    if len(records) < cycles:
+        raise SimulationError(f"settling run: {len(records)} of {cycles} reference cycles recorded")
+    held = measure.held_cycles(records, TARGET)
+    data = bench.waveforms(folder, "pins.txt", ["ref", "ck"], stop)
+    level = bench.vdd / 2
+    reference = measure.crossings(*data["ref"], level)
+    clock = measure.crossings(*data["ck"], level)
+    running = [row for row in records if row["enable"] == 1]
+    pins = reference[reference < running[-1]["time_fs"] * 1e-15][-LOCK_CYCLES:]
+    lock_delay = float(np.mean(measure.next_rise_delays(pins, clock)))
+    shift = next((row["cycle"] for row in running if row["gear"] == 1), -1)
+    return {
+        "held": held, "lock_delay": lock_delay,
+        "phase_rms": measure.phase_rms_ps(records, LOCK_CYCLES), "shift": shift,
+        "first_error": running[1]["error"] / 2,
+        "count_error": measure.count_error([int(row["rises"]) for row in running[1:]]),
+    }
+
+
+# TRANSISTOR RUN
+
+def on_transistors(bench, band, fine, fit):
+    # The logic's bench aligns a reference edge on the word before it, so that its word, the first that
+    # the logic uses, lies PRESET_CODES late of the target.
+    folder = bench.folder("transistors")
+    bench.compile_logic(folder, logic_parameters(
+        OSC_MODEL=0, FINE_PRESET=fine, COARSE_PRESET=band, START_CODES=float(PRESET_CODES),
+        **gains(measure.gain_shift(fit[1], DESIGN_FINE_GAIN))))
+    stop = REFERENCE_START + TRANSISTOR_CYCLES * REFERENCE_PERIOD + 1e-9
+    bench.run(folder, "transistor.sp", {
+        "PARENTS": bench.parents(["dco", "tdc_interp", "tdc", "divider", "wicta_pll"]),
+        "MODELS": bench.bridge_models(folder),
+        "WORD_RESISTORS": "\n".join(f"r{bit} {bit}_s {bit} 200" for bit in WORD_BITS),
+        "LOADS": inverter_loads(["pol", "q0", "q1", "q2", "q3", "q4", "div8", "div32"]) + CLOCK_OUTPUT_LOAD,
+        "STOP": stop,
+    })
+    data = bench.waveforms(folder, "pins.txt", ["ref", "ck", "div32"], stop)
+    level = bench.vdd / 2
+    reference = measure.crossings(*data["ref"], level)[:TRANSISTOR_CYCLES + 1]
+    if len(reference) < TRANSISTOR_CYCLES + 1:
+        raise SimulationError(f"transistor run: {len(reference)} reference edges")
+    clock = measure.crossings(*data["ck"], level)
+    counts = measure.cycle_counts(reference, clock)
+    divided = measure.crossings(*data["div32"], level)
+    ratio = measure.cycle_counts(divided[divided >= reference[0]], clock)
+    if len(ratio) < TRANSISTOR_CYCLES - 2:
+        raise SimulationError(f"transistor run: {len(ratio)} periods of div32")
+    records = measure.read_records(folder / "loop_records.txt")
+    running = [row for row in records if row["enable"] == 1]
+    if len(running) < TRANSISTOR_CYCLES - ENABLE_CYCLE:
+        raise SimulationError(f"transistor run: {len(running)} cycles of the logic recorded")
+
+    # The first update answers the preset error alone. Later ones also answer the oscillator's own drift.
+    first = running[1]
+    return {
+        "count_error": max(measure.count_error(counts), measure.count_error(ratio)),
+        "divider_error": measure.count_error(ratio),
+        "first_error": first["error"] / 2,
+        "correction_sign": measure.correction_sign(first["error"], fine, measure.fine_value(first), fit),
+        "first_correction": measure.fine_value(first) - fine,
+        "fine_change": measure.fine_value(running[-1]) - fine,
+        "delay_start": float(measure.next_rise_delays(reference[ALIGN_EDGE:ALIGN_EDGE + 1], clock)[0]),
+        "frequency_change": measure.frequency_change(reference, clock),
+    }
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Loop bench: fits, settling run and run on transistors")
+    parser.add_argument("--tdc-model", action="store_true",
+                        help="fits and a settling run with the Verilog TDC model, to check the logic's gains "
+                             "and signs; the run on transistors is skipped")
+    arguments = parser.parse_args()
+    bench = Bench()
+    band, fit = fit_oscillator(bench)
+    fine = measure.fine_for(fit, TARGET_FREQUENCY)
+    figure("fit_band", band)
+    figure("fit_fine_preset", fine)
+    figure("fit_f128_ghz", fit[0] * 1e-9)
+    figure("fit_fine_gain_khz", fit[1] * 1e-3)
+    figure("gain_shift", measure.gain_shift(fit[1], DESIGN_FINE_GAIN))
+    div8_delay, div32_delay, ratio_error = fit_divider(bench)
+    figure("fit_div8_delay_ps", div8_delay * 1e12)
+    figure("fit_div32_delay_ps", div32_delay * 1e12)
+    figure("fit_divider_error", ratio_error)
+
+    if arguments.tdc_model:
+        settled = settle(bench, band, fine, fit, (div8_delay, div32_delay), tdc_model=True)
+        figure("model_held_cycles", settled["held"])
+        figure("model_first_error_codes", settled["first_error"])
+        figure("cpu_s", cpu_seconds())
+        return
+
+    # The settling run and the run on transistors share nothing, so they run side by side.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        settling = pool.submit(settle, bench, band, fine, fit, (div8_delay, div32_delay))
+        transistors = pool.submit(on_transistors, bench, band, fine, fit)
+        settled, result = settling.result(), transistors.result()
+    figure("held_cycles", settled["held"])
+    figure("settle_phase_rms_ps", settled["phase_rms"])
+    figure("settle_first_error_codes", settled["first_error"])
+    figure("settle_gear_shift_cycle", settled["shift"])
+    figure("settle_count_error", settled["count_error"])
+    figure("settle_lock_delay_ps", settled["lock_delay"] * 1e12)
+    figure("count_error", result["count_error"])
+    figure("correction_sign", result["correction_sign"])
+    figure("transistor_divider_error", result["divider_error"])
+    figure("transistor_first_error_codes", result["first_error"])
+    figure("transistor_first_correction_lsb", result["first_correction"])
+    figure("transistor_fine_change_lsb", result["fine_change"])
+    figure("transistor_start_delay_ps", result["delay_start"] * 1e12)
+    figure("transistor_frequency_change_mhz", result["frequency_change"] * 1e-6)
+    figure("cpu_s", cpu_seconds())
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, ValueError, OSError) as failure:
+        print(f"loop bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,29 @@
+* loop bench: settling run, fitted oscillator and dividers in the logic's co-simulation, TDC and bias on transistors
+.include @HEADER@
+.include @NETLIST@
+@PARENTS@
+.option method=trap
+
+vdd vdd 0 {vdd}
+xbias vbp vbn vdd 0 bias
+xtdc ref ck ckb vbp vbn pol q0 q1 q2 q3 q4 vdd 0 tdc
+
+* LOGIC AND FITTED OSCILLATOR
+abr_word [pol q4 q3 q2 q1 q0] [pol_d q4_d q3_d q2_d q1_d q0_d] adc
+acosim [pol_d q4_d q3_d q2_d q1_d q0_d]
++ [ref_d osc_d oscb_d f7_d f6_d f5_d f4_d f3_d f2_d f1_d f0_d c4_d c3_d c2_d c1_d c0_d div8_d div32_d] logic
+abr_clocks [ref_d osc_d oscb_d] [ref_s ck_s ckb_s] clock
+rref ref_s ref 200
+rck ck_s ck 200
+rckb ckb_s ckb 200
+@MODELS@
+
+* LOADS
+@LOADS@
+
+.control
+save v(ref) v(ck)
+tran @STEP@ @STOP@ 0 @STEP@
+wrdata pins.txt v(ref) v(ck)
+.endc
+.end

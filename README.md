@@ -1,0 +1,63 @@
+# Wicta
+
+Wicta is a 1.6 GHz all-digital PLL on SKY130, the general clock generator of a system on chip. It
+multiplies a 50 MHz reference by 32. An LC oscillator with switched MIM banks is steered by a
+reference-clocked digital loop, and the phase detector is a time-to-digital converter that stretches the
+interval from the reference edge to the next oscillator edge 40 times, so that a counter clocked by the
+oscillator resolves it to 15.6 ps.
+
+```
+                 +------------------- controller (SystemVerilog, reference clock) ----------------+
+ ref_clk 50M --->|  loop_filter (unwrap, two-gear PI)  ->  sigma_delta  ->  coarse[4:0] fine[7:0]  |
+                 +--^ {pol, code[4:0]} -------------------------------------------------|---------+
+                    |                                                                    v
+ ref_clk -> tdc_splitter -> tdc_interp (tdc_stretcher, tdc_comparator)      dco_bank_coarse, dco_bank_fine
+                 ^                              |                                        |
+                 |          tdc_counter <- tdc_retime (oscillator clock)   dco_core <-> coil (pi model, Q = 10)
+                 |                                                                       |
+                 +------------- cml2cmos (internal clock) <------------------------------+--> cml2cmos -> clk_out
+                                      |
+                                      +--> divider (five div2_tspc): div8, div32
+ bias (beta multiplier): oscillator tail, stretcher currents, comparator
+```
+
+## Status
+
+The whole loop is built as first-cut transistor circuits and locks at the typical corner. The
+register block, sequencer, band search, TDC normalisation, lock detection, reference monitor, loop
+model, layout and the logic's flow are not built yet. Every row and part that is still open stands in
+signoff/pending with its reason.
+
+## Results
+
+Figures at the typical corner (tt, 1.8 V, 27 C). Each names the bench that made it. "Schematic"
+means transistor netlists with junction areas and estimated wire loads, "behavioural" means a block
+replaced by a model fitted to its bench in the same run.
+
+RESULTS_TABLE
+
+## Commands
+
+The tools are those of the chip machine: ngspice, Icarus Verilog, the SKY130 kit under `$PDK_ROOT`, and
+`signoff`, the project's sign-off command. Its last line is the verdict, and only `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending. Both commands
+below install the Python packages in requirements.txt on a fresh machine before they run.
+
+| Command | What it does |
+|---|---|
+| `make lock` | Main job. Runs the loop bench at the typical corner (fits, settling run, ten cycles on transistors) and draws doc/plots/lock_transient.png. |
+| `make test` | Builds the logic, runs the unit tests of the logic and of the bench measurements, then `signoff run signoff/wicta.toml` over every corner. This is what CI runs. |
+
+`make tables` rebuilds the device and delay tables in tools/sizing/tables.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| analog/ | One SPICE subcircuit a block. Parents (dco, divider, tdc, tdc_interp, wicta_pll) only instantiate leaves. |
+| rtl/ | loop_filter and sigma_delta |
+| benches/ | osc and tdc decks, the loop bench (benches/loop) and the divider deck |
+| signoff/ | the configuration, the locked limits and the list of open items |
+| tools/sizing/ | gm/ID and delay tables and their generator |
+| doc/ | design review, design failures, datasheet and plots |
+| tests/ | unit tests of the logic and of the loop bench's measurements |
