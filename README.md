@@ -34,7 +34,31 @@ Figures at the typical corner (tt, 1.8 V, 27 C). Each names the bench that made 
 means transistor netlists with junction areas and estimated wire loads, "behavioural" means a block
 replaced by a model fitted to its bench in the same run.
 
-RESULTS_TABLE
+| Figure | Limit | tt | Run | Kind |
+|---|---|---|---|---|
+| Lowest oscillator frequency (GHz) | at most 1.56 | 1.427 | osc bench | schematic |
+| Highest oscillator frequency (GHz) | at least 1.64 | 1.773 | osc bench | schematic |
+| Least coarse band overlap (% of fine range) | at least 20 | 62.8 | osc bench | schematic |
+| Fine-bank gain (kHz a LSB) | | 117.5 | osc bench | schematic |
+| Tank amplitude, differential (V) | | 1.02 | osc bench | schematic |
+| TDC step before normalisation (ps) | 13 to 18 | 15.82 | tdc bench | schematic |
+| TDC step, 16 mismatch samples (ps) | 13 to 18 | 14.13 to 16.31 | tdc bench | schematic |
+| Largest code error across the carries (LSB) | | 0.61 | tdc bench | schematic |
+| TDC conversion time (ns) | | 14.37 | tdc bench | schematic |
+| Reference cycles held in lock at the end of the settling run | at least 32 | 50 | loop bench, settling run | schematic TDC and bias, behavioural oscillator and dividers |
+| Phase error, rms over the settling run's end (ps) | | 3.38 | loop bench, settling run | schematic TDC and bias, behavioural oscillator and dividers |
+| Largest count error in ten reference cycles | at most 0 | 1 (open) | loop bench, ten cycles | schematic |
+| Sign of the correction against a preset error | 1 | 1 | loop bench, ten cycles | schematic |
+| Loop bench CPU time (s) | | 3101 | loop bench | |
+
+The osc and tdc figures come from `signoff run signoff/wicta.toml` on the commit that added them, which
+also met the oscillator and TDC rows at ss and ff (doc/datasheet.md). The loop figures come from the
+loop bench in the same run. The settling run uses a behavioural oscillator and dividers fitted to
+transistor runs at the same corner, with the TDC and bias on transistors and the logic co-simulated in
+Icarus. The ten-cycle run has every analog block on transistors. No figure is a random-jitter or
+phase-noise estimate, since the benches for those are not built yet.
+
+![Lock transient of the settling run at tt](doc/plots/lock_transient.png)
 
 ## Commands
 

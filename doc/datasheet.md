@@ -16,7 +16,7 @@ comes from an extracted layout or from the loop model, which are not built yet.
 
 ## Oscillator
 
-From the osc bench (`signoff sim signoff/wicta.toml osc --corner X`), schematic.
+From the osc bench in `signoff run signoff/wicta.toml`, schematic.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -35,15 +35,16 @@ the typical process (band 13, fine word 128, a run of the osc bench outside sign
 
 ## TDC
 
-From the tdc bench (`signoff sim signoff/wicta.toml tdc --corner X`), schematic.
+From the tdc bench in `signoff run signoff/wicta.toml`, schematic. The 16 mismatch samples at tt gave
+steps of 14.13 to 16.31 ps.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Step before normalisation (ps) | 13 to 18 | 15.82 | 16.13 | 16.12 |
-| Largest deviation from the linear fit (LSB) | | 0.68 | 0.48 | |
+| Largest deviation from the linear fit (LSB) | | 0.68 | 0.48 | 0.47 |
 | Largest code error in the carry sweep (LSB) | at most 1 | 0.61 | 0.61 | 0.58 |
 | Worst conversion time from the reference edge (ns) | | 14.37 | 15.72 | 14.30 |
-| Supply current (mA) | | 0.62 | 0.61 | |
+| Supply current (mA) | | 0.62 | 0.61 | 0.63 |
 
 ## Divider
 
@@ -62,4 +63,16 @@ From the loop bench (`signoff sim signoff/wicta.toml loop --corner tt`). The set
 behavioural oscillator and dividers fitted to transistor runs at the same corner, with the TDC and bias
 on transistors and the logic co-simulated. The ten-cycle run has every analog block on transistors.
 
-LOOP_TABLE
+| Figure | Limit | tt | Run |
+|---|---|---|---|
+| Reference cycles held within one TDC step at the end | at least 32 | 50 | settling run |
+| True phase error, rms (ps) | | 3.38 | settling run, noiseless, not a jitter figure |
+| Cycle of the gear shift | | 38 | settling run |
+| Largest count error in ten reference cycles | at most 0 | 1 | ten cycles on transistors |
+| Sign of the correction against a preset error of 2.5 codes | 1 | 1 | ten cycles on transistors |
+| CPU time of the bench (s) | | 3101 | both runs and the fits |
+
+The count error of 1 is an open row. The first of the ten counted cycles is the one that the start-in-lock
+alignment lengthens, so the count window must begin one reference edge later. The settling run also
+locks at ss and ff, and the ten cycles correct in the right direction there (the count rows stay open
+with the typical one).

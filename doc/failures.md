@@ -42,3 +42,40 @@ Each entry is a first-cut attempt that missed, with its cause and the fix now in
 - **Co-simulation time reversal.** The Icarus interface reports a time reversal when ngspice rejects a
   step that the logic had already run (up to 1.2 ps seen). The bench first failed every such run. It now
   accepts reversals up to one maximum time step and fails on anything larger.
+
+## TDC
+
+- **Kit flip-flops throughout.** With kit dfxtp and dfrtp cells the TDC had about 730 devices and took
+  2.6 CPU s for each simulated ns, about 50 s a conversion. The flops are now our own static
+  transmission-gate flops on the complementary ck and ckb, with static latches for the capture, at about
+  1.4 CPU s a ns.
+- **Steering switches above the cascode.** A switch in triode between the cascode drain and C_s let the
+  discharge current fall by 6 % over a long pulse. The switches now sit below the cascodes.
+- **Cascode source pulled up while off.** Pulling the cascode source to vdd dumped 20 fC into the sink at
+  each turn-on, and pulling it to the reset level made the cascode conduct backwards into C_s. The node is
+  now left floating with the cascode gate at 1.7 V, so it ends at the same level at every trip.
+- **Threshold from a resistor on a high-impedance node.** The comparator's input pair and the reset charge
+  kicked it by 7 to 37 mV for 2 ns after each pulse. The threshold is now a diode node with 1 pF, and the
+  reset level is offset above it.
+- **Shared vbn.** The switching comparator kicked vbn by 3 mV for several ns and moved every mirrored
+  current. The comparator now takes vbn through its own RC filter.
+- **Slow frac gate.** A NOR3 with a three-high PMOS stack rose in 100 ps and swallowed pulses below about
+  100 ps, so codes 0 to 6 read 0. A NAND4 with a strong inverter now forms the pulse.
+- **Stack order.** Grants at different stack positions made the polarity-1 pulse 10 to 40 ps shorter than
+  the polarity-0 pulse. Every gate where the two polarities meet now has two stacks of opposite order.
+- **Kit start flop.** A dfrtp start flop rose 40 ps later than the stop flops. Start and stop now use the
+  same flop.
+- **Retime start race.** The first-edge flag and the first count flop sampled the grant at the same edge
+  through different delays, and at ss the conversion never ended. One flop now takes the grant first and
+  the count is forced one edge later.
+- **Slow comparator at small overdrive.** Small dips made the comparator trip after the second sampling
+  edge, and the code jumped from 0 to 7 over 50 ps. The forced edge one period later gives the comparator
+  two periods to respond.
+- **TSPC flops in the retime.** Their outputs glitched low for 25 ps at each rising edge. The retime uses
+  static flops.
+- **Counter preset in series.** A series preset PMOS halved the TSPC pull-up, the ripple took 1 ns and the
+  capture read 16 for 0. The preset is now a single NMOS.
+- **Capture against reset.** The counter preset raced the capture pulse. The reset now starts at the end
+  of a 0.35 ns capture pulse.
+- **Bench start state.** An initial condition on the flop outputs alone let the slave latches flip back at
+  ss. The bench sets the slave nodes too.
