@@ -41,12 +41,12 @@ xc3 vcp vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ 100 fF holds vcp
 
 * RESET LEVEL AND THRESHOLD
 * The comparator threshold vt is a diode, stiff against the kick of the comparator input. C_s is
-* reset I2 x R above it, so the first R C_s / 38 of discharge (about 35 ps of frac) is not counted.
+* reset I2 x R above it, so the first R C_s / 38 of discharge (about 60 ps of frac) is not counted.
 * That covers the start-up of the steered current and centres code 0 on the smallest fractions.
 xm24 vt vt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 as=3.48 ad=1.74 ps=25.16 pd=12.58  $ diode, vt = vdd - 0.7 V, 1.4 kOhm
 xm25 vt vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58  $ half sink unit, 50 uA
 xm26 vrst p2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58  $ copy of the I2 source
-xr1 vrst vt vss sky130_fd_pr__res_high_po_0p35 l=5.3  $ R = 5.8 kOhm, reset level 33 mV above vt
+xr1 vrst vt vss sky130_fd_pr__res_high_po_0p35 l=9.5  $ R = 10.4 kOhm, reset level 60 mV above vt
 xm27 vcap conv vrst vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ reset switch, 1.5 kOhm
 xc4 vt vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF holds vt within 1.5 mV of the kick from the comparator input
 

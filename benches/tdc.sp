@@ -8,7 +8,7 @@
 * The run starts from an idle TDC rather than from whatever state the operating point finds: every
 * flop of the start, stop and retiming paths holds 0 in its slave latch.
 .ic v(xtdc.xsplitter.s)=0 v(xtdc.xsplitter.sls)={vdd} v(xtdc.done)=0
-.ic v(xtdc.xsplitter.p)=0 v(xtdc.xsplitter.slp)={vdd} v(xtdc.xsplitter.n)=0 v(xtdc.xsplitter.sln)={vdd}
+.ic v(xtdc.p)=0 v(xtdc.xsplitter.slp)={vdd} v(xtdc.n)=0 v(xtdc.xsplitter.sln)={vdd}
 .ic v(xtdc.xretime.h0a)=0 v(xtdc.xretime.slh0a)={vdd} v(xtdc.xretime.h0b)=0 v(xtdc.xretime.slh0b)={vdd}
 .ic v(xtdc.xretime.sta)=0 v(xtdc.xretime.slsta)={vdd} v(xtdc.xretime.stb)=0 v(xtdc.xretime.slstb)={vdd}
 .ic v(xtdc.xretime.h1a)=0 v(xtdc.xretime.slh1a)={vdd} v(xtdc.xretime.h1b)=0 v(xtdc.xretime.slh1b)={vdd}
@@ -60,17 +60,18 @@ vmm mmprobe 0 0
 * SWEEP PLAN
 * Ref edge offsets against the clock, chosen for fractions of about 40 to 300 ps in both polarities,
 * clear of the first 20 ps where a stop flop resolves a coincidence with ref. Mismatch samples judge
-* the step alone, so they run five conversions of one polarity up to 210 ps, spaced by 2.7 steps so that
-* they sample the staircase evenly, and no carry points.
+* the step alone, so they run seven conversions of one polarity from 40 to 250 ps and no carry points.
 let mm = @rmm[resistance]
 if mm > 1.5
-  let nc = 5
-  let phs = vector(5)
+  let nc = 7
+  let phs = vector(7)
   let phs[0] = 92e-12
-  let phs[1] = 49e-12
-  let phs[2] = 7e-12
-  let phs[3] = 589e-12
-  let phs[4] = 547e-12
+  let phs[1] = 57e-12
+  let phs[2] = 22e-12
+  let phs[3] = 612e-12
+  let phs[4] = 577e-12
+  let phs[5] = 542e-12
+  let phs[6] = 507e-12
 else
   let nc = 8
   let phs = vector(8)

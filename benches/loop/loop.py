@@ -35,7 +35,7 @@ DIVIDER_STOP = 90e-9
 REFERENCE_START = 18e-9
 ALIGN_EDGE = 2
 ENABLE_CYCLE = ALIGN_EDGE + 1
-SETTLE_CYCLES = 56
+SETTLE_CYCLES = 48
 LOCK_CYCLES = 32
 START_CODES = 4
 TRANSISTOR_CYCLES = 10
@@ -313,12 +313,13 @@ def settle(bench, band, fine, fit, divider_delays, tdc_model=False):
 
 def on_transistors(bench, band, fine, fit):
     # The logic's bench aligns a reference edge on the word before it, so that its word, the first that
-    # the logic uses, lies PRESET_CODES late of the target.
+    # the logic uses, lies PRESET_CODES late of the target. The ten cycles counted start at that edge,
+    # because the cycle before it is stretched by the alignment.
     folder = bench.folder("transistors")
     bench.compile_logic(folder, logic_parameters(
         OSC_MODEL=0, FINE_PRESET=fine, COARSE_PRESET=band, START_CODES=float(PRESET_CODES),
         **gains(measure.gain_shift(fit[1], DESIGN_FINE_GAIN))))
-    stop = REFERENCE_START + TRANSISTOR_CYCLES * REFERENCE_PERIOD + 1e-9
+    stop = REFERENCE_START + (ALIGN_EDGE + TRANSISTOR_CYCLES) * REFERENCE_PERIOD + 1.5e-9
     bench.run(folder, "transistor.sp", {
         "PARENTS": bench.parents(["dco", "tdc_interp", "tdc", "divider", "wicta_pll"]),
         "MODELS": bench.bridge_models(folder),
@@ -328,18 +329,18 @@ def on_transistors(bench, band, fine, fit):
     })
     data = bench.waveforms(folder, "pins.txt", ["ref", "ck", "div32"], stop)
     level = bench.vdd / 2
-    reference = measure.crossings(*data["ref"], level)[:TRANSISTOR_CYCLES + 1]
+    reference = measure.crossings(*data["ref"], level)[ALIGN_EDGE:ALIGN_EDGE + TRANSISTOR_CYCLES + 1]
     if len(reference) < TRANSISTOR_CYCLES + 1:
         raise SimulationError(f"transistor run: {len(reference)} reference edges")
     clock = measure.crossings(*data["ck"], level)
     counts = measure.cycle_counts(reference, clock)
     divided = measure.crossings(*data["div32"], level)
     ratio = measure.cycle_counts(divided[divided >= reference[0]], clock)
-    if len(ratio) < TRANSISTOR_CYCLES - 2:
+    if len(ratio) < TRANSISTOR_CYCLES - 1:
         raise SimulationError(f"transistor run: {len(ratio)} periods of div32")
     records = measure.read_records(folder / "loop_records.txt")
     running = [row for row in records if row["enable"] == 1]
-    if len(running) < TRANSISTOR_CYCLES - ENABLE_CYCLE:
+    if len(running) < TRANSISTOR_CYCLES - 1:
         raise SimulationError(f"transistor run: {len(running)} cycles of the logic recorded")
 
     # The first update answers the preset error alone. Later ones also answer the oscillator's own drift.
@@ -351,7 +352,7 @@ def on_transistors(bench, band, fine, fit):
         "correction_sign": measure.correction_sign(first["error"], fine, measure.fine_value(first), fit),
         "first_correction": measure.fine_value(first) - fine,
         "fine_change": measure.fine_value(running[-1]) - fine,
-        "delay_start": float(measure.next_rise_delays(reference[ALIGN_EDGE:ALIGN_EDGE + 1], clock)[0]),
+        "delay_start": float(measure.next_rise_delays(reference[:1], clock)[0]),
         "frequency_change": measure.frequency_change(reference, clock),
     }
 

@@ -42,6 +42,10 @@ Each entry is a first-cut attempt that missed, with its cause and the fix now in
 - **Co-simulation time reversal.** The Icarus interface reports a time reversal when ngspice rejects a
   step that the logic had already run (up to 1.2 ps seen). The bench first failed every such run. It now
   accepts reversals up to one maximum time step and fails on anything larger.
+- **Count window on the aligned cycle.** The ten-cycle run counted oscillator edges from the first
+  reference edge, but the bench delays the alignment edge to start the run in lock with a preset error,
+  so the first counted cycle was stretched and its count was off by one (count_error 1). The window now
+  starts at the alignment edge and the run lasts two reference cycles longer. The count error is 0 at tt.
 
 ## TDC
 
@@ -79,3 +83,13 @@ Each entry is a first-cut attempt that missed, with its cause and the fix now in
   of a 0.35 ns capture pulse.
 - **Bench start state.** An initial condition on the flop outputs alone let the slave latches flip back at
   ss. The bench sets the slave nodes too.
+- **Retime start from the grant.** h0 took the arbiter's grant at the first oscillator edge after the
+  stop edge, so the grant's path through the arbiter stood in front of the first retime flop. h0 now
+  takes its own stop flop, which is ahead of that edge by 0.15 ns or more at ss and 1.76 GHz, and the
+  grant of the other side only has to stop the losing domain half a period later.
+- **Short-pulse region.** The first cut reset C_s 33 mV above the threshold, which left only the first
+  35 ps of frac uncounted. The reset level is now 60 mV above the threshold (10.4 kOhm), so that the
+  uncounted part (about 60 ps) covers the start-up of the steered current and centres code 0 on the
+  smallest fractions. The frac NOR pull-up is twice as wide for a 60 ps rise, and the comparator runs at
+  120 uA for a 0.37 ns delay on the recovery ramp. The tdc bench gives a step of 15.88 ps and a carry
+  error of 0.61 LSB at tt, and steps of 16.75 and 16.67 ps at ss and ff.
