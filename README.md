@@ -41,22 +41,23 @@ replaced by a model fitted to its bench in the same run.
 | Least coarse band overlap (% of fine range) | at least 20 | 62.8 | osc bench | schematic |
 | Fine-bank gain (kHz a LSB) | | 117.5 | osc bench | schematic |
 | Tank amplitude, differential (V) | | 1.02 | osc bench | schematic |
-| TDC step before normalisation (ps) | 13 to 18 | 15.82 | tdc bench | schematic |
-| TDC step, 16 mismatch samples (ps) | 13 to 18 | 14.13 to 16.31 | tdc bench | schematic |
+| TDC step before normalisation (ps) | 13 to 18 | 15.88 | tdc bench | schematic |
+| TDC step, 16 mismatch samples (ps) | 13 to 18 | 14.65 to 17.54 | tdc bench | schematic |
 | Largest code error across the carries (LSB) | | 0.61 | tdc bench | schematic |
-| TDC conversion time (ns) | | 14.37 | tdc bench | schematic |
-| Reference cycles held in lock at the end of the settling run | at least 32 | 50 | loop bench, settling run | schematic TDC and bias, behavioural oscillator and dividers |
-| Phase error, rms over the settling run's end (ps) | | 3.38 | loop bench, settling run | schematic TDC and bias, behavioural oscillator and dividers |
-| Largest count error in ten reference cycles | at most 0 | 1 (open) | loop bench, ten cycles | schematic |
+| TDC conversion time (ns) | | 15.00 | tdc bench | schematic |
+| Reference cycles held in lock at the end of the settling run | at least 32 | 42 | loop bench, settling run | schematic TDC and bias, behavioural oscillator and dividers |
+| Phase error, rms over the settling run's end (ps) | | 4.05 | loop bench, settling run | schematic TDC and bias, behavioural oscillator and dividers |
+| Largest count error in ten reference cycles | at most 0 | 0 | loop bench, ten cycles | schematic |
 | Sign of the correction against a preset error | 1 | 1 | loop bench, ten cycles | schematic |
-| Loop bench CPU time (s) | | 3101 | loop bench | |
+| Loop bench CPU time (s) | | 2894 | loop bench | |
 
-The osc and tdc figures come from `signoff run signoff/wicta.toml` on the commit that added them, which
-also met the oscillator and TDC rows at ss and ff (doc/datasheet.md). The loop figures come from the
-loop bench in the same run. The settling run uses a behavioural oscillator and dividers fitted to
-transistor runs at the same corner, with the TDC and bias on transistors and the logic co-simulated in
-Icarus. The ten-cycle run has every analog block on transistors. No figure is a random-jitter or
-phase-noise estimate, since the benches for those are not built yet.
+The osc figures come from `signoff run signoff/wicta.toml` on the commit that added them, which also met
+the oscillator rows at ss and ff (doc/datasheet.md). The tdc and loop figures come from `signoff sim
+signoff/wicta.toml tdc` and `loop` at tt on the commit that counts the ten cycles from the alignment edge,
+and the same bench runs at ss and ff are in the datasheet. The settling run uses a behavioural oscillator
+and dividers fitted to transistor runs at the same corner, with the TDC and bias on transistors and the
+logic co-simulated in Icarus. The ten-cycle run has every analog block on transistors. No figure is a
+random-jitter or phase-noise estimate, since the benches for those are not built yet.
 
 ![Lock transient of the settling run at tt](doc/plots/lock_transient.png)
 

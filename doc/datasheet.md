@@ -35,16 +35,18 @@ the typical process (band 13, fine word 128, a run of the osc bench outside sign
 
 ## TDC
 
-From the tdc bench in `signoff run signoff/wicta.toml`, schematic. The 16 mismatch samples at tt gave
-steps of 14.13 to 16.31 ps.
+From the tdc bench, `signoff sim signoff/wicta.toml tdc` at each corner and with 16 mismatch samples at
+tt, on the commit that moved the retime start onto the stop flops, schematic. The mismatch samples gave
+steps of 14.65 to 17.54 ps.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Step before normalisation (ps) | 13 to 18 | 15.82 | 16.13 | 16.12 |
-| Largest deviation from the linear fit (LSB) | | 0.68 | 0.48 | 0.47 |
-| Largest code error in the carry sweep (LSB) | at most 1 | 0.61 | 0.61 | 0.58 |
-| Worst conversion time from the reference edge (ns) | | 14.37 | 15.72 | 14.30 |
-| Supply current (mA) | | 0.62 | 0.61 | 0.63 |
+| Step before normalisation (ps) | 13 to 18 | 15.88 | 16.75 | 16.67 |
+| Offset (ps) | | 7.2 | -22.2 | 5.7 |
+| Largest deviation from the linear fit (LSB) | | 0.42 | 0.71 | 0.67 |
+| Largest code error in the carry sweep (LSB) | at most 1 | 0.61 | 0.60 | 0.58 |
+| Worst conversion time from the reference edge (ns) | | 15.00 | 15.72 | 14.30 |
+| Supply current (mA) | | 0.70 | 0.68 | 0.72 |
 
 ## Divider
 
@@ -59,20 +61,27 @@ From benches/divider.sp at each corner (run outside signoff), schematic.
 
 ## Loop
 
-From the loop bench (`signoff sim signoff/wicta.toml loop --corner tt`). The settling run uses a
-behavioural oscillator and dividers fitted to transistor runs at the same corner, with the TDC and bias
-on transistors and the logic co-simulated. The ten-cycle run has every analog block on transistors.
+From the loop bench, `signoff sim signoff/wicta.toml loop` at each corner on the same commit as the TDC
+figures. The settling run uses a behavioural oscillator and dividers fitted to transistor runs at the
+same corner, with the TDC and bias on transistors and the logic co-simulated. The ten-cycle run has every
+analog block on transistors and counts oscillator edges from the alignment edge on.
 
-| Figure | Limit | tt | Run |
-|---|---|---|---|
-| Reference cycles held within one TDC step at the end | at least 32 | 50 | settling run |
-| True phase error, rms (ps) | | 3.38 | settling run, noiseless, not a jitter figure |
-| Cycle of the gear shift | | 38 | settling run |
-| Largest count error in ten reference cycles | at most 0 | 1 | ten cycles on transistors |
-| Sign of the correction against a preset error of 2.5 codes | 1 | 1 | ten cycles on transistors |
-| CPU time of the bench (s) | | 3101 | both runs and the fits |
+| Figure | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| Band and fine preset | | 13, 118 | 5, 101 | 23, 112 | fits |
+| Fine-bank gain at the band (kHz a LSB) | | -120.9 | -157.7 | -89.6 | fits |
+| Reference cycles held within one TDC step at the end | at least 32 | 42 | 40 | 39 | settling run |
+| True phase error, rms (ps) | | 4.05 | 2.24 | 1.39 | settling run, noiseless, not a jitter figure |
+| Cycle of the gear shift | | 46 | none | none | settling run |
+| Largest count error in ten reference cycles | at most 0 | 0 | 1 | 0 | ten cycles on transistors |
+| Sign of the correction against the preset error | 1 | 1 | 1 | 1 | ten cycles on transistors |
+| Frequency change over the ten cycles (MHz) | | -0.34 | -0.16 | -0.35 | ten cycles on transistors |
+| CPU time of the bench (s) | | 2894 | 3704 | 4373 | both runs and the fits |
 
-The count error of 1 is an open row. The first of the ten counted cycles is the one that the start-in-lock
-alignment lengthens, so the count window must begin one reference edge later. The settling run also
-locks at ss and ff, and the ten cycles correct in the right direction there (the count rows stay open
-with the typical one).
+The count error of 1 at ss is an open row. There the oscillator on transistors runs about 1 MHz fast of
+its fitted preset, so the reference edge walks about 20 ps a cycle towards the oscillator edge and the
+ninth counted cycle reads 33. The banks' off-state inner nodes are held only by NMOS pull-ups, which
+conduct at the bottom of the swing, so they charge for microseconds and the frequency creeps at a fixed
+code. At ss and ff the settling run holds lock in the acquisition gear. The gear shifts only where the error
+changes sign, and in these noiseless runs the error stays half a code on one side of the boundary to the
+end of the run.
