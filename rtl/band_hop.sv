@@ -12,7 +12,7 @@ module band_hop (
   input  logic [11:0] step_up,       // calibrated steps in 1/16 fine LSB, zero for no hop
   input  logic [11:0] step_down,
   input  logic [7:0]  hop_cycles,    // least acquisition cycles after a hop
-  output logic        hop_up,        // one cycle, applied by the loop filter at the next edge
+  output logic        hop_up,        // one band change, applied by the loop filter at the next edge
   output logic        hop_down,
   output logic [11:0] hop_step,
   output logic [7:0]  hop_window,
@@ -67,6 +67,22 @@ module band_hop (
   assign made = learn_down ? $signed({1'b0, level}) - $signed({1'b0, learn_from})
                            : $signed({1'b0, learn_from}) - $signed({1'b0, level});
 
+  // SPREAD
+  // A hop takes the banks to the new band over 512 cycles. A first-order sigma-delta, whose input ramps
+  // from 0 to 1, picks the band for each edge, and every change of band moves the integral by the step.
+  // An error in the step therefore reaches the loop as a slow frequency ramp that the integral follows,
+  // instead of a frequency step that the two cycles of loop latency turn into a phase step. The
+  // accumulator starts at one half, so the dither leaves at most half a cycle of the step error in the
+  // phase, and the last cycle of the ramp always carries, which leaves the banks in the new band.
+  localparam int RAMP_BITS = 9;
+
+  logic                 spreading, spread_up, entered, want;
+  logic [RAMP_BITS-1:0] ramp, sigma;
+  logic [RAMP_BITS:0]   sigma_sum;
+
+  assign sigma_sum = {1'b0, sigma} + {1'b0, ramp};
+  assign want      = sigma_sum[RAMP_BITS];
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       base         <= 7'sd12;
@@ -80,6 +96,11 @@ module band_hop (
       learn_cycles <= '0;
       learn_from   <= '0;
       learn_slot   <= '0;
+      spreading    <= 1'b0;
+      entered      <= 1'b0;
+      spread_up    <= 1'b0;
+      ramp         <= '0;
+      sigma        <= '0;
       hop_up       <= 1'b0;
       hop_down     <= 1'b0;
       hop_step     <= '0;
@@ -91,17 +112,22 @@ module band_hop (
       hop_down <= 1'b0;
 
       if (clear || !run) begin
-        outside  <= '0;
-        learning <= 1'b0;
-      end else if (hop_up || hop_down) begin
-        outside      <= '0;
-        learning     <= 1'b1;
-        learn_cycles <= '0;
-        learn_from   <= level;
-        learn_down   <= hop_down;
-        learn_slot   <= hop_down ? slot_down : slot_up;
-        if (hop_count != 8'hff)
-          hop_count <= hop_count + 8'd1;
+        outside   <= '0;
+        learning  <= 1'b0;
+        spreading <= 1'b0;
+      end else if (spreading) begin
+        ramp  <= ramp + 1'b1;
+        sigma <= sigma_sum[RAMP_BITS-1:0];
+        if (want != entered) begin
+          hop_up   <= want == spread_up;
+          hop_down <= want != spread_up;
+          entered  <= want;
+        end
+        if (ramp == '1) begin
+          spreading    <= 1'b0;
+          learning     <= 1'b1;
+          learn_cycles <= '0;
+        end
       end else if (learning) begin
         learn_cycles <= learn_cycles + 7'd1;
         if (learn_cycles == 7'd127) begin
@@ -120,13 +146,21 @@ module band_hop (
           outside <= 6'd1;
         else if (outside == 6'd63) begin
           outside    <= '0;
-          hop_up     <= above;
-          hop_down   <= !above;
+          spreading  <= 1'b1;
+          entered    <= 1'b0;
+          spread_up  <= above;
+          ramp       <= '0;
+          sigma      <= {1'b1, (RAMP_BITS - 1)'(0)};
+          learn_from <= level;
+          learn_down <= !above;
+          learn_slot <= above ? slot_up : slot_down;
           hop_step   <= above ? step_above : step_below;
           if (above ? known_above : known_below)
             hop_window <= hop_cycles;
           else
             hop_window <= hop_cycles[7] ? 8'hff : {hop_cycles[6:0], 1'b0};
+          if (hop_count != 8'hff)
+            hop_count <= hop_count + 8'd1;
         end else
           outside <= outside + 6'd1;
       end else

@@ -524,9 +524,16 @@ void hop_same_edge(Check& check, const Parameters& parameters) {
   check.expect(edge > 0 && edge + 20 <= coarse.size(), "no hop in the first 580 of 600 cycles");
   if (edge == 0 || edge + 20 > coarse.size()) return;
   check.expect(coarse[edge] == hop.band - 1, "hop to band " + std::to_string(coarse[edge]));
-  const int jump = fine[edge] - fine[edge - 1];
-  check.expect(std::fabs(jump - step_lsb) <= 6, "fine word moved " + std::to_string(jump) + " LSB with the coarse word, step " + text(step_lsb));
-  check.expect(std::abs(fine[edge + 1] - fine[edge]) <= 6, "fine word moved " + std::to_string(fine[edge + 1] - fine[edge]) + " LSB one edge after the coarse word");
+  // The hop is spread, so the band may step back and forth for a while; every change of band must carry
+  // the fine word's step on its own edge.
+  for (std::size_t i = edge; i < edge + 20; ++i) {
+    const int jump = fine[i] - fine[i - 1];
+    const int band_move = coarse[i - 1] - coarse[i];
+    if (band_move != 0)
+      check.expect(std::fabs(jump - band_move * step_lsb) <= 6, "fine word moved " + std::to_string(jump) + " LSB with the coarse word at edge " + std::to_string(i - edge) + ", step " + text(step_lsb));
+    else
+      check.expect(std::abs(jump) <= 6, "fine word moved " + std::to_string(jump) + " LSB with the coarse word still, edge " + std::to_string(i - edge));
+  }
   double largest = 0;
   for (std::size_t i = edge; i < edge + 20; ++i) largest = std::max(largest, std::fabs(errors[i]));
   check.expect(largest <= 2 * parameters.tdc_step_s, "phase reached " + text(largest * 1e12) + " ps after the hop");

@@ -28,5 +28,19 @@ TEST(ClosedLoop, PhaseStepStartsWhereAsked) {
   EXPECT_LT(std::fabs(rows.back().error_s), std::fabs(rows[0].error_s) / 2);
 }
 
+// Every band step 3 LSB larger or smaller than the step that calibration measured. The hop spreads
+// the change of band, so the error reaches the loop as a frequency ramp and the phase stays within one
+// TDC step through the heating and cooling ramp of 1 ms each.
+TEST(ClosedLoop, DriftHoldsWithBandStepError) {
+  const Parameters p = test::simple_parameters();
+  for (double error : {3.0, -3.0}) {
+    const Drift result = drift(p, error);
+    EXPECT_GE(result.hops, 4) << "step error " << error;
+    EXPECT_EQ(result.unlocked_cycles, 0) << "step error " << error;
+    EXPECT_LE(result.phase_s, p.tdc_step_s) << "step error " << error;
+    EXPECT_TRUE(result.held) << "step error " << error;
+  }
+}
+
 }  // namespace
 }  // namespace wicta

@@ -228,15 +228,32 @@ module tb_ctrl_loop;
   bit watching = 0;
 
   // BOTH BANKS ON ONE EDGE
-  // A hop moves the fine word by a band step on the edge that moves the coarse word.
-  int fine_last, hop_edges = 0, split_hops = 0;
+  // Every change of band in a hop's spread moves the fine word by a band step on the edge that moves the
+  // coarse word. A hop is counted once its new band has held for 64 edges.
+  int         fine_last, band_changes = 0, split_hops = 0, steady_edges = 0, hops_settled = 0;
+  logic [4:0] coarse_last, settled_band;
 
   always @(posedge ref_clk) #1 fine_last = fine;
 
   always @(coarse) if (watching) begin
     #0.01;
-    hop_edges++;
+    band_changes++;
     if (fine - fine_last < 40 && fine_last - fine < 40) split_hops++;
+  end
+
+  always @(posedge ref_clk) begin
+    #1;
+    if (coarse != coarse_last)
+      steady_edges = 0;
+    else if (steady_edges < 64)
+      steady_edges++;
+    coarse_last = coarse;
+    if (!watching)
+      settled_band = coarse;
+    else if (steady_edges == 64 && coarse != settled_band) begin
+      hops_settled++;
+      settled_band = coarse;
+    end
   end
 
   // MEASURED LOCK HOLD
@@ -312,11 +329,11 @@ module tb_ctrl_loop;
       end
       repeat (300) @(posedge ref_clk);
       watching = 0;
-      $display("hops = %0d worst_phase_error_steps = %0.2f lock_drops = %0d", peek(4'hc) & 16'hff, worst_error,
-               lock_drops);
+      $display("hops = %0d band_changes = %0d worst_phase_error_steps = %0.2f lock_drops = %0d", peek(4'hc) & 16'hff,
+               band_changes, worst_error, lock_drops);
       report_calibration();
       check(lock_drops == 0 && dut.registers.losses == 0, "lock held through the drift");
-      check((peek(4'hc) & 16'hff) >= 4 && hop_edges == (peek(4'hc) & 16'hff), "hops made both ways");
+      check((peek(4'hc) & 16'hff) >= 4 && hops_settled == (peek(4'hc) & 16'hff), "hops made both ways");
       check(split_hops == 0, "coarse and fine words move on the same edge");
     end
 

@@ -137,7 +137,9 @@ The unit tests check known answers tight enough to catch a factor of 2, a swappe
 sign: a free-running oscillator's phase, div8 edges and TDC words after 1000 reference periods, the
 tuning law, the quantiser on both sides of a code, carry and polarity boundary, the integral of white-FM
 and flicker-FM spectra against their closed forms, the lock-in, bandwidth, parabola and period
-estimators, the worst-of picker in both orders, and bad parameter files.
+estimators, the worst-of picker in both orders, and bad parameter files. One closed-loop case runs the
+drift ramp on the test parameters with every band step 3 LSB too large and then 3 LSB too small, and
+expects lock and the phase to hold through four hops or more.
 
 ## Logic bench
 
@@ -162,7 +164,7 @@ figure makes it exit non-zero.
 | reference_lost_in_calibration_r12 | R12 | reference lost in TDCCAL: full calibration on its return, never RELOCK |
 | drift_ramp_r13 | R13 | the drift command's ramp: lock high and phase within one step throughout, at least two hops |
 | hop_at_20pct_overlap_r18 | R18 | band steps of 204 LSB (20 % overlap), heating to 125 C: exactly one hop, to the next band, lock held |
-| hop_coarse_and_fine_same_edge_r19 | R19 | a 70 C step forces a hop: coarse and fine change on one edge, the fine word by the measured step, phase within two steps after it |
+| hop_coarse_and_fine_same_edge_r19 | R19 | a 70 C step forces a hop: at every change of band in the spread, coarse and fine change on one edge, the fine word by the measured step, phase within two steps after it |
 | hop_disabled | | with hops off a 55 C step makes no hop and lock holds |
 | preset_into_lock, disable_and_enable, start_while_locked, target_override, gains_override | | the register port as a user drives it |
 | registers_after_reset, registers_write_read | | every register's reset value, every writable field read back, read-only registers unchanged by writes |

@@ -109,7 +109,7 @@ The integral has 12 fraction bits below the fine LSB. An error of e half codes m
 | Bits | Field | Reset | Function |
 |---|---|---|---|
 | 7:0 | ACQUIRE_CYCLES | 32 | least cycles in the acquisition gear before the gear shift, at every start of the loop |
-| 15:8 | HOP_CYCLES | 64 | least acquisition cycles after a band hop over a step that is known; a step never taken runs twice as long, up to 255 |
+| 15:8 | HOP_CYCLES | 64 | least acquisition cycles after the last change of band in a hop over a step that is known; a step never taken runs twice as long, up to 255 |
 
 The gear shifts at the first zero crossing of the phase error after the least cycles, with no transfer into the integrator.
 
@@ -142,7 +142,7 @@ These steps load the band hop's table of steps when the loop starts, and again w
 
 | Register | Bits | Function |
 |---|---|---|
-| HOPS | 7:0 | band hops since the loop started, up to 255 |
+| HOPS | 7:0 | band hops since the loop started, counted as each hop starts, up to 255 |
 | HOPS | 15:8 | last step learned, in fine LSB, rounded |
 | COUNT | 9:0 | div8 cycles in the last 32 reference cycles, 128 at 1.6 GHz |
 | LOCKS | 7:0 | times LOCKED was entered since the last start, up to 255 |
@@ -162,7 +162,7 @@ TDCCAL follows in four steps:
 
 The count of each 32-cycle window starts again at every cycle where the phase is more than one code from the target. Lock is asserted when the phase has stayed within one code for 32 cycles and the count of those cycles is 127 to 129. A loop that holds its phase with any other count has slipped to another multiple of the reference, and the sequencer starts calibration again from BIAS. Lock is lost after 4 cycles beyond 4 codes, and the loop goes back to ACQUIRE from its present words.
 
-In TRACK and LOCKED the loop hops band when its integral stays outside 128 ± (S/2 + 16) fine LSB for 64 cycles, S being the step to the band it would hop to. The coarse word and the integral move together on one edge, the loop runs the acquisition gear for HOP_CYCLES, and 128 cycles after the hop it learns the step it made. Lock is judged through a hop by the loss rule alone.
+In TRACK and LOCKED the loop hops band when its integral stays outside 128 ± (S/2 + 16) fine LSB for 64 cycles, S being the step to the band it would hop to. A hop is spread over 512 reference cycles. A first-order sigma-delta, whose input ramps from 0 to 1 over those cycles, picks for each edge either the old band or the new one, so the banks spend a growing share of the edges in the new band and stay there from the last cycle on. At every change of band the coarse word and the integral move together on one edge, the integral by S. An error in S therefore reaches the loop as a frequency ramp of the error over 512 cycles, which the integral follows, plus a dither of at most half a cycle of the error in the phase. Every change of band restarts the acquisition gear, which runs for HOP_CYCLES after the last one. 128 cycles after the spread ends the loop learns the step it made. A hold or a loss of lock during the spread ends it in whichever band the banks are then in. Lock is judged through a hop by the loss rule alone.
 
 When ref_lost rises, the reference domain holds at once: lock falls, the fine word shows the rounded integral, and the loop and the sequencer freeze. ref_lost rises when no reference edge reaches the div8 domain for 16 div8 cycles and falls after four reference edges. Two reference edges later the sequencer goes to RELOCK if it was calibrated, or starts again otherwise, from BIAS or, with PRESET, from START. A reference that starts only after reset therefore leads to a full calibration.
 
