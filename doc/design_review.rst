@@ -128,8 +128,13 @@ signoff/pending under its own key until the run exists.
        to follow the drift ramp (20 ps). A half-code error now takes three linear integral steps and 5/4
        of the proportional step (0.35 ps a cycle). The price is a small-signal bandwidth near 3 MHz at
        0.8 ps of modulation, so the stretch row bw_locked is missed, while the jitter stays under 1 ps.
+       The acquisition gear met the same slope after a phase step: its integral, left low by the step,
+       came back at 1/32 LSB a cycle and the phase slid a code early at ff. There a half-code error
+       takes three linear integral steps, and while the error falls the integral takes only a half-code
+       error.
      - Model bench bw_locked_khz, slew_ps against walk_ps, jitter_ps and the limit cycle at every
-       corner.
+       corner. Loop bench held_cycles (lock_corners) and agree_pct at every corner, the model's step
+       response on the loop bench's own fits beside the settling run.
    * - R15
      - The extracted stretcher and comparator are used only in the tdc bench, so charge left on C_s from
        one conversion to the next could disturb the loop unseen.

@@ -40,6 +40,8 @@ module loop_filter #(
   localparam int W = 32;                               // sums in 1/64 of an integral unit
   localparam logic signed [16:0] BASE_MAX = 17'sd1023;
   localparam logic [3:0] SHIFT_MAX = 4'd12;
+  localparam int FALLING_ERROR = 1;                    // integral's error while the error falls, half codes
+  localparam int BANG_ACQUIRE = 3;                     // half-code integral step over the linear one
 
   // ARITHMETIC
   // The loop has one reference cycle from the TDC register to the bank register, which the slow corner
@@ -92,7 +94,8 @@ module loop_filter #(
   logic [15:0] step_1, step_2;                        // 2 span gain_scale and twice that
   logic [25:0] code_gain [2];                         // 2 gain_scale (2^ki + 2^kp), each gear
   logic [W-1:0] wrap_gain [2];                        // 4 span gain_scale (2^ki + 2^kp), each gear
-  logic [W-1:0] bang_i, bang_p;                       // 3 and 5/4 times the linear half-code steps
+  logic [W-1:0] bang_i [2], bang_p [2];               // half-code steps, each gear
+  logic [W-1:0] falling_i [2];                        // integral step while the error falls
 
   function automatic logic [3:0] limit_shift(input logic [3:0] shift);
     return shift > SHIFT_MAX ? SHIFT_MAX : shift;
@@ -114,8 +117,12 @@ module loop_filter #(
       code_gain[1] <= '0;
       wrap_gain[0] <= '0;
       wrap_gain[1] <= '0;
-      bang_i       <= '0;
-      bang_p       <= '0;
+      falling_i[0]    <= '0;
+      falling_i[1]    <= '0;
+      bang_i[0]    <= '0;
+      bang_i[1]    <= '0;
+      bang_p[0]    <= '0;
+      bang_p[1]    <= '0;
     end else begin
       span_2       <= {2'd0, span, 1'b0};
       span_4       <= {1'b0, span, 2'b0};
@@ -126,8 +133,12 @@ module loop_filter #(
       code_gain[1] <= (26'(gain_scale) << (ki_t + 4'd1)) + (26'(gain_scale) << (kp_t + 4'd1));
       wrap_gain[0] <= (W'(step_2) << ki_a) + (W'(step_2) << kp_a);
       wrap_gain[1] <= (W'(step_2) << ki_t) + (W'(step_2) << kp_t);
-      bang_i       <= (W'(gain_scale) << ki_t) + (W'(gain_scale) << (ki_t + 4'd1));
-      bang_p       <= (W'(gain_scale) << kp_t) + ((W'(gain_scale) << kp_t) >> 2);
+      falling_i[0]    <= W'(W'(gain_scale) * FALLING_ERROR) << ki_a;
+      falling_i[1]    <= W'(W'(gain_scale) * FALLING_ERROR) << ki_t;
+      bang_i[0]    <= W'(W'(gain_scale) * BANG_ACQUIRE) << ki_a;
+      bang_p[0]    <= W'(gain_scale) << kp_a;
+      bang_i[1]    <= (W'(gain_scale) << ki_t) + (W'(gain_scale) << (ki_t + 4'd1));
+      bang_p[1]    <= (W'(gain_scale) << kp_t) + ((W'(gain_scale) << kp_t) >> 2);
     end
 
   // UNWRAP
@@ -185,31 +196,42 @@ module loop_filter #(
   end
 
   // GEAR
-  // A half-code error in the tracking gear is the bang-bang region of the detector, which gives only the
-  // sign of an error anywhere in the code. Its steps are raised above the linear ones, so that the phase
-  // moves faster than the oscillator's own random walk and the integral follows a temperature ramp
-  // without leaving the code.
-  logic       gear_next, crossing, hop, bang;
-  logic [7:0] count, window;
+  // A half-code error is the bang-bang region of the detector, which gives only the sign of an error
+  // anywhere in the code, so its steps are raised above the linear ones. In the tracking gear the phase
+  // then moves faster than the oscillator's own random walk, and the integral follows a temperature ramp
+  // without leaving the code. In the acquisition gear the integral gives back what a phase step left in
+  // it before the phase slides out of the code next to the target.
+  // While the error falls in the acquisition gear, the phase is coming back on the proportional path, and
+  // the integral takes only a half-code error of the same sign. A full step would only store the
+  // overshoot that a type-II loop must then work off, one half code at a time once inside the target's
+  // codes.
+  logic        gear_next, crossing, hop, bang, falling_step;
+  logic [7:0]  count, window;
+  logic [15:0] error_last;
+  logic        falling;
 
-  assign hop       = hop_up || hop_down;
-  assign crossing  = running && (e2_next[16] != error[15]);
-  assign gear_next = gear || (crossing && count >= window);
-  assign bang      = gear_next && (e2_next == 17'sd1 || e2_next == -17'sd1);
+  assign falling = running && ((error[15] ? -error : error) < (error_last[15] ? -error_last : error_last));
+
+  assign hop          = hop_up || hop_down;
+  assign crossing     = running && (e2_next[16] != error[15]);
+  assign gear_next    = gear || (crossing && count >= window);
+  assign bang         = e2_next == 17'sd1 || e2_next == -17'sd1;
+  assign falling_step = !gear_next && falling;
 
   // PI
   // A bit at 1 in the fine bank lowers the frequency, so a late oscillator (e2 > 0) needs a lower word.
   // A hop to the next band up in code adds coarse capacitance, so the integral gives back its step.
   // With s = gain_scale e2, the integral takes floor(s 2^ki / 64) and the word a further s 2^kp / 64;
   // both sums carry 63/64 so that the floor of the integral is exact. Each gear has its own tree, and
-  // the half-code error of the tracking gear, a constant, its own adder.
+  // the half-code error of each gear, a constant, its own adder.
   logic [TOP-1:0]   integral;
   logic [12:0]      word;              // fine word with five fraction bits
   logic [W-1:0]     held, hop_row, dither_row;
   // Every alternative is kept as a net of its own. Otherwise synthesis merges the adders behind the
   // late selects and puts the selects back in front of them.
   (* keep *) logic [W-1:0] word_sum [2][3], integral_sum [2][3];   // gear, then no wrap, down and up
-  (* keep *) logic [W-1:0] bang_word [2], bang_integral [2];
+  (* keep *) logic [W-1:0] bang_word [2][2], bang_integral [2][2];  // gear, then sign
+  (* keep *) logic [W-1:0] falling_integral [2][2];
 
   assign held       = W'({integral, 6'd0});
   assign hop_row    = hop_up ? ~W'({hop_step, (FRAC + 2)'(0)}) : hop_down ? W'({hop_step, (FRAC + 2)'(0)}) : '0;
@@ -303,10 +325,14 @@ module loop_filter #(
 
   assign bang_base = held + hop_row + W'(63) + W'(hop_up);
 
-  assign bang_integral[0] = bang_base - bang_i;
-  assign bang_integral[1] = bang_base + bang_i;
-  assign bang_word[0]     = bang_base + dither_row - bang_i - bang_p;
-  assign bang_word[1]     = bang_base + dither_row + bang_i + bang_p;
+  for (genvar g = 0; g < 2; g++) begin : bangs
+    assign bang_integral[g][0] = bang_base - bang_i[g];
+    assign bang_integral[g][1] = bang_base + bang_i[g];
+    assign bang_word[g][0]     = bang_base + dither_row - bang_i[g] - bang_p[g];
+    assign bang_word[g][1]     = bang_base + dither_row + bang_i[g] + bang_p[g];
+    assign falling_integral[g][0] = bang_base - falling_i[g];
+    assign falling_integral[g][1] = bang_base + falling_i[g];
+  end
 
   // SELECTION AND SATURATION
   // The word sum includes the dither. Its top bits are the dithered bank word and the next five bits
@@ -325,11 +351,11 @@ module loop_filter #(
 
   always_comb
     if (bang) begin
-      word_total     = bang_word[e2_negative];
-      integral_total = bang_integral[e2_negative];
+      word_total     = bang_word[gear_next][e2_negative];
+      integral_total = bang_integral[gear_next][e2_negative];
     end else begin
       word_total     = word_sum[gear_next][wrap_pick];
-      integral_total = integral_sum[gear_next][wrap_pick];
+      integral_total = falling_step ? falling_integral[gear_next][e2_negative] : integral_sum[gear_next][wrap_pick];
     end
 
   assign word_units     = (W - 6)'(word_total >> 6);
@@ -401,6 +427,7 @@ module loop_filter #(
       down_low    <= '0;
       down_high   <= '0;
       error       <= '0;
+      error_last  <= '0;
       gear        <= 1'b0;
       count       <= '0;
       window      <= '0;
@@ -416,6 +443,7 @@ module loop_filter #(
         count       <= '0;
         window      <= acquire_cycles;
         error       <= '0;
+        error_last  <= '0;
       end else begin
         running     <= 1'b1;
         base_error  <= base_error_next;
@@ -425,6 +453,7 @@ module loop_filter #(
         down_low    <= $signed(x - {3'd0, span});
         down_high   <= $signed(x - {2'd0, span, 1'b0});
         error       <= e2_next[15:0];
+        error_last  <= error;
         gear        <= gear_next && !hop;
         count       <= hop ? '0 : (count == 8'hff) ? count : count + 8'd1;
         window      <= hop ? hop_window : window;

@@ -1,8 +1,6 @@
 import argparse
-import os
-import re
+import fcntl
 import resource
-import shutil
 import subprocess
 import sys
 import threading
@@ -11,12 +9,16 @@ from pathlib import Path
 
 import numpy as np
 
+import agreement
 import measure
+from simulation import (LOAD_SUBCIRCUITS, Environment, SimulationError, fill, load_lines, parent_includes,
+                        run_counted)
 
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 LOGIC = [HERE / "loop_bench.sv", ROOT / "rtl" / "loop_filter.sv", ROOT / "rtl" / "sigma_delta.sv"]
+MODEL = ROOT / "build" / "model" / "wicta_model"
+BUILD_LOCK = ROOT / "build" / "model.lock"
 
 REFERENCE_PERIOD = 20e-9
 TARGET_FREQUENCY = 1.6e9
@@ -48,24 +50,7 @@ CLOCK_EDGE = 30e-12
 WORD_EDGE = 100e-12
 WORD_BITS = ["f7", "f6", "f5", "f4", "f3", "f2", "f1", "f0", "c4", "c3", "c2", "c1", "c0"]
 
-LOAD_SUBCIRCUITS = """\
-* Input of a kit inverter (inv_1), the load of a logic input
-.subckt bench_load_inverter in vdd vss
-xmn out in vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1755 ad=0.1755 ps=1.84 pd=1.84
-xmp out in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 as=0.27 ad=0.27 ps=2.54 pd=2.54
-.ends bench_load_inverter
-* Input of a kit clkbuf_16, the specified clk_out load with 100 fF
-.subckt bench_load_clkbuf in vdd vss
-xmn out in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2268 ad=0.2268 ps=2.22 pd=2.22
-xmp out in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 as=0.54 ad=0.54 ps=4.54 pd=4.54
-cload in vss 100f
-.ends bench_load_clkbuf
-"""
 CLOCK_OUTPUT_LOAD = "\nxload_clk_out clk_out vdd 0 bench_load_clkbuf"
-
-
-class SimulationError(RuntimeError):
-    pass
 
 
 def figure(name, value):
@@ -76,16 +61,12 @@ def figure(name, value):
 
 class Bench:
     def __init__(self):
-        try:
-            self.work = Path(os.environ["SIGNOFF_DIR"]).resolve()
-            self.header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-            self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-        except KeyError as missing:
-            raise SimulationError(f"environment variable {missing} is not set") from None
-        for path in (self.header, self.netlist):
-            if not path.is_file():
-                raise SimulationError(f"{path} does not exist")
+        self.environment = Environment.read()
+        self.work = self.environment.work
+        self.header = self.environment.header
+        self.netlist = self.environment.netlist
+        self.vdd = self.environment.vdd
+        self.temperature = self.environment.temperature
         self.cpu = {}
         self.included = {}
         self.lock = threading.Lock()
@@ -95,63 +76,16 @@ class Bench:
         with self.lock:
             key = tuple(names)
             if key not in self.included:
-                self.included[key] = self.write_parents(names)
+                self.included[key] = parent_includes(self.netlist, names,
+                                                     self.work / ("kit_cells_" + "_".join(names) + ".spice"))
             return self.included[key]
 
-    def write_parents(self, names):
-        lines = []
-        for name in names:
-            path = ROOT / "analog" / f"{name}.sp"
-            if name == "tdc_interp" and not path.exists():
-                continue
-            if not path.is_file():
-                raise SimulationError(f"{path} does not exist")
-            lines.append(f".include {path}")
-        cells = self.parent_cells(names)
-        return "\n".join(lines + ([f".include {cells}"] if cells else []))
-
-    def parent_cells(self, names):
-        # The netlist holds the kit cells of the leaves only, so kit cells placed in a parent are taken
-        # from the kit's library here.
-        text = "".join((ROOT / "analog" / f"{name}.sp").read_text() for name in names
-                       if (ROOT / "analog" / f"{name}.sp").exists())
-        defined = set(re.findall(r"(?im)^\.subckt\s+(\S+)", self.netlist.read_text()))
-        wanted = sorted(set(re.findall(r"sky130_fd_sc_hd__\w+", text)) - {cell.lower() for cell in defined}
-                        - defined)
-        if not wanted:
-            return None
-        library = KIT_CELLS.read_text()
-        blocks = []
-        for cell in wanted:
-            found = re.search(rf"(?ims)^\.subckt {cell}\s.*?^\.ends", library)
-            if not found:
-                raise SimulationError(f"{cell} is not in {KIT_CELLS}")
-            blocks.append(found.group(0))
-        path = self.work / ("kit_cells_" + "_".join(names) + ".spice")
-        path.write_text("\n".join(blocks) + "\n")
-        return path
-
     def folder(self, name):
-        folder = self.work / name
-        if folder.exists():
-            shutil.rmtree(folder)
-        folder.mkdir(parents=True)
-        init = self.work / ".spiceinit"
-        if init.is_file():
-            shutil.copy(init, folder / ".spiceinit")
-        else:
-            (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-        return folder
+        return self.environment.folder(name)
 
     def run(self, folder, template, fields, part):
-        text = (HERE / template).read_text()
         fields = {"HEADER": self.header, "NETLIST": self.netlist, "STEP": MAX_STEP, **fields}
-        for key, value in fields.items():
-            text = text.replace(f"@{key}@", str(value))
-        left = re.findall(r"@[A-Z_]+@", text)
-        if left:
-            raise SimulationError(f"{template}: unfilled {left}")
-        (folder / "deck.sp").write_text(text)
+        (folder / "deck.sp").write_text(fill((HERE / template).read_text(), fields, template))
         with open(folder / "ngspice.log", "w") as log:
             returncode, cpu = run_counted(["ngspice", "-b", "deck.sp"], folder, log)
         with self.lock:
@@ -195,19 +129,8 @@ class Bench:
         ])
 
 
-def run_counted(command, folder, log):
-    # Each part's CPU time is taken from its own child, because the settling and transistor runs
-    # share the process's children totals while they run side by side.
-    process = subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    return process.returncode, usage.ru_utime + usage.ru_stime
-
-
 def inverter_loads(nodes):
-    lines = [LOAD_SUBCIRCUITS]
-    lines += [f"xload_{node} {node} vdd 0 bench_load_inverter" for node in nodes]
-    return "\n".join(lines)
+    return LOAD_SUBCIRCUITS + load_lines(nodes)
 
 
 def word_sources(vdd, coarse, fine):
@@ -332,11 +255,39 @@ def settle(bench, band, fine, fit, divider_delays, tdc_model=False):
     lock_delay = float(np.mean(measure.next_rise_delays(pins, clock)))
     shift = next((row["cycle"] for row in running if row["gear"] == 1), -1)
     return {
-        "held": held, "lock_delay": lock_delay,
+        "records": records, "held": held, "lock_delay": lock_delay,
         "phase_rms": measure.phase_rms_ps(records, LOCK_CYCLES), "shift": shift,
         "first_error": running[1]["error"] / 2,
         "count_error": measure.count_error([int(row["rises"]) for row in running[1:]]),
     }
+
+
+# MODEL AGREEMENT
+
+def model_agreement(bench, band, fine, fit, div8_delay, records):
+    # The model runs on the settling run's own fits, with its TDC as the floor quantiser that fits the
+    # run's conversions, from the same phase step. Both phases are taken against that fit's target
+    # boundary.
+    folder = bench.folder("agreement")
+    with open(BUILD_LOCK, "w") as lock, open(folder / "build.log", "w") as log:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        returncode, cpu = run_counted(["make", "-f", "model/model.mk", str(MODEL.relative_to(ROOT))], ROOT, log)
+    bench.cpu["model"] = cpu
+    if returncode != 0 or not MODEL.is_file():
+        raise SimulationError(f"the model's build failed, see {folder / 'build.log'}")
+
+    tdc = agreement.fit_tdc(agreement.conversions(records, ALIGN_EDGE))
+    step, offset, _ = tdc
+    boundary = (TARGET + 1) * step - offset
+    run = [row["delay_fs"] * 1e-15 - boundary for row in records[ALIGN_EDGE:]]
+    (folder / "params.txt").write_text(agreement.parameter_text(band, fit, div8_delay, tdc, bench.temperature))
+    model = agreement.run_step(MODEL, folder, band, fine, SPAN, run[0] / step, len(run),
+                               gains(measure.gain_shift(fit[1], DESIGN_FINE_GAIN)), folder / "step.log")
+    with open(folder / "phase.txt", "w") as table:
+        table.write("cycle run_ps model_ps\n")
+        for cycle, (ours, theirs) in enumerate(zip(run, model)):
+            table.write(f"{cycle} {ours * 1e12:.3f} {theirs * 1e12:.3f}\n")
+    return {"pct": agreement.agreement_pct(run, model), "tdc": tdc, "step": run[0]}
 
 
 # TRANSISTOR RUN
@@ -402,7 +353,7 @@ def cpu_seconds():
 
 
 def cpu_figures(bench):
-    for part in ("fit", "settle", "transistor"):
+    for part in ("fit", "settle", "transistor", "model"):
         figure(f"cpu_{part}_s", bench.cpu.get(part, 0.0))
     figure("cpu_s", cpu_seconds())
 
@@ -440,13 +391,19 @@ def main():
 
         settling = pool.submit(settle, bench, band, fine, fit, (div8_delay, div32_delay))
         transistors = pool.submit(on_transistors, bench, band, fine, fit)
-        settled, result = settling.result(), transistors.result()
+        settled = settling.result()
+        agreed = model_agreement(bench, band, fine, fit, div8_delay, settled["records"])
+        result = transistors.result()
     figure("held_cycles", settled["held"])
     figure("settle_phase_rms_ps", settled["phase_rms"])
     figure("settle_first_error_codes", settled["first_error"])
     figure("settle_gear_shift_cycle", settled["shift"])
     figure("settle_count_error", settled["count_error"])
     figure("settle_lock_delay_ps", settled["lock_delay"] * 1e12)
+    figure("agree_pct", agreed["pct"])
+    figure("agree_step_ps", agreed["step"] * 1e12)
+    figure("agree_tdc_step_ps", agreed["tdc"][0] * 1e12)
+    figure("agree_tdc_margin_ps", agreed["tdc"][2] * 1e12)
     figure("count_error", result["count_error"])
     figure("correction_sign", result["correction_sign"])
     figure("transistor_divider_error", result["divider_error"])
@@ -461,6 +418,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, ValueError, OSError) as failure:
+    except (SimulationError, ValueError, OSError, subprocess.SubprocessError) as failure:
         print(f"loop bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

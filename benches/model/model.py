@@ -3,7 +3,6 @@ import math
 import os
 import re
 import resource
-import shutil
 import subprocess
 import sys
 import threading
@@ -19,8 +18,9 @@ sys.path.insert(0, str(ROOT / "benches" / "pn"))
 import measure  # noqa: E402
 import measurements  # noqa: E402
 import phase_noise  # noqa: E402
+from simulation import (LOAD_SUBCIRCUITS, Environment, SimulationError, fill, parent_includes,  # noqa: E402
+                        run_counted)
 
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 MODEL = ROOT / "build" / "model" / "wicta_model"
 BUILD_LOCK = ROOT / "build" / "model.lock"
 
@@ -71,25 +71,7 @@ MODEL_FIGURES = [
     "slew_ps", "walk_ps", "slew_ratio",
 ]
 
-LOADS = """\
-* Input of a kit inverter (inv_1), the load of a logic input
-.subckt bench_load_inverter in vdd vss
-xmn out in vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1755 ad=0.1755 ps=1.84 pd=1.84
-xmp out in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 as=0.27 ad=0.27 ps=2.54 pd=2.54
-.ends bench_load_inverter
-* Clock gates of the first divider stage (div2_tspc: xp2, xp3, xn3, xn4). Its switching inner nodes add
-* a third to the run time and move the tank by under 0.1 kHz, so the gates stand for it.
-.subckt bench_load_divider in vdd vss
-xmn out in vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.84 pd=3.84
-xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1.84 l=0.15 as=0.5336 ad=0.5336 ps=4.42 pd=4.42
-.ends bench_load_divider
-* Input of a kit clkbuf_16, the specified clk_out load with 100 fF
-.subckt bench_load_clkbuf in vdd vss
-xmn out in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2268 ad=0.2268 ps=2.22 pd=2.22
-xmp out in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 as=0.54 ad=0.54 ps=4.54 pd=4.54
-cload in vss 100f
-.ends bench_load_clkbuf
-"""
+LOADS = LOAD_SUBCIRCUITS
 OSCILLATOR_LOADS = """\
 xload_divider ck vdd 0 bench_load_divider
 xload_tdc_ck ck vdd 0 bench_load_inverter
@@ -101,81 +83,35 @@ cwire_clk_outb clk_outb 0 1f
 """
 
 
-class SimulationError(RuntimeError):
-    pass
-
-
 # RUNS
 
 class Bench:
     def __init__(self):
-        try:
-            self.work = Path(os.environ["SIGNOFF_DIR"]).resolve()
-            self.header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-            self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-            self.temperature = float(os.environ["SIGNOFF_TEMP"])
-            self.corner = os.environ.get("SIGNOFF_CORNER", "")
-        except KeyError as missing:
-            raise SimulationError(f"environment variable {missing} is not set") from None
-        except ValueError:
-            raise SimulationError("SIGNOFF_VDD or SIGNOFF_TEMP is not a number") from None
-        for path in (self.header, self.netlist):
-            if not path.is_file():
-                raise SimulationError(f"{path} does not exist")
+        self.environment = Environment.read()
+        self.work = self.environment.work
+        self.header = self.environment.header
+        self.netlist = self.environment.netlist
+        self.vdd = self.environment.vdd
+        self.temperature = self.environment.temperature
+        self.corner = self.environment.corner
         self.cpu = {}
         self.lock = threading.Lock()
         self.included = {}
 
     def folder(self, name):
-        folder = self.work / "model" / name
-        if folder.exists():
-            shutil.rmtree(folder)
-        folder.mkdir(parents=True)
-        (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset norefvalue\n")
-        return folder
+        return self.environment.folder("model", name, init_extra="set norefvalue\n")
 
     def parents(self, names):
         with self.lock:
             key = tuple(names)
             if key not in self.included:
-                self.included[key] = self.write_parents(names)
+                self.included[key] = parent_includes(
+                    self.netlist, names, self.work / "model" / ("kit_cells_" + "_".join(names) + ".spice"))
             return self.included[key]
 
-    def write_parents(self, names):
-        # A parent that the netlist already holds (a drawn block) is left to the netlist. The netlist holds
-        # the kit cells of the leaves only, so kit cells placed in a parent are taken from the kit's library.
-        defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", self.netlist.read_text())}
-        paths = [ROOT / "analog" / f"{name}.sp" for name in names if name.lower() not in defined]
-        for path in paths:
-            if not path.is_file():
-                raise SimulationError(f"{path} does not exist")
-        text = "".join(path.read_text() for path in paths)
-        wanted = sorted({cell.lower() for cell in re.findall(r"sky130_fd_sc_hd__\w+", text)} - defined)
-        lines = [f".include {path}" for path in paths]
-        if wanted:
-            library = KIT_CELLS.read_text()
-            blocks = []
-            for cell in wanted:
-                found = re.search(rf"(?ims)^\.subckt {cell}\s.*?^\.ends", library)
-                if not found:
-                    raise SimulationError(f"{cell} is not in {KIT_CELLS}")
-                blocks.append(found.group(0))
-            cells = self.work / "model" / ("kit_cells_" + "_".join(names) + ".spice")
-            cells.parent.mkdir(parents=True, exist_ok=True)
-            cells.write_text("\n".join(blocks) + "\n")
-            lines.append(f".include {cells}")
-        return "\n".join(lines)
-
     def run(self, folder, template, fields, part, stopped_by=None):
-        text = (HERE / template).read_text()
         fields = {"HEADER": self.header, "NETLIST": self.netlist, "STEP": f"{MAX_STEP:g}", **fields}
-        for key, value in fields.items():
-            text = text.replace(f"@{key}@", str(value))
-        left = re.findall(r"@[A-Z_]+@", text)
-        if left:
-            raise SimulationError(f"{template}: unfilled {left}")
-        (folder / "deck.sp").write_text(text)
+        (folder / "deck.sp").write_text(fill((HERE / template).read_text(), fields, template))
         with open(folder / "ngspice.log", "w") as log:
             returncode, cpu = run_counted(["ngspice", "-b", "deck.sp"], folder, log)
         self.count(part, cpu)
@@ -212,13 +148,6 @@ def expected_stop(log, condition):
     for message in ("doAnalyses: Too many iterations without convergence", "tran simulation interrupted"):
         after = after.replace(message, "", 1)
     return log[:met] + after
-
-
-def run_counted(command, folder, log):
-    # Each part's CPU time is taken from its own child, because runs go side by side.
-    process = subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    _, status, usage = os.wait4(process.pid, 0)
-    return os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime
 
 
 def temperature_line(temperature):
@@ -331,7 +260,7 @@ def divider(bench):
 
 def phase_noise_estimate():
     try:
-        return phase_noise.estimate(phase_noise.Setup.from_environment())
+        return phase_noise.estimate(phase_noise.Setup.read())
     except phase_noise.SimulationError as failure:
         raise SimulationError(f"phase noise: {failure}") from None
 

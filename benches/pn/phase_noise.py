@@ -1,8 +1,6 @@
 import math
-import os
 import re
 import resource
-import shutil
 import subprocess
 import sys
 from dataclasses import dataclass, field
@@ -14,6 +12,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "loop"))
 import measure  # noqa: E402
+from simulation import LOAD_SUBCIRCUITS, Environment, SimulationError, fill  # noqa: E402
 
 TARGET_FREQUENCY = 1.6e9
 FINE_WORD = 128
@@ -63,27 +62,12 @@ SOURCES = [
 ]
 SOURCE_NAMES = list(dict.fromkeys(name for name, _, _ in SOURCES))
 
-LOADS = """\
-* Input of a kit inverter (inv_1), the load of a logic input
-.subckt bench_load_inverter in vdd vss
-xmn out in vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1755 ad=0.1755 ps=1.84 pd=1.84
-xmp out in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 as=0.27 ad=0.27 ps=2.54 pd=2.54
-.ends bench_load_inverter
-* Input of a kit clkbuf_16 and 100 fF, the specified clk_out load
-.subckt bench_load_clkbuf in vdd vss
-xmn out in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2268 ad=0.2268 ps=2.22 pd=2.22
-xmp out in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 as=0.54 ad=0.54 ps=4.54 pd=4.54
-cload in vss 100f
-.ends bench_load_clkbuf
+LOADS = LOAD_SUBCIRCUITS + """\
 xload_ck ck vdd 0 bench_load_inverter
 xload_ckb ckb vdd 0 bench_load_inverter
 xload_clk_outb clk_outb vdd 0 bench_load_inverter
 xload_clk_out clk_out vdd 0 bench_load_clkbuf
 """
-
-
-class SimulationError(RuntimeError):
-    pass
 
 
 # SPICE TEXT
@@ -408,53 +392,14 @@ def flicker_corner(offsets, total, flickerless):
 
 # RUNS
 
-@dataclass
-class Setup:
-    work: Path
-    header: Path
-    netlist: Path
-    vdd: float
-    log: list = field(default_factory=list)
-
-    @classmethod
-    def from_environment(cls, environment=None):
-        environment = os.environ if environment is None else environment
-        try:
-            work = Path(environment["SIGNOFF_DIR"]).resolve()
-            header = Path(environment["SIGNOFF_HEADER"]).resolve()
-            netlist = Path(environment["SIGNOFF_NETLIST"]).resolve()
-            vdd = float(environment["SIGNOFF_VDD"])
-        except KeyError as missing:
-            raise SimulationError(f"environment variable {missing} is not set") from None
-        except ValueError:
-            raise SimulationError("SIGNOFF_VDD is not a number") from None
-        for path in (header, netlist):
-            if not path.is_file():
-                raise SimulationError(f"{path} does not exist")
-        return cls(work, header, netlist, vdd)
-
+class Setup(Environment):
     def folder(self, name):
-        folder = self.work / "pn" / name
-        if folder.exists():
-            shutil.rmtree(folder)
-        folder.mkdir(parents=True)
-        init = self.work / ".spiceinit"
-        if init.is_file():
-            shutil.copy(init, folder / ".spiceinit")
-        else:
-            (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-        return folder
+        return super().folder("pn", name)
 
     def run(self, folder, template, fields):
-        text = (HERE / template).read_text()
         fields = {"HEADER": self.header, "NETLIST": self.netlist, "LOADS": LOADS,
                   "PARENTS": f".include {ROOT / 'analog' / 'dco.sp'}", **fields}
-        for key, value in fields.items():
-            text = text.replace(f"@{key}@", str(value))
-        left = re.findall(r"@[A-Z_]+@", text)
-        if left:
-            raise SimulationError(f"{template}: unfilled {left}")
-        (folder / "deck.sp").write_text(text)
+        (folder / "deck.sp").write_text(fill((HERE / template).read_text(), fields, template))
         before = child_seconds()
         with open(folder / "ngspice.log", "w") as log:
             done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
@@ -689,7 +634,7 @@ def estimate(setup=None, halving=False):
 
     The runs go to pn/ under the setup's folder. With halving, a second kicked run at half the charge
     checks that the kicks are linear. Raises SimulationError when a run fails or its output is bad."""
-    setup = Setup.from_environment() if setup is None else setup
+    setup = Setup.read() if setup is None else setup
     cache = {}
     try:
         band = measure.nearest_band(lambda code: band_frequency(setup, code, cache), TARGET_FREQUENCY)

@@ -16,7 +16,7 @@ def main():
     parser.add_argument("--halving", action="store_true",
                         help="also kick at half the charge and print how far each ISF moves")
     arguments = parser.parse_args()
-    setup = phase_noise.Setup.from_environment()
+    setup = phase_noise.Setup.read()
     result = phase_noise.estimate(setup, arguments.halving)
     phase_noise.write_spectrum(result, setup.work / "pn" / "spectrum.txt")
     phase_noise.write_isf(result.isf, setup.work / "pn" / "isf.txt")

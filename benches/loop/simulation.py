@@ -1,0 +1,130 @@
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+SPICE_INIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+# LOADS
+LOAD_SUBCIRCUITS = """\
+* Input of a kit inverter (inv_1), the load of a logic input
+.subckt bench_load_inverter in vdd vss
+xmn out in vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1755 ad=0.1755 ps=1.84 pd=1.84
+xmp out in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 as=0.27 ad=0.27 ps=2.54 pd=2.54
+.ends bench_load_inverter
+* Clock gates of the first divider stage (div2_tspc: xp2, xp3, xn3, xn4). Its switching inner nodes add
+* a third to the run time and move the tank by under 0.1 kHz, so the gates stand for it.
+.subckt bench_load_divider in vdd vss
+xmn out in vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.84 pd=3.84
+xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1.84 l=0.15 as=0.5336 ad=0.5336 ps=4.42 pd=4.42
+.ends bench_load_divider
+* Input of a kit clkbuf_16 and 100 fF, the specified clk_out load
+.subckt bench_load_clkbuf in vdd vss
+xmn out in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2268 ad=0.2268 ps=2.22 pd=2.22
+xmp out in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 as=0.54 ad=0.54 ps=4.54 pd=4.54
+cload in vss 100f
+.ends bench_load_clkbuf
+"""
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def load_lines(nodes, load="inverter"):
+    return "\n".join(f"xload_{node} {node} vdd 0 bench_load_{load}" for node in nodes)
+
+
+# ENVIRONMENT
+
+@dataclass
+class Environment:
+    """What signoff gives a command bench for one corner."""
+    work: Path
+    header: Path
+    netlist: Path
+    vdd: float
+    temperature: float
+    corner: str = ""
+    log: list = field(default_factory=list)
+
+    @classmethod
+    def read(cls, environment=None):
+        environment = os.environ if environment is None else environment
+        try:
+            work = Path(environment["SIGNOFF_DIR"]).resolve()
+            header = Path(environment["SIGNOFF_HEADER"]).resolve()
+            netlist = Path(environment["SIGNOFF_NETLIST"]).resolve()
+            vdd = float(environment["SIGNOFF_VDD"])
+            temperature = float(environment["SIGNOFF_TEMP"])
+        except KeyError as missing:
+            raise SimulationError(f"environment variable {missing} is not set") from None
+        except ValueError:
+            raise SimulationError("SIGNOFF_VDD or SIGNOFF_TEMP is not a number") from None
+        for path in (header, netlist):
+            if not path.is_file():
+                raise SimulationError(f"{path} does not exist")
+        return cls(work, header, netlist, vdd, temperature, environment.get("SIGNOFF_CORNER", ""))
+
+    def folder(self, *parts, init_extra=""):
+        """An empty run folder under the work folder, with ngspice's start-up file."""
+        folder = self.work.joinpath(*parts)
+        if folder.exists():
+            shutil.rmtree(folder)
+        folder.mkdir(parents=True)
+        init = self.work / ".spiceinit"
+        text = init.read_text() if init.is_file() else SPICE_INIT
+        (folder / ".spiceinit").write_text(text + init_extra)
+        return folder
+
+
+# DECKS
+
+def fill(text, fields, name):
+    for key, value in fields.items():
+        text = text.replace(f"@{key}@", str(value))
+    left = re.findall(r"@[A-Z_]+@", text)
+    if left:
+        raise SimulationError(f"{name}: unfilled {left}")
+    return text
+
+
+def parent_includes(netlist, names, cells_path):
+    """Include lines for the parents of the listed leaves. A parent that the netlist already holds (a
+    drawn block) is left to the netlist. The netlist holds the kit cells of the leaves only, so kit cells
+    placed in a parent are copied from the kit's library into cells_path."""
+    defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text())}
+    paths = [ROOT / "analog" / f"{name}.sp" for name in names if name.lower() not in defined]
+    for path in paths:
+        if not path.is_file():
+            raise SimulationError(f"{path} does not exist")
+    text = "".join(path.read_text() for path in paths)
+    wanted = sorted({cell.lower() for cell in re.findall(r"sky130_fd_sc_hd__\w+", text)} - defined)
+    lines = [f".include {path}" for path in paths]
+    if wanted:
+        library = KIT_CELLS.read_text()
+        blocks = []
+        for cell in wanted:
+            found = re.search(rf"(?ims)^\.subckt {cell}\s.*?^\.ends", library)
+            if not found:
+                raise SimulationError(f"{cell} is not in {KIT_CELLS}")
+            blocks.append(found.group(0))
+        cells_path.parent.mkdir(parents=True, exist_ok=True)
+        cells_path.write_text("\n".join(blocks) + "\n")
+        lines.append(f".include {cells_path}")
+    return "\n".join(lines)
+
+
+# PROCESSES
+
+def run_counted(command, folder, log):
+    """Return code and CPU seconds of one child. Each part's CPU time is taken from its own child,
+    because runs go side by side and share the process's children totals."""
+    process = subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime

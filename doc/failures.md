@@ -76,6 +76,21 @@ Each entry is a first-cut attempt that missed, with its cause and the fix now in
   frequency error that the tracking gear did not pull in, and no cycle was held. ACQUIRE_CYCLES stays 32.
 - **25 ps time step in the TDC.** One of 14 codes changed and the fitted step moved from 15.88 to 15.48 ps,
   for 22 % less CPU time. Every run keeps 12.5 ps.
+- **Integral left behind by a phase step (lock_corners at ff).** The acquisition gear's integral took
+  every error of the 4.5-code start, all of one sign, and was left 1.8 LSB low. Inside the code next to
+  the target boundary the detector gives only a half-code error, so the integral came back at 1/32 LSB a
+  cycle while the phase slid into the code below, and only 12 cycles were held at ff. The loop model on
+  the loop bench's own fits showed the same run (agreement 8 %), and starts of -4 to +4.5 codes at the
+  three corners' fits were swept with it, with cold lock and relock from the model bench's parameters:
+  - A half-code error taking four times the linear integral step in the acquisition gear left the ff
+    start at 20 held cycles, and relock reached 3.4 to 4.1 us.
+  - Halving the acquisition gear's integral gain held every start but cold lock took 15.7 us at ss.
+  - Limiting the integral's error to 2 codes held every start, but it also slowed the pull-in of a
+    frequency error, and cold lock took 19.8 us at ss.
+  - The integral now takes only a half-code error while the error falls in the acquisition gear, because
+    the phase is then coming back on the proportional path, and a half-code error there takes three
+    linear integral steps. Every start holds 36 cycles or more in the model, cold lock is 12.6 to
+    13.4 us and relock 1.9 to 2.0 us.
 
 ## TDC
 
