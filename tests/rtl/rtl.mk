@@ -1,9 +1,9 @@
 # LOOP LOGIC BENCH
 LOOP_LOGIC_SOURCES := rtl/loop_filter.sv rtl/sigma_delta.sv tests/rtl/tb_loop_logic.sv
 
-build/rtl/tb_loop_logic.vvp: $(LOOP_LOGIC_SOURCES)
+build/rtl/tb_loop_logic.vvp: $(LOOP_LOGIC_SOURCES) tests/rtl/check.svh
 	mkdir -p build/rtl
-	iverilog -g2012 -Wall -Wno-timescale -o $@ $(LOOP_LOGIC_SOURCES)
+	iverilog -g2012 -Wall -Wno-timescale -I tests/rtl -o $@ $(LOOP_LOGIC_SOURCES)
 
 .PHONY: test-loop-logic
 test-loop-logic: build/rtl/tb_loop_logic.vvp
@@ -16,9 +16,9 @@ test-loop-logic: build/rtl/tb_loop_logic.vvp
 RTL_SOURCES := $(wildcard rtl/*.sv)
 RTL_UNITS := tdc_norm lock_detect ref_monitor seq band_hop
 
-build/rtl/tb_%.vvp: tests/rtl/tb_%.sv $(RTL_SOURCES)
+build/rtl/tb_%.vvp: tests/rtl/tb_%.sv tests/rtl/check.svh $(RTL_SOURCES)
 	mkdir -p build/rtl
-	iverilog -g2012 -Wall -Wno-timescale -s tb_$* -o $@ $(RTL_SOURCES) $<
+	iverilog -g2012 -Wall -Wno-timescale -I tests/rtl -s tb_$* -o $@ $(RTL_SOURCES) $<
 
 .PHONY: test-rtl-units
 test-rtl-units: $(RTL_UNITS:%=build/rtl/tb_%.vvp)

@@ -14,15 +14,7 @@ module tb_band_hop;
 
   always #10 clk = ~clk;
 
-  int passed = 0, failed = 0;
-
-  task automatic check(input bit ok, input string what);
-    if (ok) passed++;
-    else begin
-      failed++;
-      $display("FAIL %0t %s", $time, what);
-    end
-  endtask
+  `include "check.svh"
 
   // LOOP STAND-IN
   // The loop applies each change of band at the edge after the request: band and level move together

@@ -145,15 +145,7 @@ module tb_ctrl_loop;
   endfunction
 
   // CHECKS
-  int passed = 0, failed = 0;
-
-  task automatic check(input bit ok, input string what);
-    if (ok) passed++;
-    else begin
-      failed++;
-      $display("FAIL %0t %s", $time, what);
-    end
-  endtask
+  `include "check.svh"
 
   function automatic int state_now();
     return dut.sequencer.state;

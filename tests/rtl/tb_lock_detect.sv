@@ -11,15 +11,7 @@ module tb_lock_detect;
 
   always #10 clk = ~clk;
 
-  int passed = 0, failed = 0;
-
-  task automatic check(input bit ok, input string what);
-    if (ok) passed++;
-    else begin
-      failed++;
-      $display("FAIL %0t %s", $time, what);
-    end
-  endtask
+  `include "check.svh"
 
   // WINDOW MODEL
   // A 32-cycle window that starts again at every restart, as freq_counter does.

@@ -25,15 +25,9 @@ module tb_loop_logic;
 
   always #10 clk = ~clk;
 
-  int passed = 0, failed = 0, unknown = 0;
+  `include "check.svh"
 
-  task automatic check(input bit ok, input string what);
-    if (ok) passed++;
-    else begin
-      failed++;
-      $display("FAIL %0t %s", $time, what);
-    end
-  endtask
+  int unknown = 0;
 
   // UNKNOWN OUTPUTS AFTER RESET
   always @(negedge clk)

@@ -19,15 +19,7 @@ module tb_ref_monitor;
     if (ref_run || ref_clk) ref_clk = ~ref_clk;
   end
 
-  int passed = 0, failed = 0;
-
-  task automatic check(input bit ok, input string what);
-    if (ok) passed++;
-    else begin
-      failed++;
-      $display("FAIL %0t %s", $time, what);
-    end
-  endtask
+  `include "check.svh"
 
   // Counts of the next windows, smallest and largest.
   task automatic counts(input int windows, output int low, output int high);

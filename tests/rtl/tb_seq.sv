@@ -20,15 +20,7 @@ module tb_seq;
   localparam int RESET = 0, BIAS = 1, BAND = 2, TDCCAL = 3, ACQUIRE = 4, TRACK = 5, LOCKED = 6, HOLD = 7,
                  RELOCK = 8, FAIL = 9;
 
-  int passed = 0, failed = 0;
-
-  task automatic check(input bit ok, input string what);
-    if (ok) passed++;
-    else begin
-      failed++;
-      $display("FAIL %0t %s", $time, what);
-    end
-  endtask
+  `include "check.svh"
 
   // CALIBRATION STAND-INS
   // Each block answers its start pulse a few cycles later, and the span and gain steps fail on request.

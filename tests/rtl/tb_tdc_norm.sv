@@ -27,15 +27,7 @@ module tb_tdc_norm;
 
   always #10 clk = ~clk;
 
-  int passed = 0, failed = 0;
-
-  task automatic check(input bit ok, input string what);
-    if (ok) passed++;
-    else begin
-      failed++;
-      $display("FAIL %0t %s", $time, what);
-    end
-  endtask
+  `include "check.svh"
 
   // WORD SOURCES
   // A ramp case is a list of codes, pol in bit 5, fed in turn one a cycle. The gain case is a phase
