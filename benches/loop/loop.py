@@ -3,7 +3,6 @@ import fcntl
 import resource
 import subprocess
 import sys
-import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -11,8 +10,7 @@ import numpy as np
 
 import agreement
 import measure
-from simulation import (LOAD_SUBCIRCUITS, Environment, SimulationError, fill, load_lines, parent_includes,
-                        run_counted)
+from simulation import LOAD_SUBCIRCUITS, CommandBench, SimulationError, fill, load_lines, run_counted
 
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
@@ -59,27 +57,7 @@ def figure(name, value):
 
 # RUNS
 
-class Bench:
-    def __init__(self):
-        self.environment = Environment.read()
-        self.work = self.environment.work
-        self.header = self.environment.header
-        self.netlist = self.environment.netlist
-        self.vdd = self.environment.vdd
-        self.temperature = self.environment.temperature
-        self.cpu = {}
-        self.included = {}
-        self.lock = threading.Lock()
-
-    def parents(self, names):
-        # Fits run in parallel threads, so the kit cell file of each set of parents is written once.
-        with self.lock:
-            key = tuple(names)
-            if key not in self.included:
-                self.included[key] = parent_includes(self.netlist, names,
-                                                     self.work / ("kit_cells_" + "_".join(names) + ".spice"))
-            return self.included[key]
-
+class Bench(CommandBench):
     def folder(self, name):
         return self.environment.folder(name)
 
@@ -88,8 +66,7 @@ class Bench:
         (folder / "deck.sp").write_text(fill((HERE / template).read_text(), fields, template))
         with open(folder / "ngspice.log", "w") as log:
             returncode, cpu = run_counted(["ngspice", "-b", "deck.sp"], folder, log)
-        with self.lock:
-            self.cpu[part] = self.cpu.get(part, 0.0) + cpu
+        self.count(part, cpu)
         problems = measure.simulation_problems((folder / "ngspice.log").read_text(errors="replace"))
         if returncode != 0 or problems:
             raise SimulationError(f"ngspice failed in {folder}: {problems[:3]}")
@@ -272,7 +249,7 @@ def model_agreement(bench, band, fine, fit, div8_delay, records):
     with open(BUILD_LOCK, "w") as lock, open(folder / "build.log", "w") as log:
         fcntl.flock(lock, fcntl.LOCK_EX)
         returncode, cpu = run_counted(["make", "-f", "model/model.mk", str(MODEL.relative_to(ROOT))], ROOT, log)
-    bench.cpu["model"] = cpu
+    bench.count("model", cpu)
     if returncode != 0 or not MODEL.is_file():
         raise SimulationError(f"the model's build failed, see {folder / 'build.log'}")
 

@@ -2,6 +2,7 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -80,6 +81,36 @@ class Environment:
         text = init.read_text() if init.is_file() else SPICE_INIT
         (folder / ".spiceinit").write_text(text + init_extra)
         return folder
+
+
+class CommandBench:
+    """Environment, run folders, kit-cell includes and CPU counts of a command bench. Runs go side by
+    side in threads, so the shared tables take a lock."""
+
+    def __init__(self, subfolder=""):
+        self.environment = Environment.read()
+        self.work = self.environment.work
+        self.header = self.environment.header
+        self.netlist = self.environment.netlist
+        self.vdd = self.environment.vdd
+        self.temperature = self.environment.temperature
+        self.corner = self.environment.corner
+        self.subfolder = subfolder
+        self.cpu = {}
+        self.included = {}
+        self.lock = threading.Lock()
+
+    def parents(self, names):
+        with self.lock:
+            key = tuple(names)
+            if key not in self.included:
+                cells = self.work / self.subfolder / ("kit_cells_" + "_".join(names) + ".spice")
+                self.included[key] = parent_includes(self.netlist, names, cells)
+            return self.included[key]
+
+    def count(self, part, cpu):
+        with self.lock:
+            self.cpu[part] = self.cpu.get(part, 0.0) + cpu
 
 
 # DECKS

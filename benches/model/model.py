@@ -5,7 +5,6 @@ import re
 import resource
 import subprocess
 import sys
-import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -18,8 +17,7 @@ sys.path.insert(0, str(ROOT / "benches" / "pn"))
 import measure  # noqa: E402
 import measurements  # noqa: E402
 import phase_noise  # noqa: E402
-from simulation import (LOAD_SUBCIRCUITS, Environment, SimulationError, fill, parent_includes,  # noqa: E402
-                        run_counted)
+from simulation import LOAD_SUBCIRCUITS, CommandBench, SimulationError, fill, run_counted  # noqa: E402
 
 MODEL = ROOT / "build" / "model" / "wicta_model"
 BUILD_LOCK = ROOT / "build" / "model.lock"
@@ -85,29 +83,12 @@ cwire_clk_outb clk_outb 0 1f
 
 # RUNS
 
-class Bench:
+class Bench(CommandBench):
     def __init__(self):
-        self.environment = Environment.read()
-        self.work = self.environment.work
-        self.header = self.environment.header
-        self.netlist = self.environment.netlist
-        self.vdd = self.environment.vdd
-        self.temperature = self.environment.temperature
-        self.corner = self.environment.corner
-        self.cpu = {}
-        self.lock = threading.Lock()
-        self.included = {}
+        super().__init__("model")
 
     def folder(self, name):
         return self.environment.folder("model", name, init_extra="set norefvalue\n")
-
-    def parents(self, names):
-        with self.lock:
-            key = tuple(names)
-            if key not in self.included:
-                self.included[key] = parent_includes(
-                    self.netlist, names, self.work / "model" / ("kit_cells_" + "_".join(names) + ".spice"))
-            return self.included[key]
 
     def run(self, folder, template, fields, part, stopped_by=None):
         fields = {"HEADER": self.header, "NETLIST": self.netlist, "STEP": f"{MAX_STEP:g}", **fields}
@@ -120,10 +101,6 @@ class Bench:
         if returncode != 0 or problems:
             raise SimulationError(f"ngspice failed in {folder}: {problems[:3]}")
         return log
-
-    def count(self, part, cpu):
-        with self.lock:
-            self.cpu[part] = self.cpu.get(part, 0.0) + cpu
 
     def waveforms(self, folder, file, names, stop=None):
         try:
