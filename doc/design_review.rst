@@ -78,7 +78,10 @@ signoff/pending under its own key until the run exists.
      - moderate
      - Spans outside 16 to 25 codes go to FAIL, and the retiming margin is 2 ns.
      - tdc bench conv_ns at every corner; logic bench cases span_15_codes_fails_r8 and
-       span_26_codes_fails_r8 (FAIL with the span reason), and 16 and 25 codes accepted.
+       span_26_codes_fails_r8 (FAIL with the span reason), and 16 and 25 codes accepted. The planted
+       fault recharge_finger_short about doubles the stretcher's recharge current, and the tdc bench
+       catches it in step_ps (schematic, 29.9, 28.6 and 31.8 ps at tt, ss and ff in a faults run of the
+       sign-off on the commit that adds it).
    * - R9
      - The CPU budget left out the drawn block, the build and the faults.
      - serious for CI
@@ -134,7 +137,10 @@ signoff/pending under its own key until the run exists.
        error.
      - Model bench bw_locked_khz, slew_ps against walk_ps, jitter_ps and the limit cycle at every
        corner. Loop bench held_cycles (lock_corners) and agree_pct at every corner, the model's step
-       response on the loop bench's own fits beside the settling run.
+       response on the loop bench's own fits beside the settling run. The planted fault
+       tail_precharge_left_on leaves the tail gate filter bypassed, so the random walk reaches the slew
+       at ff and the model bench catches it in jitter_ps (model, 2.82 ps at ff in a faults run of the
+       sign-off on the commit that adds it).
    * - R15
      - The extracted stretcher and comparator are used only in the tdc bench, so charge left on C_s from
        one conversion to the next could disturb the loop unseen.

@@ -185,3 +185,12 @@ Each entry is a first-cut attempt that missed, with its cause and the fix now in
   by the bit that changed, and agrees with 20 ns holds within 0.55 LSB.
 - **Stop level above the crossing at ff.** A fixed 0.9 V stop on the TDC's done lay below vdd/2 at 1.89 V.
   The stop is now 0.7 vdd.
+
+## Planted faults
+
+- **Model fault absorbed by the loop.** A tail filter resistor drawn too short raised the ff phase noise
+  to -107.6 and -102.9 dBc/Hz on the pn bench, but the model's jitter stayed at 1.05 and 1.86 ps, because
+  the locked loop of about 3.4 MHz takes out most oscillator noise. Slips of fine gain, TDC step, TDC
+  offset and divider delay were either calibrated away or stopped the sequencer in FAIL, which crashes the
+  model bench rather than failing a row. The model fault is now a precharge enable built with a buffer,
+  which leaves the replica on the tail gate; it is caught at ff only (2.82 ps against 2.5).
