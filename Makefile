@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/wicta.toml
 
-.PHONY: all build lock unit signoff test clean
+.PHONY: all build lock unit signoff test datasheet clean
 
 all: build
 
@@ -31,6 +31,10 @@ signoff: build
 	$(SIGNOFF) run $(CONFIG)
 
 test: unit signoff
+
+# The datasheet and the README's results from the figures of the last signoff run.
+datasheet:
+	$(PYTHON) tools/datasheet/fill.py build/signoff/wicta
 
 clean:
 	rm -rf build

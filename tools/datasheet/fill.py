@@ -1,0 +1,80 @@
+import argparse
+import json
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+HERE = Path(__file__).resolve().parent
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+FIELD = re.compile(r"\{(\w+)\.(\w+)\.(\w+):([^}]*)\}")
+GENERATED = "<!-- Written by tools/datasheet/fill.py from {template} and the figures of a signoff run. -->\n"
+
+
+def figures(run):
+    """Every 'name = number' that a bench printed, by bench and corner."""
+    found = defaultdict(dict)
+    for log in sorted(run.glob("spec/*/*/command.log")) + sorted(run.glob("spec/*/*/run.log")):
+        bench, corner = log.parts[-3], log.parts[-2]
+        for line in log.read_text(errors="replace").splitlines():
+            match = FIGURE.match(line)
+            if match:
+                found[bench, corner][match.group(1)] = float(match.group(2))
+    return found
+
+
+def band_steps(values):
+    names = sorted((name for name in values if name.startswith("step_lsb_band")), key=lambda name: int(name[13:]))
+    return ", ".join(f"{values[name]:.1f}" for name in names)
+
+
+def faults(run):
+    report = json.loads((run / "report.json").read_text())
+    items = report["checks"].get("faults", {}).get("items", [])
+    return "\n".join(f"| {item['name']} | {item['status']} | {item['text']} |" for item in items)
+
+
+def fill(template, run):
+    values = figures(run)
+    text = template
+    for corner in ("tt", "ss", "ff"):
+        text = text.replace(f"{{osc_steps_{corner}}}", band_steps(values["osc", corner]))
+    text = text.replace("{faults}", faults(run))
+    missing = []
+
+    def value(match):
+        bench, corner, name, form = match.groups()
+        try:
+            return format(values[bench, corner][name], form)
+        except KeyError:
+            missing.append(match.group(0))
+            return match.group(0)
+
+    text = FIELD.sub(value, text)
+    if missing:
+        raise SystemExit(f"figures missing from {run}: {', '.join(missing)}")
+    return text
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Datasheet and README results from a signoff run folder")
+    parser.add_argument("run", type=Path, help="build/signoff/wicta of a finished signoff run")
+    arguments = parser.parse_args()
+    run = arguments.run.resolve()
+    if not (run / "report.json").is_file():
+        raise SystemExit(f"{run} holds no report.json")
+
+    datasheet = fill((HERE / "datasheet.md.in").read_text(), run)
+    (ROOT / "doc" / "datasheet.md").write_text(datasheet + "\n" + GENERATED.format(
+        template="tools/datasheet/datasheet.md.in"))
+
+    results = fill((HERE / "results.md.in").read_text(), run)
+    results = results.replace("\n\n", "\n\n" + GENERATED.format(template="tools/datasheet/results.md.in"), 1)
+    readme = (ROOT / "README.md").read_text()
+    start, end = readme.index("## Results"), readme.index("## Commands")
+    (ROOT / "README.md").write_text(readme[:start] + results + readme[end:])
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -32,6 +32,7 @@ row and part that is still open stands in signoff/pending with its reason.
 
 ## Results
 
+<!-- Written by tools/datasheet/fill.py from tools/datasheet/results.md.in and the figures of a signoff run. -->
 Figures at the typical corner (tt, 1.8 V, 27 C) from `signoff run signoff/wicta.toml` in `.ci/run` on a
 clean clone of the commit that adds them. doc/datasheet.md has every corner. "Schematic" means transistor
 netlists with junction areas and estimated wire loads, "behavioural" a block replaced by a model fitted to

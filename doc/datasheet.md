@@ -157,3 +157,5 @@ passes one TDC step while lock stays high, which stands in signoff/pending.
 From the logic bench (Verilated controller in the loop model, typical parameters in tests/cases) and
 its Icarus reset test: 31 cases, 0 failures, 0 unknown outputs after reset. The register map
 and ports are in doc/registers.md.
+
+<!-- Written by tools/datasheet/fill.py from tools/datasheet/datasheet.md.in and the figures of a signoff run. -->
