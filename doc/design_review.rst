@@ -117,11 +117,15 @@ signoff/pending under its own key until the run exists.
      - The tank moves -27 MHz from -40 to 125 C at tt, while the fine range is 21.9 MHz at ff. With
        8 MHz left by band search, a loop locked cold at ff loses lock after about 20 C of heating.
      - serious
-     - An eighth fine bit, and the band hop: in TRACK and LOCKED the band steps towards the middle when
-       the integral leaves 128 +- (S/2 + 16) for 64 cycles, with the integral moved by S on the same edge.
-     - Model bench drift case at every corner, the measured drift ramped over 1 ms and back; logic bench
-       case drift_ramp_r13. With the band step right, lock holds within one TDC step. With a 3 LSB step
-       error the hop transient passes one step while lock stays high (open, signoff/pending).
+     - An eighth fine bit, and the band hop: in TRACK and LOCKED, when the integral leaves 128 +- (S/2 +
+       16) for 64 cycles, the banks move to the band towards the middle over 512 reference cycles. A
+       first-order sigma-delta with a ramped input picks the band of each edge, and the integral moves
+       by S at every change of band, so an error in S reaches the loop as a slow frequency ramp.
+     - Model bench drift case at every corner (rows drift_hold, drift_hold_step_high and
+       drift_hold_step_low), the measured drift ramped over 1 ms and back with the band steps right and
+       3 LSB too large and too small; logic bench case drift_ramp_r13; model unit case
+       ClosedLoop.DriftHoldsWithBandStepError; Icarus unit bench tb_band_hop. Lock holds and the phase
+       stays within one TDC step in all nine corner runs (model).
    * - R14
      - On a code boundary the detector's small-signal slope is set by noise, 4 to 5 times that of a linear
        detector, so the locked loop behaves as a 2 MHz loop.
@@ -156,15 +160,16 @@ signoff/pending under its own key until the run exists.
      - S is measured at both neighbour bands in TDCCAL with the curvature correction, each hop learns its
        step from the settled integral, and the acquisition gear runs at least 64 cycles after a hop.
      - Model bench drift case with the band steps right and 3 LSB off at every corner. Lock stays high
-       in every run. With the 3 LSB error the phase passes one TDC step (open).
+       and the phase stays within one TDC step, because the spread hop turns the step error into a
+       frequency ramp that the integral follows.
    * - R17
      - Heating takes two hops at tt and three at ff in one direction, across transitions never measured,
        where a 1 % error in the largest coarse bit is 15 to 18 LSB.
      - serious
      - A transition never taken before runs with the long acquisition window, and S is learned after
        each hop. The osc bench prints every adjacent band step near 1.6 GHz in fine LSBs.
-     - Model bench drift ramp at each corner with the band table measured at that corner; osc bench step
-       list.
+     - Model bench drift ramp at each corner with the band table measured at that corner, which takes
+       steps never measured through two to three hops each way; osc bench step list.
    * - R18
      - Hop thresholds fixed at the middle half need more than 50 % band overlap, so at 37.5 % overlap the
        loop hops back and forth.
@@ -175,9 +180,12 @@ signoff/pending under its own key until the run exists.
      - The coarse word stepped one edge ahead of the fine word that passed the sigma-delta, leaving the
        oscillator a band off for 20 ns, a phase step of up to 170 ps.
      - serious
-     - Both words reach the banks from one register on one edge, after the sigma-delta.
-     - Logic bench case hop_coarse_and_fine_same_edge_r19, and the planted fault coarse_word_late, which
-       delays the coarse word by one edge and is caught by the logic bench.
+     - Both words reach the banks from one register on one edge, after the sigma-delta. With the spread
+       hop this holds at every change of band.
+     - Logic bench case hop_coarse_and_fine_same_edge_r19 (every change of band in the first 20 edges
+       moves the fine word by the step on the same edge), the Icarus control case drift (no split change
+       in 1020 changes of band), and the planted fault coarse_word_late, which delays the coarse word by
+       one edge and is caught by the logic bench.
    * - R20
      - The neighbour-step runs pushed the cold lock past 15 us, and band search could leave the integral
        outside the hop window at ff, so a hop fired just after lock.
