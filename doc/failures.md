@@ -185,6 +185,15 @@ Each entry is a first-cut attempt that missed, with its cause and the fix now in
   by the bit that changed, and agrees with 20 ns holds within 0.55 LSB.
 - **Stop level above the crossing at ff.** A fixed 0.9 V stop on the TDC's done lay below vdd/2 at 1.89 V.
   The stop is now 0.7 vdd.
+- **Hop transient with a band-step error.** A hop moved the banks on one edge, so a 3 LSB error in the
+  step became a frequency step that the two cycles of loop latency turned into 20 to 37 ps of phase error
+  while lock stayed high. The hop is now spread over 512 cycles by a sigma-delta with a ramped input, and
+  the phase stays within 10.6 ps at every corner in the model.
+- **Short spreads.** Spreads of 64 and 128 cycles left too much lag behind the frequency ramp (up to
+  20.6 ps at ss with -3 LSB), and 256 cycles failed at 5 LSB. 512 cycles hold 3 and 5 LSB over eight seeds.
+- **Coarse dither held for two edges.** Holding each band for two edges doubled the dither left in the
+  phase, and a 3 LSB error passed one TDC step in 2 of 8 seeds at ss. The band is chosen afresh at every
+  edge.
 
 ## Planted faults
 
