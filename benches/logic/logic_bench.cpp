@@ -233,6 +233,7 @@ void calibration_offset(Check& check, const Parameters& parameters, double offse
   check.expect(!std::isnan(lock_within(run, 30e-6)), "no lock within 30 us");
 }
 
+// The steps put the top code of the half period at least half a step wide, so that the ramp sees it.
 void span_case(Check& check, const Parameters& typical, double step_ps, int expected_span, bool accepted) {
   Parameters parameters = typical;
   parameters.tdc_step_s = step_ps * 1e-12;
@@ -711,9 +712,9 @@ int main(int argc, char** argv) {
       {"calibration_offset_12p5mhz_r2", [](Check& c, const Parameters& p) { calibration_offset(c, p, 12.5e6); }},
       {"calibration_offset_25mhz_r2", [](Check& c, const Parameters& p) { calibration_offset(c, p, 25e6); }},
       {"span_15_codes_fails_r8", [](Check& c, const Parameters& p) { span_case(c, p, 22.0, 15, false); }},
-      {"span_26_codes_fails_r8", [](Check& c, const Parameters& p) { span_case(c, p, 12.5, 26, false); }},
+      {"span_26_codes_fails_r8", [](Check& c, const Parameters& p) { span_case(c, p, 12.2, 26, false); }},
       {"span_16_codes_accepted_r8", [](Check& c, const Parameters& p) { span_case(c, p, 20.5, 16, true); }},
-      {"span_25_codes_accepted_r8", [](Check& c, const Parameters& p) { span_case(c, p, 13.0, 25, true); }},
+      {"span_25_codes_accepted_r8", [](Check& c, const Parameters& p) { span_case(c, p, 12.65, 25, true); }},
       {"target_30mhz_above_every_band", [](Check& c, const Parameters& p) { outside_every_band(c, p, 30e6); }},
       {"target_30mhz_below_every_band", [](Check& c, const Parameters& p) { outside_every_band(c, p, -30e6); }},
       {"target_60mhz_above_every_band", [](Check& c, const Parameters& p) { outside_every_band(c, p, 60e6); }},

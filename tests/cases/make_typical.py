@@ -7,7 +7,7 @@ F_BAND13_FINE128_GHZ = 1.5996  # band 13 at mid-scale, the band that holds 1.6 G
 F_BAND31_FINE255_GHZ = 1.427   # lowest frequency, every bank bit on (a check of the fit only)
 FINE_GAIN_KHZ = -120.9         # loop bench fit at band 13
 TDC_STEP_PS = 15.88
-TDC_OFFSET_PS = 7.2
+TDC_BENCH_OFFSET_PS = 7.2     # where the tdc bench's straight line through the codes meets code 0
 TDC_CONVERSION_NS = 15.00      # worst conversion time from the reference edge
 TDC_CAPTURE_NS = 1.0           # retiming capture after the comparator trip
 DRIFT_MHZ = -27.0              # band 13, fine 128, -40 to 125 C
@@ -62,7 +62,7 @@ def text():
         "",
         "# TDC",
         f"tdc_step_ps = {TDC_STEP_PS:g}  # tdc bench",
-        f"tdc_offset_ps = {TDC_OFFSET_PS:g}  # tdc bench",
+        f"tdc_offset_ps = {TDC_STEP_PS / 2 - TDC_BENCH_OFFSET_PS:g}  # tdc bench, as a floor quantiser's offset",
         "tdc_polarity_offset_ps = 0  # placeholder: the tdc bench does not print it yet",
         "# Placeholder: an ideal counter. The tdc bench prints only the largest carry error (0.61 LSB).",
         "tdc_carry_error_lsb = " + " ".join(["0"] * 31),
