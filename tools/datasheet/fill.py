@@ -70,7 +70,8 @@ def main():
         template="tools/datasheet/datasheet.md.in"))
 
     results = fill((HERE / "results.md.in").read_text(), run)
-    results = results.replace("\n\n", "\n\n" + GENERATED.format(template="tools/datasheet/results.md.in"), 1)
+    heading, rest = results.split("\n", 1)
+    results = heading + "\n\n" + GENERATED.format(template="tools/datasheet/results.md.in") + rest.lstrip("\n")
     readme = (ROOT / "README.md").read_text()
     start, end = readme.index("## Results"), readme.index("## Commands")
     (ROOT / "README.md").write_text(readme[:start] + results + readme[end:])
