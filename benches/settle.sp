@@ -10,8 +10,11 @@ vdd vdd 0 {vdd}
 * Three copies of the oscillator start alike. At 25 ns A steps from band 16 to band 15, which turns the
 * 16 units of coarse bit 4 off, and B steps from fine word 128 to 127, which turns the 64 units of fine
 * bit 7 off. Each is the largest off-going charge of its bank, and the nodes that turn off start from
-* ground. C keeps its code. The core's own bias settles for about a microsecond after start-up and moves
-* the frequency by more than a fine LSB at tt, so every drift is taken against C, which cancels it.
+* ground. C keeps its code. The onset of the oscillation pulls the tail gate 0.6 to 0.9 mV below vbp, and
+* the 3.2 us gate filter then moves the frequency by up to about one fine LSB at ff over the 400 ns, so
+* every drift is taken against C, which cancels it. Starting the gates at their level after the onset
+* does not make C unnecessary, because they then settle further below vbp and still move the frequency
+* by 13 to 15 kHz at tt and ff.
 * Band 16 lies between 1.46 and 1.67 GHz at every corner. Each bit has its own 1 kOhm, and edges are 20 ps.
 vhigh high 0 {vdd}
 vlow low 0 0
@@ -108,6 +111,7 @@ rf7_c high f7_c 1k
 
 .control
 set noaskquit
+save v(tp_a) v(tn_a) v(tp_b) v(tn_b) v(tp_c) v(tn_c)
 let tchange = 25n
 let tstop = tchange + 400n
 tran 12.5p $&tstop 0 12.5p

@@ -111,6 +111,8 @@ while k < npt
   alterparam tref = $&tr
   reset
   stop when v(xtdc.done) > 0.9
+  * A 25 ps step moved one of the 14 codes at tt and read the step 0.4 ps short, while 6.25 ps gave
+  * the same codes as 12.5 ps.
   tran 10p 22n 0 12.5p
 
   * word

@@ -27,6 +27,7 @@ rckb ckb_s ckb 200
 * so that the tank and the TDC are integrated as they are there.
 set xtrtol=7
 save v(ref) v(ck)
+* The TDC needs the tank's 12.5 ps step too. At 25 ps, 13 of the 48 codes of the typical run changed.
 tran @STEP@ @STOP@ 0 @STEP@
 wrdata pins.txt v(ref) v(ck)
 .endc
