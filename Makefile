@@ -25,7 +25,7 @@ lock: build
 
 # TESTS
 unit: build test-loop-logic test-rtl-units test-rtl-reset test-rtl-control lint-rtl sizing-test model-test
-	$(PYTHON) -m pytest -q tests/loop tests/pn tests/model_bench
+	$(PYTHON) -m pytest -q tests/loop tests/pn tests/model_bench tests/settle
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG)

@@ -86,7 +86,7 @@ below install the Python packages in requirements.txt on a fresh machine before 
 | analog/ | One SPICE subcircuit a block. Parents (dco, divider, tdc, tdc_interp, wicta_pll) only instantiate leaves. |
 | rtl/ | the controller, one module a file, with wicta_ctrl at the top (doc/registers.md) |
 | model/ | the event-driven C++ loop model around the Verilated controller, and its unit tests |
-| benches/ | osc, tdc and settle decks; the loop, pn, model and logic command benches; the divider deck |
+| benches/ | osc and tdc decks; the loop, pn, model, logic and settle command benches; the divider deck |
 | signoff/ | the configuration, the locked limits and the list of open items |
 | tools/sizing/ | gm/ID and delay tables and their generator |
 | doc/ | design review, design failures, datasheet and plots |
