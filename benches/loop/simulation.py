@@ -100,12 +100,12 @@ class CommandBench:
         self.included = {}
         self.lock = threading.Lock()
 
-    def parents(self, names):
+    def parents(self, names, bench_text=""):
         with self.lock:
-            key = tuple(names)
+            key = (tuple(names), bench_text)
             if key not in self.included:
                 cells = self.work / self.subfolder / ("kit_cells_" + "_".join(names) + ".spice")
-                self.included[key] = parent_includes(self.netlist, names, cells)
+                self.included[key] = parent_includes(self.netlist, names, cells, bench_text)
             return self.included[key]
 
     def count(self, part, cpu):
@@ -124,16 +124,16 @@ def fill(text, fields, name):
     return text
 
 
-def parent_includes(netlist, names, cells_path):
+def parent_includes(netlist, names, cells_path, bench_text=""):
     """Include lines for the parents of the listed leaves. A parent that the netlist already holds (a
     drawn block) is left to the netlist. The netlist holds the kit cells of the leaves only, so kit cells
-    placed in a parent are copied from the kit's library into cells_path."""
+    placed in a parent or in the bench's own text are copied from the kit's library into cells_path."""
     defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text())}
     paths = [ROOT / "analog" / f"{name}.sp" for name in names if name.lower() not in defined]
     for path in paths:
         if not path.is_file():
             raise SimulationError(f"{path} does not exist")
-    text = "".join(path.read_text() for path in paths)
+    text = "".join(path.read_text() for path in paths) + bench_text
     wanted = sorted({cell.lower() for cell in re.findall(r"sky130_fd_sc_hd__\w+", text)} - defined)
     lines = [f".include {path}" for path in paths]
     if wanted:

@@ -195,6 +195,25 @@ Each entry is a first-cut attempt that missed, with its cause and the fix now in
   phase, and a 3 LSB error passed one TDC step in 2 of 8 seeds at ss. The band is chosen afresh at every
   edge.
 
+## CI time
+
+The loop bench must take at most 25 CPU minutes a corner and CI at most 40 minutes of wall time on 8
+cores. CPU times measured here run higher on a loaded machine (the tdc bench at tt took 171.5 s alone and
+294 s in CI).
+
+- **Attempt 1: solver and run plan.** KLU, a tank start by a current pulse, xtrtol set back to 7, the fits
+  in parallel threads and a settling run of 44 cycles after a 6 ns start brought the loop bench from 48 to
+  56 CPU minutes a corner to 39 to 42 (2322 to 2544 s in CI), but with the model, pn and settle benches
+  added CI took 3808 s of wall time.
+- **Attempt 2: a 25 ps step in the TDC-only runs.** The settling run has no tank, so its step was raised to
+  25 ps (910 CPU s against 1533 at tt). 13 of its 48 codes changed, and 1 of the tdc bench's 14 codes,
+  while 6.25 ps gave the same codes as 12.5 ps, so the TDC is not converged at 25 ps and both keep 12.5 ps.
+  The settling run is 64 % of the loop bench's CPU, and 88 % of its time is in ngspice's device loading.
+- **Attempt 3: the settle bench.** A start with the tail gates at their level after the onset, to drop the
+  held copy, still drifted 13 to 15 kHz at tt and ff, because the gate settles below vbp under oscillation.
+  The copy stays. Keeping only the tank nodes saved 7 % of CPU, and the three copies now run side by side
+  as separate runs, which cuts the bench's wall time to about a third.
+
 ## Planted faults
 
 - **Model fault absorbed by the loop.** A tail filter resistor drawn too short raised the ff phase noise
