@@ -194,6 +194,13 @@ Each entry is a first-cut attempt that missed, with its cause and the fix now in
 - **Coarse dither held for two edges.** Holding each band for two edges doubled the dither left in the
   phase, and a 3 LSB error passed one TDC step in 2 of 8 seeds at ss. The band is chosen afresh at every
   edge.
+- **Phase kick of a band change.** A transistor run of the band change that the hop makes (band 12 at
+  fine 128 to band 11 at fine 214 and back, against copies held at each code) gave -8.5 ps going down and
+  +25.5 ps going up at tt, beyond one TDC step. Coarse bit 2's inv_2 drove four units of switch gate and
+  switched 0.5 to 1 ns after bits 0 and 1. Both drivers of a bit now scale with its weight, and the kick
+  is +4.3 and +3.7 ps at tt, +2.5 and +2.1 at ss and +7.6 and +4.9 at ff. The rest is an amplitude dip of
+  about 5 ns after every coarse change, of one sign in both directions. Removing the on-state pull-downs
+  made it worse (+10 ps), and it stays open.
 
 ## CI time
 
