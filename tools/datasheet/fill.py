@@ -1,6 +1,7 @@
 import argparse
 import json
 import re
+import subprocess
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -29,15 +30,38 @@ def band_steps(values):
     return ", ".join(f"{values[name]:.1f}" for name in names)
 
 
+def run_commit(run):
+    """Short hash of the commit that the run folder's clone had checked out."""
+    done = subprocess.run(["git", "-C", str(run), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    if done.returncode != 0:
+        raise SystemExit(f"{run} is not inside a clone: {done.stderr.strip()}")
+    return done.stdout.strip()
+
+
+def ci_time(log):
+    """The wall and CPU time that .ci/run printed last."""
+    if log is None:
+        raise SystemExit("the template needs the CI time: give --ci-log")
+    found = re.findall(r"CI time: ([0-9.]+) s wall, ([0-9.]+) s user and ([0-9.]+) s system CPU", log.read_text())
+    if not found:
+        raise SystemExit(f"{log} holds no CI time line")
+    wall, user, system = (float(value) for value in found[-1])
+    return f"{wall:.0f} s ({wall / 60:.1f} minutes) of wall time and {(user + system) / 60:.0f} CPU minutes"
+
+
 def faults(run):
     report = json.loads((run / "report.json").read_text())
     items = report["checks"].get("faults", {}).get("items", [])
-    return "\n".join(f"| {item['name']} | {item['status']} | {item['text']} |" for item in items)
+    return "\n".join(f"| {item['name']} | {'yes' if item['status'] == 'pass' else 'no'} | {item['text']} |"
+                     for item in items)
 
 
-def fill(template, run):
+def fill(template, run, ci_log=None):
     values = figures(run)
     text = template
+    text = text.replace("{run_commit}", run_commit(run))
+    if "{ci_time}" in text:
+        text = text.replace("{ci_time}", ci_time(ci_log))
     for corner in ("tt", "ss", "ff"):
         text = text.replace(f"{{osc_steps_{corner}}}", band_steps(values["osc", corner]))
     text = text.replace("{faults}", faults(run))
@@ -60,16 +84,17 @@ def fill(template, run):
 def main():
     parser = argparse.ArgumentParser(description="Datasheet and README results from a signoff run folder")
     parser.add_argument("run", type=Path, help="build/signoff/wicta of a finished signoff run")
+    parser.add_argument("--ci-log", type=Path, help="output of the .ci/run that made the run")
     arguments = parser.parse_args()
     run = arguments.run.resolve()
     if not (run / "report.json").is_file():
         raise SystemExit(f"{run} holds no report.json")
 
-    datasheet = fill((HERE / "datasheet.md.in").read_text(), run)
+    datasheet = fill((HERE / "datasheet.md.in").read_text(), run, arguments.ci_log)
     (ROOT / "doc" / "datasheet.md").write_text(datasheet + "\n" + GENERATED.format(
         template="tools/datasheet/datasheet.md.in"))
 
-    results = fill((HERE / "results.md.in").read_text(), run)
+    results = fill((HERE / "results.md.in").read_text(), run, arguments.ci_log)
     heading, rest = results.split("\n", 1)
     results = heading + "\n\n" + GENERATED.format(template="tools/datasheet/results.md.in") + rest.lstrip("\n")
     readme = (ROOT / "README.md").read_text()

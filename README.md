@@ -34,7 +34,7 @@ row and part that is still open stands in signoff/pending with its reason.
 
 <!-- Written by tools/datasheet/fill.py from tools/datasheet/results.md.in and the figures of a signoff run. -->
 Figures at the typical corner (tt, 1.8 V, 27 C) from `signoff run signoff/wicta.toml` in `.ci/run` on a
-clean clone of the commit that adds them. doc/datasheet.md has every corner. "Schematic" means transistor
+clean clone of commit d89c2e4. doc/datasheet.md has every corner. "Schematic" means transistor
 netlists with junction areas and estimated wire loads, "behavioural" a block replaced by a model fitted to
 its bench in the same run, and "model" the loop model around the Verilated controller on parameters that
 the model bench measures on the schematic at the same corner. Jitter and phase noise are estimates from
@@ -45,23 +45,27 @@ simulated sensitivities and device noise.
 | Lowest oscillator frequency (GHz) | at most 1.56 | 1.424 | osc bench | schematic |
 | Highest oscillator frequency (GHz) | at least 1.64 | 1.750 | osc bench | schematic |
 | Least coarse band overlap (% of fine range) | at least 20 | 64.9 | osc bench | schematic |
-| Fine-bank gain (kHz a LSB) | | 115.5 | osc bench | schematic |
-| Frequency change from 20 to 400 ns after a code change (LSB) | at most 0.5 | 0.045 | settle bench | schematic |
+| Fine-bank gain (kHz a LSB) | | 115.3 | osc bench | schematic |
+| Frequency change from 20 to 400 ns after a code change (LSB) | at most 0.5 | 0.064 | settle bench | schematic |
 | Phase noise at 1 MHz (dBc/Hz) | at most -110 | -122.8 | pn bench | schematic, estimate |
 | TDC step before normalisation (ps) | 13 to 18 | 15.88 | tdc bench | schematic |
 | Largest code error across the carries (LSB) | | 0.61 | tdc bench | schematic |
 | Reference cycles held in lock at the end of the settling run | at least 32 | 37 | loop bench, settling run | schematic TDC and bias, behavioural oscillator and dividers |
 | Largest count error in ten reference cycles | at most 0 | 0 | loop bench, ten cycles | schematic |
 | Sign of the correction against a preset error | 1 | 1 | loop bench, ten cycles | schematic |
-| Integrated jitter, 10 kHz to 20 MHz (ps rms) | at most 2.5 | 0.79 | model bench | model, estimate |
-| Cold lock from reset, worst of 32 (us) | at most 15 | 12.67 | model bench | model |
-| Relock after a 200-cycle loss, worst of 32 (us) | at most 3 | 2.40 | model bench | model |
-| Bandwidth acquiring / locked | 2 MHz / 500 kHz, stretch | 2.07 MHz / 3352 kHz | model bench | model |
-| Drift ramp -40 to 125 C and back, largest phase error (ps) | one TDC step | 6.5 | model bench | model |
+| Model against the settling run, largest difference of the step responses (% of the step) | at most 20 | 7.6 | loop bench, settling run and model | model and schematic |
+| Integrated jitter, 10 kHz to 20 MHz (ps rms) | at most 2.5 | 0.81 | model bench | model, estimate |
+| Cold lock from reset, worst of 32 (us) | at most 15 | 12.69 | model bench | model |
+| Relock after a 200-cycle loss, worst of 32 (us) | at most 3 | 1.88 | model bench | model |
+| Bandwidth acquiring / locked | 2 MHz / 500 kHz, stretch | 2.08 MHz / 3344 kHz | model bench | model |
+| Drift ramp -40 to 125 C and back, largest phase error (ps) | one TDC step | 9.0 | model bench | model |
+| The same with the band steps 3 LSB too large / too small (ps) | one TDC step | 9.8 / 9.2 | model bench | model |
 | Logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | logic bench | RTL in the model, Icarus |
-| Loop bench CPU time (s) | | 2387 | loop bench | |
+| Loop bench CPU time (s) | | 2425 | loop bench | |
 
-The settling run misses its row at ff (12 held cycles), which stands in signoff/pending with its cause.
+That CI run took 3989 s (66.5 minutes) of wall time and 429 CPU minutes on 8 cores, against the 40 minutes and 25 CPU minutes a
+corner for the loop bench of the Wicta architecture (section Benches and CPU time); both stand in
+signoff/pending.
 
 ![Lock transient of the settling run at tt](doc/plots/lock_transient.png)
 
