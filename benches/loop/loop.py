@@ -2,7 +2,6 @@ import argparse
 import fcntl
 import resource
 import subprocess
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -10,7 +9,7 @@ import numpy as np
 
 import agreement
 import measure
-from simulation import LOAD_SUBCIRCUITS, CommandBench, SimulationError, fill, load_lines, run_counted
+from simulation import LOAD_SUBCIRCUITS, CommandBench, SimulationError, fill, load_lines, run_bench, run_counted
 
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
@@ -393,8 +392,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, ValueError, OSError, subprocess.SubprocessError) as failure:
-        print(f"loop bench failed: {failure}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "loop bench", (SimulationError, ValueError, OSError, subprocess.SubprocessError))

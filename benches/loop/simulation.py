@@ -2,6 +2,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import threading
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -159,3 +160,13 @@ def run_counted(command, folder, log):
     _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
     return process.returncode, usage.ru_utime + usage.ru_stime
+
+
+def run_bench(main, name, errors=(SimulationError, ValueError, OSError)):
+    """Run a command bench's main. A failed simulation or measurement ends it with exit 1, which signoff
+    takes as a run that could not give its figures."""
+    try:
+        main()
+    except errors as failure:
+        print(f"{name} failed: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT / "benches" / "pn"))
 import measure  # noqa: E402
 import measurements  # noqa: E402
 import phase_noise  # noqa: E402
-from simulation import LOAD_SUBCIRCUITS, CommandBench, SimulationError, fill, run_counted  # noqa: E402
+from simulation import LOAD_SUBCIRCUITS, CommandBench, SimulationError, fill, run_bench, run_counted  # noqa: E402
 
 MODEL = ROOT / "build" / "model" / "wicta_model"
 BUILD_LOCK = ROOT / "build" / "model.lock"
@@ -458,8 +458,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, ValueError, OSError) as failure:
-        print(f"model bench failed: {failure}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "model bench")

@@ -4,7 +4,8 @@ import re
 import sys
 
 import phase_noise
-from phase_noise import REFERENCE_PERIOD, REPORT_OFFSET, SimulationError
+from phase_noise import REFERENCE_PERIOD, REPORT_OFFSET
+from simulation import run_bench
 
 
 def figure(name, value):
@@ -65,8 +66,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, ValueError, OSError) as failure:
-        print(f"pn bench failed: {failure}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "pn bench")

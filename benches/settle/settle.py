@@ -7,7 +7,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "loop"))
 import measure  # noqa: E402
-from simulation import CommandBench, SimulationError, fill, run_counted  # noqa: E402
+from simulation import CommandBench, SimulationError, fill, run_bench, run_counted  # noqa: E402
 
 # COPIES
 # Three copies of the oscillator start alike, each in a run of its own. At 25 ns the coarse copy steps
@@ -93,8 +93,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, OSError, ValueError) as failure:
-        print(f"settle bench failed: {failure}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "settle bench")
