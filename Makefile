@@ -32,9 +32,11 @@ signoff: build
 
 test: unit signoff
 
-# The datasheet and the README's results from the figures of the last signoff run.
+# The datasheet and the README's results from the figures of the last signoff run, with the CI time from
+# the output of the .ci/run that made it: make datasheet CI_LOG=ci.log
 datasheet:
-	$(PYTHON) tools/datasheet/fill.py build/signoff/wicta
+	test -n "$(CI_LOG)" || { echo "make datasheet needs CI_LOG, the output of .ci/run"; exit 1; }
+	$(PYTHON) tools/datasheet/fill.py build/signoff/wicta --ci-log $(CI_LOG)
 
 clean:
 	rm -rf build

@@ -1,5 +1,4 @@
 import argparse
-import fcntl
 import resource
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -9,13 +8,12 @@ import numpy as np
 
 import agreement
 import measure
-from simulation import LOAD_SUBCIRCUITS, CommandBench, SimulationError, fill, load_lines, run_bench, run_counted
+from simulation import (LOAD_SUBCIRCUITS, MODEL, CommandBench, SimulationError, build_model, fill, load_lines,
+                        run_bench, run_counted)
 
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
 LOGIC = [HERE / "loop_bench.sv", ROOT / "rtl" / "loop_filter.sv", ROOT / "rtl" / "sigma_delta.sv"]
-MODEL = ROOT / "build" / "model" / "wicta_model"
-BUILD_LOCK = ROOT / "build" / "model.lock"
 
 REFERENCE_PERIOD = 20e-9
 TARGET_FREQUENCY = 1.6e9
@@ -245,12 +243,7 @@ def model_agreement(bench, band, fine, fit, div8_delay, records):
     # run's conversions, from the same phase step. Both phases are taken against that fit's target
     # boundary.
     folder = bench.folder("agreement")
-    with open(BUILD_LOCK, "w") as lock, open(folder / "build.log", "w") as log:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        returncode, cpu = run_counted(["make", "-f", "model/model.mk", str(MODEL.relative_to(ROOT))], ROOT, log)
-    bench.count("model", cpu)
-    if returncode != 0 or not MODEL.is_file():
-        raise SimulationError(f"the model's build failed, see {folder / 'build.log'}")
+    bench.count("model", build_model(folder / "build.log"))
 
     tdc = agreement.fit_tdc(agreement.conversions(records, ALIGN_EDGE))
     step, offset, _ = tdc

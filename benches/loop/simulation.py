@@ -1,3 +1,4 @@
+import fcntl
 import os
 import re
 import shutil
@@ -9,6 +10,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+MODEL = ROOT / "build" / "model" / "wicta_model"
+BUILD_LOCK = ROOT / "build" / "model.lock"
 SPICE_INIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 # LOADS
@@ -170,3 +173,15 @@ def run_bench(main, name, errors=(SimulationError, ValueError, OSError)):
     except errors as failure:
         print(f"{name} failed: {failure}", file=sys.stderr)
         sys.exit(1)
+
+
+def build_model(log_path):
+    """Bring the loop model up to date and return the CPU seconds of its make. Corners run side by side,
+    so one make at a time takes the lock."""
+    BUILD_LOCK.parent.mkdir(parents=True, exist_ok=True)
+    with open(BUILD_LOCK, "w") as lock, open(log_path, "w") as log:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        returncode, cpu = run_counted(["make", "-f", "model/model.mk", str(MODEL.relative_to(ROOT))], ROOT, log)
+    if returncode != 0 or not MODEL.is_file():
+        raise SimulationError(f"the model's build failed, see {log_path}")
+    return cpu

@@ -1,4 +1,3 @@
-import fcntl
 import math
 import os
 import re
@@ -17,10 +16,10 @@ sys.path.insert(0, str(ROOT / "benches" / "pn"))
 import measure  # noqa: E402
 import measurements  # noqa: E402
 import phase_noise  # noqa: E402
-from simulation import LOAD_SUBCIRCUITS, CommandBench, SimulationError, fill, run_bench, run_counted  # noqa: E402
+import simulation  # noqa: E402
+from simulation import (LOAD_SUBCIRCUITS, MODEL, CommandBench, SimulationError, fill, run_bench,  # noqa: E402
+                        run_counted)
 
-MODEL = ROOT / "build" / "model" / "wicta_model"
-BUILD_LOCK = ROOT / "build" / "model.lock"
 
 REFERENCE_FREQUENCY = 50e6
 TARGET_FREQUENCY = 32 * REFERENCE_FREQUENCY
@@ -306,14 +305,7 @@ def parameter_file(bench, blocks):
 # MODEL
 
 def build_model(bench):
-    BUILD_LOCK.parent.mkdir(parents=True, exist_ok=True)
-    with open(BUILD_LOCK, "w") as lock, open(bench.work / "model" / "build.log", "w") as log:
-        # Corners run side by side, so one make at a time brings the model up to date.
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        returncode, cpu = run_counted(["make", "-f", "model/model.mk", str(MODEL.relative_to(ROOT))], ROOT, log)
-    bench.count("build", cpu)
-    if returncode != 0 or not MODEL.is_file():
-        raise SimulationError(f"the model's build failed, see {bench.work / 'model' / 'build.log'}")
+    bench.count("build", simulation.build_model(bench.work / "model" / "build.log"))
 
 
 def run_model(bench, parameters):
