@@ -199,6 +199,117 @@ def tdc_latency(conversions, fit, longest_interval):
     return max(float(dones.max()), slope * top + intercept)
 
 
+# TDC NOISE
+
+BOLTZMANN = 1.380649e-23
+ZERO_CELSIUS = 273.15
+
+
+@dataclass
+class TdcNoise:
+    """Noise of one conversion referred to the TDC's input, rms in seconds, by source."""
+    comparator: float
+    recharge: float
+    discharge: float
+    ktc: float
+    stretch: float = math.nan
+    slope: float = math.nan  # recovery of C_s at the trip, V/s
+    input_voltage: float = math.nan  # the comparator's rms noise at its input
+
+    @property
+    def total(self):
+        return math.sqrt(self.comparator ** 2 + self.recharge ** 2 + self.discharge ** 2 + self.ktc ** 2)
+
+
+def spectrum_between(frequency, density, lowest):
+    """Log-log interpolation of a one-sided density, as a function of frequency from lowest up."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if len(frequency) < 2 or np.any(np.diff(frequency) <= 0):
+        raise ValueError("the noise sweep's frequencies do not rise")
+    if not (np.all(np.isfinite(density)) and np.all(density > 0)):
+        raise ValueError("a noise density is not a positive number")
+    if not frequency[0] <= lowest < frequency[-1]:
+        raise ValueError(f"the noise sweep from {frequency[0]:g} to {frequency[-1]:g} Hz misses {lowest:g} Hz")
+    logs, levels = np.log(frequency), np.log(density)
+    return lambda points: np.exp(np.interp(np.log(points), logs, levels))
+
+
+def window_charge_variance(frequency, density, interval, lowest, points=20000):
+    """Charge variance (C^2) of a current noise density S_i (A^2/Hz, one-sided) integrated over an interval T.
+
+    var q = integral from lowest of S_i(f) T^2 sinc^2(f T) df, with sinc(x) = sin(pi x) / (pi x), which
+    is S_i T / 2 for white noise. Above 40 / T the sinc^2 is taken at its mean, 1 / (2 (pi f T)^2), and
+    above the sweep the density is taken as white at its last value. Flicker below lowest is left out."""
+    at = spectrum_between(frequency, density, lowest)
+    top = frequency[-1]
+    corner = min(40 / interval, top)
+    grid = np.geomspace(lowest, corner, points) if corner > lowest else np.array([lowest])
+    variance = np.trapezoid(at(grid) * interval ** 2 * np.sinc(grid * interval) ** 2, grid) if len(grid) > 1 else 0.0
+    if corner < top:
+        grid = np.geomspace(corner, top, points // 10)
+        variance += np.trapezoid(at(grid) / (2 * (math.pi * grid) ** 2), grid)
+    return variance + density[-1] / (2 * math.pi ** 2 * top)
+
+
+def comparator_input_variance(frequency, output_density, input_density, lowest, roll_off=1e-3):
+    """Input-referred noise (V^2) of a comparator over its own bandwidth from .noise at its trip.
+
+    var v = integral from lowest of S_out(f) df / A0^2, where A0 is the gain at the lowest swept
+    frequency (output over input density there). The output density must fall below roll_off of its
+    peak by the sweep's end, so that the sweep covers the bandwidth."""
+    frequency = np.asarray(frequency, dtype=float)
+    output_density = np.asarray(output_density, dtype=float)
+    input_density = np.asarray(input_density, dtype=float)
+    spectrum_between(frequency, output_density, lowest)
+    if not (np.all(np.isfinite(input_density)) and input_density[0] > 0):
+        raise ValueError("the input-referred noise density is not a positive number")
+    if output_density[-1] > roll_off * output_density.max():
+        raise ValueError("the comparator's output noise has not rolled off by the end of the sweep")
+    gain_squared = output_density[0] / input_density[0]
+    grid = np.concatenate([[lowest], frequency[frequency > lowest]])
+    levels = spectrum_between(frequency, output_density, lowest)(grid)
+    return float(np.trapezoid(levels, grid)) / gain_squared
+
+
+def ktc_charge_variance(capacitance, temperature):
+    """Charge variance (C^2) that resetting a capacitor leaves on it, k T C, at a temperature in C."""
+    return BOLTZMANN * (temperature + ZERO_CELSIUS) * capacitance
+
+
+def input_time(charge_variance, recharge_current, stretch):
+    """Rms time at the TDC's input of a charge error on C_s.
+
+    The recovery at I2 turns a charge q into q / I2 of output time, and the stretch divides that back
+    to the input: t = q / (I2 x stretch)."""
+    if recharge_current <= 0 or stretch <= 0 or charge_variance < 0:
+        raise ValueError("recharge current, stretch and charge variance must be positive")
+    return math.sqrt(charge_variance) / (recharge_current * stretch)
+
+
+def tdc_noise(frequency, comparator_output, comparator_input, recharge, discharge, recharge_current, capacitance,
+              step, period, temperature, lowest):
+    """Noise of one conversion at the TDC's input from the .noise densities at the trip (squared).
+
+    The stretch is the oscillator period over the TDC step. The longest fraction is half a period and
+    its recovery lasts the stretch times as long. The comparator's input noise v becomes a charge C v
+    on the node, the currents' noise is integrated over the fraction (discharge) and over the recovery
+    (recharge), and the reset leaves k T C. Each charge goes to the input through input_time."""
+    if step <= 0 or period <= 0 or capacitance <= 0:
+        raise ValueError("step, period and capacitance must be positive")
+    stretch = period / step
+    fraction = period / 2
+    voltage = comparator_input_variance(frequency, comparator_output, comparator_input, lowest)
+    charges = [
+        capacitance ** 2 * voltage,
+        window_charge_variance(frequency, recharge, stretch * fraction, lowest),
+        window_charge_variance(frequency, discharge, fraction, lowest),
+        ktc_charge_variance(capacitance, temperature),
+    ]
+    times = [input_time(charge, recharge_current, stretch) for charge in charges]
+    return TdcNoise(*times, stretch=stretch, slope=recharge_current / capacitance, input_voltage=math.sqrt(voltage))
+
+
 # DIVIDER
 
 def div8_delay(clock, d2, d4, div8, after):

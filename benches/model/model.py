@@ -5,6 +5,7 @@ import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -50,6 +51,20 @@ CLOCK_EDGE = 1.275e-9  # a rising ck/ckb crossing of the conversion deck's clock
 REFERENCE_HALF_EDGE = 20e-12
 TDC_STOP = 25e-9
 
+# TDC NOISE
+# .noise from 1 kHz to 100 GHz with C_s held at the comparator's trip. Noise below the jitter band's
+# lower edge, 10 kHz, moves the phase only outside the band, so the estimate leaves it out.
+NOISE_SWEEP = (1e3, 1e11, 10)
+NOISE_LOWEST = 10e3
+TRIP_SPAN = 0.05  # DC sweep of vcap about vt, beyond the comparator's offset
+TRIP_STEP = 0.1e-3
+CAPACITANCE_FREQUENCY = 100e6
+NOISE_POINTS = ("trip_v", "trip_output_v", "recharge_a", "capacitance_f", "fraction_a")
+BELOW_LOADS = """\
+xload_below_a below vdd 0 bench_load_inverter
+xload_below_b below vdd 0 bench_load_inverter
+"""
+
 # DIVIDER
 DIVIDER_STOP = 25e-9
 DIVIDER_FROM = 4e-9
@@ -58,7 +73,6 @@ DIVIDER_FROM = 4e-9
 # The model needs these, and none can be measured cheaply here.
 REFERENCE_FLOOR_DBC = -150.0
 BANK_DELAY_NS = 1.0
-TDC_NOISE_PS = 0.8
 
 MODEL_FIGURES = [
     "jitter_ps", "cold_lock_us", "relock_us", "bw_acquire_mhz", "bw_locked_khz",
@@ -214,6 +228,94 @@ def conversion(bench, index, clock_high, interval):
         raise SimulationError(f"{folder}: {failure}") from None
 
 
+# TDC NOISE
+
+@dataclass
+class TdcNoiseRun:
+    """.noise spectra (squared densities) and working point of the stretcher and comparator at the trip."""
+    frequency: np.ndarray
+    comparator_output: np.ndarray  # V^2/Hz at the comparator's second stage
+    comparator_input: np.ndarray  # V^2/Hz referred to vcap
+    recharge: np.ndarray  # A^2/Hz into C_s during the recovery
+    discharge: np.ndarray  # A^2/Hz into C_s during the fraction
+    trip: float
+    recharge_current: float
+    fraction_current: float  # I1 less I2
+    capacitance: float  # of vcap at the trip
+
+
+def tdc_noise_run(bench):
+    folder = bench.folder("tdc_noise")
+    start, stop, per_decade = NOISE_SWEEP
+    log = bench.run(folder, "tdc_noise.sp", {
+        "LOADS": LOADS + BELOW_LOADS,
+        "SPAN": f"{TRIP_SPAN:g}",
+        "DC_STEP": f"{TRIP_STEP:g}",
+        "HALF": f"{bench.vdd / 2:.6g}",
+        "VDD": f"{bench.vdd:.6g}",
+        "AC_FREQUENCY": f"{CAPACITANCE_FREQUENCY:g}",
+        "PER_DECADE": per_decade,
+        "START": f"{start:g}",
+        "STOP": f"{stop:g}",
+    }, "tdc_noise")
+    return read_tdc_noise(folder, log, bench.vdd)
+
+
+def noise_points(log):
+    points = {}
+    for name, value in re.findall(r"^noise_point (\w+) = (\S+)\s*$", log, re.MULTILINE):
+        if name in points:
+            raise ValueError(f"{name} is given twice")
+        try:
+            points[name] = float(value)
+        except ValueError:
+            raise ValueError(f"{name} is not a number: {value!r}") from None
+    missing = [name for name in NOISE_POINTS if name not in points]
+    if missing:
+        raise ValueError(f"the run did not give {missing}")
+    return points
+
+
+def noise_spectrum(path, frequency=None):
+    """Output and input noise densities of one .noise run, squared, with the device totals checked."""
+    vectors = phase_noise.read_raw(path)
+    _, flagged = phase_noise.device_spectra(vectors)
+    if flagged:
+        raise ValueError(f"the kit's noise model of {sorted(flagged)} gave no number")
+    if "inoise_spectrum" not in vectors:
+        raise ValueError("no input noise spectrum")
+    if frequency is not None and not np.array_equal(vectors["frequency"], frequency):
+        raise ValueError("the runs differ in frequency")
+    return vectors["frequency"], vectors["onoise_spectrum"] ** 2, vectors["inoise_spectrum"] ** 2
+
+
+def read_tdc_noise(folder, log, vdd):
+    try:
+        points = noise_points(log)
+        frequency, comparator_output, comparator_input = noise_spectrum(folder / "comparator.raw")
+        _, recharge, _ = noise_spectrum(folder / "recharge.raw", frequency)
+        _, discharge, _ = noise_spectrum(folder / "discharge.raw", frequency)
+    except (ValueError, phase_noise.SimulationError) as failure:
+        raise SimulationError(f"{folder}: {failure}") from None
+    if abs(points["trip_output_v"] - vdd / 2) > 0.05 * vdd:
+        raise SimulationError(f"{folder}: the comparator is not at its trip, its output stage sits at "
+                              f"{points['trip_output_v']:.3f} V")
+    for name in ("recharge_a", "fraction_a", "capacitance_f"):
+        if not points[name] > 0:
+            raise SimulationError(f"{folder}: {name} is {points[name]:g}")
+    return TdcNoiseRun(frequency, comparator_output, comparator_input, recharge, discharge, points["trip_v"],
+                       points["recharge_a"], points["fraction_a"], points["capacitance_f"])
+
+
+def tdc_noise(run, step, temperature):
+    try:
+        return measurements.tdc_noise(run.frequency, run.comparator_output, run.comparator_input, run.recharge,
+                                      run.discharge, run.recharge_current, run.capacitance, step, CLOCK_PERIOD,
+                                      temperature, NOISE_LOWEST)
+    except ValueError as failure:
+        raise SimulationError(f"TDC noise: {failure}") from None
+
+
 # DIVIDER
 
 def divider(bench):
@@ -261,7 +363,7 @@ def parameter_file(bench, blocks):
         "tdc_polarity_offset_ps": blocks["tdc"].polarity_offset * 1e12,
         "tdc_carry_error_lsb": [0.0] * (measurements.CODES - 1),
         "tdc_latency_ns": blocks["tdc_latency"] * 1e9,
-        "tdc_noise_ps": TDC_NOISE_PS,
+        "tdc_noise_ps": blocks["tdc_noise"].total * 1e12,
         "seed": 1,
     }
     band = blocks["band"]
@@ -288,8 +390,7 @@ def parameter_file(bench, blocks):
                                 "conversions than this bench can afford."],
         "tdc_latency_ns": ["Reference edge to done, extrapolated along the conversions to the code of half an",
                            "oscillator period."],
-        "tdc_noise_ps": ["Stated, not measured: 1 mV of comparator noise over a 30 mV/ns recovery slope, divided",
-                         "by the stretch of 40."],
+        "tdc_noise_ps": tdc_noise_note(blocks["tdc_noise"]),
         "seed": ["Fixed seed of every noise sequence and start condition."],
     }
     title = [f"Loop model parameters at the {bench.corner} corner ({bench.vdd:g} V, {bench.temperature:g} C).",
@@ -300,6 +401,13 @@ def parameter_file(bench, blocks):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return path
+
+
+def tdc_noise_note(noise):
+    return [f"Estimate from .noise at the comparator's trip (schematic), each term referred to the input",
+            f"through the stretch of {noise.stretch:.1f}: comparator {noise.comparator * 1e12:.3f} ps, recharge current",
+            f"{noise.recharge * 1e12:.3f} ps, discharge current {noise.discharge * 1e12:.3f} ps and kT/C "
+            f"{noise.ktc * 1e12:.3f} ps, in root sum square."]
 
 
 # MODEL
@@ -367,6 +475,7 @@ def gather_blocks(bench, pool):
     division = pool.submit(divider, bench)
     conversions = [pool.submit(conversion, bench, index, clock_high, interval)
                    for index, (clock_high, interval) in enumerate(TDC_INTERVALS)]
+    stretcher = pool.submit(tdc_noise_run, bench)
     bands, changes = table.result()
     band = measurements.nearest_band(bands, TARGET_FREQUENCY)
     fine = pool.submit(fine_gain, bench, band)
@@ -395,6 +504,8 @@ def gather_blocks(bench, pool):
         blocks["tdc_latency"] = measurements.tdc_latency(converted, blocks["tdc"], CLOCK_PERIOD / 2)
     except ValueError as failure:
         raise SimulationError(f"TDC: {failure}") from None
+    blocks["tdc_noise_run"] = stretcher.result()
+    blocks["tdc_noise"] = tdc_noise(blocks["tdc_noise_run"], blocks["tdc"].step, bench.temperature)
     return blocks
 
 
@@ -421,6 +532,19 @@ def print_blocks(figure, blocks):
     figure("tdc_fit_residual_lsb", tdc.residual_lsb)
     figure("tdc_latency_ns", blocks["tdc_latency"] * 1e9)
     figure("tdc_conversions", len(blocks["conversions"]))
+    noise, run = blocks["tdc_noise"], blocks["tdc_noise_run"]
+    figure("tdc_trip_v", run.trip)
+    figure("tdc_stretch", noise.stretch)
+    figure("tdc_recharge_ua", run.recharge_current * 1e6)
+    figure("tdc_discharge_ua", (run.fraction_current + run.recharge_current) * 1e6)
+    figure("tdc_vcap_ff", run.capacitance * 1e15)
+    figure("tdc_recovery_mv_per_ns", noise.slope * 1e-6)
+    figure("tdc_comparator_noise_uv", noise.input_voltage * 1e6)
+    figure("tdc_noise_comparator_ps", noise.comparator * 1e12)
+    figure("tdc_noise_recharge_ps", noise.recharge * 1e12)
+    figure("tdc_noise_discharge_ps", noise.discharge * 1e12)
+    figure("tdc_noise_ktc_ps", noise.ktc * 1e12)
+    figure("tdc_noise_ps", noise.total * 1e12)
     figure("div8_delay_ps", blocks["div8_delay"] * 1e12)
     figure("l1m_dbc", blocks["l1m_dbc"])
     figure("white_l1m_dbc", blocks["white_l1m_dbc"])
@@ -428,7 +552,6 @@ def print_blocks(figure, blocks):
     figure("pn_band", blocks["pn_band"])
     figure("stated_reference_floor_dbc", REFERENCE_FLOOR_DBC)
     figure("stated_bank_delay_ns", BANK_DELAY_NS)
-    figure("stated_tdc_noise_ps", TDC_NOISE_PS)
     print("model bench: the TDC carry errors are not measured; params.txt holds an ideal counter", file=sys.stderr)
 
 
@@ -441,7 +564,7 @@ def main():
     build_model(bench)
     for name, value in run_model(bench, parameters):
         figure("model_cpu_s" if name == "cpu_s" else name, value)
-    for part in ("oscillator", "tdc", "divider", "build", "model"):
+    for part in ("oscillator", "tdc", "tdc_noise", "divider", "build", "model"):
         figure(f"cpu_{part}_s", bench.cpu.get(part, 0.0))
     # Every child but the phase-noise runs is counted on its own.
     children = resource.getrusage(resource.RUSAGE_CHILDREN)

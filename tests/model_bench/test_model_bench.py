@@ -26,6 +26,7 @@ def blocks():
         "conversions": [None] * 6, "l1m_dbc": -113.1, "white_l1m_dbc": -116.7, "pn_band": 12,
         "flicker_corner": 1.304e6, "tdc": measurements.TdcFit(16.1e-12, -3.2e-12, 1.5e-12, 0.3),
         "tdc_latency": 16.2e-9,
+        "tdc_noise": measurements.TdcNoise(0.37e-12, 0.53e-12, 0.53e-12, 0.14e-12, stretch=39.6),
     }
 
 
@@ -46,9 +47,10 @@ def test_parameter_file_units_and_stated_values(bench):
     assert values["tdc_polarity_offset_ps"] == pytest.approx([1.5])
     assert values["tdc_latency_ns"] == pytest.approx([16.2])
     assert values["reference_floor_dbc"] == [model.REFERENCE_FLOOR_DBC]
-    assert values["tdc_noise_ps"] == [model.TDC_NOISE_PS]
+    assert values["tdc_noise_ps"] == pytest.approx([0.8475], abs=1e-4)
     text = path.read_text()
-    assert text.count("Stated, not measured") == 3
+    assert text.count("Stated, not measured") == 2
+    assert "comparator 0.370 ps, recharge current" in text
     assert "Not measured: an ideal counter" in text
 
 

@@ -52,6 +52,25 @@ The polarity bit is the oscillator's level at the edge. The offset, the polarity
 comparator noise are added to the interval, which is then quantised against code boundaries that carry
 the measured carry errors. The TDC is never modelled as added white noise on the code.
 
+The comparator noise stands for all of the TDC's own noise in one conversion, referred to its input. The
+model bench estimates it at its corner from .noise on the stretcher, comparator and bias (schematic),
+with C_s held at the comparator's trip and the currents steered as in the recovery and in the fraction.
+Each term is a charge q on the C_s node, which reaches the input as q / (I2 × stretch), where the stretch
+is the oscillator period over the measured TDC step.
+
+| Term | Charge variance on C_s |
+|---|---|
+| comparator | C² times its input noise over its own bandwidth (output noise over the low-frequency gain) |
+| recharge current | I2's noise density integrated over the longest recovery, the stretch times half a period |
+| discharge current | the net current's density during the fraction, over the longest fraction, half a period |
+| kT/C | k T C of the C_s node |
+
+The currents' densities are weighted by the window's sinc², so white noise S over T gives S T / 2. Noise
+below 10 kHz, the lower edge of the jitter band, is left out. The bias generator's noise moves I1 and I2
+in ratio, and the threshold's noise moves the reset level with it, so much of their slow noise cancels
+within a conversion. The estimate takes no credit for either, which makes it an upper estimate of those
+parts. The bench prints each term and the root sum square that it writes as tdc_noise_ps.
+
 Each reference edge moves by a seeded Gaussian deviation from the white phase floor integrated over 0 to
 25 MHz (0.71 ps rms at −150 dBc/Hz).
 
@@ -84,7 +103,7 @@ such as a positive fine gain or a TDC latency longer than the reference period.
 | tdc_polarity_offset_ps | ps | added when the oscillator is high at the reference edge |
 | tdc_carry_error_lsb | LSB | 31 values, the shift of the lower boundary of codes 1 to 31 |
 | tdc_latency_ns | ns | from the reference edge to a stable TDC word |
-| tdc_noise_ps | ps | comparator noise referred to the TDC input, rms |
+| tdc_noise_ps | ps | noise of one conversion referred to the TDC input, rms |
 | seed | | seed of every noise sequence and start condition |
 
 tests/cases/make_typical.py writes tests/cases/typical.txt from the typical-corner figures measured so
