@@ -404,10 +404,10 @@ def parameter_file(bench, blocks):
 
 
 def tdc_noise_note(noise):
-    return [f"Estimate from .noise at the comparator's trip (schematic), each term referred to the input",
-            f"through the stretch of {noise.stretch:.1f}: comparator {noise.comparator * 1e12:.3f} ps, recharge current",
-            f"{noise.recharge * 1e12:.3f} ps, discharge current {noise.discharge * 1e12:.3f} ps and kT/C "
-            f"{noise.ktc * 1e12:.3f} ps, in root sum square."]
+    return ["Estimate from .noise at the comparator's trip (schematic), each term referred to the input",
+            f"through the stretch of {noise.stretch:.1f}: comparator {noise.comparator * 1e12:.3f} ps, "
+            f"recharge current {noise.recharge * 1e12:.3f} ps, discharge current {noise.discharge * 1e12:.3f} ps",
+            f"and kT/C {noise.ktc * 1e12:.3f} ps, in root sum square."]
 
 
 # MODEL

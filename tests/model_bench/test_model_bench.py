@@ -50,7 +50,7 @@ def test_parameter_file_units_and_stated_values(bench):
     assert values["tdc_noise_ps"] == pytest.approx([0.8475], abs=1e-4)
     text = path.read_text()
     assert text.count("Stated, not measured") == 2
-    assert "comparator 0.370 ps, recharge current" in text
+    assert "comparator 0.370 ps, recharge current 0.530 ps" in text
     assert "Not measured: an ideal counter" in text
 
 
