@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cmath>
 #include <complex>
+#include <optional>
 #include <stdexcept>
 #include <vector>
 
@@ -40,29 +41,59 @@ struct Bandwidth {
   double bandwidth_hz = 0;
   double peak = 0;  // largest |H| below the bandwidth
   int points = 0;
+  int refused = 0;
 };
 
-// First fall below -3 dB on a grid of twelve points a decade, interpolated in dB on log f
+// Lock and gear over one point of a sweep. A point is refused unless lock stayed high and the gear stayed
+// in tracking at every reference edge of it.
+class PointLog {
+ public:
+  void add(bool lock, bool tracking) {
+    ++edges_;
+    changed_ = changed_ || !lock || !tracking;
+  }
+  bool refused() const { return edges_ == 0 || changed_; }
+  long edges() const { return edges_; }
+
+ private:
+  long edges_ = 0;
+  bool changed_ = false;
+};
+
+// First fall below -3 dB on a grid of twelve points a decade, interpolated in dB on log f between the
+// accepted points on either side. The response gives no value for a refused point, and at most one
+// refused point may lie between the two points of the crossing.
 template <typename Response>
 Bandwidth find_bandwidth(double first_hz, double last_hz, Response response) {
   const double ratio = std::pow(10.0, 1.0 / 12);
   const double corner_db = -10 * std::log10(2.0);
   Bandwidth result;
   double previous_hz = 0, previous_db = 0;
+  int gap = 0;  // refused points since the last accepted one
   for (double frequency = first_hz; frequency <= last_hz * 1.0001; frequency *= ratio) {
-    const double gain = response(frequency);
-    const double db = 20 * std::log10(gain);
+    const std::optional<double> gain = response(frequency);
     ++result.points;
+    if (!gain) {
+      ++result.refused;
+      ++gap;
+      continue;
+    }
+    const double db = 20 * std::log10(*gain);
     if (db < corner_db) {
+      if (previous_hz == 0 && result.refused > 0)
+        throw std::runtime_error("no accepted point above -3 dB ahead of the first below it");
       if (previous_hz == 0) throw std::runtime_error("bandwidth below the first frequency of the sweep");
+      if (gap > 1) throw std::runtime_error("more than one refused point at the -3 dB crossing");
       const double share = (previous_db - corner_db) / (previous_db - db);
       result.bandwidth_hz = previous_hz * std::pow(frequency / previous_hz, share);
       return result;
     }
-    result.peak = std::max(result.peak, gain);
+    result.peak = std::max(result.peak, *gain);
     previous_hz = frequency;
     previous_db = db;
+    gap = 0;
   }
+  if (result.refused == result.points) throw std::runtime_error("every point of the sweep was refused");
   throw std::runtime_error("bandwidth above the last frequency of the sweep");
 }
 

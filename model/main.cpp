@@ -103,13 +103,22 @@ void jitter_figures(const Parameters& parameters) {
   figure("jitter_unlocked_cycles", result.unlocked_cycles);
 }
 
+void locked_figures(const std::string& name, const LockedBandwidth& result) {
+  figure(name + "_khz", result.bandwidth.bandwidth_hz * 1e-3);
+  figure(name + "_peak_db", 20 * std::log10(result.bandwidth.peak));
+  figure(name + "_modulation_ps", result.modulation_s * 1e12);
+  figure(name + "_refused_points", result.bandwidth.refused);
+  figure(name + "_points", result.bandwidth.points);
+}
+
 void bandwidth_figures(const Parameters& parameters) {
   const Bandwidth acquire = bandwidth_acquire(parameters);
   figure("bw_acquire_mhz", acquire.bandwidth_hz * 1e-6);
   figure("bw_acquire_peak_db", 20 * std::log10(acquire.peak));
-  const Bandwidth locked = bandwidth_locked(parameters);
-  figure("bw_locked_khz", locked.bandwidth_hz * 1e-3);
-  figure("bw_locked_peak_db", 20 * std::log10(locked.peak));
+  const LockedBandwidth locked = bandwidth_locked(parameters);
+  locked_figures("bw_locked", locked);
+  figure("bw_locked_rms_ps", locked.rms_s * 1e12);
+  locked_figures("bw_locked_large", bandwidth_locked_large(parameters));
 }
 
 void drift_figures(const Parameters& parameters) {
@@ -128,7 +137,7 @@ void limit_cycle_figures(const Parameters& parameters) {
     const LimitCycle result = limit_cycle(parameters, noise);
     const std::string name = noise ? "limit_noise" : "limit";
     figure(name + "_amplitude_ps", result.amplitude_s * 1e12);
-    figure(name + "_rms_ps", result.rms_s * 1e12);
+    if (result.rms_s > 0) figure(name + "_rms_ps", result.rms_s * 1e12);
     figure(name + "_period_cycles", result.period_cycles);
     figure(name + "_tracking", result.tracking ? 1 : 0);
   }

@@ -4,6 +4,7 @@
 #include <cmath>
 #include <complex>
 #include <limits>
+#include <optional>
 #include <stdexcept>
 
 #include "analysis.h"
@@ -21,6 +22,7 @@ constexpr double kLockConfirm = 2e-6;  // lock must stay high this long to count
 constexpr double kSettle = 20e-6;      // after lock, before a locked measurement
 constexpr int kLossCycles = 200;
 constexpr int kResetCycles = 4;  // the register port is held in reset until the second reference edge
+constexpr double kLockedModulation = 0.25;  // of the loop's own rms phase error
 
 // JITTER BAND
 constexpr double kJitterLow = 10e3;
@@ -39,6 +41,25 @@ void lock_from_reset(ClosedLoop& run, const char* what) {
   }
   run.follow_target();
   run.loop.run_cycles(kSettle / run.loop.period());
+}
+
+// TRUE PHASE ERROR
+std::vector<double> phase_errors(ClosedLoop& run, std::size_t cycles) {
+  std::vector<double> errors;
+  run.observe = [&](const ReferenceEdge& edge) {
+    if (errors.size() < cycles) errors.push_back(edge.phase_error_s);
+  };
+  while (errors.size() < cycles) run.loop.run_cycles(64);
+  run.observe = nullptr;
+  return errors;
+}
+
+double rms_about_mean(const std::vector<double>& values) {
+  double mean = 0, square = 0;
+  for (double value : values) mean += value;
+  mean /= values.size();
+  for (double value : values) square += (value - mean) * (value - mean);
+  return std::sqrt(square / values.size());
 }
 
 }  // namespace
@@ -105,20 +126,10 @@ LimitCycle limit_cycle(const Parameters& parameters, bool noise) {
 
   LimitCycle result;
   result.tracking = run.status().gear;
-  std::vector<double> errors;
-  run.observe = [&](const ReferenceEdge& edge) {
-    if (errors.size() < kCycles) errors.push_back(edge.phase_error_s);
-  };
-  while (errors.size() < kCycles) run.loop.run_cycles(64);
-
+  const std::vector<double> errors = phase_errors(run, kCycles);
   const auto [low, high] = std::minmax_element(errors.begin(), errors.end());
   result.amplitude_s = 0.5 * (*high - *low);
-  double mean = 0;
-  for (double error : errors) mean += error;
-  mean /= errors.size();
-  for (double error : errors) result.rms_s += (error - mean) * (error - mean);
-  result.rms_s = std::sqrt(result.rms_s / errors.size());
-
+  result.rms_s = rms_about_mean(errors);
   if (result.rms_s > 0) result.period_cycles = dominant_period(errors);
   return result;
 }
@@ -159,25 +170,64 @@ Slew slew(const Parameters& parameters) {
 
 // BANDWIDTH
 
-Bandwidth bandwidth_locked(const Parameters& parameters) {
-  constexpr double kAmplitude = 0.8e-12;
-  ClosedLoop run(parameters, start_options(parameters, 0, true));
-  lock_from_reset(run, "locked bandwidth");
+namespace {
 
-  return find_bandwidth(50e3, 5e6, [&](double frequency) {
-    run.loop.modulate_reference(kAmplitude, frequency);
-    run.loop.on_sample = nullptr;
-    run.loop.run_cycles(std::max(10e-6, 5 / frequency) / parameters.reference_period());
-    const double window = std::ceil(std::max(200e-6, 20 / frequency) * frequency) / frequency;
+// Each point settles for five modulation periods and reads at least the given window. Lock and gear are
+// logged at every edge of the settling and the window, and a point where either left lock in the tracking
+// gear gives no value. A loop that dropped lock is given the lock timeout to lock again before the next
+// point.
+Bandwidth sweep_locked(ClosedLoop& run, double amplitude_s, double window_s, const char* what) {
+  const double period = run.parameters().reference_period();
+  return find_bandwidth(50e3, 10e6, [&](double frequency) -> std::optional<double> {
+    if (!run.locked() || !run.status().gear) {
+      run.loop.modulate_reference(0, frequency);
+      run.run_until_locked(kLockTimeout, kLockConfirm);
+    }
+    PointLog log;
+    run.observe = [&](const ReferenceEdge& edge) { log.add(edge.lock, run.status().gear); };
+    run.loop.modulate_reference(amplitude_s, frequency);
+    run.loop.run_cycles(std::max(10e-6, 5 / frequency) / period);
+    const double window = std::ceil(std::max(window_s, 20 / frequency) * frequency) / frequency;
     LockIn lock_in(frequency);
     run.loop.on_sample = [&](double time, double error) {
-      lock_in.add(time, error, kAmplitude * std::sin(2 * kPi * frequency * time));
+      lock_in.add(time, error, amplitude_s * std::sin(2 * kPi * frequency * time));
     };
     run.loop.run_until(run.loop.time() + window);
     run.loop.on_sample = nullptr;
-    if (!run.locked()) throw std::runtime_error("locked bandwidth: lock dropped under modulation");
+    run.observe = nullptr;
+    if (log.edges() == 0) throw std::runtime_error(std::string(what) + ": no reference edge in a point");
+    if (log.refused()) return std::nullopt;
     return lock_in.gain();
   });
+}
+
+}  // namespace
+
+LockedBandwidth bandwidth_locked(const Parameters& parameters) {
+  ClosedLoop run(parameters, start_options(parameters, 0, true));
+  lock_from_reset(run, "locked bandwidth");
+
+  LockedBandwidth result;
+  result.rms_s = rms_about_mean(phase_errors(run, 4096));
+  result.modulation_s = kLockedModulation * result.rms_s;
+  // The loop's own dither lies near the bandwidth, so a modulation of a quarter of its rms needs a long
+  // window. 800 us keeps the scatter near 0.5 dB a point.
+  result.bandwidth = sweep_locked(run, result.modulation_s, 800e-6, "locked bandwidth");
+  return result;
+}
+
+LockedBandwidth bandwidth_locked_large(const Parameters& parameters) {
+  return bandwidth_locked_at(parameters, parameters.tdc_step_s);
+}
+
+LockedBandwidth bandwidth_locked_at(const Parameters& parameters, double modulation_s) {
+  ClosedLoop run(parameters, start_options(parameters, 0, true));
+  lock_from_reset(run, "large-signal locked bandwidth");
+
+  LockedBandwidth result;
+  result.modulation_s = modulation_s;
+  result.bandwidth = sweep_locked(run, modulation_s, 200e-6, "large-signal locked bandwidth");
+  return result;
 }
 
 Bandwidth bandwidth_acquire(const Parameters& parameters) {

@@ -37,7 +37,14 @@ struct Slew {
 };
 Slew slew(const Parameters& parameters);
 
-Bandwidth bandwidth_locked(const Parameters& parameters);
+struct LockedBandwidth {
+  Bandwidth bandwidth;
+  double modulation_s = 0;  // amplitude of the reference's phase modulation
+  double rms_s = 0;         // the loop's own rms phase error in lock, before the in-lock sweep
+};
+LockedBandwidth bandwidth_locked(const Parameters& parameters);        // modulation well under the rms error
+LockedBandwidth bandwidth_locked_large(const Parameters& parameters);  // one TDC step of modulation
+LockedBandwidth bandwidth_locked_at(const Parameters& parameters, double modulation_s);
 Bandwidth bandwidth_acquire(const Parameters& parameters);
 
 struct Drift {

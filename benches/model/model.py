@@ -62,6 +62,8 @@ TDC_NOISE_PS = 0.8
 
 MODEL_FIGURES = [
     "jitter_ps", "cold_lock_us", "relock_us", "bw_acquire_mhz", "bw_locked_khz",
+    "bw_locked_modulation_ps", "bw_locked_rms_ps", "bw_locked_refused_points",
+    "bw_locked_large_khz", "bw_locked_large_modulation_ps", "bw_locked_large_refused_points",
     "drift_phase_ps", "drift_hops", "drift_held", "drift_plus3_phase_ps", "drift_plus3_hops", "drift_plus3_held",
     "drift_minus3_phase_ps", "drift_minus3_hops", "drift_minus3_held",
     "limit_amplitude_ps", "limit_period_cycles", "limit_noise_amplitude_ps", "limit_noise_period_cycles",

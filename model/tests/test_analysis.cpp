@@ -1,6 +1,8 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <optional>
+#include <vector>
 
 #include "../analysis.h"
 #include "../noise.h"
@@ -62,6 +64,90 @@ TEST(Bandwidth, PeakingSecondOrder) {
 TEST(Bandwidth, OutsideTheSweep) {
   EXPECT_THROW(find_bandwidth(1e6, 2e6, [](double) { return 0.1; }), std::runtime_error);
   EXPECT_THROW(find_bandwidth(1e6, 2e6, [](double) { return 1.0; }), std::runtime_error);
+}
+
+// SWEEP WITH REFUSED POINTS
+
+double first_order(double frequency) { return 1.0 / std::sqrt(1 + (frequency / 500e3) * (frequency / 500e3)); }
+
+// A one-pole filter at 500 kHz sampled four times a 50 MHz period, read through the lock-in as the
+// locked sweep reads the loop: five periods of settling, then at least 200 us.
+TEST(Bandwidth, LockInOfAFirstOrderFilter) {
+  constexpr double kStep = 5e-9, kAmplitude = 0.3e-12;
+  const double alpha = 1 - std::exp(-2 * kPi * 500e3 * kStep);
+  const auto result = find_bandwidth(50e3, 10e6, [&](double frequency) -> std::optional<double> {
+    const long settle = std::lround(std::max(10e-6, 5 / frequency) / kStep);
+    const long window = std::lround(std::ceil(std::max(200e-6, 20 / frequency) * frequency) / frequency / kStep);
+    LockIn lock_in(frequency);
+    double output = 0;
+    for (long i = 0; i < settle + window; ++i) {
+      const double time = i * kStep;
+      const double input = kAmplitude * std::sin(2 * kPi * frequency * time);
+      output += alpha * (input - output);
+      if (i >= settle) lock_in.add(time, output, input);
+    }
+    return lock_in.gain();
+  });
+  EXPECT_NEAR(result.bandwidth_hz, 500e3, 15e3);
+  EXPECT_NEAR(result.peak, 1.0, 0.02);
+  EXPECT_EQ(result.refused, 0);
+}
+
+// The point at 316 kHz loses lock or the tracking gear, and its lock-in reads a tenth. Used, it would end
+// the sweep there. Refused, it leaves the corner of the first-order response.
+TEST(Bandwidth, PointWithALockOrGearChangeIsRefused) {
+  const auto sweep = [](bool drop_lock, bool use_log) {
+    return find_bandwidth(100e3, 5e6, [&](double frequency) -> std::optional<double> {
+      const bool bad = std::fabs(frequency / 316e3 - 1) < 0.01;
+      PointLog log;
+      for (int edge = 0; edge < 100; ++edge) log.add(!(bad && drop_lock && edge == 60), !(bad && !drop_lock && edge == 99));
+      if (use_log && log.refused()) return std::nullopt;
+      return bad ? 0.1 : first_order(frequency);
+    });
+  };
+  for (bool drop_lock : {true, false}) {
+    const auto refused = sweep(drop_lock, true);
+    EXPECT_NEAR(refused.bandwidth_hz, 500e3, 10e3) << (drop_lock ? "lock" : "gear");
+    EXPECT_EQ(refused.refused, 1) << (drop_lock ? "lock" : "gear");
+    EXPECT_LT(sweep(drop_lock, false).bandwidth_hz, 320e3) << (drop_lock ? "lock" : "gear");
+  }
+}
+
+TEST(Bandwidth, PointLogRefusesAnyChange) {
+  PointLog steady, lock_first, gear_last, empty;
+  for (int edge = 0; edge < 10; ++edge) {
+    steady.add(true, true);
+    lock_first.add(edge != 0, true);
+    gear_last.add(true, edge != 9);
+  }
+  EXPECT_FALSE(steady.refused());
+  EXPECT_TRUE(lock_first.refused());
+  EXPECT_TRUE(gear_last.refused());
+  EXPECT_TRUE(empty.refused());
+  EXPECT_EQ(steady.edges(), 10);
+}
+
+// A refused point just above the crossing leaves it between points two grid steps apart. Two refused
+// points there, or no accepted point at all, give no figure.
+TEST(Bandwidth, RefusedPointsAtTheCrossing) {
+  const auto refuse = [](std::vector<double> refused) {
+    return [refused](double frequency) -> std::optional<double> {
+      for (double at : refused)
+        if (std::fabs(frequency / at - 1) < 0.01) return std::nullopt;
+      return first_order(frequency);
+    };
+  };
+  const auto one = find_bandwidth(100e3, 5e6, refuse({464e3}));
+  EXPECT_NEAR(one.bandwidth_hz, 500e3, 15e3);
+  EXPECT_EQ(one.refused, 1);
+  EXPECT_THROW(find_bandwidth(100e3, 5e6, refuse({383e3, 464e3})), std::runtime_error);
+  EXPECT_THROW(find_bandwidth(100e3, 5e6, [](double) -> std::optional<double> { return std::nullopt; }),
+               std::runtime_error);
+  EXPECT_THROW(find_bandwidth(100e3, 5e6, [](double frequency) -> std::optional<double> {
+                 if (frequency < 600e3) return std::nullopt;
+                 return first_order(frequency);
+               }),
+               std::runtime_error);
 }
 
 // FITS

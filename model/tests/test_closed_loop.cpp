@@ -1,6 +1,7 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <string>
 
 #include "../measurements.h"
 #include "fixtures.h"
@@ -39,6 +40,22 @@ TEST(ClosedLoop, DriftHoldsWithBandStepError) {
     EXPECT_EQ(result.unlocked_cycles, 0) << "step error " << error;
     EXPECT_LE(result.phase_s, p.tdc_step_s) << "step error " << error;
     EXPECT_TRUE(result.held) << "step error " << error;
+  }
+}
+
+// One TDC step of modulation keeps lock in the tracking gear at every point. Four steps drop lock, and
+// those points are refused or the sweep gives no figure.
+TEST(ClosedLoop, LargeModulationRefusesPoints) {
+  const Parameters p = test::simple_parameters();
+  const LockedBandwidth one = bandwidth_locked_at(p, p.tdc_step_s);
+  EXPECT_EQ(one.bandwidth.refused, 0);
+  EXPECT_GT(one.bandwidth.bandwidth_hz, 0);
+  EXPECT_DOUBLE_EQ(one.modulation_s, p.tdc_step_s);
+  try {
+    const LockedBandwidth four = bandwidth_locked_at(p, 4 * p.tdc_step_s);
+    EXPECT_GT(four.bandwidth.refused, 0) << four.bandwidth.bandwidth_hz;
+  } catch (const std::runtime_error& error) {
+    EXPECT_NE(std::string(error.what()).find("refused"), std::string::npos) << error.what();
   }
 }
 
