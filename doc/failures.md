@@ -201,6 +201,14 @@ Each entry is a first-cut attempt that missed, with its cause and the fix now in
   is +4.3 and +3.7 ps at tt, +2.5 and +2.1 at ss and +7.6 and +4.9 at ff. The rest is an amplitude dip of
   about 5 ns after every coarse change, of one sign in both directions. Removing the on-state pull-downs
   made it worse (+10 ps), and it stays open.
+- **In-lock bandwidth at a fixed modulation.** 0.8 ps was about 0.7 of the loop's own rms phase error,
+  so the sign detector's gain was partly set by the modulation and the figure read 3.2 to 3.8 MHz. The
+  modulation is now a quarter of the rms error, read first in the same run, with 800 us windows against
+  the loop's dither, and the loop reads 3.7 to 4.0 MHz in lock. The same sweep at one TDC step reads
+  495 to 526 kHz and is printed beside it.
+- **Narrow tracking gains lose the drift ramp.** KI_TRACK 1 and KP_TRACK 7 put the in-lock loop at
+  876 kHz at tt, but their integral step falls far short of the ramp and lock fell for 4817 cycles of it.
+  The gains stay, and the 500 kHz waits for a slow third integrator that follows the ramp.
 
 ## CI time
 

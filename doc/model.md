@@ -102,7 +102,7 @@ stops the model with a non-zero exit.
 | jitter | jitter_ps, jitter_record_us, jitter_unlocked_cycles | cold lock, 20 us of settling, then 2^17 output samples (655 us) against an ideal 1.6 GHz clock, integrated from 10 kHz to 20 MHz |
 | cold-lock | cold_lock_us, cold_lock_worst_run, cold_lock_unlocked_runs | reset release to a lock that holds 2 us, worst of 32 seeded start phases of the oscillator, divider and reference |
 | relock | relock_us, relock_worst_run, relock_unlocked_runs | lock, then 200 missing reference cycles with a return phase spread over one oscillator period by run, worst of 32 |
-| bandwidth | bw_acquire_mhz, bw_acquire_peak_db, bw_locked_khz, bw_locked_peak_db | sinusoidal phase modulation of the reference, lock-in of the output, −3 dB point on a grid of 12 points a decade |
+| bandwidth | bw_acquire_mhz, bw_acquire_peak_db, bw_locked_khz, bw_locked_peak_db, bw_locked_rms_ps, bw_locked_modulation_ps, bw_locked_refused_points, bw_locked_points, and all of these but the rms again for bw_locked_large_ | sinusoidal phase modulation of the reference, lock-in of the output, −3 dB point on a grid of 12 points a decade |
 | drift | drift_phase_ps, drift_hops, drift_unlocked_cycles, drift_held, and the same with _plus3 and _minus3 | lock at −40 C, ramp to 125 C in 1 ms and back in 1 ms, with the band steps right and 3 LSB too large or too small |
 | limit-cycle | limit_amplitude_ps, limit_rms_ps, limit_period_cycles, limit_tracking, and the same with limit_noise_ | 4096 cycles of true phase error in the tracking gear, noiseless and with noise |
 | slew | slew_ps, walk_ps, slew_ratio | two identical noiseless runs fed a half-code error of opposite sign from one edge |
@@ -113,10 +113,21 @@ The notes below give what is not obvious from the table.
 - The relock time runs from the first returning reference edge. The cold-lock and relock figures are the
   worst run, and a run that never locks counts as 100 us and is also counted in the `_unlocked_runs`
   figure.
-- The locked bandwidth uses 0.8 ps of modulation, below the detector's bang-bang region, with every noise
-  source on. The acquisition gear lasts at least acquire_cycles after a start, so the acquisition
-  bandwidth restarts the loop in preset mode from its own words six times a frequency, with
-  acquire_cycles at 255 and two TDC steps of modulation.
+- The locked bandwidth is the jitter transfer in lock with every noise source on. The loop's own rms
+  phase error is read first over 4096 cycles (bw_locked_rms_ps), and the modulation is a quarter of it,
+  so the detector on the code boundary sees mostly its own noise. Each point settles for five
+  modulation periods and then reads at least 800 us, because the loop's dither lies near the bandwidth
+  and shorter windows scatter the points by more than 1 dB.
+- The large-signal figure (bw_locked_large_) is the same sweep on a fresh lock with one TDC step of
+  modulation, two steps peak to peak, and windows of at least 200 us.
+- In both locked sweeps, lock and the gear are logged at every reference edge of a point. A point where
+  lock fell or the gear left tracking is refused and not used, and a loop that dropped lock gets 100 us
+  to lock again before the next point. The −3 dB point is interpolated between the accepted points on
+  either side of it, with at most one refused point between them. A sweep with no accepted point, or
+  with more refused points at the crossing, stops the model.
+- The acquisition gear lasts at least acquire_cycles after a start, so the acquisition bandwidth
+  restarts the loop in preset mode from its own words six times a frequency, with acquire_cycles at 255
+  and two TDC steps of modulation.
 - The drift case holds (`drift_held = 1`) when lock stays high and the true phase error stays within one
   TDC step for the whole ramp. The hop count comes from the HOPS register.
 - The slew is half the difference of the two runs' phases, fitted with a parabola over 32 cycles to take
@@ -126,6 +137,45 @@ The notes below give what is not obvious from the table.
   delays the reference once so that the first word the loop uses lies X TDC steps late of the target
   boundary, then prints cycle, time, true phase error, delay to the next rising edge, TDC word, bank
   words, state and gear for each reference cycle.
+
+## Locked bandwidth
+
+In lock the detector on the code boundary gives only a sign, and the tracking gear's half-code steps
+move the banks. The sign's gain grows as the inverse of the phase error it sees, so the bandwidth of the
+locked loop depends on the modulation that measures it. We print two figures. bw_locked_khz, the figure
+of the stretch row bw_locked, is the in-lock response at a quarter of the loop's own rms phase error.
+bw_locked_large_khz is the response to one TDC step of modulation, a large-signal figure.
+
+The table holds this model's figures on the parameter files that the model bench wrote at each corner in
+the signoff run of c38263f. Every other model figure of that run came out unchanged. The CPU time of all
+commands was 5.3 to 5.8 s before, and the in-lock sweep's long windows take most of the rise.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Loop's own rms phase error (ps) | 1.11 | 1.15 | 1.12 |
+| In-lock modulation (ps) | 0.28 | 0.29 | 0.28 |
+| In-lock bandwidth (kHz) and peak (dB) | 3767, 1.9 | 3683, 1.9 | 4048, 2.0 |
+| Refused points in lock, of 24 | 0 | 0 | 0 |
+| One TDC step of modulation (ps) | 16.9 | 16.2 | 16.9 |
+| Large-signal bandwidth (kHz) and peak (dB) | 507, 2.1 | 495, 2.0 | 526, 2.4 |
+| Refused points at one step | 0 of 14 | 0 of 13 | 0 of 14 |
+| Model CPU time of all commands (s) | 12.2 | 12.2 | 11.6 |
+
+The in-lock loop is 3.7 to 4.0 MHz wide, seven to eight times the 500 kHz of the specification, so the
+stretch row is missed. Seeds 2 and 3 at tt read 3597 and 3761 kHz. The fixed 0.8 ps of modulation used
+before, about 0.7 of the rms error, read 3153 to 3760 kHz in the same run, partly a large-signal figure.
+With more modulation the loop narrows and then loses lock. Two TDC steps of amplitude read 420 to 445 kHz
+with one refused point at ff. Three steps refuse two points at every corner, and at four steps more than
+one point at the crossing is refused and the sweep gives no figure.
+
+This is a conflict of the present PI, which meets the drift ramp or the 500 kHz in lock but not both. The
+1 ms drift ramp needs an integral half-code step of about 540 Hz a cycle, and the proportional step that
+damps it sets the in-lock bandwidth. With KI_TRACK 1 and KP_TRACK 7 written to GAINS after lock at tt, in
+a run of the same sweeps and drift ramp outside the model's commands, the loop reads 876 kHz in lock with
+2.8 dB of peaking and 187 kHz at one step, but in the drift ramp lock falls for 4817 cycles and the phase
+error reaches 72.6 ps. The gains therefore stay as they are. A slow third integrator that learns the
+frequency ramp is to take it off the integral's half-code step, so that the tracking gear can drop to 500
+kHz in lock (Wicta architecture, section Frequency plan and loop).
 
 ## Build and tests
 
@@ -137,9 +187,13 @@ The unit tests check known answers tight enough to catch a factor of 2, a swappe
 sign: a free-running oscillator's phase, div8 edges and TDC words after 1000 reference periods, the
 tuning law, the quantiser on both sides of a code, carry and polarity boundary, the integral of white-FM
 and flicker-FM spectra against their closed forms, the lock-in, bandwidth, parabola and period
-estimators, the worst-of picker in both orders, and bad parameter files. One closed-loop case runs the
+estimators, the worst-of picker in both orders, and bad parameter files. The bandwidth cases include a
+one-pole filter at 500 kHz read through the lock-in as the locked sweep reads the loop, a point that
+loses lock or the tracking gear and would end the sweep early, refused points at the crossing, and a
+sweep where every point is refused, which must give no figure. One closed-loop case runs the
 drift ramp on the test parameters with every band step 3 LSB too large and then 3 LSB too small, and
-expects lock and the phase to hold through four hops or more.
+expects lock and the phase to hold through four hops or more. Another runs the large-signal sweep at one
+TDC step, which must refuse no point, and at four steps, which must refuse points or give no figure.
 
 ## Logic bench
 
