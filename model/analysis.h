@@ -50,14 +50,18 @@ class PointLog {
  public:
   void add(bool lock, bool tracking) {
     ++edges_;
-    changed_ = changed_ || !lock || !tracking;
+    unlocked_ += lock ? 0 : 1;
+    acquiring_ += tracking ? 0 : 1;
   }
-  bool refused() const { return edges_ == 0 || changed_; }
+  bool refused() const { return edges_ == 0 || unlocked_ > 0 || acquiring_ > 0; }
   long edges() const { return edges_; }
+  long unlocked() const { return unlocked_; }    // edges with lock low
+  long acquiring() const { return acquiring_; }  // edges in the acquisition gear
 
  private:
   long edges_ = 0;
-  bool changed_ = false;
+  long unlocked_ = 0;
+  long acquiring_ = 0;
 };
 
 // First fall below -3 dB on a grid of twelve points a decade, interpolated in dB on log f between the

@@ -103,7 +103,12 @@ void jitter_figures(const Parameters& parameters) {
   figure("jitter_unlocked_cycles", result.unlocked_cycles);
 }
 
+// The log of every point goes to stderr, because the bench reads every line of stdout as a figure.
 void locked_figures(const std::string& name, const LockedBandwidth& result) {
+  std::fprintf(stderr, "# %s: frequency_khz gain_db edges unlocked_edges acquiring_edges refused\n", name.c_str());
+  for (const SweepPoint& point : result.points)
+    std::fprintf(stderr, "%.2f %.3f %ld %ld %ld %d\n", point.frequency_hz * 1e-3, 20 * std::log10(point.gain),
+                 point.edges, point.unlocked_edges, point.acquiring_edges, point.refused ? 1 : 0);
   figure(name + "_khz", result.bandwidth.bandwidth_hz * 1e-3);
   figure(name + "_peak_db", 20 * std::log10(result.bandwidth.peak));
   figure(name + "_modulation_ps", result.modulation_s * 1e12);

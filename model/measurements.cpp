@@ -176,7 +176,8 @@ namespace {
 // logged at every edge of the settling and the window, and a point where either left lock in the tracking
 // gear gives no value. A loop that dropped lock is given the lock timeout to lock again before the next
 // point.
-Bandwidth sweep_locked(ClosedLoop& run, double amplitude_s, double window_s, const char* what) {
+Bandwidth sweep_locked(ClosedLoop& run, double amplitude_s, double window_s, const char* what,
+                       std::vector<SweepPoint>& points) {
   const double period = run.parameters().reference_period();
   return find_bandwidth(50e3, 10e6, [&](double frequency) -> std::optional<double> {
     if (!run.locked() || !run.status().gear) {
@@ -196,8 +197,17 @@ Bandwidth sweep_locked(ClosedLoop& run, double amplitude_s, double window_s, con
     run.loop.on_sample = nullptr;
     run.observe = nullptr;
     if (log.edges() == 0) throw std::runtime_error(std::string(what) + ": no reference edge in a point");
-    if (log.refused()) return std::nullopt;
-    return lock_in.gain();
+
+    SweepPoint point;
+    point.frequency_hz = frequency;
+    point.gain = lock_in.gain();
+    point.edges = log.edges();
+    point.unlocked_edges = log.unlocked();
+    point.acquiring_edges = log.acquiring();
+    point.refused = log.refused();
+    points.push_back(point);
+    if (point.refused) return std::nullopt;
+    return point.gain;
   });
 }
 
@@ -212,7 +222,7 @@ LockedBandwidth bandwidth_locked(const Parameters& parameters) {
   result.modulation_s = kLockedModulation * result.rms_s;
   // The loop's own dither lies near the bandwidth, so a modulation of a quarter of its rms needs a long
   // window. 800 us keeps the scatter near 0.5 dB a point.
-  result.bandwidth = sweep_locked(run, result.modulation_s, 800e-6, "locked bandwidth");
+  result.bandwidth = sweep_locked(run, result.modulation_s, 800e-6, "locked bandwidth", result.points);
   return result;
 }
 
@@ -226,7 +236,7 @@ LockedBandwidth bandwidth_locked_at(const Parameters& parameters, double modulat
 
   LockedBandwidth result;
   result.modulation_s = modulation_s;
-  result.bandwidth = sweep_locked(run, modulation_s, 200e-6, "large-signal locked bandwidth");
+  result.bandwidth = sweep_locked(run, modulation_s, 200e-6, "large-signal locked bandwidth", result.points);
   return result;
 }
 

@@ -37,8 +37,18 @@ struct Slew {
 };
 Slew slew(const Parameters& parameters);
 
+struct SweepPoint {
+  double frequency_hz = 0;
+  double gain = 0;
+  long edges = 0;
+  long unlocked_edges = 0;
+  long acquiring_edges = 0;
+  bool refused = false;
+};
+
 struct LockedBandwidth {
   Bandwidth bandwidth;
+  std::vector<SweepPoint> points;  // every point measured, refused or not
   double modulation_s = 0;  // amplitude of the reference's phase modulation
   double rms_s = 0;         // the loop's own rms phase error in lock, before the in-lock sweep
 };

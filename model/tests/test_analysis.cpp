@@ -125,6 +125,10 @@ TEST(Bandwidth, PointLogRefusesAnyChange) {
   EXPECT_TRUE(gear_last.refused());
   EXPECT_TRUE(empty.refused());
   EXPECT_EQ(steady.edges(), 10);
+  EXPECT_EQ(lock_first.unlocked(), 1);
+  EXPECT_EQ(lock_first.acquiring(), 0);
+  EXPECT_EQ(gear_last.unlocked(), 0);
+  EXPECT_EQ(gear_last.acquiring(), 1);
 }
 
 // A refused point just above the crossing leaves it between points two grid steps apart. Two refused

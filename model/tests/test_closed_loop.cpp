@@ -49,6 +49,7 @@ TEST(ClosedLoop, LargeModulationRefusesPoints) {
   const Parameters p = test::simple_parameters();
   const LockedBandwidth one = bandwidth_locked_at(p, p.tdc_step_s);
   EXPECT_EQ(one.bandwidth.refused, 0);
+  EXPECT_EQ(static_cast<int>(one.points.size()), one.bandwidth.points);
   EXPECT_GT(one.bandwidth.bandwidth_hz, 0);
   EXPECT_DOUBLE_EQ(one.modulation_s, p.tdc_step_s);
   try {

@@ -122,9 +122,11 @@ The notes below give what is not obvious from the table.
   modulation, two steps peak to peak, and windows of at least 200 us.
 - In both locked sweeps, lock and the gear are logged at every reference edge of a point. A point where
   lock fell or the gear left tracking is refused and not used, and a loop that dropped lock gets 100 us
-  to lock again before the next point. The −3 dB point is interpolated between the accepted points on
-  either side of it, with at most one refused point between them. A sweep with no accepted point, or
-  with more refused points at the crossing, stops the model.
+  to lock again before the next point. The model writes each point's frequency, gain, edges, edges with
+  lock low, edges in the acquisition gear and refusal to stderr, which the model bench keeps as model.err
+  beside the parameter file. The −3 dB point is interpolated between the accepted points on either side
+  of it, with at most one refused point between them. A sweep with no accepted point, or with more
+  refused points at the crossing, stops the model.
 - The acquisition gear lasts at least acquire_cycles after a start, so the acquisition bandwidth
   restarts the loop in preset mode from its own words six times a frequency, with acquire_cycles at 255
   and two TDC steps of modulation.
