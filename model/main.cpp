@@ -142,7 +142,7 @@ void limit_cycle_figures(const Parameters& parameters) {
     const LimitCycle result = limit_cycle(parameters, noise);
     const std::string name = noise ? "limit_noise" : "limit";
     figure(name + "_amplitude_ps", result.amplitude_s * 1e12);
-    if (result.rms_s > 0) figure(name + "_rms_ps", result.rms_s * 1e12);
+    figure(name + "_rms_ps", result.rms_s * 1e12);
     figure(name + "_period_cycles", result.period_cycles);
     figure(name + "_tracking", result.tracking ? 1 : 0);
   }
