@@ -37,7 +37,24 @@ struct Slew {
 };
 Slew slew(const Parameters& parameters);
 
-Bandwidth bandwidth_locked(const Parameters& parameters);
+struct SweepPoint {
+  double frequency_hz = 0;
+  double gain = 0;
+  long edges = 0;
+  long unlocked_edges = 0;
+  long acquiring_edges = 0;
+  bool refused = false;
+};
+
+struct LockedBandwidth {
+  Bandwidth bandwidth;
+  std::vector<SweepPoint> points;  // every point measured, refused or not
+  double modulation_s = 0;  // amplitude of the reference's phase modulation
+  double rms_s = 0;         // the loop's own rms phase error in lock, before the in-lock sweep
+};
+LockedBandwidth bandwidth_locked(const Parameters& parameters);        // modulation well under the rms error
+LockedBandwidth bandwidth_locked_large(const Parameters& parameters);  // one TDC step of modulation
+LockedBandwidth bandwidth_locked_at(const Parameters& parameters, double modulation_s);
 Bandwidth bandwidth_acquire(const Parameters& parameters);
 
 struct Drift {
