@@ -12,6 +12,7 @@ Status decode_status(std::uint16_t word) {
   status.gear = (word >> 9) & 1;
   status.fail = static_cast<Fail>((word >> 10) & 0x7);
   status.slipped = (word >> 13) & 1;
+  status.recalibrated = (word >> 14) & 1;
   return status;
 }
 
@@ -23,9 +24,10 @@ std::string state_name(State state) {
 }
 
 std::string fail_name(Fail fail) {
-  static const char* const names[] = {"none", "span out of range", "span coverage", "fine gain", "band"};
+  static const char* const names[] = {"none", "span out of range", "span coverage", "fine gain", "band",
+                                      "integral at an end", "no lock"};
   const int index = static_cast<int>(fail);
-  return index >= 0 && index < 5 ? names[index] : "reason " + std::to_string(index);
+  return index >= 0 && index < 7 ? names[index] : "reason " + std::to_string(index);
 }
 
 }  // namespace wicta::reg

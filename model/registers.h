@@ -35,7 +35,7 @@ constexpr std::uint16_t kControlReset = kEnable | kHopEnable | kTargetAuto | (10
 
 enum class State { kReset = 0, kBias, kBand, kTdcCal, kAcquire, kTrack, kLocked, kHold, kRelock, kFail };
 
-enum class Fail { kNone = 0, kSpanRange, kSpanCoverage, kGain, kBand };
+enum class Fail { kNone = 0, kSpanRange, kSpanCoverage, kGain, kBand, kRange, kLock };
 
 struct Status {
   State state = State::kReset;
@@ -46,6 +46,7 @@ struct Status {
   bool gear = false;
   Fail fail = Fail::kNone;
   bool slipped = false;
+  bool recalibrated = false;
 };
 
 Status decode_status(std::uint16_t word);

@@ -42,6 +42,7 @@ module loop_filter #(
   localparam logic [3:0] SHIFT_MAX = 4'd12;
   localparam int FALLING_ERROR = 1;                    // integral's error while the error falls, half codes
   localparam int BANG_ACQUIRE = 3;                     // half-code integral step over the linear one
+  localparam int TRACK_LIMIT = 5;                      // largest error of the tracking gear, half codes
 
   // ARITHMETIC
   // The loop has one reference cycle from the TDC register to the bank register, which the slow corner
@@ -96,6 +97,7 @@ module loop_filter #(
   logic [W-1:0] wrap_gain [2];                        // 4 span gain_scale (2^ki + 2^kp), each gear
   logic [W-1:0] bang_i [2], bang_p [2];               // half-code steps, each gear
   logic [W-1:0] falling_i [2];                        // integral step while the error falls
+  logic [W-1:0] limit_i, limit_p;                     // steps of the tracking gear's largest error
 
   function automatic logic [3:0] limit_shift(input logic [3:0] shift);
     return shift > SHIFT_MAX ? SHIFT_MAX : shift;
@@ -123,6 +125,8 @@ module loop_filter #(
       bang_i[1]    <= '0;
       bang_p[0]    <= '0;
       bang_p[1]    <= '0;
+      limit_i      <= '0;
+      limit_p      <= '0;
     end else begin
       span_2       <= {2'd0, span, 1'b0};
       span_4       <= {1'b0, span, 2'b0};
@@ -139,6 +143,8 @@ module loop_filter #(
       bang_p[0]    <= W'(gain_scale) << kp_a;
       bang_i[1]    <= (W'(gain_scale) << ki_t) + (W'(gain_scale) << (ki_t + 4'd1));
       bang_p[1]    <= (W'(gain_scale) << kp_t) + ((W'(gain_scale) << kp_t) >> 2);
+      limit_i      <= W'(W'(gain_scale) * TRACK_LIMIT) << ki_t;
+      limit_p      <= W'(W'(gain_scale) * TRACK_LIMIT) << kp_t;
     end
 
   // UNWRAP
@@ -161,8 +167,11 @@ module loop_filter #(
   assign pick      = {2'd0, pol_q} + (wrap_down ? 3'd0 : wrap_up ? 3'd4 : 3'd2);
   assign x         = {3'd0, code_q} + (pol_q ? {3'd0, span} : 8'd0);
 
-  // The error of each pick is formed at once, and the pick selects among them.
+  // The error of each pick is formed at once, and the pick selects among them, as it does their
+  // comparisons with the tracking gear's limit.
   logic signed [16:0] e2_pick [6];
+  logic [5:0]         beyond_pick;
+  logic               beyond;
 
   for (genvar j = 0; j < 6; j++) begin : picks
     logic signed [16:0] offset;
@@ -170,9 +179,11 @@ module loop_filter #(
     assign offset = j == 0 ? -17'(span_4) : j == 1 ? -17'(span_2) : j == 2 ? '0 : j == 3 ? 17'(span_2) :
                     j == 4 ? 17'(span_4) : 17'(span_6);
     assign e2_pick[j] = base_error + offset + 17'({code_q, 1'b0});
+    assign beyond_pick[j] = e2_pick[j] > 17'(TRACK_LIMIT) || e2_pick[j] < -17'(TRACK_LIMIT);
   end
 
   assign e2_next = e2_pick[pick];
+  assign beyond  = beyond_pick[pick];
 
   // A wrap moves the base by a whole period. The base is limited to 1023 half codes, a phase that only a
   // loop that never locks reaches, and its scaled copy with it.
@@ -232,6 +243,7 @@ module loop_filter #(
   (* keep *) logic [W-1:0] word_sum [2][3], integral_sum [2][3];   // gear, then no wrap, down and up
   (* keep *) logic [W-1:0] bang_word [2][2], bang_integral [2][2];  // gear, then sign
   (* keep *) logic [W-1:0] falling_integral [2][2];
+  (* keep *) logic [W-1:0] limit_word [2], limit_integral [2];      // sign
 
   assign held       = W'({integral, 6'd0});
   assign hop_row    = hop_up ? ~W'({hop_step, (FRAC + 2)'(0)}) : hop_down ? W'({hop_step, (FRAC + 2)'(0)}) : '0;
@@ -334,6 +346,13 @@ module loop_filter #(
     assign falling_integral[g][1] = bang_base + falling_i[g];
   end
 
+  // One wild edge in lock, such as a late reference edge, would move the word by its whole error. In the
+  // tracking gear the sums therefore stop at the limit's, which the lock's own errors never reach.
+  assign limit_integral[0] = bang_base - limit_i;
+  assign limit_integral[1] = bang_base + limit_i;
+  assign limit_word[0]     = bang_base + dither_row - limit_i - limit_p;
+  assign limit_word[1]     = bang_base + dither_row + limit_i + limit_p;
+
   // SELECTION AND SATURATION
   // The word sum includes the dither. Its top bits are the dithered bank word and the next five bits
   // the new accumulator, so the sigma-delta adds no carry of its own.
@@ -353,6 +372,9 @@ module loop_filter #(
     if (bang) begin
       word_total     = bang_word[gear_next][e2_negative];
       integral_total = bang_integral[gear_next][e2_negative];
+    end else if (gear_next && beyond) begin
+      word_total     = limit_word[e2_negative];
+      integral_total = limit_integral[e2_negative];
     end else begin
       word_total     = word_sum[gear_next][wrap_pick];
       integral_total = falling_step ? falling_integral[gear_next][e2_negative] : integral_sum[gear_next][wrap_pick];

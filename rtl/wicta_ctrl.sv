@@ -54,7 +54,7 @@ module wicta_ctrl (
 
   logic [3:0]  state;
   logic [1:0]  step;
-  logic        calibrated, slipped, gear, lock_out, clear, lock_event, loss_event;
+  logic        calibrated, slipped, recalibrated, gear, lock_out, clear, lock_event, loss_event;
   logic [2:0]  fail_reason;
   logic [7:0]  hop_count;
   logic [11:0] learned_step;
@@ -71,25 +71,24 @@ module wicta_ctrl (
     .clk(ref_clk), .rst_n(ref_rst_n), .addr(reg_addr), .wdata(reg_wdata), .we(reg_we), .rdata(reg_rdata),
     .enable, .start, .preset, .hop_enable, .target, .start_band, .start_fine, .kp_acquire, .ki_acquire,
     .kp_track, .ki_track, .acquire_cycles, .hop_cycles, .span, .gain_scale, .gain_reference, .step_up,
-    .step_down, .state, .step, .lock, .hold, .calibrated, .gear, .fail_reason, .slipped,
-    .bank_coarse(coarse), .bank_fine(fine), .hop_count, .learned_step, .count, .count_valid, .clear,
-    .lock_event, .loss_event, .span_write, .span_found, .codes_seen, .result_write, .band_found(band),
-    .gain_scale_found, .fine_gain, .drift_found(drift_mid), .steps_write(steps_done), .step_up_found,
-    .step_down_found
+    .step_down, .state, .step, .lock, .hold, .calibrated, .gear, .fail_reason, .slipped, .recalibrated,
+    .bank_coarse(coarse), .bank_fine(fine), .hop_count, .learned_step, .count, .count_valid, .clear, .lock_event,
+    .loss_event, .span_write, .span_found, .codes_seen, .result_write, .band_found(band), .gain_scale_found,
+    .fine_gain, .drift_found(drift_mid), .steps_write(steps_done), .step_up_found, .step_down_found
   );
 
   // SEQUENCER
   logic       search_start, span_start, walk_start, gain_start, search_done, span_done, walk_done, gain_done;
   logic       cal_fail, calibrating, loop_enable, loop_reacquire, loop_active, hop_allow;
-  logic       locked, loss, slip;
+  logic       locked, loss, slip, at_end;
   logic [2:0] cal_fail_reason;
 
   wicta_seq sequencer (
     .clk(ref_clk), .rst_n(ref_rst_n), .hold, .enable, .start, .preset, .search_done, .span_done, .walk_done,
-    .gain_done, .cal_fail, .cal_fail_reason, .gear, .locked, .loss, .slip, .state, .step, .calibrated,
-    .fail_reason, .slipped, .calibrating, .search_start, .span_start, .walk_start, .gain_start, .clear,
-    .span_write, .result_write, .loop_enable, .loop_reacquire, .loop_active, .hop_allow, .lock_out,
-    .lock_event, .loss_event
+    .gain_done, .cal_fail, .cal_fail_reason, .gear, .locked, .loss, .slip, .at_end, .state, .step,
+    .calibrated, .fail_reason, .slipped, .recalibrated, .calibrating, .search_start, .span_start, .walk_start,
+    .gain_start, .clear, .span_write, .result_write, .loop_enable, .loop_reacquire, .loop_active, .hop_allow,
+    .lock_out, .lock_event, .loss_event
   );
 
   // CALIBRATION
@@ -131,9 +130,10 @@ module wicta_ctrl (
   logic signed [15:0] error;
   logic               lock_restart;
 
+  // A loss that the sequencer finds from the integral clears the detector as its own loss does.
   lock_detect detector (
-    .clk(ref_clk), .rst_n(ref_rst_n), .active(loop_active && !hold), .error, .count, .count_valid,
-    .count_restart(lock_restart), .locked, .slip, .loss
+    .clk(ref_clk), .rst_n(ref_rst_n), .active(loop_active && !hold && !loop_reacquire), .error, .count,
+    .count_valid, .count_restart(lock_restart), .locked, .slip, .loss
   );
 
   assign count_restart = calibrating ? search_restart || ramp_restart : lock_restart;
@@ -166,6 +166,9 @@ module wicta_ctrl (
     .level
   );
   /* verilator lint_on PINCONNECTEMPTY */
+
+  // LOOP BOUND
+  assign at_end = level[11:4] == 8'd0 || level[11:4] == 8'hff;
 
   band_hop hop (
     .clk(ref_clk), .rst_n(ref_rst_n), .clear(!loop_enable), .load(steps_load),

@@ -36,6 +36,7 @@ module wicta_regs (
   input  logic               gear,
   input  logic [2:0]         fail_reason,
   input  logic               slipped,
+  input  logic               recalibrated,
   input  logic [4:0]         bank_coarse,
   input  logic [7:0]         bank_fine,
   input  logic [7:0]         hop_count,
@@ -169,7 +170,7 @@ module wicta_regs (
   always_comb
     case (addr)
       CONTROL:        rdata = {6'd0, target_word, target_auto, hop_enable, preset, 1'b0, enable};
-      STATUS:         rdata = {2'd0, slipped, fail_reason, gear, calibrated, hold, lock, step, state};
+      STATUS:         rdata = {1'b0, recalibrated, slipped, fail_reason, gear, calibrated, hold, lock, step, state};
       START:          rdata = {start_fine, 3'd0, start_band};
       BANK:           rdata = {bank_fine, 3'd0, bank_coarse};
       GAINS:          rdata = {ki_track, kp_track, ki_acquire, kp_acquire};

@@ -16,11 +16,13 @@ module wicta_seq (
   input  logic       locked,
   input  logic       loss,
   input  logic       slip,
+  input  logic       at_end,           // fine integral within one LSB of either end of its range
   output logic [3:0] state,
   output logic [1:0] step,             // part of TDCCAL
   output logic       calibrated,
   output logic [2:0] fail_reason,
   output logic       slipped,          // a slip restarted the calibration since the last start
+  output logic       recalibrated,     // a bound restarted the calibration since the last start
   output logic       calibrating,      // band search and TDC calibration own the banks and the count
   output logic       search_start,
   output logic       span_start,
@@ -41,9 +43,41 @@ module wicta_seq (
   localparam logic [3:0] RESET = 4'd0, BIAS = 4'd1, BAND = 4'd2, TDCCAL = 4'd3, ACQUIRE = 4'd4, TRACK = 4'd5,
                          LOCKED = 4'd6, HOLD = 4'd7, RELOCK = 4'd8, FAIL = 4'd9;
   localparam logic [1:0] SPAN = 2'd0, WALK = 2'd1, GAIN = 2'd2, STORE = 2'd3;
+  localparam logic [2:0] RANGE = 3'd5, LOCK = 3'd6;
 
   logic [4:0] bias_cycles;
   logic       loading;         // first ACQUIRE cycle, the loop takes its start words
+
+  // BOUNDS
+  // The end count runs while the loop runs and freezes through HOLD, so that a hold across a drift
+  // counts on at RELOCK. The lock wait starts again at every entry to ACQUIRE and RELOCK.
+  logic [6:0]  end_cycles;     // cycles with the integral at an end, up to 64
+  logic [11:0] lock_wait;      // cycles without lock since ACQUIRE or RELOCK
+  logic        retried;        // a bound restarted the calibration, and no lock came since
+  logic        pinned, timed_out, bound;
+  logic [2:0]  bound_reason;
+
+  assign pinned       = end_cycles == 7'd64;
+  assign timed_out    = lock_wait == 12'hfff;
+  assign bound        = pinned || timed_out;
+  assign bound_reason = pinned ? RANGE : LOCK;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      end_cycles <= '0;
+      lock_wait  <= '0;
+    end else if (!hold) begin
+      if (!enable || start || loading || !at_end ||
+          !(state == ACQUIRE || state == TRACK || state == LOCKED || state == RELOCK || state == HOLD))
+        end_cycles <= '0;
+      else if (state != HOLD && !pinned)
+        end_cycles <= end_cycles + 7'd1;
+
+      if (!enable || start || !(state == ACQUIRE || state == TRACK || state == RELOCK))
+        lock_wait <= '0;
+      else if (!timed_out)
+        lock_wait <= lock_wait + 12'd1;
+    end
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -52,6 +86,8 @@ module wicta_seq (
       calibrated   <= 1'b0;
       fail_reason  <= '0;
       slipped      <= 1'b0;
+      recalibrated <= 1'b0;
+      retried      <= 1'b0;
       bias_cycles  <= '0;
       loading      <= 1'b0;
       search_start <= 1'b0;
@@ -78,16 +114,32 @@ module wicta_seq (
         state   <= RESET;
         loading <= 1'b0;
       end else if (start || (state == RESET && !hold)) begin
-        clear       <= 1'b1;
-        calibrated  <= 1'b0;
-        fail_reason <= '0;
-        slipped     <= 1'b0;
-        bias_cycles <= '0;
-        state       <= preset ? ACQUIRE : BIAS;
-        loading     <= preset;
+        clear        <= 1'b1;
+        calibrated   <= 1'b0;
+        fail_reason  <= '0;
+        slipped      <= 1'b0;
+        recalibrated <= 1'b0;
+        retried      <= 1'b0;
+        bias_cycles  <= '0;
+        state        <= preset ? ACQUIRE : BIAS;
+        loading      <= preset;
       end else if (hold && state != RESET && state != FAIL) begin
         state   <= HOLD;
         loading <= 1'b0;
+
+      // A calibrated loop that reaches a bound calibrates once more from BIAS. Without a lock since
+      // then, or without a calibration to go back to, it stops in FAIL.
+      end else if (bound && ((state == ACQUIRE && !loading) || state == TRACK || state == RELOCK)) begin
+        if (calibrated && !retried) begin
+          state        <= BIAS;
+          bias_cycles  <= '0;
+          calibrated   <= 1'b0;
+          recalibrated <= 1'b1;
+          retried      <= 1'b1;
+        end else begin
+          state       <= FAIL;
+          fail_reason <= bound_reason;
+        end
       end else
         case (state)
           BIAS: begin
@@ -162,10 +214,13 @@ module wicta_seq (
             end else if (locked) begin
               state      <= LOCKED;
               lock_event <= 1'b1;
+              retried    <= 1'b0;
             end
 
+          // An integral held at an end for 64 cycles ends the lock as a loss does. The end count runs
+          // on, so the loop leaves ACQUIRE at the next edge unless the integral has come off the end.
           LOCKED:
-            if (loss) begin
+            if (loss || pinned) begin
               state      <= ACQUIRE;
               loss_event <= 1'b1;
             end
@@ -192,7 +247,7 @@ module wicta_seq (
   assign calibrating    = state == BAND || state == TDCCAL;
   assign loop_active    = (state == ACQUIRE && !loading) || state == TRACK || state == LOCKED || state == RELOCK;
   assign loop_enable    = loop_active || state == HOLD;
-  assign loop_reacquire = state == LOCKED && loss;
+  assign loop_reacquire = state == LOCKED && (loss || pinned);
   assign hop_allow      = state == TRACK || state == LOCKED;
   assign lock_out       = state == LOCKED;
 

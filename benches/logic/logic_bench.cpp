@@ -551,6 +551,167 @@ void hop_disabled(Check& check, const Parameters& parameters) {
   check.expect(run.loop.ports().lock, "lock lost");
 }
 
+// LOOP BOUNDS
+
+// Runs until the sequencer stops in FAIL or the time is up, and says whether lock was ever high.
+bool run_to_fail(ClosedLoop& run, double timeout_s) {
+  bool lock_seen = false;
+  const double deadline = run.loop.time() + timeout_s;
+  while (run.loop.time() < deadline && run.status().state != reg::State::kFail) {
+    run.loop.run_cycles(1);
+    lock_seen = lock_seen || run.loop.ports().lock;
+  }
+  return lock_seen;
+}
+
+void preset_bands_off(Check& check, const Parameters& parameters, int offset) {
+  // Two bands off the band that holds the target, the fine word pins at one end. With no calibration
+  // to go back to, the loop must stop in FAIL with the range reason 64 cycles after the pin.
+  const int band = nearest_band(parameters, parameters.target_hz()) + offset;
+  ClosedLoop run(parameters, start_options(parameters, 22, true));
+  Trace trace(run);
+  start_from_reset(run);
+  trace.states.clear();
+  run.preset_start(band, 128, span_range(parameters, band).second);
+  const double start = run.loop.time();
+  const bool lock_seen = run_to_fail(run, 20e-6);
+  const auto status = run.status();
+  check.expect(status.state == reg::State::kFail,
+               "state " + reg::state_name(status.state) + " 20 us after a preset start at band " + std::to_string(band));
+  check.expect(status.fail == reg::Fail::kRange, "fail reason " + reg::fail_name(status.fail));
+  check.expect(!lock_seen && !trace.visited(reg::State::kLocked), "lock high with the integral at an end");
+  check.expect(!trace.visited(reg::State::kBand) && !status.recalibrated, "calibration ran after a preset start");
+  check.expect(run.loop.time() - start >= 64 * parameters.reference_period(), "FAIL within 64 cycles");
+  run.loop.run_cycles(500);
+  check.expect(run.status().state == reg::State::kFail, "left FAIL without a start");
+}
+
+// Locks at -40 C, where the fine range left towards a hot tank is smallest.
+HopRun lock_cold(Check& check, const Parameters& parameters, int index) {
+  HopRun hop;
+  hop.run = std::make_unique<ClosedLoop>(parameters, start_options(parameters, index, true));
+  hop.trace = std::make_unique<Trace>(*hop.run);
+  hop.run->loop.set_temperature_profile({{0.0, -40.0}});
+  hop.run->loop.run_until(kReset);
+  hop.run->release_reset();
+  check.expect(!std::isnan(lock_within(*hop.run, 30e-6)), "no lock within 30 us");
+  hop.run->follow_target();
+  hop.run->loop.run_cycles(100);
+  hop.band = reg::bank_coarse(hop.run->read(reg::kBank));
+  return hop;
+}
+
+void expect_recalibrated(Check& check, ClosedLoop& run, const Parameters& parameters, Trace& trace, int band) {
+  check.expect(!std::isnan(lock_within(run, 60e-6)), "no lock within 60 us of the recalibration");
+  run.follow_target();
+  run.loop.run_cycles(64);
+  expect_locked_state(check, run, parameters, trace);
+  const auto status = run.status();
+  check.expect(status.recalibrated, "recalibration flag low");
+  check.expect(status.calibrated && status.fail == reg::Fail::kNone, "not calibrated, or fail reason " + reg::fail_name(status.fail));
+  check.expect(trace.visited(reg::State::kBand) && trace.visited(reg::State::kTdcCal), "no band search");
+  const int now = reg::bank_coarse(run.read(reg::kBank));
+  check.expect(now < band, "band " + std::to_string(now) + " after heating from band " + std::to_string(band));
+}
+
+void drift_past_range(Check& check, const Parameters& parameters) {
+  // With hops disabled, heating from -40 to 125 C in 40 us moves the tank 27 MHz, beyond the fine range
+  // left. Lock must fall, and the range bound must restart the calibration on a band that holds the
+  // target again.
+  HopRun hop = lock_cold(check, parameters, 23);
+  ClosedLoop& run = *hop.run;
+  run.write(reg::kControl, run.read(reg::kControl) & ~reg::kHopEnable & ~reg::kStartPulse);
+  hop.trace->states.clear();
+  const double start = run.loop.time();
+  run.loop.set_temperature_profile({{start, -40.0}, {start + 40e-6, 125.0}});
+  int cycles = 0;
+  while (!run.status().recalibrated && cycles++ < 4000) run.loop.run_cycles(1);
+  check.expect(run.status().recalibrated, "no recalibration within 80 us of the heating");
+  check.expect((run.read(reg::kLocks) >> 8) >= 1, "no loss of lock counted");
+  run.forget_lock();
+  expect_recalibrated(check, run, parameters, *hop.trace, hop.band);
+  check.expect(reg::hop_count(run.read(reg::kHops)) == 0, "a hop with hops disabled");
+}
+
+void hold_across_drift(Check& check, const Parameters& parameters) {
+  // The reference stops for 100 us while the tank heats from -40 to 125 C, 27 MHz, so the held words are
+  // beyond the fine range at the return. RELOCK must end at a bound and restart the calibration.
+  HopRun hop = lock_cold(check, parameters, 24);
+  ClosedLoop& run = *hop.run;
+  run.loop.stop_reference();
+  const double start = run.loop.time();
+  run.loop.set_temperature_profile({{start, -40.0}, {start + 50e-6, 125.0}});
+  run.loop.run_until(start + 100e-6);
+  check.expect(run.status().hold, "no hold");
+  hop.trace->states.clear();
+  run.forget_lock();
+  run.loop.resume_reference(run.loop.time() + 0.29e-9);
+  int cycles = 0;
+  while (!run.status().recalibrated && cycles++ < 6000) run.loop.run_cycles(1);
+  check.expect(hop.trace->visited(reg::State::kRelock), "RELOCK never seen");
+  check.expect(run.status().recalibrated, "no recalibration within 120 us of the return");
+  expect_recalibrated(check, run, parameters, *hop.trace, hop.band);
+}
+
+void cold_lock_in_bounds(Check& check, const Parameters& parameters) {
+  // Every start phase of the model bench's cold lock must lock without a bound's restart.
+  for (int index = 0; index < 32; ++index) {
+    ClosedLoop run(parameters, start_options(parameters, index, true));
+    Trace trace(run);
+    run.loop.run_until(kReset);
+    run.release_reset();
+    const double locked = lock_within(run, 30e-6);
+    const auto status = run.status();
+    const std::string start = "start " + std::to_string(index) + ": ";
+    check.expect(!std::isnan(locked), start + "no lock within 30 us, state " + reg::state_name(status.state) +
+                                          ", fail reason " + reg::fail_name(status.fail));
+    check.expect(!status.recalibrated && status.fail == reg::Fail::kNone, start + "a bound restarted the calibration");
+  }
+}
+
+// LATE REFERENCE EDGE
+
+void late_edge(Check& check, const Parameters& parameters) {
+  // One reference edge 3 ns late reads the oscillator about 8 codes late. The fine word's move from its mean over the
+  // 64 edges before may pass what quiet lock shows by one LSB, the kick of the tracking gear's largest
+  // error, where the whole error would give three.
+  ClosedLoop run(parameters, start_options(parameters, 25, true));
+  Trace trace(run);
+  run.loop.run_until(kReset);
+  run.release_reset();
+  check.expect(!std::isnan(lock_within(run, 30e-6)), "no lock within 30 us");
+  run.follow_target();
+  run.loop.run_cycles(200);
+
+  std::vector<int> fine;
+  long unlocked = 0;
+  trace.after = [&](const ReferenceEdge& edge, const reg::Status&) {
+    fine.push_back(edge.fine);
+    unlocked += edge.lock ? 0 : 1;
+  };
+  run.loop.run_cycles(512);
+  const std::size_t late = fine.size();
+  run.loop.delay_reference(3e-9);
+  while (fine.size() == late) run.loop.run_cycles(0.25);
+  run.loop.delay_reference(-3e-9);
+  run.loop.run_cycles(200);
+
+  // Largest distance of the 8 words from edge k on from the mean of the 64 before edge k.
+  const auto move = [&](std::size_t k) {
+    double mean = 0;
+    for (std::size_t i = k - 64; i < k; ++i) mean += fine[i] / 64.0;
+    double largest = 0;
+    for (std::size_t i = k; i < k + 8; ++i) largest = std::max(largest, std::fabs(fine[i] - mean));
+    return largest;
+  };
+  double quiet = 0;
+  for (std::size_t k = 64; k + 8 <= late; k += 8) quiet = std::max(quiet, move(k));
+  const double moved = move(late);
+  check.expect(moved <= quiet + 1, "fine word moved " + text(moved, 3) + " LSB after the late edge, " +
+                                                   text(quiet, 3) + " LSB in quiet lock");
+  check.expect(unlocked == 0, std::to_string(unlocked) + " cycles with lock low");
+}
+
 void preset_into_lock(Check& check, const Parameters& parameters) {
   const int band = nearest_band(parameters, parameters.target_hz());
   const int fine = fine_for_target(parameters, band);
@@ -728,6 +889,11 @@ int main(int argc, char** argv) {
       {"hop_at_20pct_overlap_r18", hop_at_overlap_limit},
       {"hop_coarse_and_fine_same_edge_r19", hop_same_edge},
       {"hop_disabled", hop_disabled},
+      {"preset_two_bands_up_r21", [](Check& c, const Parameters& p) { preset_bands_off(c, p, 2); }},
+      {"preset_two_bands_down_r21", [](Check& c, const Parameters& p) { preset_bands_off(c, p, -2); }},
+      {"drift_past_range_hops_disabled_r21", drift_past_range},
+      {"hold_across_drift_r21", hold_across_drift},
+      {"late_reference_edge_r26", late_edge},
       {"preset_into_lock", preset_into_lock},
       {"disable_and_enable", disable_and_enable},
       {"start_while_locked", restart_while_locked},

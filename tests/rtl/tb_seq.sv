@@ -1,15 +1,15 @@
 `timescale 1ns/1ps
-// Self-checking bench of wicta_seq: start-up, calibration steps, FAIL, hold and the calibrated flag.
+// Self-checking bench of wicta_seq: start-up, calibration steps, FAIL, hold, the calibrated flag and bounds.
 module tb_seq;
 
   logic       clk = 0, rst_n = 1, hold = 0, enable = 1, start = 0, preset = 0;
   logic       search_done = 0, span_done = 0, walk_done = 0, gain_done = 0, cal_fail = 0;
   logic [2:0] cal_fail_reason = 0;
-  logic       gear = 0, locked = 0, loss = 0, slip = 0;
+  logic       gear = 0, locked = 0, loss = 0, slip = 0, at_end = 0;
   logic [3:0] state;
   logic [1:0] step;
   logic [2:0] fail_reason;
-  logic       calibrated, slipped, calibrating, search_start, span_start, walk_start, gain_start, clear;
+  logic       calibrated, slipped, recalibrated, calibrating, search_start, span_start, walk_start, gain_start, clear;
   logic       span_write, result_write, loop_enable, loop_reacquire, loop_active, hop_allow, lock_out;
   logic       lock_event, loss_event;
 
@@ -70,10 +70,27 @@ module tb_seq;
     check(state == LOCKED && lock_out && hop_allow, "locked");
   endtask
 
-  int bias_cycles;
+  // Cycles until the state changes
+  task automatic cycles_in(input int limit, output int cycles);
+    int from;
+    from = state;
+    cycles = 0;
+    while (state == from && cycles < limit) begin
+      @(posedge clk) #1;
+      cycles++;
+    end
+  endtask
+
+  task automatic restart();
+    start = 1;
+    @(posedge clk) #1;
+    start = 0;
+  endtask
+
+  int bias_cycles, cycles;
 
   initial begin
-    #100us;
+    #2ms;
     $fatal(1, "sequencer bench timed out");
   end
 
@@ -188,6 +205,129 @@ module tb_seq;
     hold = 0;
     @(posedge clk) #1;
     check(state == ACQUIRE && !loop_enable, "uncalibrated preset loop restarts from its words");
+
+    // BOUNDS: RANGE FROM ACQUIRE, ONCE WITH A RECALIBRATION AND THEN FAIL
+    // The end count reaches 64 at the 64th edge with the integral at an end, and the state moves at the
+    // next one.
+    preset = 0;
+    gear = 0;
+    locked = 0;
+    restart();
+    wait_state(ACQUIRE, 400);
+    @(posedge clk) #1;
+    at_end = 1;
+    cycles_in(100, cycles);
+    check(cycles == 65 && state == BIAS && recalibrated && !calibrated && fail_reason == 0,
+          $sformatf("RANGE from ACQUIRE recalibrates after %0d cycles at an end", cycles - 1));
+    at_end = 0;
+    wait_state(ACQUIRE, 400);
+    check(state == ACQUIRE && calibrated && recalibrated, "calibrated again with the flag kept");
+    @(posedge clk) #1;
+    at_end = 1;
+    cycles_in(100, cycles);
+    check(cycles == 65 && state == FAIL && fail_reason == 5 && !loop_enable,
+          "a second RANGE exit without a lock stops in FAIL, reason 5");
+    at_end = 0;
+
+    // BOUNDS: LOCK FROM ACQUIRE AFTER SHORT TOUCHES OF AN END, THEN FROM TRACK
+    restart();
+    check(!recalibrated && fail_reason == 0, "start clears the flag and the reason");
+    wait_state(ACQUIRE, 400);
+    cycles = 0;
+    while (state == ACQUIRE && cycles < 5000) begin
+      at_end = (cycles >= 10 && cycles < 73) || (cycles >= 74 && cycles < 137);
+      @(posedge clk) #1;
+      cycles++;
+    end
+    at_end = 0;
+    check(cycles == 4096 && state == BIAS && recalibrated && fail_reason == 0,
+          $sformatf("touches of 63 cycles pass, LOCK from ACQUIRE after %0d cycles", cycles));
+    wait_state(ACQUIRE, 400);
+    repeat (2) @(posedge clk) #1;
+    gear = 1;
+    @(posedge clk) #1;
+    check(state == TRACK, "tracking");
+    cycles_in(5000, cycles);
+    check(cycles == 4093 && state == FAIL && fail_reason == 6,
+          $sformatf("a second exit, LOCK from TRACK, %0d cycles after ACQUIRE, stops in FAIL, reason 6", cycles + 3));
+    gear = 0;
+
+    // BOUNDS: A LOCK BETWEEN TWO EXITS, LOSS FROM LOCKED, RANGE FROM TRACK
+    restart();
+    wait_state(ACQUIRE, 400);
+    @(posedge clk) #1;
+    at_end = 1;
+    cycles_in(100, cycles);
+    at_end = 0;
+    check(state == BIAS && recalibrated, "first exit");
+    run_to_lock();
+    at_end = 1;
+    repeat (63) @(posedge clk) #1;
+    check(state == LOCKED && !loop_reacquire, "locked through 63 cycles at an end");
+    @(posedge clk) #1;
+    check(state == LOCKED && loop_reacquire, "64 cycles at an end reacquire in LOCKED");
+    @(posedge clk) #1;
+    check(state == ACQUIRE && loss_event && !lock_out, "an integral at an end is a loss of lock");
+    @(posedge clk) #1;
+    check(state == BIAS && recalibrated && fail_reason == 0, "the lock since the first exit allows a recalibration");
+    at_end = 0;
+    gear = 0;
+    locked = 0;
+    wait_state(ACQUIRE, 400);
+    repeat (2) @(posedge clk) #1;
+    gear = 1;
+    @(posedge clk) #1;
+    at_end = 1;
+    cycles_in(100, cycles);
+    check(cycles == 65 && state == FAIL && fail_reason == 5, "RANGE from TRACK at the second exit, FAIL");
+    at_end = 0;
+    gear = 0;
+
+    // BOUNDS: RELOCK, WITH THE COUNTERS FROZEN IN HOLD
+    restart();
+    run_to_lock();
+    hold = 1;
+    @(posedge clk) #1;
+    locked = 0;
+    gear = 0;
+    hold = 0;
+    @(posedge clk) #1;
+    check(state == RELOCK, "relocking");
+    at_end = 1;
+    repeat (40) @(posedge clk) #1;
+    hold = 1;
+    repeat (100) @(posedge clk) #1;
+    hold = 0;
+    @(posedge clk) #1;
+    check(state == RELOCK, "relocking after a second hold");
+    cycles_in(100, cycles);
+    check(cycles == 25 && state == BIAS && recalibrated,
+          $sformatf("RANGE from RELOCK after %0d cycles at an end, counted across the hold", 40 + cycles - 1));
+    at_end = 0;
+    wait_state(ACQUIRE, 400);
+    repeat (3000) @(posedge clk) #1;
+    hold = 1;
+    repeat (10) @(posedge clk) #1;
+    hold = 0;
+    @(posedge clk) #1;
+    check(state == RELOCK, "relocking without a lock since the recalibration");
+    cycles_in(5000, cycles);
+    check(cycles == 4096 && state == FAIL && fail_reason == 6,
+          $sformatf("LOCK from RELOCK %0d cycles after its entry, the second exit, FAIL", cycles));
+
+    // BOUNDS: A PRESET LOOP STOPS AT ITS FIRST EXIT
+    preset = 1;
+    restart();
+    @(posedge clk) #1;
+    at_end = 1;
+    cycles_in(100, cycles);
+    check(cycles == 65 && state == FAIL && fail_reason == 5 && !recalibrated, "preset loop: RANGE, FAIL at once");
+    at_end = 0;
+    restart();
+    check(state == ACQUIRE, "preset start");
+    cycles_in(5000, cycles);
+    check(cycles == 4096 && state == FAIL && fail_reason == 6 && !recalibrated, "preset loop: LOCK, FAIL at once");
+    preset = 0;
 
     // DISABLE
     enable = 0;
