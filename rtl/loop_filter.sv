@@ -347,7 +347,8 @@ module loop_filter #(
   end
 
   // One wild edge in lock, such as a late reference edge, would move the word by its whole error. In the
-  // tracking gear the sums therefore stop at the limit's, which the lock's own errors never reach.
+  // tracking gear an error beyond the limit therefore takes the limit's steps. A locked loop's own errors
+  // stay well inside it, and a loss of lock returns to the acquisition gear, which has no limit.
   assign limit_integral[0] = bang_base - limit_i;
   assign limit_integral[1] = bang_base + limit_i;
   assign limit_word[0]     = bang_base + dither_row - limit_i - limit_p;
@@ -368,13 +369,25 @@ module loop_filter #(
   assign e2_negative = e2_next[16];
   assign wrap_pick   = wrap_down ? 2'd1 : wrap_up ? 2'd2 : 2'd0;
 
+  // Both fixed steps are picked ahead of the trees' sums, so that the sums pass one select alone.
+  logic         fixed_step;
+  logic [W-1:0] fixed_word, fixed_integral;
+
+  assign fixed_step = bang || (gear_next && beyond);
+
   always_comb
     if (bang) begin
-      word_total     = bang_word[gear_next][e2_negative];
-      integral_total = bang_integral[gear_next][e2_negative];
-    end else if (gear_next && beyond) begin
-      word_total     = limit_word[e2_negative];
-      integral_total = limit_integral[e2_negative];
+      fixed_word     = bang_word[gear_next][e2_negative];
+      fixed_integral = bang_integral[gear_next][e2_negative];
+    end else begin
+      fixed_word     = limit_word[e2_negative];
+      fixed_integral = limit_integral[e2_negative];
+    end
+
+  always_comb
+    if (fixed_step) begin
+      word_total     = fixed_word;
+      integral_total = fixed_integral;
     end else begin
       word_total     = word_sum[gear_next][wrap_pick];
       integral_total = falling_step ? falling_integral[gear_next][e2_negative] : integral_sum[gear_next][wrap_pick];

@@ -135,7 +135,27 @@ module tb_loop_logic;
     stop = dut.integral;
     check(error == 1 && stop - start == -(3 << 3), $sformatf("half-code integral step %0d", stop - start));
     check({fine, fraction} == (stop - (5 << 7)) >> (FRAC - 5), "half-code proportional step");
+
+    // TRACKING LIMIT
+    // x = 18 and x = 3 are 7.5 codes from the target, and the steps stop at those of five half codes.
+    tdc_word(18);
+    tick();
+    start = dut.integral;
+    tick();
+    stop = dut.integral;
+    check(error == 15 && stop - start == -(5 << 3), $sformatf("limited integral step %0d, late", stop - start));
+    check({fine, fraction} == (stop - (5 << 9)) >> (FRAC - 5), "limited proportional step, late");
+    tdc_word(3);
+    tick();
+    start = dut.integral;
+    tick();
+    stop = dut.integral;
+    check(error == -15 && stop - start == (5 << 3), $sformatf("limited integral step %0d, early", stop - start));
+    check({fine, fraction} == (stop + (5 << 9)) >> (FRAC - 5), "limited proportional step, early");
     acquire_cycles = 255;
+    restart(128, 18);
+    word = (128 << FRAC) - (15 << 6) - (15 << 11);
+    check(gear == 0 && error == 15 && {fine, fraction} == word >> (FRAC - 5), "no limit in the acquisition gear");
 
     // SATURATION
     restart(255, 0);
