@@ -27,7 +27,7 @@ A bank bit at 1 adds capacitance, so a higher code means a lower frequency. Both
 | Address | Name | Access | Reset | Contents |
 |---|---|---|---|---|
 | 0x0 | CONTROL | read/write | 0x0159 | enable, start, preset, hop enable, lock target |
-| 0x1 | STATUS | read | 0x0080 during reset | state, calibration step, lock, reference lost, calibrated, gear, fail reason, slip |
+| 0x1 | STATUS | read | 0x0080 during reset | state, calibration step, lock, reference lost, calibrated, gear, fail reason, slip, recalibration |
 | 0x2 | START | read/write | 0x8010 | band and fine word that the loop starts from, written by calibration |
 | 0x3 | BANK | read | 0x8010 | band and fine word at the banks |
 | 0x4 | GAINS | read/write | 0x396b | gain shifts of both gears |
@@ -70,6 +70,7 @@ The loop locks on the boundary between codes TARGET and TARGET + 1 of the rising
 | 9 | GEAR | loop gear, 0 acquisition, 1 tracking |
 | 12:10 | FAIL_REASON | why the sequencer stopped in FAIL, in the table below |
 | 13 | SLIPPED | a slip to another multiple of the reference restarted calibration since the last start |
+| 14 | RECALIBRATED | a loop bound (fail reasons 5 and 6) restarted calibration since the last start |
 
 | STATE | Name | Function |
 |---|---|---|
@@ -77,12 +78,12 @@ The loop locks on the boundary between codes TARGET and TARGET + 1 of the rising
 | 1 | BIAS | 32 cycles for bias and oscillator start |
 | 2 | BAND | binary search of the band on 32-cycle counts |
 | 3 | TDCCAL | span ramp, band walk, fine-bank gain, store |
-| 4 | ACQUIRE | loop in the acquisition gear until its gear shift |
-| 5 | TRACK | tracking gear, waiting for lock |
+| 4 | ACQUIRE | loop in the acquisition gear until its gear shift, within the loop bounds |
+| 5 | TRACK | tracking gear, waiting for lock, within the loop bounds |
 | 6 | LOCKED | lock asserted |
 | 7 | HOLD | reference lost, words held |
-| 8 | RELOCK | acquisition gear from the held words after a loss, no calibration |
-| 9 | FAIL | calibration failed; left only by START or ENABLE |
+| 8 | RELOCK | acquisition gear from the held words after a loss, no calibration, within the loop bounds |
+| 9 | FAIL | calibration failed or the loop reached a bound; left only by START or ENABLE |
 
 ### START (0x2) and BANK (0x3)
 
@@ -102,7 +103,7 @@ START holds the words that the banks take in RESET and that the loop starts from
 | 11:8 | KP_TRACK | 9 | proportional shift, tracking gear |
 | 15:12 | KI_TRACK | 3 | integral shift, tracking gear |
 
-The integral has 12 fraction bits below the fine LSB. An error of e half codes moves the integral by e × 2^KI × GAIN_SCALE / 64 integral units and the word by a further e × 2^KP × GAIN_SCALE / 64. So KP_ACQUIRE 11 at GAIN_SCALE 64 is half a fine LSB a half code. Shifts above 12 act as 12. In the tracking gear an error of exactly one half code takes three times the linear integral step and 5/4 times the linear proportional step. On the lock target the detector gives only the sign of the error, and these steps keep the phase moving faster than the oscillator's random walk and let the integral follow a temperature ramp from inside the code.
+The integral has 12 fraction bits below the fine LSB. An error of e half codes moves the integral by e × 2^KI × GAIN_SCALE / 64 integral units and the word by a further e × 2^KP × GAIN_SCALE / 64. So KP_ACQUIRE 11 at GAIN_SCALE 64 is half a fine LSB a half code. Shifts above 12 act as 12. In the tracking gear an error of exactly one half code takes three times the linear integral step and 5/4 times the linear proportional step, and an error beyond five half codes takes the steps of five half codes. On the lock target the detector gives only the sign of the error, and these steps keep the phase moving faster than the oscillator's random walk and let the integral follow a temperature ramp from inside the code. The limit keeps a single wrong edge in lock, such as a late reference edge, from moving the word by its whole error. A locked loop's own errors stay within a code or two, and a loss of lock returns to the acquisition gear, which has no limit.
 
 ### WINDOWS (0x5)
 
@@ -164,6 +165,8 @@ The count of each 32-cycle window starts again at every cycle where the phase is
 
 In TRACK and LOCKED the loop hops band when its integral stays outside 128 ± (S/2 + 16) fine LSB for 64 cycles, S being the step to the band it would hop to. A hop is spread over 512 reference cycles. A first-order sigma-delta, whose input ramps from 0 to 1 over those cycles, picks for each edge either the old band or the new one, so the banks spend a growing share of the edges in the new band and stay there from the last cycle on. At every change of band the coarse word and the integral move together on one edge, the integral by S. An error in S therefore reaches the loop as a frequency ramp of the error over 512 cycles, which the integral follows, plus a dither of at most half a cycle of the error in the phase. Every change of band restarts the acquisition gear, which runs for HOP_CYCLES after the last one. 128 cycles after the spread ends the loop learns the step it made. A hold or a loss of lock during the spread ends it in whichever band the banks are then in. Lock is judged through a hop by the loss rule alone.
 
+The loop states are bounded. The fine integral is at an end when its whole-LSB part reads 0 or 255. An integral that stays at an end for 64 reference cycles is a loss of lock in LOCKED, and ends ACQUIRE, TRACK and RELOCK with reason 5. The count runs on through that loss, so the loop leaves ACQUIRE at the next edge unless the integral has come off the end. A loop that has not locked 4096 cycles (82 µs) after entering ACQUIRE or RELOCK ends with reason 6. A calibrated loop that reaches a bound starts a full calibration from BIAS and sets RECALIBRATED. A second bound without a lock in between, or any bound of a loop started with PRESET, stops in FAIL with its reason. Both counts stop while the reference is lost. The end count carries on in RELOCK from where it stood, and the lock wait starts again there. A healthy cold lock, a band hop and a relock after a 200-cycle loss all stay well clear of both bounds.
+
 When ref_lost rises, the reference domain holds at once: lock falls, the fine word shows the rounded integral, and the loop and the sequencer freeze. ref_lost rises when no reference edge reaches the div8 domain for 16 div8 cycles and falls after four reference edges. Two reference edges later the sequencer goes to RELOCK if it was calibrated, or starts again otherwise, from BIAS or, with PRESET, from START. A reference that starts only after reset therefore leads to a full calibration.
 
 ## FAIL reasons
@@ -175,5 +178,7 @@ When ref_lost rises, the reference domain holds at once: lock falls, the fine wo
 | 2 | span ramp saw one polarity only or fewer than 80 % of the codes | after the second ramp |
 | 3 | fine-bank gain out of range | FINE_GAIN outside 32 to 1023, which includes a gain of the wrong sign |
 | 4 | target outside every band | the nearest band's mid-scale is more than 127 fine LSB from the target, or the span ramp's count is more than 3 from 128 |
+| 5 | fine integral at an end | the integral stayed at 0 or 255 for 64 cycles in ACQUIRE, TRACK or RELOCK |
+| 6 | no lock | no lock 4096 cycles after entering ACQUIRE or RELOCK |
 
-The band reason is given ahead of the gain reason. A band beyond the TDC's range also spoils the fine-gain runs, so a failed gain there says nothing about the fine bank.
+Reasons 5 and 6 stop the sequencer in FAIL only at a loop's second bound since its last lock, or at the first one when it was started with PRESET. The band reason is given ahead of the gain reason. A band beyond the TDC's range also spoils the fine-gain runs, so a failed gain there says nothing about the fine bank.
