@@ -207,9 +207,6 @@ Each entry is a first-cut attempt that missed, with its cause and the fix now in
   integral held at an end for 64 cycles now ends the loop with a range reason, and 4096 cycles without
   lock with a lock reason. A calibrated loop calibrates once more, and a preset loop or a second bound
   stops in FAIL.
-- **Loss found outside the lock detector.** A loss that the sequencer takes from the integral left the
-  detector's lock set, so the next TRACK would have gone straight back to LOCKED. The detector now
-  stops for the edge of every reacquisition.
 - **Whole error of one late edge.** A reference edge 3 ns late reads the oscillator about 8 codes late,
   and the tracking gear's proportional path moved the fine word 2.6 LSB from its mean against 0.7 LSB in
   quiet lock (model, tt). The tracking gear's error now stops at five half codes, which leaves 1.6 LSB.
