@@ -8,7 +8,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "build" / "model" / "wicta_logic_bench"
-PARAMETERS = ROOT / "tests" / "cases" / "typical.txt"
+CASES = ROOT / "tests" / "cases"
+PARAMETERS = [CASES / "typical.txt", CASES / "slow.txt", CASES / "fast.txt"]
 RESET_BENCH = ROOT / "benches" / "logic" / "reset_tb.sv"
 
 
@@ -35,9 +36,10 @@ def one_figure(text, name, source):
 def cases(work):
     # The build is a no-op when CI has already made the bench, and makes it in a fresh clone.
     run(["make", "--no-print-directory", "-f", "model/model.mk", BENCH.relative_to(ROOT)], work / "build.log", ROOT)
-    if not PARAMETERS.is_file():
-        raise BenchError(f"{PARAMETERS} is missing")
-    output = run([BENCH, PARAMETERS], work / "cases.log", work)
+    for parameters in PARAMETERS:
+        if not parameters.is_file():
+            raise BenchError(f"{parameters} is missing")
+    output = run([BENCH] + PARAMETERS, work / "cases.log", work)
     for line in output.splitlines():
         if line.startswith(("PASS ", "FAIL ")) or line.startswith("cases = "):
             print(line, flush=True)

@@ -852,13 +852,15 @@ struct Case {
 }  // namespace
 
 int main(int argc, char** argv) {
-  if (argc != 2) {
-    std::fprintf(stderr, "usage: wicta_logic_bench PARAMETER_FILE\n");
+  if (argc != 4) {
+    std::fprintf(stderr, "usage: wicta_logic_bench TYPICAL_FILE SLOW_FILE FAST_FILE\n");
     return 2;
   }
-  Parameters typical;
+  Parameters typical, slow, fast;
   try {
     typical = read_parameter_file(argv[1]);
+    slow = read_parameter_file(argv[2]);
+    fast = read_parameter_file(argv[3]);
   } catch (const std::exception& error) {
     std::fprintf(stderr, "wicta_logic_bench: %s\n", error.what());
     return 1;
@@ -893,6 +895,9 @@ int main(int argc, char** argv) {
       {"preset_two_bands_down_r21", [](Check& c, const Parameters& p) { preset_bands_off(c, p, -2); }},
       {"drift_past_range_hops_disabled_r21", drift_past_range},
       {"hold_across_drift_r21", hold_across_drift},
+      {"cold_lock_in_bounds_tt_r21", cold_lock_in_bounds},
+      {"cold_lock_in_bounds_ss_r21", [&slow](Check& c, const Parameters&) { cold_lock_in_bounds(c, slow); }},
+      {"cold_lock_in_bounds_ff_r21", [&fast](Check& c, const Parameters&) { cold_lock_in_bounds(c, fast); }},
       {"late_reference_edge_r26", late_edge},
       {"preset_into_lock", preset_into_lock},
       {"disable_and_enable", disable_and_enable},

@@ -88,7 +88,9 @@ such as a positive fine gain or a TDC latency longer than the reference period.
 | seed | | seed of every noise sequence and start condition |
 
 tests/cases/make_typical.py writes tests/cases/typical.txt from the typical-corner figures measured so
-far, and the file marks every number that is still a placeholder.
+far, and the file marks every number that is still a placeholder. tests/cases/make_corners.py writes
+tests/cases/slow.txt and tests/cases/fast.txt from the figures that the model bench measured at ss and ff
+in the signoff run of c38263f, for the logic bench's cases at every corner.
 
 ## Commands
 
@@ -143,8 +145,8 @@ expects lock and the phase to hold through four hops or more.
 
 ## Logic bench
 
-benches/logic/logic.py builds and runs build/model/wicta_logic_bench on tests/cases/typical.txt, then
-compiles benches/logic/reset_tb.sv with the RTL in Icarus. It prints each case as PASS or FAIL with its
+benches/logic/logic.py builds and runs build/model/wicta_logic_bench on tests/cases/typical.txt, with
+tests/cases/slow.txt and tests/cases/fast.txt for the cases that run at every corner, then compiles benches/logic/reset_tb.sv with the RTL in Icarus. It prints each case as PASS or FAIL with its
 reasons, then `failures` and `unknown_outputs`. A failed build, a crash, a missing file or a missing
 figure makes it exit non-zero.
 
@@ -166,5 +168,10 @@ figure makes it exit non-zero.
 | hop_at_20pct_overlap_r18 | R18 | band steps of 204 LSB (20 % overlap), heating to 125 C: exactly one hop, to the next band, lock held |
 | hop_coarse_and_fine_same_edge_r19 | R19 | a 70 C step forces a hop: at every change of band in the spread, coarse and fine change on one edge, the fine word by the measured step, phase within two steps after it |
 | hop_disabled | | with hops off a 55 C step makes no hop and lock holds |
+| preset_two_bands_up_r21, preset_two_bands_down_r21 | R21 | preset start two bands above or below the band that holds the target: FAIL with the range reason, no sooner than 64 cycles, lock never high, no calibration, FAIL held |
+| drift_past_range_hops_disabled_r21 | R21 | locked at −40 C with hops off, heated to 125 C in 40 µs: a loss counted, the range bound recalibrates with the flag set, lock again on a lower band |
+| hold_across_drift_r21 | R21 | locked at −40 C, the reference stops for 100 µs while the tank heats to 125 C: RELOCK, a bound recalibrates with the flag set, lock again on a lower band |
+| cold_lock_in_bounds_tt_r21, _ss_r21, _ff_r21 | R21 | the 32 start phases of the cold lock at each corner's parameters: lock within 30 µs, no bound reached |
+| late_reference_edge_r26 | R26 | one reference edge 3 ns late while locked: the fine word's largest move from its mean over the 8 edges after it stays within 1 LSB of the largest such move in quiet lock, and lock holds |
 | preset_into_lock, disable_and_enable, start_while_locked, target_override, gains_override | | the register port as a user drives it |
 | registers_after_reset, registers_write_read | | every register's reset value, every writable field read back, read-only registers unchanged by writes |
