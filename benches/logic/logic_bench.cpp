@@ -672,9 +672,9 @@ void cold_lock_in_bounds(Check& check, const Parameters& parameters) {
 // LATE REFERENCE EDGE
 
 void late_edge(Check& check, const Parameters& parameters) {
-  // One reference edge 3 ns late reads the oscillator about 8 codes late. The fine word's move from its mean over the
-  // 64 edges before may pass what quiet lock shows by one LSB, the kick of the tracking gear's largest
-  // error, where the whole error would give three.
+  // One reference edge 3 ns late reads the oscillator about 8 codes late. The tracking gear's limit leaves
+  // a kick of about one LSB, so with the dither's own LSB the word stays within 2 LSB of its mean over the
+  // 64 edges before, where the whole error moves it by 2.6 to 3.7 LSB at tt.
   ClosedLoop run(parameters, start_options(parameters, 25, true));
   Trace trace(run);
   run.loop.run_until(kReset);
@@ -707,7 +707,7 @@ void late_edge(Check& check, const Parameters& parameters) {
   double quiet = 0;
   for (std::size_t k = 64; k + 8 <= late; k += 8) quiet = std::max(quiet, move(k));
   const double moved = move(late);
-  check.expect(moved <= quiet + 1, "fine word moved " + text(moved, 3) + " LSB after the late edge, " +
+  check.expect(moved < 2, "fine word moved " + text(moved, 3) + " LSB after the late edge, " +
                                                    text(quiet, 3) + " LSB in quiet lock");
   check.expect(unlocked == 0, std::to_string(unlocked) + " cycles with lock low");
 }

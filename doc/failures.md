@@ -208,8 +208,9 @@ Each entry is a first-cut attempt that missed, with its cause and the fix now in
   lock with a lock reason. A calibrated loop calibrates once more, and a preset loop or a second bound
   stops in FAIL.
 - **Whole error of one late edge.** A reference edge 3 ns late reads the oscillator about 8 codes late,
-  and the tracking gear's proportional path moved the fine word 2.6 LSB from its mean against 0.7 LSB in
-  quiet lock (model, tt). The tracking gear's error now stops at five half codes, which leaves 1.6 LSB.
+  and the tracking gear's proportional path moved the fine word 2.6 to 3.7 LSB from its mean over 32
+  start phases at tt (3.8 to 4.9 at ff), against 0.7 LSB in quiet lock (model). The tracking gear's error
+  now stops at five half codes, which leaves 0.6 to 1.7 LSB (0.8 to 1.9 at ff).
 
 ## CI time
 

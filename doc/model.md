@@ -172,6 +172,6 @@ figure makes it exit non-zero.
 | drift_past_range_hops_disabled_r21 | R21 | locked at −40 C with hops off, heated to 125 C in 40 µs: a loss counted, the range bound recalibrates with the flag set, lock again on a lower band |
 | hold_across_drift_r21 | R21 | locked at −40 C, the reference stops for 100 µs while the tank heats to 125 C: RELOCK, a bound recalibrates with the flag set, lock again on a lower band |
 | cold_lock_in_bounds_tt_r21, _ss_r21, _ff_r21 | R21 | the 32 start phases of the cold lock at each corner's parameters: lock within 30 µs, no bound reached |
-| late_reference_edge_r26 | R26 | one reference edge 3 ns late while locked: the fine word's largest move from its mean over the 8 edges after it stays within 1 LSB of the largest such move in quiet lock, and lock holds |
+| late_reference_edge_r26 | R26 | one reference edge 3 ns late while locked: the fine word's largest distance over the 8 edges from the late one on, from its mean over the 64 edges before, stays under 2 LSB, and lock holds |
 | preset_into_lock, disable_and_enable, start_while_locked, target_override, gains_override | | the register port as a user drives it |
 | registers_after_reset, registers_write_read | | every register's reset value, every writable field read back, read-only registers unchanged by writes |
