@@ -209,6 +209,16 @@ Each entry is a first-cut attempt that missed, with its cause and the fix now in
 - **Narrow tracking gains lose the drift ramp.** KI_TRACK 1 and KP_TRACK 7 put the in-lock loop at
   876 kHz at tt, but their integral step falls far short of the ramp and lock fell for 4817 cycles of it.
   The gains stay, and the 500 kHz waits for a slow third integrator that follows the ramp.
+- **Loop states without a bound.** A preset start two bands off the target pinned the fine integral at an
+  end, and the sequencer stayed in ACQUIRE with lock low and no fail reason; a drift past the fine range
+  with hops disabled, or a hold across a large drift, stayed in ACQUIRE or RELOCK the same way. An
+  integral held at an end for 64 cycles now ends the loop with a range reason, and 4096 cycles without
+  lock with a lock reason. A calibrated loop calibrates once more, and a preset loop or a second bound
+  stops in FAIL.
+- **Whole error of one late edge.** A reference edge 3 ns late reads the oscillator about 8 codes late,
+  and the tracking gear's proportional path moved the fine word 2.6 to 3.7 LSB from its mean over 32
+  start phases at tt (3.8 to 4.9 at ff), against 0.7 LSB in quiet lock (model). The tracking gear's error
+  now stops at five half codes, which leaves 0.6 to 1.7 LSB (0.8 to 1.9 at ff).
 
 ## CI time
 
