@@ -443,6 +443,25 @@ if sweep_valid*tran2.held_valid = 1
     echo "step_lsb_band$&n = $&step"
     let j = j + 1
   end
+
+  * BAND TABLES
+  * Every band at fine 0 and 255 from the sweep, and the held states, for the tuning-curve plot. Each
+  * table is its own plot, so that wrdata writes the band or state number as its single scale.
+  set wr_singlescale
+  set wr_vecnames
+  setplot new
+  let band = vector(nband)
+  setscale band
+  let fine0_hz = tran1.top
+  let fine255_hz = tran1.bottom
+  wrdata bands.txt fine0_hz fine255_hz
+  setplot new
+  let state = vector(8)
+  setscale state
+  let held_band = hband
+  let held_fine = hfine
+  let held_hz = tran2.held
+  wrdata held.txt held_band held_fine held_hz
 else
   echo "osc: a period measure failed or a band step is out of range, no figures"
 end
