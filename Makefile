@@ -3,8 +3,10 @@ SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/wicta.toml
+RUN_FOLDER ?= build/signoff/wicta
+PLOTS ?= doc/plots
 
-.PHONY: all build lock unit signoff test datasheet clean
+.PHONY: all build lock unit signoff test datasheet plots clean
 
 all: build
 
@@ -18,25 +20,33 @@ build/.setup: tools/setup.sh requirements.txt
 
 build: build/.setup build/rtl/tb_loop_logic.vvp model
 
-# MAIN JOB: typical-corner lock and its plot
+# MAIN JOB: typical-corner lock and a look at it
+# The plot goes to build/plots, because the committed plots come from a signoff run (make plots).
 lock: build
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
-	$(PYTHON) benches/loop/plot.py build/signoff/wicta.sim.loop/spec/loop/tt/settle/loop_records.txt --output doc/plots/lock_transient.png
+	$(PYTHON) benches/loop/plot.py build/signoff/wicta.sim.loop/spec/loop/tt/settle/loop_records.txt \
+		--output build/plots/lock_transient.png --run-name "signoff sim of the loop bench at tt in the working copy"
 
 # TESTS
 unit: build test-loop-logic test-rtl-units test-rtl-reset test-rtl-control lint-rtl sizing-test model-test
-	$(PYTHON) -m pytest -q tests/loop tests/pn tests/model_bench tests/settle
+	$(PYTHON) -m pytest -q tests/loop tests/pn tests/model_bench tests/settle tests/plots
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG)
 
 test: unit signoff
 
-# The datasheet and the README's results from the figures of the last signoff run, with the CI time from
-# the output of the .ci/run that made it: make datasheet CI_LOG=ci.log
+# The datasheet and the README's results from the figures of a signoff run, with the CI time from the
+# output of the .ci/run that made it: make datasheet CI_LOG=ci.log. RUN_FOLDER names a run made in
+# another clone (CLONE/build/signoff/wicta).
 datasheet:
 	test -n "$(CI_LOG)" || { echo "make datasheet needs CI_LOG, the output of .ci/run"; exit 1; }
-	$(PYTHON) tools/datasheet/fill.py build/signoff/wicta --ci-log $(CI_LOG)
+	$(PYTHON) tools/datasheet/fill.py $(RUN_FOLDER) --ci-log $(CI_LOG)
+
+# Every committed plot from the run folders of the same signoff run: make plots CI_LOG=ci.log
+plots:
+	test -n "$(CI_LOG)" || { echo "make plots needs CI_LOG, the output of .ci/run"; exit 1; }
+	$(PYTHON) tools/plots/plots.py $(RUN_FOLDER) --ci-log $(CI_LOG) --output $(PLOTS)
 
 clean:
 	rm -rf build

@@ -78,10 +78,12 @@ below install the Python packages in requirements.txt on a fresh machine before 
 
 | Command | What it does |
 |---|---|
-| `make lock` | Main job. Runs the loop bench at the typical corner (fits, settling run, ten cycles on transistors) and draws doc/plots/lock_transient.png. |
+| `make lock` | Main job. Runs the loop bench at the typical corner (fits, settling run, ten cycles on transistors) and draws build/plots/lock_transient.png. |
 | `make test` | Builds the logic, runs the unit tests of the logic and of the bench measurements, then `signoff run signoff/wicta.toml` over every corner. This is what CI runs. |
+| `make datasheet CI_LOG=ci.log` | Writes doc/datasheet.md and the results above from the figures of the signoff run in build/signoff/wicta (or `RUN_FOLDER`) and the output of the .ci/run that made it. |
+| `make plots CI_LOG=ci.log` | Draws every plot in doc/plots. The lock transient, phase noise and tuning curve come from the run folders of the same signoff run and name the commit of its clone, and gm_id.png comes from the sizing tables. Nothing is drawn if a bench folder or file is missing. |
 
-`make tables` rebuilds the device and delay tables in tools/sizing/tables.
+`make tables` rebuilds the device and delay tables in tools/sizing/tables and draws doc/plots/gm_id.png from them.
 
 ## Layout of the repository
 
@@ -95,4 +97,4 @@ below install the Python packages in requirements.txt on a fresh machine before 
 | tools/sizing/ | gm/ID and delay tables and their generator |
 | doc/ | design review, design failures, datasheet and plots |
 | tests/ | unit tests of the logic and of the bench measurements, typical model parameters, planted faults |
-| tools/ | set-up, sizing tables and the datasheet generator |
+| tools/ | set-up, sizing tables, the datasheet generator and the plots |
