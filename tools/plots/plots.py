@@ -130,9 +130,9 @@ def read_inputs(run, ci_log):
     inputs, problems = {}, []
     try:
         inputs["run"] = run_name(run, ci_log)
-        figures = fill.figures(run)
     except (Missing, OSError, ValueError) as failure:
-        return None, [str(failure)]
+        problems.append(f"run: {failure}")
+    figures = fill.figures(run)
     readers = {
         "lock transient": lambda: lock_input(run, figures),
         "phase noise": lambda: noise_input(run, figures),
@@ -158,8 +158,7 @@ def draw(inputs, output):
     noise_plot.draw(spectrum, written[1],
                     f"Oscillator phase noise by source at tt, band {printed['band']:.0f} at fine "
                     f"{printed['fine_word']:.0f}, {printed['frequency_ghz']:.3f} GHz\n({noise_plot.KIND})\n{name}")
-    corners = inputs["tuning curve"]
-    tuning.draw(corners, written[2], f"Oscillator tuning at {', '.join(corners)}, osc bench, schematic\n{name}")
+    tuning.draw(inputs["tuning curve"], written[2], f"Oscillator tuning at tt, ss and ff (osc bench, schematic)\n{name}")
     sizing.plot(inputs["gm/ID"], written[3])
     return written
 

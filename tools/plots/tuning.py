@@ -15,7 +15,7 @@ FINE_WORDS = (0, 128, 255)
 TARGET_GHZ = 1.6
 LOWEST_LIMIT_GHZ = 1.56
 HIGHEST_LIMIT_GHZ = 1.64
-FIGURE_TOLERANCE = 1e-5  # relative, against the figures that ngspice prints with seven digits
+FIGURE_TOLERANCE = 1e-5  # relative; tables and figures are the same vectors, printed to six digits or more
 COLOURS = {"tt": "tab:blue", "ss": "tab:red", "ff": "tab:green"}
 
 
