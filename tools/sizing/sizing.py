@@ -282,12 +282,7 @@ def main(argv=None):
     parser.add_argument("--plot", type=Path, default=ROOT / "doc/plots/gm_id.png")
     parser.add_argument("--work", type=Path, default=ROOT / "build/sizing")
     parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("--plot-only", action="store_true", help="draw the plot from the written tables")
     options = parser.parse_args(argv)
-    if options.plot_only:
-        plot(read_sweep_tables(options.tables), options.plot)
-        print(options.plot)
-        return 0
     options.work.mkdir(parents=True, exist_ok=True)
     options.tables.mkdir(parents=True, exist_ok=True)
 
