@@ -9,6 +9,7 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMIT_DBC = -110
+REPORT_OFFSET = 1e6
 LABELS = {
     "pair_n": "NMOS pair", "pair_p": "PMOS pair", "tail": "tail device and filter", "bias": "bias block",
     "coil": "coil series resistance", "banks": "coarse and fine banks", "buffers": "cml2cmos buffers and loads",
@@ -53,7 +54,10 @@ def draw(spectrum, output, title):
     for name, label in LABELS.items():
         if name in spectrum:
             axis.semilogx(offsets, spectrum[name], linewidth=1, label=label)
-    axis.plot([1e6], [LIMIT_DBC], marker="v", color="red", linestyle="none", label="limit at 1 MHz")
+    axis.plot([REPORT_OFFSET], [LIMIT_DBC], marker="v", color="red", linestyle="none", label="limit at 1 MHz")
+    level = level_at(spectrum, REPORT_OFFSET)
+    axis.plot([REPORT_OFFSET], [level], marker="o", color="black", linestyle="none",
+              label=f"total at 1 MHz, {level:.1f} dBc/Hz")
     axis.set_xlim(offsets[0], offsets[-1])
     axis.set_ylim(max(min(spectrum["total"].min(), LIMIT_DBC) - 45, -190), spectrum["total"].max() + 5)
     axis.set_xlabel("offset from the carrier (Hz)")

@@ -15,7 +15,6 @@ import sizing  # noqa: E402
 import tuning  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
-REPORT_OFFSET = 1e6
 LEVEL_TOLERANCE_DB = 0.01
 # Files that make datasheet and make plots write into a clone; a change anywhere else means that the
 # commit no longer names what ran.
@@ -110,7 +109,7 @@ def noise_input(run, figures):
     folder = bench_folder(run, "pn", "tt")
     printed = figures_of(figures, "pn", "tt", ["l1m_dbc", "band", "fine_word", "frequency_ghz"])
     spectrum = noise_plot.read_spectrum(folder / "pn" / "spectrum.txt")
-    level = noise_plot.level_at(spectrum, REPORT_OFFSET)
+    level = noise_plot.level_at(spectrum, noise_plot.REPORT_OFFSET)
     if abs(level - printed["l1m_dbc"]) > LEVEL_TOLERANCE_DB:
         raise Missing(f"the pn spectrum gives {level:.2f} dBc/Hz at 1 MHz, the bench printed {printed['l1m_dbc']:.2f}")
     return spectrum, printed
