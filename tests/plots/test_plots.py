@@ -66,7 +66,7 @@ def clone(tmp_path):
         (run / name).parent.mkdir(parents=True, exist_ok=True)
         (run / name).write_text(text)
     log = tmp_path / "ci.log"
-    log.write_text(f"running\nSIGNOFF OPEN\n{COMMIT_CI_TIME}\n")
+    log.write_text(f"running\nSIGNOFF OPEN wicta (not signed off): 40 passed, 2 open\n{COMMIT_CI_TIME}\n")
     return run, log
 
 
@@ -113,6 +113,14 @@ def test_log_of_another_run_fails(clone, text, message):
     run, log = clone
     log.write_text(text)
     with pytest.raises(plots.Missing, match=message):
+        plots.run_name(run, log)
+
+
+def test_partial_run_fails(clone):
+    run, log = clone
+    (run / "report.json").write_text(json.dumps({"verdict": "PARTIAL", "checks": {}}))
+    log.write_text(f"SIGNOFF PARTIAL wicta (not signed off): 1 passed\n{COMMIT_CI_TIME}\n")
+    with pytest.raises(plots.Missing, match="not a whole signoff run"):
         plots.run_name(run, log)
 
 

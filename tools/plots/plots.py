@@ -19,6 +19,7 @@ LEVEL_TOLERANCE_DB = 0.01
 # Files that make datasheet and make plots write into a clone; a change anywhere else means that the
 # commit no longer names what ran.
 GENERATED = ("README.md", "doc/datasheet.md", "doc/plots/")
+PARTS = ("PARTIAL", "ERROR")  # verdicts of a run that left checks out or read no configuration
 
 
 def load(path, name):
@@ -50,15 +51,17 @@ def clone_changes(run):
 
 
 def verdict(run, ci_log):
-    """The verdict of report.json, which must be the last one that the CI log printed."""
+    """The verdict of a whole run in report.json, which must be the last one that the CI log printed."""
     report = json.loads((run / "report.json").read_text())
     if "verdict" not in report:
         raise Missing(f"{run / 'report.json'} holds no verdict")
+    if report["verdict"] in PARTS:
+        raise Missing(f"{run} holds a {report['verdict']} run, not a whole signoff run")
     found = [line.split()[1] for line in ci_log.read_text(errors="replace").splitlines()
              if line.startswith("SIGNOFF ") and len(line.split()) > 1]
     if not found:
         raise Missing(f"{ci_log} holds no SIGNOFF verdict")
-    if found[-1].lower() not in str(report["verdict"]).lower():
+    if found[-1] != report["verdict"]:
         raise Missing(f"{ci_log} ends with SIGNOFF {found[-1]}, report.json holds {report['verdict']}")
     return found[-1]
 
