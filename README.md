@@ -73,8 +73,8 @@ signoff/pending.
 
 The tools are those of the chip machine: ngspice, Icarus Verilog, the SKY130 kit under `$PDK_ROOT`, and
 `signoff`, the project's sign-off command. Its last line is the verdict, and only `SIGNOFF PASS` is
-signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending. Both commands
-below install the Python packages in requirements.txt on a fresh machine before they run.
+signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending. `make lock`
+and `make test` install the Python packages in requirements.txt on a fresh machine before they run.
 
 | Command | What it does |
 |---|---|
