@@ -5,6 +5,7 @@
 #include <complex>
 #include <optional>
 #include <stdexcept>
+#include <string>
 #include <vector>
 
 namespace wicta {
@@ -66,7 +67,8 @@ class PointLog {
 
 // First fall below -3 dB on a grid of twelve points a decade, interpolated in dB on log f between the
 // accepted points on either side. The response gives no value for a refused point, and at most one
-// refused point may lie between the two points of the crossing.
+// refused point may lie between the two points of the crossing. A sweep that ends in refused points has
+// no figure, since the crossing may lie among them.
 template <typename Response>
 Bandwidth find_bandwidth(double first_hz, double last_hz, Response response) {
   const double ratio = std::pow(10.0, 1.0 / 12);
@@ -98,6 +100,9 @@ Bandwidth find_bandwidth(double first_hz, double last_hz, Response response) {
     gap = 0;
   }
   if (result.refused == result.points) throw std::runtime_error("every point of the sweep was refused");
+  if (gap > 0)
+    throw std::runtime_error("no accepted point below -3 dB, and the sweep ended in " + std::to_string(gap) +
+                             (gap == 1 ? " refused point" : " refused points"));
   throw std::runtime_error("bandwidth above the last frequency of the sweep");
 }
 

@@ -175,14 +175,20 @@ namespace {
 // Each point settles for five modulation periods and reads at least the given window. Lock and gear are
 // logged at every edge of the settling and the window, and a point where either left lock in the tracking
 // gear gives no value. A loop that dropped lock is given the lock timeout to lock again before the next
-// point.
+// point, and the sweep ends when it does not, because the sequencer's bounds may have stopped it in FAIL.
 Bandwidth sweep_locked(ClosedLoop& run, double amplitude_s, double window_s, const char* what,
                        std::vector<SweepPoint>& points) {
   const double period = run.parameters().reference_period();
   return find_bandwidth(50e3, 10e6, [&](double frequency) -> std::optional<double> {
     if (!run.locked() || !run.status().gear) {
       run.loop.modulate_reference(0, frequency);
-      run.run_until_locked(kLockTimeout, kLockConfirm);
+      if (std::isnan(run.run_until_locked(kLockTimeout, kLockConfirm))) {
+        const auto status = run.status();
+        const double last_khz = points.empty() ? 0 : points.back().frequency_hz * 1e-3;
+        throw std::runtime_error(std::string(what) + ": no lock within 100 us after the refused point at " +
+                                 std::to_string(static_cast<int>(std::lround(last_khz))) + " kHz (state " +
+                                 reg::state_name(status.state) + ", fail " + reg::fail_name(status.fail) + ")");
+      }
     }
     PointLog log;
     run.observe = [&](const ReferenceEdge& edge) { log.add(edge.lock, run.status().gear); };

@@ -2,6 +2,7 @@
 
 #include <cmath>
 #include <optional>
+#include <string>
 #include <vector>
 
 #include "../analysis.h"
@@ -152,6 +153,36 @@ TEST(Bandwidth, RefusedPointsAtTheCrossing) {
                  return first_order(frequency);
                }),
                std::runtime_error);
+}
+
+// Points refused from 464 kHz to the end leave the crossing of the 500 kHz response unseen, which is not
+// a bandwidth above the sweep. A response above -3 dB throughout still reads as one.
+TEST(Bandwidth, SweepEndingInRefusedPoints) {
+  const auto refuse_from = [](double from) {
+    return [from](double frequency) -> std::optional<double> {
+      if (frequency >= from) return std::nullopt;
+      return first_order(frequency);
+    };
+  };
+  const auto message = [](auto response) {
+    try {
+      find_bandwidth(100e3, 5e6, response);
+    } catch (const std::runtime_error& error) {
+      return std::string(error.what());
+    }
+    return std::string("no error");
+  };
+  EXPECT_EQ(message(refuse_from(400e3)), "no accepted point below -3 dB, and the sweep ended in 13 refused points");
+  EXPECT_EQ(message([](double frequency) -> std::optional<double> {
+              if (frequency >= 4.5e6) return std::nullopt;
+              return 1.0;
+            }),
+            "no accepted point below -3 dB, and the sweep ended in 1 refused point");
+  EXPECT_EQ(message([](double) -> std::optional<double> { return 1.0; }),
+            "bandwidth above the last frequency of the sweep");
+  const auto passed = find_bandwidth(100e3, 5e6, refuse_from(600e3));
+  EXPECT_NEAR(passed.bandwidth_hz, 500e3, 15e3);
+  EXPECT_EQ(passed.refused, 0);
 }
 
 // FITS
