@@ -215,6 +215,11 @@ Each entry is a first-cut attempt that missed, with its cause and the fix now in
   integral held at an end for 64 cycles now ends the loop with a range reason, and 4096 cycles without
   lock with a lock reason. A calibrated loop calibrates once more, and a preset loop or a second bound
   stops in FAIL.
+- **Locked sweep on a loop in FAIL.** At four TDC steps of modulation lock stayed low for 4096 cycles,
+  and the sequencer's lock bound calibrated once more and then stopped the loop in FAIL. The sweep went
+  on measuring the stopped loop, refused every later point and reported a bandwidth above the last
+  frequency. A loop that does not lock again after a refused point now stops the sweep with its state,
+  and a sweep that ends in refused points gives no figure.
 - **Whole error of one late edge.** A reference edge 3 ns late reads the oscillator about 8 codes late,
   and the tracking gear's proportional path moved the fine word 2.6 to 3.7 LSB from its mean over 32
   start phases at tt (3.8 to 4.9 at ff), against 0.7 LSB in quiet lock (model). The tracking gear's error

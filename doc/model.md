@@ -143,11 +143,14 @@ The notes below give what is not obvious from the table.
   modulation, two steps peak to peak, and windows of at least 200 us.
 - In both locked sweeps, lock and the gear are logged at every reference edge of a point. A point where
   lock fell or the gear left tracking is refused and not used, and a loop that dropped lock gets 100 us
-  to lock again before the next point. The model writes each point's frequency, gain, edges, edges with
-  lock low, edges in the acquisition gear and refusal to stderr, which the model bench keeps as model.err
-  beside the parameter file. The −3 dB point is interpolated between the accepted points on either side
-  of it, with at most one refused point between them. A sweep with no accepted point, or with more
-  refused points at the crossing, stops the model.
+  to lock again before the next point. A loop that does not lock again in that time stops the model,
+  because the sequencer's bounds may have stopped it in FAIL, and the message names the last refused
+  point and the state. The model writes each point's frequency, gain, edges, edges with lock low, edges
+  in the acquisition gear and refusal to stderr, which the model bench keeps as model.err beside the
+  parameter file. The −3 dB point is interpolated between the accepted points on either side
+  of it, with at most one refused point between them. A sweep with no accepted point, with more
+  refused points at the crossing, or that ends in refused points with no accepted point below −3 dB,
+  stops the model.
 - The acquisition gear lasts at least acquire_cycles after a start, so the acquisition bandwidth
   restarts the loop in preset mode from its own words six times a frequency, with acquire_cycles at 255
   and two TDC steps of modulation.
@@ -171,7 +174,9 @@ bw_locked_large_khz is the response to one TDC step of modulation, a large-signa
 
 The table holds this model's figures on the parameter files that the model bench wrote at each corner in
 the signoff run of c38263f. Every other model figure of that run came out unchanged. The CPU time of all
-commands was 5.3 to 5.8 s before, and the in-lock sweep's long windows take most of the rise.
+commands was 5.3 to 5.8 s before, and the in-lock sweep's long windows take most of the rise. The tracking
+gear's limit and the sequencer's bounds left every figure of the model's commands unchanged at the three
+corners.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -187,9 +192,14 @@ commands was 5.3 to 5.8 s before, and the in-lock sweep's long windows take most
 The in-lock loop is 3.7 to 4.0 MHz wide, seven to eight times the 500 kHz of the specification, so the
 stretch row is missed. Seeds 2 and 3 at tt read 3597 and 3761 kHz. The fixed 0.8 ps of modulation used
 before, about 0.7 of the rms error, read 3153 to 3760 kHz in the same run, partly a large-signal figure.
-With more modulation the loop narrows and then loses lock. Two TDC steps of amplitude read 420 to 445 kHz
-with one refused point at ff. Three steps refuse two points at every corner, and at four steps more than
-one point at the crossing is refused and the sweep gives no figure.
+With more modulation the loop narrows and then loses lock. Two TDC steps of amplitude read 420 to 444 kHz
+with one refused point at ff. At three steps the error passes the tracking gear's limit of five half
+codes on 10 to 40 % of the edges near the crossing, and the limit's fixed steps make the loop slew-limited
+there. It reads 381, 372 and 399 kHz at tt, ss and ff (425, 416 and 442 kHz without the limit), with two
+or three refused points. At four steps lock stays low long enough at 232 to 413 kHz that the sequencer's
+lock bound calibrates the loop once more under the modulation and then stops it in FAIL with a lock
+reason, and the sweep gives no figure. These sweeps were run on the same parameter files, outside the
+model's commands.
 
 This is a conflict of the present PI, which meets the drift ramp or the 500 kHz in lock but not both. The
 1 ms drift ramp needs an integral half-code step of about 540 Hz a cycle, and the proportional step that
@@ -213,10 +223,11 @@ and flicker-FM spectra against their closed forms, the lock-in, bandwidth, parab
 estimators, the worst-of picker in both orders, and bad parameter files. The bandwidth cases include a
 one-pole filter at 500 kHz read through the lock-in as the locked sweep reads the loop, a point that
 loses lock or the tracking gear and would end the sweep early, refused points at the crossing, and a
-sweep where every point is refused, which must give no figure. One closed-loop case runs the
-drift ramp on the test parameters with every band step 3 LSB too large and then 3 LSB too small, and
-expects lock and the phase to hold through four hops or more. Another runs the large-signal sweep at one
-TDC step, which must refuse no point, and at four steps, which must refuse points or give no figure.
+sweep where every point is refused or that ends in refused points, which must give no figure. One
+closed-loop case runs the drift ramp on the test parameters with every band step 3 LSB too large and
+then 3 LSB too small, and expects lock and the phase to hold through four hops or more. Another runs the
+large-signal sweep at one TDC step, which must refuse no point, and at four steps, which must refuse
+points or give no figure.
 
 ## Logic bench
 
