@@ -1,15 +1,106 @@
+import math
 import subprocess
+from dataclasses import dataclass
 
 import numpy as np
 
 BAND_SPACING = 12e6   # band table away from the fitted band; a step response never leaves its band
+CODES = 32
+TRANSFER_COLUMNS = ("conversion", "time_fs", "delay_fs", "pol", "code")
 
 
 class AgreementError(ValueError):
     pass
 
 
-# TDC FROM THE SETTLING RUN
+# TDC TRANSFER RUN
+
+@dataclass
+class Quantiser:
+    """The model's TDC: code k starts at (k + carries[k - 1]) * step - offset."""
+    step: float
+    offset: float
+    carries: list
+
+    def boundary(self, code):
+        return (code + self.carries[code - 1]) * self.step - self.offset
+
+
+def read_transfer(path, warm_up):
+    """(delay, pol, code) of each conversion of the transfer run after the first warm_up."""
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    if not lines or tuple(lines[0].split()) != TRANSFER_COLUMNS:
+        raise AgreementError(f"{path}: missing or wrong header")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(TRANSFER_COLUMNS):
+            raise AgreementError(f"{path}:{number}: {len(fields)} fields")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise AgreementError(f"{path}:{number}: not a number") from None
+        if not all(math.isfinite(value) for value in values):
+            raise AgreementError(f"{path}:{number}: not a number")
+        if values[0] != len(rows):
+            raise AgreementError(f"{path}:{number}: conversions missing or out of order")
+        rows.append((values[2] * 1e-15, int(values[3]), int(values[4])))
+    if len(rows) <= warm_up:
+        raise AgreementError(f"{path}: {len(rows)} conversions, {warm_up} of them warm-up")
+    return rows[warm_up:]
+
+
+def brackets(conversions, target, period):
+    """(low, high) of the lower boundaries of codes target, target + 1 and target + 2: the highest delay
+    coded below each and the lowest coded at or above it. Every conversion must be of the rising
+    polarity, less than half a period from the edge."""
+    found = {}
+    for delay, pol, code in conversions:
+        if pol != 0 or not 0 < delay < period / 2:
+            raise AgreementError(f"conversion at {delay * 1e12:.2f} ps is not of the rising polarity")
+    for boundary in (target, target + 1, target + 2):
+        below = [delay for delay, _, code in conversions if code < boundary]
+        above = [delay for delay, _, code in conversions if code >= boundary]
+        if not below or not above:
+            raise AgreementError(f"the lower boundary of code {boundary} is not bracketed")
+        low, high = max(below), min(above)
+        if low >= high:
+            raise AgreementError(f"code {boundary} is seen at {high * 1e12:.2f} ps, below a lower code at "
+                                 f"{low * 1e12:.2f} ps")
+        found[boundary] = (low, high)
+    return found
+
+
+def quantiser(bracketed, target):
+    """Floor quantiser through the middles of the three brackets. Its step spans the two neighbours, its
+    offset puts the target boundary exactly, and the neighbours' shifts from that go in their carries."""
+    lower, middle, upper = ((low + high) / 2 for low, high in (bracketed[target + i] for i in range(3)))
+    step = (upper - lower) / 2
+    if not lower < middle < upper:
+        raise AgreementError("the three boundaries are not in order")
+    offset = (target + 1) * step - middle
+    carries = [0.0] * (CODES - 1)
+    carries[target - 1] = (lower + offset) / step - target
+    carries[target + 1] = (upper + offset) / step - (target + 2)
+    return Quantiser(step, offset, carries)
+
+
+def placement(pairs, tdc):
+    """Smallest distance of each (delay, code) conversion inside its code of the quantiser, negative when
+    the quantiser gives another code, and how many it misplaces."""
+    if not pairs:
+        raise AgreementError("no conversions to place")
+    distances = []
+    for delay, code in pairs:
+        below = delay - tdc.boundary(code) if code > 0 else math.inf
+        above = tdc.boundary(code + 1) - delay if code < CODES - 1 else math.inf
+        distances.append(min(below, above))
+    return float(min(distances)), sum(distance < 0 for distance in distances)
+
+
+# SETTLING RUN'S OWN CONVERSIONS
+# Compared with the transfer run only, never given to the model.
 
 def conversions(records, first_edge, latency=2):
     """(delay, code) of each conversion from first_edge on. The record of edge k shows the word of edge
@@ -44,9 +135,8 @@ def fit_tdc(pairs, steps=np.arange(10e-12, 25e-12, 0.005e-12)):
 def parameter_text(band, fit, divider_delay, tdc, temperature):
     f128, gain = fit[0], fit[1]
     bands = " ".join(f"{(f128 - (index - band) * BAND_SPACING) * 1e-9:.6f}" for index in range(32))
-    step, offset, _ = tdc
     return "\n".join([
-        "# Loop bench: the settling run's own fits, for the model's step response.",
+        "# Loop bench: the settling run's own fits and the transfer run's TDC, for the model's step response.",
         "reference_mhz = 50",
         "reference_floor_dbc = -150",
         "# Only the fitted band is measured; the others are spaced for the table's form.",
@@ -60,11 +150,11 @@ def parameter_text(band, fit, divider_delay, tdc, temperature):
         "# The bench's oscillator takes a new word at its next half period.",
         "bank_delay_ns = 0.3",
         f"div8_delay_ps = {divider_delay * 1e12:.4f}",
-        "# Floor quantiser fitted to the settling run's own conversions.",
-        f"tdc_step_ps = {step * 1e12:.5f}",
-        f"tdc_offset_ps = {offset * 1e12:.5f}",
+        "# Quantiser from the loop bench's own TDC transfer run.",
+        f"tdc_step_ps = {tdc.step * 1e12:.5f}",
+        f"tdc_offset_ps = {tdc.offset * 1e12:.5f}",
         "tdc_polarity_offset_ps = 0",
-        "tdc_carry_error_lsb = " + " ".join(["0"] * 31),
+        "tdc_carry_error_lsb = " + " ".join(f"{carry:.5f}" for carry in tdc.carries),
         "tdc_latency_ns = 15",
         "tdc_noise_ps = 0",
         "seed = 1",
@@ -112,12 +202,20 @@ def run_step(model, folder, band, fine, span, offset_codes, cycles, gains, log):
 
 # COMPARISON
 
-def agreement_pct(run_errors, model_errors):
-    """Largest difference of two phase responses, as a share of the step that starts them."""
-    if len(run_errors) != len(model_errors) or len(run_errors) < 2:
-        raise AgreementError(f"{len(run_errors)} and {len(model_errors)} cycles to compare")
-    step = run_errors[0]
-    if step == 0:
+def settled_phase(phases, held):
+    """Mean phase over the last held cycles."""
+    if not 2 <= held <= len(phases):
+        raise AgreementError(f"a settled phase over {held} of {len(phases)} cycles")
+    return float(np.mean(phases[-held:]))
+
+
+def agreement_pct(run_phases, model_phases, held):
+    """Largest difference of two phase responses, each taken about its own settled phase over the last
+    held cycles, as a share of the run's step from its settled phase; and that step."""
+    if len(run_phases) != len(model_phases) or len(run_phases) < 2:
+        raise AgreementError(f"{len(run_phases)} and {len(model_phases)} cycles to compare")
+    run = np.asarray(run_phases, dtype=float) - settled_phase(run_phases, held)
+    model = np.asarray(model_phases, dtype=float) - settled_phase(model_phases, held)
+    if run[0] == 0:
         raise AgreementError("no phase step to compare")
-    difference = np.max(np.abs(np.asarray(run_errors) - np.asarray(model_errors)))
-    return float(100 * difference / abs(step))
+    return float(100 * np.max(np.abs(run - model)) / abs(run[0])), float(run[0])

@@ -14,6 +14,7 @@ from simulation import (LOAD_SUBCIRCUITS, MODEL, CommandBench, SimulationError, 
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
 LOGIC = [HERE / "loop_bench.sv", ROOT / "rtl" / "loop_filter.sv", ROOT / "rtl" / "sigma_delta.sv"]
+TRANSFER_LOGIC = [HERE / "transfer_bench.sv"]
 
 REFERENCE_PERIOD = 20e-9
 TARGET_FREQUENCY = 1.6e9
@@ -39,6 +40,14 @@ LOCK_CYCLES = 32
 START_CODES = 4
 TRANSISTOR_CYCLES = 10
 PRESET_CODES = 3
+
+# One warm-up conversion, then eleven placed by bisection: 245 ns of transient, about 220 CPU s.
+TRANSFER_WARM_UP = 1
+TRANSFER_CONVERSIONS = 11
+TRANSFER_OSC_START = 1e-9  # the clock runs at the TDC before the warm-up edge
+NEIGHBOUR_WEIGHT = 1.5
+REACH = 0.75
+READ_LEAD = 1e-9
 
 BRIDGE_DELAY = 10e-12
 CLOCK_EDGE = 30e-12
@@ -76,7 +85,7 @@ class Bench(CommandBench):
             raise SimulationError(f"{folder}: run ended at {last:g} s of {stop:g} s")
         return data
 
-    def compile_logic(self, folder, parameters):
+    def compile_logic(self, folder, parameters, sources=LOGIC):
         lines = []
         for name, value in parameters.items():
             if isinstance(value, (float, np.floating)):
@@ -84,8 +93,8 @@ class Bench(CommandBench):
             else:
                 lines.append(f"localparam integer {name} = {int(value)};")
         (folder / "loop_params.svh").write_text("\n".join(lines) + "\n")
-        done = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", str(folder / "loop_bench.vvp")]
-                              + [str(path) for path in LOGIC], capture_output=True, text=True)
+        done = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", str(folder / "logic.vvp")]
+                              + [str(path) for path in sources], capture_output=True, text=True)
         if done.returncode != 0:
             raise SimulationError(f"iverilog failed: {done.stderr}")
 
@@ -94,7 +103,7 @@ class Bench(CommandBench):
         # relative to the run folder, where ngspice runs.
         vdd = self.vdd
         return "\n".join([
-            f'.model logic d_cosim simulation="ivlng" sim_args=["loop_bench.vvp"] delay={BRIDGE_DELAY}',
+            f'.model logic d_cosim simulation="ivlng" sim_args=["logic.vvp"] delay={BRIDGE_DELAY}',
             f".model adc adc_bridge(in_low={0.4 * vdd:.4g} in_high={0.6 * vdd:.4g} rise_delay=20p fall_delay=20p)",
             f".model clock dac_bridge(out_low=0 out_high={vdd:.4g} out_undef={vdd / 2:.4g} "
             f"t_rise={CLOCK_EDGE} t_fall={CLOCK_EDGE})",
@@ -236,27 +245,62 @@ def settle(bench, band, fine, fit, divider_delays, tdc_model=False):
     }
 
 
+# TDC TRANSFER RUN
+
+def transfer(bench):
+    # The settling run's deck with the transfer bench in place of the loop, so that the TDC, its clocking,
+    # loads and time step are those the settling run sees. The bench places each reference edge from the
+    # words before it, so one transient holds every conversion.
+    folder = bench.folder("transfer")
+    period = REFERENCE_PERIOD / 32
+    bench.compile_logic(folder, {
+        "REF_PERIOD": REFERENCE_PERIOD * 1e15, "REF_START": SETTLE_START * 1e15, "OSC_PERIOD": period * 1e15,
+        "OSC_START": TRANSFER_OSC_START * 1e15, "STEP_GUESS": STEP_GUESS * 1e15, "TARGET": TARGET,
+        "FIRST_DELAY": (TARGET + 1) * STEP_GUESS * 1e15, "WARM_UP": TRANSFER_WARM_UP,
+        "CONVERSIONS": TRANSFER_CONVERSIONS, "NEIGHBOUR_WEIGHT": NEIGHBOUR_WEIGHT, "REACH": REACH,
+        "READ_LEAD": READ_LEAD * 1e15,
+    }, TRANSFER_LOGIC)
+    stop = SETTLE_START + (TRANSFER_WARM_UP + TRANSFER_CONVERSIONS) * REFERENCE_PERIOD - READ_LEAD / 2
+    bench.run(folder, "settle.sp", {
+        "PARENTS": bench.parents(["tdc_interp", "tdc"]),
+        "MODELS": bench.bridge_models(),
+        "LOADS": inverter_loads(["pol", "q0", "q1", "q2", "q3", "q4"]),
+        "STOP": stop,
+    }, "transfer")
+    conversions = agreement.read_transfer(folder / "transfer_records.txt", TRANSFER_WARM_UP)
+    if len(conversions) != TRANSFER_CONVERSIONS:
+        raise SimulationError(f"transfer run: {len(conversions)} of {TRANSFER_CONVERSIONS} conversions recorded")
+    bracketed = agreement.brackets(conversions, TARGET, period)
+    width = max(high - low for low, high in bracketed.values())
+    if width > STEP_GUESS / 2:
+        raise SimulationError(f"transfer run: a boundary is placed only within {width * 1e12:.2f} ps")
+    return {"tdc": agreement.quantiser(bracketed, TARGET), "brackets": bracketed, "width": width}
+
+
 # MODEL AGREEMENT
 
-def model_agreement(bench, band, fine, fit, div8_delay, records):
-    # The model runs on the settling run's own fits, with its TDC as the floor quantiser that fits the
-    # run's conversions, from the same phase step. Both phases are taken against that fit's target
-    # boundary.
+def model_agreement(bench, band, fine, fit, div8_delay, records, held, tdc):
+    # The model runs on the settling run's own fits and the transfer run's quantiser, from the same phase
+    # step. Each response is taken about its own settled phase over the run's held cycles.
     folder = bench.folder("agreement")
     bench.count("model", build_model(folder / "build.log"))
 
-    tdc = agreement.fit_tdc(agreement.conversions(records, ALIGN_EDGE))
-    step, offset, _ = tdc
-    boundary = (TARGET + 1) * step - offset
+    boundary = tdc.boundary(TARGET + 1)
     run = [row["delay_fs"] * 1e-15 - boundary for row in records[ALIGN_EDGE:]]
     (folder / "params.txt").write_text(agreement.parameter_text(band, fit, div8_delay, tdc, bench.temperature))
-    model = agreement.run_step(MODEL, folder, band, fine, SPAN, run[0] / step, len(run),
+    model = agreement.run_step(MODEL, folder, band, fine, SPAN, run[0] / tdc.step, len(run),
                                gains(measure.gain_shift(fit[1], DESIGN_FINE_GAIN)), folder / "step.log")
     with open(folder / "phase.txt", "w") as table:
         table.write("cycle run_ps model_ps\n")
         for cycle, (ours, theirs) in enumerate(zip(run, model)):
             table.write(f"{cycle} {ours * 1e12:.3f} {theirs * 1e12:.3f}\n")
-    return {"pct": agreement.agreement_pct(run, model), "tdc": tdc, "step": run[0]}
+    pct, step = agreement.agreement_pct(run, model, held)
+
+    # The settling run's own conversions, for comparison only
+    pairs = agreement.conversions(records, ALIGN_EDGE)
+    margin, misplaced = agreement.placement(pairs, tdc)
+    return {"pct": pct, "step": step, "settle_fit": agreement.fit_tdc(pairs), "margin": margin,
+            "misplaced": misplaced}
 
 
 # TRANSISTOR RUN
@@ -322,7 +366,7 @@ def cpu_seconds():
 
 
 def cpu_figures(bench):
-    for part in ("fit", "settle", "transistor", "model"):
+    for part in ("fit", "transfer", "settle", "transistor", "model"):
         figure(f"cpu_{part}_s", bench.cpu.get(part, 0.0))
     figure("cpu_s", cpu_seconds())
 
@@ -335,9 +379,10 @@ def main():
     arguments = parser.parse_args()
     bench = Bench()
 
-    # Two simulations at a time throughout: the divider fit beside the oscillator fits, then the
-    # settling run beside the run on transistors, which share nothing.
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # Three simulations at a time: the transfer run, which needs no fit, beside the divider and oscillator
+    # fits, then the settling run beside the run on transistors, which share nothing.
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        transferred = None if arguments.tdc_model else pool.submit(transfer, bench)
         divider = pool.submit(fit_divider, bench)
         band, fit = fit_oscillator(bench, pool)
         fine = measure.fine_for(fit, TARGET_FREQUENCY)
@@ -361,7 +406,9 @@ def main():
         settling = pool.submit(settle, bench, band, fine, fit, (div8_delay, div32_delay))
         transistors = pool.submit(on_transistors, bench, band, fine, fit)
         settled = settling.result()
-        agreed = model_agreement(bench, band, fine, fit, div8_delay, settled["records"])
+        quantised = transferred.result()
+        agreed = model_agreement(bench, band, fine, fit, div8_delay, settled["records"], settled["held"],
+                                 quantised["tdc"])
         result = transistors.result()
     figure("held_cycles", settled["held"])
     figure("settle_phase_rms_ps", settled["phase_rms"])
@@ -369,10 +416,21 @@ def main():
     figure("settle_gear_shift_cycle", settled["shift"])
     figure("settle_count_error", settled["count_error"])
     figure("settle_lock_delay_ps", settled["lock_delay"] * 1e12)
+    tdc = quantised["tdc"]
     figure("agree_pct", agreed["pct"])
     figure("agree_step_ps", agreed["step"] * 1e12)
-    figure("agree_tdc_step_ps", agreed["tdc"][0] * 1e12)
-    figure("agree_tdc_margin_ps", agreed["tdc"][2] * 1e12)
+    figure("agree_tdc_step_ps", tdc.step * 1e12)
+    figure("agree_tdc_offset_ps", tdc.offset * 1e12)
+    figure("agree_tdc_lower_carry_lsb", tdc.carries[TARGET - 1])
+    figure("agree_tdc_upper_carry_lsb", tdc.carries[TARGET + 1])
+    for name, code in (("lower", TARGET), ("target", TARGET + 1), ("upper", TARGET + 2)):
+        figure(f"transfer_{name}_boundary_ps", tdc.boundary(code) * 1e12)
+    figure("transfer_bracket_ps", quantised["width"] * 1e12)
+    figure("settle_tdc_step_ps", agreed["settle_fit"][0] * 1e12)
+    figure("settle_tdc_offset_ps", agreed["settle_fit"][1] * 1e12)
+    figure("settle_tdc_margin_ps", agreed["settle_fit"][2] * 1e12)
+    figure("settle_transfer_margin_ps", agreed["margin"] * 1e12)
+    figure("settle_transfer_misplaced", agreed["misplaced"])
     figure("count_error", result["count_error"])
     figure("correction_sign", result["correction_sign"])
     figure("transistor_divider_error", result["divider_error"])

@@ -1,4 +1,5 @@
-* loop bench: settling run, fitted oscillator and dividers in the logic's co-simulation, TDC and bias on transistors
+* loop bench: TDC and bias on transistors under co-simulated logic, for the settling run (fitted oscillator and
+* dividers with the loop) and the transfer run (fixed oscillator, reference edges placed by bisection)
 .include @HEADER@
 .include @NETLIST@
 @PARENTS@
