@@ -78,7 +78,7 @@ below install the Python packages in requirements.txt on a fresh machine before 
 
 | Command | What it does |
 |---|---|
-| `make lock` | Main job. Runs the loop bench at the typical corner (fits, settling run, ten cycles on transistors) and draws doc/plots/lock_transient.png. |
+| `make lock` | Main job. Runs the loop bench at the typical corner (fits, TDC transfer run, settling run, ten cycles on transistors) and draws doc/plots/lock_transient.png. |
 | `make test` | Builds the logic, runs the unit tests of the logic and of the bench measurements, then `signoff run signoff/wicta.toml` over every corner. This is what CI runs. |
 
 `make tables` rebuilds the device and delay tables in tools/sizing/tables.
