@@ -41,7 +41,7 @@ START_CODES = 4
 TRANSISTOR_CYCLES = 10
 PRESET_CODES = 3
 
-# One warm-up conversion, then eleven placed by bisection: 245 ns of transient, about 220 CPU s.
+# One warm-up conversion, then eleven placed by bisection: 245 ns of transient, 250 to 285 CPU s.
 TRANSFER_WARM_UP = 1
 TRANSFER_CONVERSIONS = 11
 TRANSFER_OSC_START = 1e-9  # the clock runs at the TDC before the warm-up edge

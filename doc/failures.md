@@ -91,6 +91,15 @@ Each entry is a first-cut attempt that missed, with its cause and the fix now in
     the phase is then coming back on the proportional path, and a half-code error there takes three
     linear integral steps. Every start holds 36 cycles or more in the model, cold lock is 12.6 to
     13.4 us and relock 1.9 to 2.0 us.
+- **Model comparison fitted to its own run.** The loop bench gave the model the floor quantiser that
+  best fitted the settling run's own conversions, so the model's decisions were partly fitted to the run
+  they were compared with, and no such quantiser placed every conversion (margins of -0.44, -2.49 and
+  -0.86 ps at tt, ss and ff). The bench now runs a TDC transfer run of its own on the settling run's TDC
+  deck, which places the target boundary and its two neighbours by bisection on the reference edge (a
+  warm-up and eleven conversions in one transient, 250 to 285 CPU s), and the model takes its step, offset
+  and carries from it. The settling run's conversions are only compared, and each response is taken about
+  its own settled phase. The warm-up stays, because at ff the first conversion after the start gave code 10
+  where the same delay later gave 11.
 
 ## TDC
 
