@@ -41,9 +41,10 @@ START_CODES = 4
 TRANSISTOR_CYCLES = 10
 PRESET_CODES = 3
 
-# One warm-up conversion, then eleven placed by bisection: 245 ns of transient, 250 to 285 CPU s.
+# One warm-up conversion, then ten placed by bisection: 225 ns of transient, about 230 to 300 CPU s on a
+# loaded machine.
 TRANSFER_WARM_UP = 1
-TRANSFER_CONVERSIONS = 11
+TRANSFER_CONVERSIONS = 10
 TRANSFER_OSC_START = 1e-9  # the clock runs at the TDC before the warm-up edge
 NEIGHBOUR_WEIGHT = 1.5
 REACH = 0.75
