@@ -3,7 +3,8 @@ Design review of the plan
 
 The plan was reviewed before design work by reviewers who had no part in it and worked only from the
 requirements and the plan. They worked concrete cases by hand and reported faults that they could show.
-A second reading of the plan added R11 to R15, and a review of the band hop added R16 to R20. This table keeps each finding with its fix and the run
+A second reading of the plan added R11 to R15, a review of the band hop added R16 to R20, and a review
+of the controller, the loop model and the corner benches added R21 to R26. This table keeps each finding with its fix and the run
 that covers it. Where that run belongs to a part that is not built yet, the finding stands in
 signoff/pending under its own key until the run exists.
 
@@ -133,8 +134,8 @@ signoff/pending under its own key until the run exists.
      - In the tracking gear a half-code error first got a quarter weight. The model showed that this
        left the locked loop slew-limited (0.09 ps a cycle against a random walk of 0.16 ps) and unable
        to follow the drift ramp (20 ps). A half-code error now takes three linear integral steps and 5/4
-       of the proportional step (0.35 ps a cycle). The price is a small-signal bandwidth near 3 MHz at
-       0.8 ps of modulation, so the stretch row bw_locked is missed, while the jitter stays under 1 ps.
+       of the proportional step (0.35 ps a cycle). The price is an in-lock bandwidth of several MHz
+       (R23), so the stretch row bw_locked is missed, while the jitter stays under 1 ps.
        The acquisition gear met the same slope after a phase step: its integral, left low by the step,
        came back at 1/32 LSB a cycle and the phase slid a code early at ff. There a half-code error
        takes three linear integral steps, and while the error falls the integral takes only a half-code
@@ -192,3 +193,79 @@ signoff/pending under its own key until the run exists.
      - serious
      - Band search ends on the band whose mid-scale is nearest, and the runs are in the budget.
      - Model bench cold_lock_us, worst of 32 start phases at every corner; logic bench case cold_lock.
+   * - R21
+     - ACQUIRE, RELOCK and TRACK waited without a bound. A PRESET start two bands off the locked band
+       pinned the fine word at an end and left the sequencer in ACQUIRE with lock low and no fail reason,
+       and a drift past the fine range with hops disabled, or a hold across a large drift, ended the same
+       way. In LOCKED a pinned integral kept lock high with the phase codes away.
+     - serious
+     - 64 cycles of the integral at an end of the fine range is a loss in LOCKED and ends ACQUIRE, TRACK
+       and RELOCK with reason RANGE. No lock within 4096 cycles of entering ACQUIRE or RELOCK ends them
+       with reason LOCK. A calibrated loop calibrates once more from BIAS and sets RECALIBRATED in
+       STATUS, and a second exit without a lock in between stops in FAIL. A preset loop stops in FAIL at
+       the first exit.
+     - Logic bench cases preset_two_bands_up_r21 and preset_two_bands_down_r21 (FAIL with RANGE about
+       2 us after the start, lock never high), drift_past_range_hops_disabled_r21 (loss, one
+       recalibration, lock on a lower band), hold_across_drift_r21 (RELOCK, recalibration, lock) and
+       cold_lock_in_bounds_tt_r21, _ss_r21 and _ff_r21 (32 start phases on each corner's parameters lock
+       with no bound reached); Icarus unit bench tb_seq for every exit.
+   * - R22
+     - The loop bench fitted the model's TDC quantiser to the settling run's own conversions, so the model
+       was partly fitted to the run it was compared with.
+     - serious
+     - The loop bench runs a TDC transfer run of its own beside the fits, on the settling run's TDC deck,
+       clocking, loads and time step. A bench in the logic places the target boundary and its two
+       neighbours by bisection on the reference edge, a warm-up and ten conversions in one transient, and
+       the model takes its step, offset and carries from them. The settling run's conversions are only
+       compared, and each response is taken about its own settled phase.
+     - Loop bench agree_pct at every corner (row model_agreement), with the transfer run's quantiser
+       (agree_tdc_step_ps, agree_tdc_offset_ps, the three boundaries and their bracket) printed beside the
+       fit of the settling run's conversions (settle_tdc_step_ps, settle_tdc_margin_ps) and how far those
+       conversions sit from the transfer run's boundaries; unit tests in tests/loop/test_agreement.py.
+   * - R23
+     - In lock the detector on the code boundary gives only a sign, and the tracking gear's half-code
+       steps make the locked loop 3.7 to 4.0 MHz wide at a quarter of its own rms phase error, against
+       the 500 kHz of the specification. At one TDC step of modulation the same loop reads 495 to
+       526 kHz. KI_TRACK 1 with KP_TRACK 7 gives about 0.9 MHz in lock but loses lock for 4817 cycles
+       of the 1 ms drift ramp (model, tt).
+     - serious
+     - No fix in the present PI, which meets the drift ramp or the 500 kHz but not both. The gains stay
+       as they are, and the stretch row bw_locked stands in signoff/pending with this reason. A slow third
+       integrator that learns the ramp is to let the tracking gear drop to 500 kHz once the
+       specification is built.
+     - Model bench bw_locked_khz (noise on, a quarter of the loop's own rms error, bw_locked_rms_ps and
+       bw_locked_modulation_ps printed) and bw_locked_large_khz at one TDC step, with the points that
+       leave lock or the tracking gear refused and counted, at every corner; model unit cases
+       Bandwidth.* and ClosedLoop.LargeModulationRefusesPoints.
+   * - R24
+     - The TDC's noise in the model was a stated 0.8 ps, not an estimate.
+     - moderate
+     - The model bench estimates it at its corner from .noise on the bias, stretcher and comparator: the
+       comparator's input noise over its bandwidth through the recovery slope, the recharge current over
+       the longest recovery, the discharge current over the longest fraction, and kT/C of the node, each
+       referred to the input through the stretch. The bias generator's noise moves both currents
+       together and is counted in full, so the estimate is high.
+     - Model bench tdc_noise_comparator_ps, _recharge_ps, _discharge_ps, _ktc_ps and tdc_noise_ps at
+       every corner (0.86 to 0.89 ps in runs of the model bench at tt, ss and ff), feeding jitter_ps;
+       unit tests in tests/model_bench/test_tdc_noise.py.
+   * - R25
+     - The committed phase-noise plot predated the tail filter and showed about -108 dBc/Hz at 1 MHz under
+       a table that read -122.8. The lock transient came from an earlier loop, and there was no tuning
+       curve.
+     - moderate
+     - make plots draws every committed plot from the run folders of the signoff run that the datasheet
+       names, and each title names that run and its corner. The phase-noise plot is refused unless its
+       total at 1 MHz matches the pn bench's l1m_dbc, and the osc bench writes band tables for a new
+       tuning-curve plot at every corner.
+     - The plots in doc/plots, redrawn by make plots from the clean-clone run that the datasheet names;
+       unit tests in tests/plots (known answers, missing or garbled inputs, a run of another commit).
+   * - R26
+     - One reference edge 3 ns late while locked reads about 8 codes late, and the tracking gear's full
+       proportional gain moved the fine word 2.6 to 3.7 LSB from its mean at tt and 3.8 to 4.9 LSB at ff,
+       against 0.7 LSB in quiet lock (model, 32 start phases).
+     - minor
+     - In the tracking gear an error beyond five half codes takes the fixed steps of five half codes. The
+       acquisition gear is not limited, so relock and hops are unchanged, and the drift ramp's errors stay
+       within three half codes. The fine word now moves 0.6 to 1.7 LSB at tt and 0.8 to 1.9 LSB at ff.
+     - Logic bench case late_reference_edge_r26 (fine word within 2 LSB of its mean, lock held); Icarus
+       loop filter bench tb_loop_logic, section tracking limit.
