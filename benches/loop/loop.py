@@ -41,7 +41,7 @@ START_CODES = 4
 TRANSISTOR_CYCLES = 10
 PRESET_CODES = 3
 
-# One warm-up conversion, then ten placed by bisection: 225 ns of transient, about 230 to 300 CPU s on a
+# One warm-up conversion, then ten placed by bisection: 225 ns of transient, 227 to 325 CPU s on a
 # loaded machine.
 TRANSFER_WARM_UP = 1
 TRANSFER_CONVERSIONS = 10

@@ -96,12 +96,13 @@ Each entry is a first-cut attempt that missed, with its cause and the fix now in
   they were compared with, and no such quantiser placed every conversion (margins of -0.44, -2.49 and
   -0.86 ps at tt, ss and ff). The bench now runs a TDC transfer run of its own on the settling run's TDC
   deck, which places the target boundary and its two neighbours by bisection on the reference edge (a
-  warm-up and ten conversions in one transient, 230 to 300 CPU s), and the model takes its step, offset
+  warm-up and ten conversions in one transient, 227 to 325 CPU s), and the model takes its step, offset
   and carries from it. The settling run's conversions are only compared, and each response is taken about
   its own settled phase. The warm-up stays, because at ff the first conversion after the start gave code
   10 where the same delay later gave 11.
   - Eleven conversions brought every bracket to 3.4 ps or less but took 328 CPU s at ff on a loaded
-    machine, so ten are kept, with brackets of 5.9 ps or less.
+    machine, so ten are kept, with brackets of 5.9 ps or less. Ten still took 325 CPU s at ff, over the
+    five minutes, and nine would leave tt at 16.1 %.
   - The comparison moves with the quantiser more than its brackets suggest. With the boundaries from the
     first 8 to 11 conversions of the same transfer runs, agree_pct ranged from 6.9 to 16.1 % at tt, 4.3
     to 10.6 % at ss and 3.4 to 12.3 % at ff. At ss the eleventh conversion moved the target boundary by
