@@ -230,9 +230,9 @@ signoff/pending under its own key until the run exists.
        of the 1 ms drift ramp (model, tt).
      - serious
      - No fix in the present PI, which meets the drift ramp or the 500 kHz but not both. The gains stay
-       as they are, and the stretch row bw_locked stands in signoff/pending with this reason. A slow third
-       integrator that learns the ramp is to let the tracking gear drop to 500 kHz once the
-       specification is built.
+       as they are, and the missed stretch row stands in signoff/pending under bw_locked_in_lock with
+       this reason. A slow third integrator that learns the ramp is to let the tracking gear drop to
+       500 kHz once the specification is built.
      - Model bench bw_locked_khz (noise on, a quarter of the loop's own rms error, bw_locked_rms_ps and
        bw_locked_modulation_ps printed) and bw_locked_large_khz at one TDC step, with the points that
        leave lock or the tracking gear refused and counted, at every corner; model unit cases
