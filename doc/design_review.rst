@@ -224,9 +224,9 @@ signoff/pending under its own key until the run exists.
        conversions sit from the transfer run's boundaries; unit tests in tests/loop/test_agreement.py.
    * - R23
      - In lock the detector on the code boundary gives only a sign, and the tracking gear's half-code
-       steps make the locked loop 3.7 to 4.0 MHz wide at a quarter of its own rms phase error, against
-       the 500 kHz of the specification. At one TDC step of modulation the same loop reads 495 to
-       526 kHz. KI_TRACK 1 with KP_TRACK 7 gives about 0.9 MHz in lock but loses lock for 4817 cycles
+       steps make the locked loop 3.55 to 3.85 MHz wide at a quarter of its own rms phase error, against
+       the 500 kHz of the specification. At one TDC step of modulation the same loop reads 496 to
+       527 kHz (model bench in .ci/run on a clean clone of c9c5482). KI_TRACK 1 with KP_TRACK 7 gives about 0.9 MHz in lock but loses lock for 4817 cycles
        of the 1 ms drift ramp (model, tt).
      - serious
      - No fix in the present PI, which meets the drift ramp or the 500 kHz but not both. The gains stay
@@ -246,8 +246,8 @@ signoff/pending under its own key until the run exists.
        referred to the input through the stretch. The bias generator's noise moves both currents
        together and is counted in full, so the estimate is high.
      - Model bench tdc_noise_comparator_ps, _recharge_ps, _discharge_ps, _ktc_ps and tdc_noise_ps at
-       every corner (0.86 to 0.89 ps in runs of the model bench at tt, ss and ff), feeding jitter_ps;
-       unit tests in tests/model_bench/test_tdc_noise.py.
+       every corner (0.86 to 0.89 ps at tt, ss and ff in .ci/run on a clean clone of c9c5482), feeding
+       jitter_ps; unit tests in tests/model_bench/test_tdc_noise.py.
    * - R25
      - The committed phase-noise plot predated the tail filter and showed about -108 dBc/Hz at 1 MHz under
        a table that read -122.8. The lock transient came from an earlier loop, and there was no tuning

@@ -34,7 +34,7 @@ row and part that is still open stands in signoff/pending with its reason.
 
 <!-- Written by tools/datasheet/fill.py from tools/datasheet/results.md.in and the figures of a signoff run. -->
 Figures at the typical corner (tt, 1.8 V, 27 C) from `signoff run signoff/wicta.toml` in `.ci/run` on a
-clean clone of commit d89c2e4. doc/datasheet.md has every corner. "Schematic" means transistor
+clean clone of commit c9c5482. doc/datasheet.md has every corner. "Schematic" means transistor
 netlists with junction areas and estimated wire loads, "behavioural" a block replaced by a model fitted to
 its bench in the same run, and "model" the loop model around the Verilated controller on parameters that
 the model bench measures on the schematic at the same corner. Jitter and phase noise are estimates from
@@ -53,17 +53,19 @@ simulated sensitivities and device noise.
 | Reference cycles held in lock at the end of the settling run | at least 32 | 37 | loop bench, settling run | schematic TDC and bias, behavioural oscillator and dividers |
 | Largest count error in ten reference cycles | at most 0 | 0 | loop bench, ten cycles | schematic |
 | Sign of the correction against a preset error | 1 | 1 | loop bench, ten cycles | schematic |
-| Model against the settling run, largest difference of the step responses (% of the step) | at most 20 | 7.6 | loop bench, settling run and model | model and schematic |
-| Integrated jitter, 10 kHz to 20 MHz (ps rms) | at most 2.5 | 0.81 | model bench | model, estimate |
-| Cold lock from reset, worst of 32 (us) | at most 15 | 12.69 | model bench | model |
-| Relock after a 200-cycle loss, worst of 32 (us) | at most 3 | 1.88 | model bench | model |
-| Bandwidth acquiring / locked | 2 MHz / 500 kHz, stretch | 2.08 MHz / 3344 kHz | model bench | model |
-| Drift ramp -40 to 125 C and back, largest phase error (ps) | one TDC step | 9.0 | model bench | model |
-| The same with the band steps 3 LSB too large / too small (ps) | one TDC step | 9.8 / 9.2 | model bench | model |
+| Model against the settling run, largest difference of the step responses (% of the step) | at most 20 | 6.9 | loop bench, settling run and model | model and schematic |
+| Integrated jitter, 10 kHz to 20 MHz (ps rms) | at most 2.5 | 0.83 | model bench | model, estimate |
+| Cold lock from reset, worst of 32 (us) | at most 15 | 12.82 | model bench | model |
+| Relock after a 200-cycle loss, worst of 32 (us) | at most 3 | 1.92 | model bench | model |
+| Bandwidth acquiring / locked, in lock | 2 MHz / 500 kHz, stretch | 2.09 MHz / 3587 kHz | model bench | model |
+| Bandwidth once locked at one TDC step of modulation (kHz) | | 506 | model bench | model, large-signal |
+| TDC noise of a conversion at its input (ps rms) | | 0.89 | model bench | schematic, estimate from .noise |
+| Drift ramp -40 to 125 C and back, largest phase error (ps) | one TDC step | 8.9 | model bench | model |
+| The same with the band steps 3 LSB too large / too small (ps) | one TDC step | 9.5 / 10.0 | model bench | model |
 | Logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | logic bench | RTL in the model, Icarus |
-| Loop bench CPU time (s) | | 2425 | loop bench | |
+| Loop bench CPU time (s) | | 2595 | loop bench | |
 
-That CI run took 3989 s (66.5 minutes) of wall time and 429 CPU minutes on 8 cores, against the 40 minutes and 25 CPU minutes a
+That CI run took 3990 s (66.5 minutes) of wall time and 424 CPU minutes on 8 cores, against the 40 minutes and 25 CPU minutes a
 corner for the loop bench of the Wicta architecture (section Benches and CPU time); both stand in
 signoff/pending.
 

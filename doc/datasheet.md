@@ -2,7 +2,7 @@
 
 Wicta is a 1.6 GHz integer-N all-digital PLL on SKY130 with a 50 MHz reference and a feedback ratio of
 32. It runs from 1.8 V +-5 % at -40 to 125 C. Every figure below comes from `signoff run
-signoff/wicta.toml` in `.ci/run` on a clean clone of commit d89c2e4,
+signoff/wicta.toml` in `.ci/run` on a clean clone of commit c9c5482,
 unless a line says otherwise. Schematic figures are transistor netlists with junction areas and estimated
 wire loads. Model figures come from the event-driven loop model around the Verilated controller, with
 parameters that the model bench measures on the schematic at the same corner. No figure comes from an
@@ -40,6 +40,8 @@ Adjacent band steps near 1.6 GHz, in fine LSBs at mid-scale (osc bench, schemati
 | tt (K = 12) | 86.3, 86.3, 86.4, 86.5, 86.7 |
 | ss (K = 3) | 77.3, 77.0, 77.0, 77.2, 77.2 |
 | ff (K = 22) | 98.8, 98.6, 98.3, 98.7, 98.7 |
+
+![Range of every band, and the bands near 1.6 GHz against the fine word, at tt, ss and ff](plots/tuning_curve.png)
 
 The bank inner nodes are biased through resistors that settle in 1 to 2 ns. The settle bench changes a
 coarse code by one band and the fine MSB, and measures the frequency 20 ns and 400 ns after each change
@@ -117,53 +119,65 @@ run has every analog block on transistors and counts oscillator edges from the a
 | Reference cycles held within one TDC step at the end | at least 32 | 37 | 36 | 35 | settling run |
 | True phase error, rms (ps) | | 2.58 | 3.65 | 4.92 | settling run, noiseless, not a jitter figure |
 | Cycle of the gear shift (-1 for none) | | 40 | 40 | 41 | settling run |
-| Phase step at the start (ps) | | 68.7 | 47.5 | 77.1 | settling run |
-| Largest difference of the model's step response, share of the step (%) | at most 20 | 7.6 | 12.2 | 4.1 | settling run and model |
+| Phase step at the start, from the settled phase (ps) | | 69.8 | 51.4 | 81.5 | settling run |
+| TDC step and offset of the transfer run (ps) | | 16.85, 23.7 | 16.24, 28.9 | 16.11, 9.8 | transfer run |
+| TDC step and offset fitted to the settling run's conversions (ps) | | 17.06, 26.7 | 15.01, 14.1 | 16.32, 11.3 | settling run |
+| Nearest settling-run conversion to a transfer-run boundary, negative when coded otherwise (ps) | | -1.06 | -1.66 | -2.49 | settling and transfer runs |
+| Largest difference of the model's step response, share of the step (%) | at most 20 | 6.9 | 4.3 | 3.4 | settling run and model |
 | Largest count error in ten reference cycles | at most 0 | 0 | 0 | 0 | ten cycles on transistors |
 | Sign of the correction against the preset error | 1 | 1 | 1 | 1 | ten cycles on transistors |
 | Frequency change over the ten cycles (MHz) | | 0.26 | 0.46 | 0.21 | ten cycles on transistors |
-| CPU time of the bench (s) | | 2425 | 2351 | 2558 | fits and both runs |
+| CPU time of the bench (s) | | 2595 | 2518 | 2745 | fits and all three runs |
 
-After the settling run the loop model runs on the same fits from the same phase step. Its TDC is the
-floor quantiser that fits the settling run's own conversions, and both phases are taken against that
-quantiser's target boundary. The model's step response stays within the figure above of the settling
-run's over the whole run.
+After the settling run the loop model runs on the same fits from the same phase step. Its TDC comes from
+the loop bench's own transfer run at the corner, which places the target boundary and its two neighbours
+by bisection on the reference edge, with the settling run's TDC deck, clocking, loads and time step. The
+settling run's own conversions are only compared with it. Each response is taken about its own settled
+phase over the held cycles, and the model's stays within the figure above of the settling run's over the
+whole run, as a share of the run's step.
 
 ## Loop model
 
 From the model bench: block measurements at the corner on the schematic, then the loop model. Jitter is
 integrated from 10 kHz to 20 MHz over 655 us with every noise source on (oscillator white and flicker FM
-from the pn estimate, reference floor of -150 dBc/Hz, comparator noise of 0.8 ps), so it is an estimate.
+from the pn estimate, reference floor of -150 dBc/Hz, the TDC's own noise from .noise at the comparator's
+trip, below), so it is an estimate.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Integrated jitter (ps rms) | at most 2.5 | 0.81 | 0.86 | 0.79 |
-| Cold lock from reset, worst of 32 start phases (us) | at most 15 | 12.69 | 13.34 | 12.50 |
-| Relock after 200 missing cycles, worst of 32 (us) | at most 3 | 1.88 | 1.96 | 1.92 |
-| Bandwidth while acquiring (MHz) | 1.5 to 2.5, stretch | 2.08 | 2.01 | 2.23 |
-| Bandwidth once locked, 0.8 ps modulation (kHz) | 375 to 625, stretch | 3344 | 3153 | 3760 |
-| Drift ramp -40 to 125 C and back in 2 ms: largest phase error (ps) | one TDC step | 9.0 | 8.1 | 9.1 |
+| Integrated jitter (ps rms) | at most 2.5 | 0.83 | 0.86 | 0.80 |
+| Cold lock from reset, worst of 32 start phases (us) | at most 15 | 12.82 | 13.34 | 12.50 |
+| Relock after 200 missing cycles, worst of 32 (us) | at most 3 | 1.92 | 1.92 | 1.96 |
+| Bandwidth while acquiring (MHz) | 1.5 to 2.5, stretch | 2.09 | 1.99 | 2.23 |
+| Bandwidth once locked, a quarter of the rms phase error as modulation (kHz) | 375 to 625, stretch | 3587 | 3550 | 3854 |
+| The loop's own rms phase error and the modulation (ps) | | 1.14, 0.29 | 1.18, 0.30 | 1.13, 0.28 |
+| Bandwidth once locked, one TDC step of modulation (kHz), and refused points | | 506, 0 | 496, 0 | 527, 0 |
+| Drift ramp -40 to 125 C and back in 2 ms: largest phase error (ps) | one TDC step | 8.9 | 7.6 | 9.8 |
 | Hops in the drift ramp | | 6 | 2 | 6 |
-| Same with the band step 3 LSB too large (ps) | one TDC step | 9.8 | 7.2 | 9.3 |
-| Same with the band step 3 LSB too small (ps) | one TDC step | 9.2 | 10.2 | 8.8 |
+| Same with the band step 3 LSB too large (ps) | one TDC step | 9.5 | 7.7 | 9.6 |
+| Same with the band step 3 LSB too small (ps) | one TDC step | 10.0 | 10.6 | 9.0 |
 | Lock held through the ramp: steps right, 3 LSB large, 3 LSB small (1 = yes) | 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 |
 | Tracking-gear limit cycle, noiseless: amplitude (ps) and period (cycles) | | 1.64, 11.3 | 1.85, 12.5 | 1.70, 11.9 |
-| The same with noise | | 4.08, 20.5 | 4.11, 16.3 | 4.21, 22.8 |
+| The same with noise | | 3.81, 20.5 | 4.21, 35.3 | 4.24, 22.8 |
 | Slew of a half-code error (ps a cycle) | above the walk | 0.351 | 0.324 | 0.382 |
 | Oscillator random walk (ps a cycle) | | 0.060 | 0.043 | 0.081 |
-| CPU time of the bench (s) | | 1144 | 1103 | 1203 |
+| TDC noise of a conversion at its input: comparator, recharge, discharge, kT/C (ps rms) | | 0.39, 0.54, 0.57, 0.15 | 0.47, 0.53, 0.50, 0.17 | 0.33, 0.53, 0.58, 0.12 |
+| TDC noise of a conversion, root sum square (ps rms) | | 0.89 | 0.88 | 0.86 |
+| CPU time of the bench (s) | | 1031 | 988 | 1120 |
 
 The tracking gear gives a half-code error three linear integral steps and 5/4 of the proportional step,
-so its slew stays above the oscillator's random walk and the drift ramp is followed. At 0.8 ps of
-modulation this makes the locked loop about a 3 MHz bang-bang loop, so the stretch row bw_locked is
-missed while the jitter stays well under the limit. A hop moves the banks to the next band over 512
+so its slew stays above the oscillator's random walk and the drift ramp is followed. In lock, with a
+modulation of a quarter of the loop's own rms phase error, this makes the locked loop a bang-bang loop of
+several MHz, so the stretch row bw_locked is missed while the jitter stays well under the limit. The
+response to one TDC step of modulation is a large-signal figure, printed beside it, and a point of either
+sweep where lock fell or the gear left tracking is refused. A hop moves the banks to the next band over 512
 reference cycles, with a sigma-delta whose input ramps from 0 to 1 choosing the band of each edge, so an
 error in the measured band step reaches the loop as a slow frequency ramp that the integral follows.
 
 ## Controller
 
-From the logic bench (Verilated controller in the loop model, typical parameters in tests/cases) and
-its Icarus reset test: 31 cases, 0 failures, 0 unknown outputs after reset. The register map
+From the logic bench (Verilated controller in the loop model, on typical parameters in tests/cases and,
+for the cold lock within the loop bounds, on slow and fast ones) and its Icarus reset test: 39 cases, 0 failures, 0 unknown outputs after reset. The register map
 and ports are in doc/registers.md.
 
 ## Planted faults
@@ -175,6 +189,6 @@ the copy (faults check of the same signoff run).
 |---|---|---|
 | coarse_word_late | yes | caught by spec:logic_bench: 3 (at most 0) at tt |
 | recharge_finger_short | yes | caught by spec:tdc_step: 31.8103 ps (at least 13, at most 18) at ff; 3 values from 28.584 to 31.81, 3 outside |
-| tail_precharge_left_on | yes | caught by spec:jitter: 2.69716 ps (at most 2.5) at ff; 3 values from 1.1944 to 2.6972, 1 outside |
+| tail_precharge_left_on | yes | caught by spec:jitter: 2.7426 ps (at most 2.5) at ff; 3 values from 1.2129 to 2.7426, 1 outside |
 
 <!-- Written by tools/datasheet/fill.py from tools/datasheet/datasheet.md.in and the figures of a signoff run. -->
