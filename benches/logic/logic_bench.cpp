@@ -78,6 +78,12 @@ void start_from_reset(ClosedLoop& run) {
 // Time of a lock that holds for 2 us, or NaN.
 double lock_within(ClosedLoop& run, double timeout_s) { return run.run_until_locked(timeout_s, 2e-6); }
 
+void lock_from_reset(Check& check, ClosedLoop& run) {
+  run.loop.run_until(kReset);
+  run.release_reset();
+  check.expect(!std::isnan(lock_within(run, 30e-6)), "no lock within 30 us");
+}
+
 int nearest_band(const Parameters& parameters, double frequency_hz) {
   const Tuning tuning(parameters);
   const double temperature = parameters.band_temperature_c;
@@ -163,9 +169,7 @@ void band_edge_below(Check& check, const Parameters& typical) {
   const Parameters parameters = with_bands(typical, 14, -11e6, 10e6);
   ClosedLoop run(parameters, start_options(parameters, 1, true));
   Trace trace(run);
-  run.loop.run_until(kReset);
-  run.release_reset();
-  check.expect(!std::isnan(lock_within(run, 30e-6)), "no lock within 30 us");
+  lock_from_reset(check, run);
   run.loop.run_cycles(64);
   expect_locked_state(check, run, parameters, trace);
   const int band = reg::bank_coarse(run.read(reg::kBank));
@@ -360,9 +364,7 @@ void gear_shift_integral(Check& check, const Parameters& parameters) {
 void reference_loss(Check& check, const Parameters& parameters) {
   ClosedLoop run(parameters, start_options(parameters, 7, true));
   Trace trace(run);
-  run.loop.run_until(kReset);
-  run.release_reset();
-  check.expect(!std::isnan(lock_within(run, 30e-6)), "no lock within 30 us");
+  lock_from_reset(check, run);
   run.loop.run_cycles(200);
 
   // LOSS
@@ -471,9 +473,7 @@ HopRun lock_for_hop(Check& check, const Parameters& parameters, int index) {
   HopRun hop;
   hop.run = std::make_unique<ClosedLoop>(parameters, start_options(parameters, index, true));
   hop.trace = std::make_unique<Trace>(*hop.run);
-  hop.run->loop.run_until(kReset);
-  hop.run->release_reset();
-  check.expect(!std::isnan(lock_within(*hop.run, 30e-6)), "no lock within 30 us");
+  lock_from_reset(check, *hop.run);
   hop.run->follow_target();
   hop.run->loop.run_cycles(100);
   hop.band = reg::bank_coarse(hop.run->read(reg::kBank));
@@ -592,9 +592,7 @@ HopRun lock_cold(Check& check, const Parameters& parameters, int index) {
   hop.run = std::make_unique<ClosedLoop>(parameters, start_options(parameters, index, true));
   hop.trace = std::make_unique<Trace>(*hop.run);
   hop.run->loop.set_temperature_profile({{0.0, -40.0}});
-  hop.run->loop.run_until(kReset);
-  hop.run->release_reset();
-  check.expect(!std::isnan(lock_within(*hop.run, 30e-6)), "no lock within 30 us");
+  lock_from_reset(check, *hop.run);
   hop.run->follow_target();
   hop.run->loop.run_cycles(100);
   hop.band = reg::bank_coarse(hop.run->read(reg::kBank));
@@ -677,9 +675,7 @@ void late_edge(Check& check, const Parameters& parameters) {
   // 64 edges before, where the whole error moves it by 2.6 to 3.7 LSB at tt.
   ClosedLoop run(parameters, start_options(parameters, 25, true));
   Trace trace(run);
-  run.loop.run_until(kReset);
-  run.release_reset();
-  check.expect(!std::isnan(lock_within(run, 30e-6)), "no lock within 30 us");
+  lock_from_reset(check, run);
   run.follow_target();
   run.loop.run_cycles(200);
 
@@ -728,9 +724,7 @@ void preset_into_lock(Check& check, const Parameters& parameters) {
 void disable_and_enable(Check& check, const Parameters& parameters) {
   ClosedLoop run(parameters, start_options(parameters, 14, true));
   Trace trace(run);
-  run.loop.run_until(kReset);
-  run.release_reset();
-  check.expect(!std::isnan(lock_within(run, 30e-6)), "no lock within 30 us");
+  lock_from_reset(check, run);
   const std::uint16_t control = run.read(reg::kControl) & ~reg::kStartPulse;
   run.write(reg::kControl, control & ~reg::kEnable);
   run.loop.run_cycles(3);
@@ -746,9 +740,7 @@ void disable_and_enable(Check& check, const Parameters& parameters) {
 void restart_while_locked(Check& check, const Parameters& parameters) {
   ClosedLoop run(parameters, start_options(parameters, 15, true));
   Trace trace(run);
-  run.loop.run_until(kReset);
-  run.release_reset();
-  check.expect(!std::isnan(lock_within(run, 30e-6)), "no lock within 30 us");
+  lock_from_reset(check, run);
   trace.states.clear();
   run.forget_lock();
   const std::uint16_t control = run.read(reg::kControl) & ~reg::kStartPulse;
