@@ -212,6 +212,17 @@ def gains(shift):
     return {name: value + shift for name, value in GAINS.items()}
 
 
+def run_tdc_deck(bench, folder, stop, part):
+    # The settling run and the TDC transfer run share this deck, so that the transfer run's quantiser is
+    # the one the settling run sees.
+    return bench.run(folder, "settle.sp", {
+        "PARENTS": bench.parents(["tdc_interp", "tdc"]),
+        "MODELS": bench.bridge_models(),
+        "LOADS": inverter_loads(["pol", "q0", "q1", "q2", "q3", "q4"]),
+        "STOP": stop,
+    }, part)
+
+
 def settle(bench, band, fine, fit, divider_delays, tdc_model=False):
     folder = bench.folder("settle")
     cycles = ENABLE_CYCLE + SETTLE_CYCLES
@@ -220,12 +231,7 @@ def settle(bench, band, fine, fit, divider_delays, tdc_model=False):
         SETTLE_START, OSC_F0=fit[0], OSC_F1=fit[1], OSC_F2=fit[2], DIV8_DELAY=divider_delays[0] * 1e15,
         DIV32_DELAY=divider_delays[1] * 1e15, FINE_PRESET=fine, COARSE_PRESET=band, TDC_MODEL=int(tdc_model),
         **gains(measure.gain_shift(fit[1], DESIGN_FINE_GAIN))))
-    bench.run(folder, "settle.sp", {
-        "PARENTS": bench.parents(["tdc_interp", "tdc"]),
-        "MODELS": bench.bridge_models(),
-        "LOADS": inverter_loads(["pol", "q0", "q1", "q2", "q3", "q4"]),
-        "STOP": stop,
-    }, "settle")
+    run_tdc_deck(bench, folder, stop, "settle")
     records = measure.read_records(folder / "loop_records.txt")
     if len(records) < cycles:
         raise SimulationError(f"settling run: {len(records)} of {cycles} reference cycles recorded")
@@ -262,12 +268,7 @@ def transfer(bench):
         "READ_LEAD": READ_LEAD * 1e15,
     }, TRANSFER_LOGIC)
     stop = SETTLE_START + (TRANSFER_WARM_UP + TRANSFER_CONVERSIONS) * REFERENCE_PERIOD - READ_LEAD / 2
-    bench.run(folder, "settle.sp", {
-        "PARENTS": bench.parents(["tdc_interp", "tdc"]),
-        "MODELS": bench.bridge_models(),
-        "LOADS": inverter_loads(["pol", "q0", "q1", "q2", "q3", "q4"]),
-        "STOP": stop,
-    }, "transfer")
+    run_tdc_deck(bench, folder, stop, "transfer")
     conversions = agreement.read_transfer(folder / "transfer_records.txt", TRANSFER_WARM_UP)
     if len(conversions) != TRANSFER_CONVERSIONS:
         raise SimulationError(f"transfer run: {len(conversions)} of {TRANSFER_CONVERSIONS} conversions recorded")
