@@ -6,7 +6,7 @@ CONFIG := signoff/wicta.toml
 RUN_FOLDER ?= build/signoff/wicta
 PLOTS ?= doc/plots
 
-.PHONY: all build lock unit signoff test datasheet plots clean
+.PHONY: all build lock unit signoff test datasheet plots layout-plot clean
 
 all: build
 
@@ -47,6 +47,13 @@ datasheet:
 plots:
 	test -n "$(CI_LOG)" || { echo "make plots needs CI_LOG, the output of .ci/run"; exit 1; }
 	$(PYTHON) tools/plots/plots.py $(RUN_FOLDER) --ci-log $(CI_LOG) --output $(PLOTS)
+
+# The drawn interpolator's key layers, from the GDS that its generator wrote. It runs under the Python
+# that has the klayout module.
+LAYOUT_PYTHON ?= $(PYTHON_EXE)
+layout-plot: build/gds/tdc_interp.gds
+	test -n "$(LAYOUT_PYTHON)" || { echo "make layout-plot needs PYTHON_EXE, a Python with the klayout module"; exit 1; }
+	$(LAYOUT_PYTHON) tools/plots/layout.py build/gds/tdc_interp.gds --cell tdc_interp --output $(PLOTS)/tdc_interp_layout.png
 
 clean:
 	rm -rf build
