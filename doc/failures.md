@@ -155,6 +155,16 @@ Each entry is a first-cut attempt that missed, with its cause and the fix now in
   smallest fractions. The frac NOR pull-up is twice as wide for a 60 ps rise, and the comparator runs at
   120 uA for a 0.37 ns delay on the recovery ramp. The tdc bench gives a step of 15.88 ps and a carry
   error of 0.61 LSB at tt, and steps of 16.75 and 16.67 ps at ss and ff.
+- **Interp bench, second conversion too soon.** With 4 ns of idle after the first conversion, C_s began
+  the second one 12 mV below its reset level, because it returns there through the 10.4 kOhm reset
+  resistor with a time constant of about 5 ns. That is 0.5 ns of recovery, 6 % of the stretch. The
+  second conversion now starts 20 ns after the first has ended, and the bench stops when the two start
+  levels differ by more than 1 mV (0.35 mV at tt).
+- **Interp bench, short fraction.** A 108 ps frac took C_s only 10 mV under the threshold for 1 ns and
+  the comparator did not trip, as in the TDC's short-pulse region. The bench's pulses are about 165 and
+  370 ps, the frac of fractions of 100 and 300 ps.
+- **Interp bench time step.** A 12.5 ps step read the stretch 0.9 % low against 5, 2.5 and 1 ps, which
+  agree within 0.02 %. The bench runs at 5 ps, for about 12 CPU s a corner.
 
 ## Phase noise
 
