@@ -3,7 +3,7 @@
 
 * CONVERSION SCHEDULE
 * Two conversions in one run, as the splitter makes them: s rises on the reference edge, the stop x
-* falls a fraction later, and s falls 2 to 3 ns after below at every corner. frac lasts about 165 and
+* falls a fraction later, and s falls 2 to 5 ns after below at every corner. frac lasts about 165 and
 * 370 ps, as for fractions of 100 and 300 ps. C_s returns to its reset level with a time constant of
 * about 5 ns, so the second conversion waits 20 ns for it.
 .param tstart1=1n tstop1={tstart1+180p} tend1={tstart1+7n}
