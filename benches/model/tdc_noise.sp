@@ -1,4 +1,4 @@
-* model bench: noise of the TDC's stretcher and comparator at the trip
+* model bench: noise of the TDC's stretcher and comparator (tdc_interp) at the trip
 .include @HEADER@
 .include @NETLIST@
 * KLU gives wrong .noise results, so this deck keeps the sparse solver.
@@ -6,8 +6,7 @@
 
 vdd vdd 0 {vdd}
 xbias vbp vbn vdd 0 bias
-xstretcher frac conv convb vbn vcap vt vdd 0 tdc_stretcher
-xcomparator vcap vt vbn below vdd 0 tdc_comparator
+xinterp frac conv convb vbn below vcap vt vdd 0 tdc_interp
 
 * LOADS
 @LOADS@
@@ -34,11 +33,11 @@ op
 let low = v(vt) - @SPAN@
 let high = v(vt) + @SPAN@
 dc vhold $&low $&high @DC_STEP@
-meas dc trip when v(xcomparator.o3)=@HALF@
+meas dc trip when v(xinterp.xcomparator.o3)=@HALF@
 echo "noise_point trip_v = $&trip"
 alter vhold dc = $&trip
 op
-let trip_output = v(xcomparator.o3)
+let trip_output = v(xinterp.xcomparator.o3)
 let recharge = -i(vprobe)
 echo "noise_point trip_output_v = $&trip_output"
 echo "noise_point recharge_a = $&recharge"
@@ -49,7 +48,7 @@ let capacitance = imag(i(vprobe)) / (2 * pi * @AC_FREQUENCY@)
 echo "noise_point capacitance_f = $&capacitance"
 
 * COMPARATOR AND RECHARGE CURRENT
-noise v(xcomparator.o2) vhold dec @PER_DECADE@ @START@ @STOP@ 1
+noise v(xinterp.xcomparator.o2) vhold dec @PER_DECADE@ @START@ @STOP@ 1
 setplot previous
 write comparator.raw
 destroy all
