@@ -85,6 +85,8 @@ and `make test` install the Python packages in requirements.txt on a fresh machi
 | `make datasheet CI_LOG=ci.log` | Writes doc/datasheet.md and the results above from the figures of the signoff run in build/signoff/wicta (or `RUN_FOLDER`) and the output of the .ci/run that made it. |
 | `make plots CI_LOG=ci.log` | Draws every plot in doc/plots. The lock transient, phase noise and tuning curve come from the run folders of the same signoff run and name the commit of its clone, and gm_id.png comes from the sizing tables. Nothing is drawn if a bench folder or file is missing. |
 
+`make layout-plot` draws doc/plots/tdc_interp_layout.png from build/gds/tdc_interp.gds with `$PYTHON_EXE`, which has the klayout module. The title names the last commit of the layout's generator.
+
 `make tables` rebuilds the device and delay tables in tools/sizing/tables and draws doc/plots/gm_id.png from them.
 
 ## Layout of the repository
@@ -94,7 +96,7 @@ and `make test` install the Python packages in requirements.txt on a fresh machi
 | analog/ | One SPICE subcircuit a block. Parents (dco, divider, tdc, tdc_interp, wicta_pll) only instantiate leaves. |
 | rtl/ | the controller, one module a file, with wicta_ctrl at the top (doc/registers.md) |
 | model/ | the event-driven C++ loop model around the Verilated controller, and its unit tests |
-| benches/ | osc and tdc decks; the loop, pn, model, logic and settle command benches; the divider deck |
+| benches/ | osc, tdc and interp decks; the loop, pn, model, logic and settle command benches; the divider deck |
 | signoff/ | the configuration, the locked limits and the list of open items |
 | tools/sizing/ | gm/ID and delay tables and their generator |
 | doc/ | design review, design failures, datasheet and plots |
