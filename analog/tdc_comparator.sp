@@ -22,8 +22,4 @@ xm9 o3 o2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=
 xm10 below o3 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88  $ inverter, drives two gates and 4 fF
 xm11 below o3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18  $ 2 x the NMOS, the falling edge of below times the count
 
-* WIRE LOAD ESTIMATE
-cwire_o1 o1 vss 1f
-cwire_below below vss 4f
-
 .ends tdc_comparator

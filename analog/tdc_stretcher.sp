@@ -24,6 +24,7 @@ xm13 goff fb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 
 
 * RECHARGE CURRENT I2, STEERED
 xm14 p2 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ one finger of the I1 sink
+xm28 p2 vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ off dummy, so the I2 finger shares diffusion on both sides as the I1 fingers do
 xm15 p2 p2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58  $ mirror diode, large for matching, Vov 0.25 V
 xm16 xp p2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58  $ I2 source, copy of the diode
 xm17 zp vcp xp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ cascode, low Vt for headroom
@@ -52,11 +53,5 @@ xc4 vt vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF holds vt within 1.5 mV o
 
 * STRETCH CAPACITOR
 xc1 vcap vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ about 210 fF
-
-* WIRE LOAD ESTIMATE
-cwire_vcap vcap vss 5f
-cwire_vt vt vss 5f
-cwire_x x vss 2f
-cwire_y1 y1 vss 1f
 
 .ends tdc_stretcher
