@@ -6,7 +6,7 @@ CONFIG := signoff/wicta.toml
 RUN_FOLDER ?= build/signoff/wicta
 PLOTS ?= doc/plots
 
-.PHONY: all build lock unit signoff test datasheet plots clean
+.PHONY: all build gds lock unit signoff test datasheet plots clean
 
 all: build
 
@@ -18,7 +18,14 @@ include model/model.mk
 build/.setup: tools/setup.sh requirements.txt
 	bash tools/setup.sh
 
-build: build/.setup build/rtl/tb_loop_logic.vvp model
+build: build/.setup build/rtl/tb_loop_logic.vvp model gds
+
+# LAYOUT
+gds: build/gds/tdc_interp.gds
+
+build/gds/tdc_interp.gds: layout/tdc_interp.py build/.setup
+	mkdir -p $(@D)
+	$(PYTHON) layout/tdc_interp.py $@
 
 # MAIN JOB: typical-corner lock and a look at it
 # The plot goes to build/plots, because the committed plots come from a signoff run (make plots).

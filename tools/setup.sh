@@ -2,7 +2,7 @@
 # Installs what the build and the benches import, and stops when a machine tool is missing.
 set -euo pipefail
 
-if ! python3 -c 'import numpy, matplotlib, pytest' 2>/dev/null; then
+if ! python3 -c 'import numpy, matplotlib, pytest, gdstk' 2>/dev/null; then
     python3 -m pip install -q --disable-pip-version-check -r requirements.txt
 fi
 
