@@ -473,14 +473,11 @@ label("m1", "vdd", 2.0, WELL_TOP + 0.5)
 COMP_TOP = WELL_TOP + 1.3
 ring(COMP_X, SINK_RING_TOP - 0.41, WIDTH, COMP_TOP, "p", straps=("bottom", "top", "right"))
 
-# supply jumpers from the tracks to the straps
-jumpers = [("vss", 2.0, SINK_RING_TOP - 0.205), ("vss", COMP_X + 0.8, SINK_RING_TOP - 0.205),
-           ("vdd", 1.2, WELL_TOP - 0.205), ("vdd", COMP_X + 1.7, WELL_TOP - 0.205),
-           ("vss_upper", 2.6, track_y["vss"])]
-for net, x, y in jumpers[:-1]:
+# ring ties of the comparator
+ties = [("vss", COMP_X + 0.8, SINK_RING_TOP - 0.205), ("vdd", COMP_X + 1.7, WELL_TOP - 0.205)]
+for net, x, y in ties:
     stack(x, y, "m1", "m2")
-square("via1", 2.6, track_y["vss"], 0.15)
-stubs.extend(jumpers)
+stubs.extend(ties)
 
 # CAPACITORS
 # In a row above the PMOS. C_s (xc1) has vss on its met3 bottom plate, between vcap and the
@@ -508,6 +505,23 @@ for i, (net, x, y) in enumerate(stubs):
             box("m2", min(x, other_x), max(low, other_low) - 0.16, max(x, other_x),
                 min(high, other_high) + 0.16)
     spans.setdefault(net, []).append(x)
+# SUPPLY JUMPERS
+# 1 um of met2 with three vias at each landing, from the straps to the supply tracks, for the
+# 0.3 mA of the stretcher and the comparator's 0.25 mA.
+def jumper(net, x, landings):
+    box("m2", x - 0.5, min(landings) - 0.25, x + 0.5, max(landings) + 0.25)
+    for y in landings:
+        for dx in (-0.32, 0, 0.32):
+            square("via1", x + dx, y, 0.15)
+    spans[net] += [x - 0.3, x + 0.3]
+    return (x, min(landings) - 0.25, max(landings) + 0.25)
+
+
+wide = [
+    jumper("vss", 3.0, [0.75, SINK_RING_TOP - 0.205, track_y["vss"], track_y["vss_upper"]]),
+    jumper("vdd", 1.6, [track_y["vdd"], WELL_TOP + 0.3]),
+]
+spans["vss_upper"] += [2.7, 3.3]
 for net, xs in spans.items():
     w = track_w[net]
     box("m1", min(xs) - 0.3, track_y[net] - w / 2, max(xs) + 0.3, track_y[net] + w / 2)
@@ -522,6 +536,11 @@ for i, (net_a, xa, ya) in enumerate(stubs):
         low_b, high_b = sorted((yb, track_y[net_b]))
         if low_a < high_b + 0.5 and low_b < high_a + 0.5:
             clashes.append((net_a, round(xa, 3), net_b, round(xb, 3)))
+for net, x, y in stubs:
+    low, high = sorted((y, track_y[net]))
+    for jx, jlow, jhigh in wide:
+        if abs(x - jx) < 0.8 and low < jhigh + 0.3 and jlow < high + 0.3:
+            clashes.append((net, round(x, 3), "jumper", jx))
 for nets in TRACKS:
     if len(nets) == 2:
         a, b = (spans.get(n, [0]) for n in nets)
