@@ -44,7 +44,7 @@ def spread(start, stop, size, pitch):
 
 # VIA STACK
 # Pads are square and large enough for every enclosure rule and the minimum areas.
-PADS = {"li": 0.33, "m1": 0.32, "m2": 0.32, "m3": 0.5, "m4": 0.5}
+PADS = {"li": 0.33, "m1": 0.3, "m2": 0.32, "m3": 0.5, "m4": 0.5}
 CUTS = {("li", "m1"): ("mcon", 0.17), ("m1", "m2"): ("via1", 0.15),
         ("m2", "m3"): ("via2", 0.2), ("m3", "m4"): ("via3", 0.2)}
 ORDER = ["li", "m1", "m2", "m3", "m4"]
@@ -55,9 +55,14 @@ def stack(x, y, bottom, upper):
     for lower, higher in zip(levels, levels[1:]):
         cut, size = CUTS[(lower, higher)]
         square(cut, x, y, size)
-        pad = 0.37 if (lower, higher) == ("m2", "m3") else PADS[lower]
-        square(lower, x, y, pad)
-        square(higher, x, y, PADS[higher])
+        for layer in (lower, higher):
+            if layer in ("m1", "m2") and cut != "mcon":
+                # as narrow as a stub, so that stubs can pass at the stub pitch
+                half_width = 0.14 if cut == "via2" and layer == "m2" else 0.13
+                half_height = 0.185 if cut == "via2" and layer == "m2" else 0.16
+                box(layer, x - half_width, y - half_height, x + half_width, y + half_height)
+            else:
+                square(layer, x, y, PADS[layer])
 
 
 def poly_contact(x, y):
@@ -165,13 +170,15 @@ def mim(x0, y0, side, top_net, bottom_net):
 
 # TAP RING
 # A tap ring on li, with met1 over the sides named in straps.
-def ring(x0, y0, x1, y1, kind, straps=(), width=0.41):
+def ring(x0, y0, x1, y1, kind, straps=(), width=0.41, shared=()):
     implant = "psdm" if kind == "p" else "nsdm"
     sides = {
         "bottom": (x0, y0, x1, y0 + width), "top": (x0, y1 - width, x1, y1),
         "left": (x0, y0, x0 + width, y1), "right": (x1 - width, y0, x1, y1),
     }
     for name, (a, b, c, d) in sides.items():
+        if name in shared:
+            continue
         box("tap", a, b, c, d)
         box("li", a, b, c, d)
         horizontal = name in ("bottom", "top")
@@ -359,13 +366,18 @@ stubs += [("vcp", sink_x(0), BUS_VCP_Y), ("vbn", VBN_X, RISE_Y), ("x", sink_x(2)
 # NMOS below the channel with their pins up, PMOS above it with their pins down. Gates of
 # 0.15 um sit on 0.29 um strips, so every strip reaches its own pin.
 N_Y = 8.6
+N_START = 17.0
+P_START = 36.6
+C4_X, C2_X, C3_X = 6.2, 35.2, 58.0
 N_PIN_Y = 14.35
 GAP = 1.0
 
 
 def n_row(x, devices):
     for name, width, length, strips, gate in devices:
-        if name.startswith("xr"):
+        if name == "gap":
+            x += width
+        elif name.startswith("xr"):
             pins, end = resistor(x, 9.5, length, strips[0], strips[1], N_PIN_Y)
             x = end + 1.5
         else:
@@ -377,6 +389,9 @@ def n_row(x, devices):
 
 def p_row(x, devices, pin_y):
     for name, width, length, strips, gate, lvt in devices:
+        if name == "gap":
+            x += width
+            continue
         pins, end = mos(x, pin_y + 0.75 + width, "p", width, length, strips, gate, direction=-1,
                         lvt=lvt, pin_gap=0.75)
         stubs.extend(pins)
@@ -384,24 +399,26 @@ def p_row(x, devices, pin_y):
     return x
 
 
-# stretcher NMOS: the switch drive, then each switch beside its cascode
-n_end = n_row(17.0, [
+# stretcher NMOS: the long resistor, the switch drive, each switch beside its cascode, and the
+# vt sink and resistor last, so that vcap and vt reach the comparator in a few um
+n_end = n_row(N_START, [
+    ("xr2", None, 40.0, ["vss", "rcn"], None),
+    ("xm21", 1.0, 0.5, ["rcn", "vcn"], "vcn"),
     ("xm6", 0.65, 0.15, ["vss", "fa"], "frac"),
     ("xm8", 0.65, 0.15, ["frac", "fb"], "vdd"),
     ("xm10", 1.0, 0.15, ["vss", "gon"], "fa"),
     ("xm12", 1.0, 0.15, ["vss", "goff"], "fb"),
+    ("xm5", 5.0, 0.5, ["y2", "vdd", "y2"], "vcn"),
+    ("xm3", 4.0, 0.15, ["x", "y2"], "goff"),
     ("xm2", 4.0, 0.15, ["x", "y1"], "gon"),
     ("xm4", 5.0, 0.5, ["y1", "vcap", "y1"], "vcn"),
-    ("xm3", 4.0, 0.15, ["x", "y2"], "goff"),
-    ("xm5", 5.0, 0.5, ["y2", "vdd", "y2"], "vcn"),
-    ("xm21", 1.0, 0.5, ["rcn", "vcn"], "vcn"),
     ("xm25", 5.0, 1.0, ["vss", "vt"], "vbn"),
+    ("gap", 0.8, None, None, None),
     ("xr1", None, 9.5, ["vrst", "vt"], None),
-    ("xr2", None, 40.0, ["rcn", "vss"], None),
 ])
 
 # comparator NMOS, inside its own ring from COMP_X
-COMP_X = 140.0
+COMP_X = n_end + 0.5
 pins, x = pair(COMP_X + 2.2, N_Y, 4.0, 0.3, ["o1n", "tail", "o1", "tail", "o1n"], "vcap", "vt",
                N_PIN_Y - N_Y - 4.0)
 stubs.extend(pins)
@@ -415,16 +432,16 @@ comp_n_end = n_row(x + GAP, [
 
 # CHANNEL
 # One met1 track a net, except that nets of the comparator reuse the tracks of stretcher nets
-# that end before it. The supplies are 1 um wide. A second vss track under vdd takes the bottom
-# plates from above, and vcap lies between vt and that track, away from conv, convb and frac.
+# that end before it. The supplies are 1 um wide, and vcap lies between vt and vdd, away from
+# conv, convb and frac.
 TRACKS = [("vss",), ("x",), ("y1", "o1n"), ("y2", "o1"), ("gon", "tail"), ("goff", "o2"),
           ("fa", "o3"), ("fb", "below"), ("rcn", "vbnc"), ("vbn",), ("vcn",), ("vcp",), ("p2",),
-          ("xp",), ("zp",), ("vrst",), ("frac",), ("conv",), ("convb",), ("vt",), ("vcap",), ("vss_upper",), ("vdd",)]
+          ("xp",), ("zp",), ("vrst",), ("frac",), ("conv",), ("convb",), ("vt",), ("vcap",), ("vdd",)]
 track_y = {}
 track_w = {}
 y = N_PIN_Y + 0.5
 for nets in TRACKS:
-    w = 1.0 if nets[0] in ("vss", "vdd", "vss_upper") else 0.3
+    w = 1.0 if nets[0] in ("vss", "vdd") else 0.3
     for net in nets:
         track_y[net] = y + w / 2
         track_w[net] = w
@@ -432,22 +449,24 @@ for nets in TRACKS:
 CHANNEL_TOP = y - 0.3
 P_PIN_Y = CHANNEL_TOP + 0.5
 
-# stretcher PMOS: the drive, the steering switches, then the p2 mirror side by side
-P_START = 6.9
+# stretcher PMOS: the drive, the p2 mirror side by side, then the I2 steering and the vt diode
+# towards the comparator
 p_end = p_row(P_START, [
     ("xm7", 1.0, 0.15, ["vdd", "fa"], "frac", False),
     ("xm9", 0.65, 0.15, ["frac", "fb"], "vss", False),
     ("xm11", 2.0, 0.15, ["vdd", "gon"], "fa", False),
     ("xm13", 2.0, 0.15, ["vdd", "goff"], "fb", False),
-    ("xm27", 2.0, 0.15, ["vrst", "vcap"], "conv", False),
-    ("xm18", 1.0, 0.15, ["zp", "vcap"], "convb", False),
-    ("xm19", 1.0, 0.15, ["zp", "vss"], "conv", False),
-    ("xm17", 2.0, 0.5, ["xp", "zp"], "vcp", True),
     ("xm23", 1.0, 0.5, ["vdd", "vcp"], "vcp", False),
+    ("gap", 0.7, None, None, None, None),
+    ("xm20", 4.0, 2.0, ["vdd", "vcn"] * 4 + ["vdd"], "p2", False),
+    ("gap", 0.4, None, None, None, None),
     ("xm16", 4.0, 2.0, ["vdd", "xp", "vdd"], "p2", False),
     ("xm15", 4.0, 2.0, ["vdd", "p2", "vdd"], "p2", False),
     ("xm26", 4.0, 2.0, ["vdd", "vrst", "vdd"], "p2", False),
-    ("xm20", 4.0, 2.0, ["vdd", "vcn"] * 4 + ["vdd"], "p2", False),
+    ("xm17", 2.0, 0.5, ["xp", "zp"], "vcp", True),
+    ("xm19", 1.0, 0.15, ["zp", "vss"], "conv", False),
+    ("xm18", 1.0, 0.15, ["zp", "vcap"], "convb", False),
+    ("xm27", 2.0, 0.15, ["vrst", "vcap"], "conv", False),
     ("xm24", 4.0, 0.5, ["vdd", "vt", "vdd", "vt"], "vt", True),
 ], P_PIN_Y)
 
@@ -471,7 +490,7 @@ label("m1", "vdd", 2.0, WELL_TOP + 0.5)
 
 # comparator substrate ring, its bottom side shared with the sink ring
 COMP_TOP = WELL_TOP + 1.3
-ring(COMP_X, SINK_RING_TOP - 0.41, WIDTH, COMP_TOP, "p", straps=("bottom", "top", "right"))
+ring(COMP_X, SINK_RING_TOP - 0.41, WIDTH, COMP_TOP, "p", straps=("top", "right"), shared=("bottom",))
 
 # ring ties of the comparator
 ties = [("vss", COMP_X + 0.8, SINK_RING_TOP - 0.205), ("vdd", COMP_X + 1.7, WELL_TOP - 0.205)]
@@ -480,15 +499,15 @@ for net, x, y in ties:
 stubs.extend(ties)
 
 # CAPACITORS
-# In a row above the PMOS. C_s (xc1) has vss on its met3 bottom plate, between vcap and the
-# substrate, and no clock, conv or frac wire runs by it.
-CAP_Y = COMP_TOP + 1.5
-stubs.extend(mim(6.2, CAP_Y, 22.0, "vt", "vss_upper"))    # xc4
-stubs.extend(mim(35.2, CAP_Y, 14.0, "vcn", "vss_upper"))  # xc2
-stubs.extend(mim(54.0, CAP_Y, 10.0, "vcap", "vss_upper"))  # xc1, C_s
-stubs.extend(mim(70.4, CAP_Y, 7.0, "vcp", "vdd"))         # xc3
-stubs.extend(mim(COMP_X + 10.0, CAP_Y, 10.0, "vbnc", "vss_upper"))  # comparator xc1
-HEIGHT = CAP_Y + 22.0 + 1.0
+# Over the channel, on met3 and met4. Every bottom plate is a supply, between the top plate and
+# the wires below. C_s (xc1) lies where no clock, conv or frac wire runs.
+CAP_Y = N_PIN_Y + 0.3
+stubs.extend(mim(C4_X, CAP_Y, 22.0, "vt", "vss"))       # xc4
+stubs.extend(mim(C2_X, CAP_Y, 14.0, "vcn", "vss"))      # xc2
+stubs.extend(mim(COMP_X + 1.2, CAP_Y, 10.0, "vcap", "vss"))  # xc1, C_s
+stubs.extend(mim(C3_X, CAP_Y, 7.0, "vcp", "vdd"))       # xc3
+stubs.extend(mim(COMP_X + 25.0, CAP_Y, 10.0, "vbnc", "vss"))  # comparator xc1
+HEIGHT = max(COMP_TOP, CAP_Y + 22.14)
 
 # STUBS AND TRACKS
 # Stubs of one net that nearly touch are bridged and share one via on the track.
@@ -518,10 +537,9 @@ def jumper(net, x, landings):
 
 
 wide = [
-    jumper("vss", 3.0, [0.75, SINK_RING_TOP - 0.205, track_y["vss"], track_y["vss_upper"]]),
+    jumper("vss", 3.0, [0.75, SINK_RING_TOP - 0.205, track_y["vss"]]),
     jumper("vdd", 1.6, [track_y["vdd"], WELL_TOP + 0.3]),
 ]
-spans["vss_upper"] += [2.7, 3.3]
 for net, xs in spans.items():
     w = track_w[net]
     box("m1", min(xs) - 0.3, track_y[net] - w / 2, max(xs) + 0.3, track_y[net] + w / 2)
