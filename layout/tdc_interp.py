@@ -9,7 +9,7 @@ LAYERS = {
     "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "capm": (89, 44), "rpm": (86, 20),
     "polyres": (66, 13), "boundary": (235, 4),
 }
-LABELS = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
+LABELS = {"m1": (68, 5)}
 
 library = gdstk.Library(unit=1e-6, precision=1e-9)
 top = library.new_cell("tdc_interp")
@@ -43,7 +43,7 @@ def spread(start, stop, size, pitch):
 
 
 # VIA STACK
-# Pads are square and large enough for every enclosure rule and the minimum areas.
+# Pads meet every enclosure rule and the minimum areas.
 PADS = {"li": 0.33, "m1": 0.3, "m2": 0.32, "m3": 0.5, "m4": 0.5}
 CUTS = {("li", "m1"): ("mcon", 0.17), ("m1", "m2"): ("via1", 0.15),
         ("m2", "m3"): ("via2", 0.2), ("m3", "m4"): ("via3", 0.2)}
@@ -75,7 +75,7 @@ def poly_contact(x, y):
 # MOS FINGER ROW
 # Strips and gates alternate from the left. Every strip is brought to its own met1 pin, and the
 # gates share a poly bar with one contact beyond the right end. Pins lie above the diffusion
-# (direction +1) or below it (direction -1). Returns the pins as (net, x, y).
+# (direction +1) or below it (direction -1). Returns the pins as (net, x, y) and the next free x.
 STRIP = 0.29
 
 
@@ -169,7 +169,8 @@ def mim(x0, y0, side, top_net, bottom_net):
 
 
 # TAP RING
-# A tap ring on li, with met1 over the sides named in straps.
+# A tap ring on li, with met1 over the sides named in straps. A side shared with another ring is
+# drawn by that ring alone.
 def ring(x0, y0, x1, y1, kind, straps=(), width=0.41, shared=()):
     implant = "psdm" if kind == "p" else "nsdm"
     sides = {
@@ -368,7 +369,6 @@ stubs += [("vcp", sink_x(0), BUS_VCP_Y), ("vbn", VBN_X, RISE_Y), ("x", sink_x(2)
 N_Y = 8.6
 N_START = 17.0
 P_START = 36.6
-C4_X, C2_X, C3_X = 6.2, 35.2, 58.0
 N_PIN_Y = 14.35
 GAP = 1.0
 
@@ -413,7 +413,7 @@ n_end = n_row(N_START, [
     ("xm2", 4.0, 0.15, ["x", "y1"], "gon"),
     ("xm4", 5.0, 0.5, ["y1", "vcap", "y1"], "vcn"),
     ("xm25", 5.0, 1.0, ["vss", "vt"], "vbn"),
-    ("gap", 0.8, None, None, None),
+    ("gap", 0.8, None, None, None),  # the vrst pin clear of the PMOS stubs
     ("xr1", None, 9.5, ["vrst", "vt"], None),
 ])
 
@@ -457,9 +457,9 @@ p_end = p_row(P_START, [
     ("xm11", 2.0, 0.15, ["vdd", "gon"], "fa", False),
     ("xm13", 2.0, 0.15, ["vdd", "goff"], "fb", False),
     ("xm23", 1.0, 0.5, ["vdd", "vcp"], "vcp", False),
-    ("gap", 0.7, None, None, None, None),
+    ("gap", 0.7, None, None, None, None),  # p2 clear of the frac stub below
     ("xm20", 4.0, 2.0, ["vdd", "vcn"] * 4 + ["vdd"], "p2", False),
-    ("gap", 0.4, None, None, None, None),
+    ("gap", 0.4, None, None, None, None),  # p2 clear of the vt stub below
     ("xm16", 4.0, 2.0, ["vdd", "xp", "vdd"], "p2", False),
     ("xm15", 4.0, 2.0, ["vdd", "p2", "vdd"], "p2", False),
     ("xm26", 4.0, 2.0, ["vdd", "vrst", "vdd"], "p2", False),
@@ -502,6 +502,7 @@ stubs.extend(ties)
 # Over the channel, on met3 and met4. Every bottom plate is a supply, between the top plate and
 # the wires below. C_s (xc1) lies where no clock, conv or frac wire runs.
 CAP_Y = N_PIN_Y + 0.3
+C4_X, C2_X, C3_X = 6.2, 35.2, 58.0
 stubs.extend(mim(C4_X, CAP_Y, 22.0, "vt", "vss"))       # xc4
 stubs.extend(mim(C2_X, CAP_Y, 14.0, "vcn", "vss"))      # xc2
 stubs.extend(mim(COMP_X + 1.2, CAP_Y, 10.0, "vcap", "vss"))  # xc1, C_s

@@ -242,6 +242,27 @@ Each entry is a first-cut attempt that missed, with its cause and the fix now in
   start phases at tt (3.8 to 4.9 at ff), against 0.7 LSB in quiet lock (model). The tracking gear's error
   now stops at five half codes, which leaves 0.6 to 1.7 LSB (0.8 to 1.9 at ff).
 
+## Layout
+
+- **Comparator far from C_s.** With the comparator at the far end of the sink row, the vcap track ran
+  120 um and the extracted vcap wiring was 45 fF, against the 5 fF that the schematic had assumed. The
+  vcap devices, the vt sink and resistor and C_s now sit beside the comparator, which gives 29 fF.
+- **A cap row of its own.** The MIM caps in a row above the PMOS made the block 62 um tall (12085 um2).
+  Their bottom plates are supplies, so they now lie over the channel and shield it, for 36.8 um and
+  7118 um2.
+- **Implant gap at the end dummies.** The dummies on their own diffusion 0.3 um from the sink row left a
+  0.05 um gap between two NSDM shapes (nsdm.1). One NSDM now covers the row and both dummies.
+- **Contacts at ring corners and on a shared side.** The mcons of the vertical ring sides overlapped those
+  of the horizontal sides at the corners, and the comparator ring drew a second, offset row of contacts on
+  the side it shares with the sink ring (ct.1). The vertical sides now start their cuts 0.6 um in, and a
+  shared side is drawn once.
+- **mcon column longer than the li strip.** The mcons are spaced wider than the licons, so on 4 um fingers
+  the last mcon stood outside the li strip (ct.4). The strip now covers both columns.
+- **Stubs of one net side by side.** Two vdd stubs 0.14 um apart put overlapping vias on the track
+  (via.1a), and the 0.37 um via2 pads of the caps stood 0.12 um from passing stubs (m2.2). Stubs of one
+  net that nearly touch are now bridged and share a via, the pads are as narrow as a stub, and the script
+  stops when stubs of two nets come closer than 0.42 um.
+
 ## CI time
 
 The loop bench must take at most 25 CPU minutes a corner and CI at most 40 minutes of wall time on 8
