@@ -151,21 +151,24 @@ def resistor(x0, yc, length, left, right, pin_y):
 
 
 # MIM CAPACITOR
-# Bottom plate on met3 with a via2 tab to the left, top plate on met4 with a tab to the right that
-# drops to met2 beyond the bottom plate's spacing. Returns the two met2 pins (net, x, y).
+# Bottom plate on met3 with a via2 tab on the left, top plate on met4 with a tab on the right that
+# drops to met2 beyond the bottom plate's spacing. Each tab sits at the height of its net's track,
+# as far as the plate reaches. Returns the two met2 pins (net, x, y).
 def mim(x0, y0, side, top_net, bottom_net):
     box("capm", x0, y0, x0 + side, y0 + side)
     box("m3", x0 - 0.14, y0 - 0.14, x0 + side + 0.14, y0 + side + 0.14)
-    box("m3", x0 - 1.0, y0 - 0.14, x0, y0 + 0.86)
-    stack(x0 - 0.6, y0 + 0.36, "m2", "m3")
+    bottom_y = min(max(track_y[bottom_net], y0 + 0.36), y0 + side - 0.36)
+    box("m3", x0 - 1.0, bottom_y - 0.5, x0, bottom_y + 0.5)
+    stack(x0 - 0.6, bottom_y, "m2", "m3")
     box("m4", x0 + 0.2, y0 + 0.2, x0 + side - 0.2, y0 + side - 0.2)
     for cx in spread(x0 + 0.34, x0 + side - 0.34, 0.2, 0.8):
         for cy in spread(y0 + 0.34, y0 + side - 0.34, 0.2, 0.8):
             square("via3", cx, cy, 0.2)
     tab_x = x0 + side + 1.9
-    box("m4", x0 + side - 1.0, y0 + 0.2, tab_x + 0.25, y0 + 1.2)
-    stack(tab_x, y0 + 0.7, "m2", "m4")
-    return [(bottom_net, x0 - 0.6, y0 + 0.36), (top_net, tab_x, y0 + 0.7)]
+    top_y = min(max(track_y[top_net], y0 + 0.7), y0 + side - 0.7)
+    box("m4", x0 + side - 1.0, top_y - 0.5, tab_x + 0.25, top_y + 0.5)
+    stack(tab_x, top_y, "m2", "m4")
+    return [(bottom_net, x0 - 0.6, bottom_y), (top_net, tab_x, top_y)]
 
 
 # TAP RING
@@ -278,6 +281,9 @@ RISE_Y = 6.55
 BAR_Y = SINK_Y + SINK_W + 0.365
 
 
+X_STRIP = 20    # x leaves the bus under the switches
+
+
 def sink_strip_net(i):
     if i in (0, FINGERS):
         return "vcp"
@@ -359,7 +365,7 @@ box("m1", 0, 0, WIDTH, 1.5)
 label("m1", "vss", 2.0, 0.75)
 
 stubs = []          # (net, x, y of the pin), the pin already on met2 or with a via1 pad
-stubs += [("vcp", sink_x(0), BUS_VCP_Y), ("vbn", VBN_X, RISE_Y), ("x", sink_x(2), BUS_X_Y),
+stubs += [("vcp", sink_x(0), BUS_VCP_Y), ("vbn", VBN_X, RISE_Y), ("x", sink_x(X_STRIP), BUS_X_Y),
           ("p2", sink_x(22), RISE_Y)]
 
 
@@ -368,7 +374,9 @@ stubs += [("vcp", sink_x(0), BUS_VCP_Y), ("vbn", VBN_X, RISE_Y), ("x", sink_x(2)
 # 0.15 um sit on 0.29 um strips, so every strip reaches its own pin.
 N_Y = 8.6
 N_START = 17.0
-P_START = 36.6
+P_MIRROR = 9.8
+P_DRIVE = 53.3
+P_STEER = 76.3
 N_PIN_Y = 14.35
 GAP = 1.0
 
@@ -377,7 +385,8 @@ def n_row(x, devices):
     for name, width, length, strips, gate in devices:
         if name == "gap":
             x += width
-        elif name.startswith("xr"):
+            continue
+        if name.startswith("xr"):
             pins, end = resistor(x, 9.5, length, strips[0], strips[1], N_PIN_Y)
             x = end + 1.5
         else:
@@ -405,9 +414,11 @@ n_end = n_row(N_START, [
     ("xr2", None, 40.0, ["vss", "rcn"], None),
     ("xm21", 1.0, 0.5, ["rcn", "vcn"], "vcn"),
     ("xm6", 0.65, 0.15, ["vss", "fa"], "frac"),
+    ("gap", 0.0, None, None, None),
     ("xm8", 0.65, 0.15, ["frac", "fb"], "vdd"),
     ("xm10", 1.0, 0.15, ["vss", "gon"], "fa"),
     ("xm12", 1.0, 0.15, ["vss", "goff"], "fb"),
+    ("gap", 0.0, None, None, None),
     ("xm5", 5.0, 0.5, ["y2", "vdd", "y2"], "vcn"),
     ("xm3", 4.0, 0.15, ["x", "y2"], "goff"),
     ("xm2", 4.0, 0.15, ["x", "y1"], "gon"),
@@ -449,20 +460,22 @@ for nets in TRACKS:
 CHANNEL_TOP = y - 0.3
 P_PIN_Y = CHANNEL_TOP + 0.5
 
-# stretcher PMOS: the drive, the p2 mirror side by side, then the I2 steering and the vt diode
-# towards the comparator
-p_end = p_row(P_START, [
+# stretcher PMOS: the p2 mirror side by side, the drive over the NMOS drive, and the I2 steering
+# and the vt diode over the switches, towards the comparator
+p_row(P_MIRROR, [
+    ("xm23", 1.0, 0.5, ["vdd", "vcp"], "vcp", False),
+    ("xm20", 4.0, 2.0, ["vdd", "vcn"] * 4 + ["vdd"], "p2", False),
+    ("xm16", 4.0, 2.0, ["vdd", "xp", "vdd"], "p2", False),
+    ("xm15", 4.0, 2.0, ["vdd", "p2", "vdd"], "p2", False),
+    ("xm26", 4.0, 2.0, ["vdd", "vrst", "vdd"], "p2", False),
+], P_PIN_Y)
+p_row(P_DRIVE, [
     ("xm7", 1.0, 0.15, ["vdd", "fa"], "frac", False),
     ("xm9", 0.65, 0.15, ["frac", "fb"], "vss", False),
     ("xm11", 2.0, 0.15, ["vdd", "gon"], "fa", False),
     ("xm13", 2.0, 0.15, ["vdd", "goff"], "fb", False),
-    ("xm23", 1.0, 0.5, ["vdd", "vcp"], "vcp", False),
-    ("gap", 0.7, None, None, None, None),  # p2 clear of the frac stub below
-    ("xm20", 4.0, 2.0, ["vdd", "vcn"] * 4 + ["vdd"], "p2", False),
-    ("gap", 0.4, None, None, None, None),  # p2 clear of the vt stub below
-    ("xm16", 4.0, 2.0, ["vdd", "xp", "vdd"], "p2", False),
-    ("xm15", 4.0, 2.0, ["vdd", "p2", "vdd"], "p2", False),
-    ("xm26", 4.0, 2.0, ["vdd", "vrst", "vdd"], "p2", False),
+], P_PIN_Y)
+p_row(P_STEER, [
     ("xm17", 2.0, 0.5, ["xp", "zp"], "vcp", True),
     ("xm19", 1.0, 0.15, ["zp", "vss"], "conv", False),
     ("xm18", 1.0, 0.15, ["zp", "vcap"], "convb", False),
@@ -502,11 +515,11 @@ stubs.extend(ties)
 # Over the channel, on met3 and met4. Every bottom plate is a supply, between the top plate and
 # the wires below. C_s (xc1) lies where no clock, conv or frac wire runs.
 CAP_Y = N_PIN_Y + 0.3
-C4_X, C2_X, C3_X = 6.2, 35.2, 58.0
+C4_X, C2_X, C3_X = 5.8, 34.2, 55.8
 stubs.extend(mim(C4_X, CAP_Y, 22.0, "vt", "vss"))       # xc4
 stubs.extend(mim(C2_X, CAP_Y, 14.0, "vcn", "vss"))      # xc2
 stubs.extend(mim(COMP_X + 1.2, CAP_Y, 10.0, "vcap", "vss"))  # xc1, C_s
-stubs.extend(mim(C3_X, CAP_Y, 7.0, "vcp", "vdd"))       # xc3
+stubs.extend(mim(C3_X, 22.0, 7.0, "vcp", "vdd"))        # xc3, high enough for its vdd tab
 stubs.extend(mim(COMP_X + 25.0, CAP_Y, 10.0, "vbnc", "vss"))  # comparator xc1
 HEIGHT = max(COMP_TOP, CAP_Y + 22.14)
 
