@@ -483,11 +483,16 @@ p_row(P_STEER, [
     ("xm24", 4.0, 0.5, ["vdd", "vt", "vdd", "vt"], "vt", True),
 ], P_PIN_Y)
 
-COMP_P_START = COMP_X + 24.5
+
+# comparator PMOS over its NMOS, for short o1, o1n and o2 tracks; the gaps keep their pins clear
+# of the NMOS stubs below
+COMP_P_START = COMP_X + 5.9
 comp_p_end = p_row(COMP_P_START, [
     ("xm4", 2.0, 0.15, ["vdd", "o1n"], "o1n", False),
     ("xm5", 2.0, 0.15, ["vdd", "o1"], "o1n", False),
+    ("gap", 0.9, None, None, None, None),
     ("xm6", 4.0, 0.15, ["vdd", "o2"], "o1", False),
+    ("gap", 0.7, None, None, None, None),
     ("xm9", 1.0, 0.15, ["vdd", "o3"], "o2", False),
     ("xm11", 1.3, 0.15, ["vdd", "below"], "o3", False),
 ], P_PIN_Y)
@@ -513,14 +518,15 @@ stubs.extend(ties)
 
 # CAPACITORS
 # Over the channel, on met3 and met4. Every bottom plate is a supply, between the top plate and
-# the wires below. C_s (xc1) lies where no clock, conv or frac wire runs.
+# the wires below. C_s (xc1) lies over the input pair, where no clock, conv or frac wire runs,
+# and the comparator's own cap over the rest of the comparator.
 CAP_Y = N_PIN_Y + 0.3
 C4_X, C2_X, C3_X = 5.8, 34.2, 55.8
 stubs.extend(mim(C4_X, CAP_Y, 22.0, "vt", "vss"))       # xc4
 stubs.extend(mim(C2_X, CAP_Y, 14.0, "vcn", "vss"))      # xc2
 stubs.extend(mim(COMP_X + 1.2, CAP_Y, 10.0, "vcap", "vss"))  # xc1, C_s
 stubs.extend(mim(C3_X, 22.0, 7.0, "vcp", "vdd"))        # xc3, high enough for its vdd tab
-stubs.extend(mim(COMP_X + 25.0, CAP_Y, 10.0, "vbnc", "vss"))  # comparator xc1
+stubs.extend(mim(COMP_X + 20.3, CAP_Y, 10.0, "vbnc", "vss"))  # comparator xc1
 HEIGHT = max(COMP_TOP, CAP_Y + 22.14)
 
 # STUBS AND TRACKS

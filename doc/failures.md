@@ -247,6 +247,12 @@ Each entry is a first-cut attempt that missed, with its cause and the fix now in
 - **Comparator far from C_s.** With the comparator at the far end of the sink row, the vcap track ran
   120 um and the extracted vcap wiring was 45 fF, against the 5 fF that the schematic had assumed. The
   vcap devices, the vt sink and resistor and C_s now sit beside the comparator, which gives 29 fF.
+- **Switch drive and comparator spread along the channel.** With the PMOS drive 40 um from the
+  switches and the comparator's PMOS beside its NMOS rather than over it, gon and goff carried 14 fF,
+  x 47 fF and the comparator's inner nodes 12 to 16 fF. The drive now sits beside the NMOS drive, x
+  leaves its bus under the switches and the comparator's PMOS sit over its NMOS, for 11 fF on gon and
+  goff, 38 fF on x and 10 to 13 fF on o1, o1n and o2. In a transient of the block alone at tt, the
+  comparator still answers in 1.1 ns on the extracted netlist against 0.42 ns on the schematic.
 - **A cap row of its own.** The MIM caps in a row above the PMOS made the block 62 um tall (12085 um2).
   Their bottom plates are supplies, so they now lie over the channel and shield it, for 36.8 um and
   7118 um2.
