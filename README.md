@@ -86,6 +86,8 @@ and `make test` install the Python packages in requirements.txt on a fresh machi
 | `make plots CI_LOG=ci.log` | Draws every plot in doc/plots. The lock transient, phase noise and tuning curve come from the run folders of the same signoff run and name the commit of its clone, and gm_id.png comes from the sizing tables. Nothing is drawn if a bench folder or file is missing. |
 
 `make tables` rebuilds the device and delay tables in tools/sizing/tables and draws doc/plots/gm_id.png from them.
+`make gds` draws the stretcher and comparator (tdc_interp) into build/gds/tdc_interp.gds, and `make build` does
+so too. `signoff run signoff/tdc_interp.toml --only drc,lvs,pex` checks that layout.
 
 ## Layout of the repository
 
@@ -96,6 +98,7 @@ and `make test` install the Python packages in requirements.txt on a fresh machi
 | model/ | the event-driven C++ loop model around the Verilated controller, and its unit tests |
 | benches/ | osc and tdc decks; the loop, pn, model, logic and settle command benches; the divider deck |
 | signoff/ | the configuration, the locked limits and the list of open items |
+| layout/ | the gdstk script that draws tdc_interp |
 | tools/sizing/ | gm/ID and delay tables and their generator |
 | doc/ | design review, design failures, datasheet and plots |
 | tests/ | unit tests of the logic and of the bench measurements, typical model parameters, planted faults |
