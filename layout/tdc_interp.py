@@ -279,9 +279,7 @@ BUS_X_Y = 5.25
 BUS_VCP_Y = 5.91
 RISE_Y = 6.55
 BAR_Y = SINK_Y + SINK_W + 0.365
-
-
-X_STRIP = 20    # x leaves the bus under the switches
+X_STRIP = 20    # x leaves the bus near the switches
 
 
 def sink_strip_net(i):
@@ -433,7 +431,7 @@ COMP_X = n_end + 0.5
 pins, x = pair(COMP_X + 2.2, N_Y, 4.0, 0.3, ["o1n", "tail", "o1", "tail", "o1n"], "vcap", "vt",
                N_PIN_Y - N_Y - 4.0)
 stubs.extend(pins)
-comp_n_end = n_row(x + GAP, [
+n_row(x + GAP, [
     ("xm3", 4.0, 1.0, ["vss", "tail", "vss", "tail"], "vbnc"),
     ("xm7", 4.0, 1.0, ["vss", "o2", "vss", "o2"], "vbnc"),
     ("xm8", 0.65, 0.15, ["vss", "o3"], "o2"),
@@ -487,7 +485,7 @@ p_row(P_STEER, [
 # comparator PMOS over its NMOS, for short o1, o1n and o2 tracks; the gaps keep their pins clear
 # of the NMOS stubs below
 COMP_P_START = COMP_X + 5.9
-comp_p_end = p_row(COMP_P_START, [
+p_row(COMP_P_START, [
     ("xm4", 2.0, 0.15, ["vdd", "o1n"], "o1n", False),
     ("xm5", 2.0, 0.15, ["vdd", "o1"], "o1n", False),
     ("gap", 0.9, None, None, None, None),
