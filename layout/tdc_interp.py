@@ -440,8 +440,8 @@ n_row(x + GAP, [
 ])
 
 # CHANNEL
-# One met1 track a net, except that nets of the comparator reuse the tracks of stretcher nets
-# that end before it. The supplies are 1 um wide, and vcap lies between vt and vdd, away from
+# One met1 track a net at the minimum pitch with a via, except that nets of the comparator reuse
+# the tracks of stretcher nets that end before it. The supplies are 1 um wide, and vcap lies between vt and vdd, away from
 # conv, convb and frac.
 TRACKS = [("vss",), ("x",), ("y1", "o1n"), ("y2", "o1"), ("gon", "tail"), ("goff", "o2"),
           ("fa", "o3"), ("fb", "below"), ("rcn", "vbnc"), ("vbn",), ("vcn",), ("vcp",), ("p2",),
@@ -450,12 +450,12 @@ track_y = {}
 track_w = {}
 y = N_PIN_Y + 0.5
 for nets in TRACKS:
-    w = 1.0 if nets[0] in ("vss", "vdd") else 0.3
+    w = 1.0 if nets[0] in ("vss", "vdd") else 0.26
     for net in nets:
         track_y[net] = y + w / 2
         track_w[net] = w
-    y += w + 0.3
-CHANNEL_TOP = y - 0.3
+    y += w + 0.14
+CHANNEL_TOP = y - 0.14
 P_PIN_Y = CHANNEL_TOP + 0.5
 
 # stretcher PMOS: the p2 mirror side by side, the drive over the NMOS drive, and the I2 steering
@@ -520,12 +520,12 @@ stubs.extend(ties)
 # and the comparator's own cap over the rest of the comparator.
 CAP_Y = N_PIN_Y + 0.3
 C4_X, C2_X, C3_X = 5.8, 34.2, 55.8
-stubs.extend(mim(C4_X, CAP_Y, 22.0, "vt", "vss"))       # xc4
+stubs.extend(mim(C4_X, 7.6, 22.0, "vt", "vss"))         # xc4, down over the long resistor
 stubs.extend(mim(C2_X, CAP_Y, 14.0, "vcn", "vss"))      # xc2
 stubs.extend(mim(COMP_X + 1.2, CAP_Y, 10.0, "vcap", "vss"))  # xc1, C_s
-stubs.extend(mim(C3_X, 22.0, 7.0, "vcp", "vdd"))        # xc3, high enough for its vdd tab
+stubs.extend(mim(C3_X, 19.5, 7.0, "vcp", "vdd"))        # xc3, high enough for its vdd tab
 stubs.extend(mim(COMP_X + 20.3, CAP_Y, 10.0, "vbnc", "vss"))  # comparator xc1
-HEIGHT = max(COMP_TOP, CAP_Y + 22.14)
+HEIGHT = COMP_TOP
 
 # STUBS AND TRACKS
 # Stubs of one net that nearly touch are bridged and share one via on the track.

@@ -254,8 +254,8 @@ Each entry is a first-cut attempt that missed, with its cause and the fix now in
   goff, 38 fF on x and 10 to 13 fF on o1, o1n and o2. In a transient of the block alone at tt, the
   comparator still answers in 1.1 ns on the extracted netlist against 0.42 ns on the schematic.
 - **A cap row of its own.** The MIM caps in a row above the PMOS made the block 62 um tall (12085 um2).
-  Their bottom plates are supplies, so they now lie over the channel and shield it, for 36.8 um and
-  7118 um2.
+  Their bottom plates are supplies, so they now lie over the channel and shield it, and the channel's
+  tracks are at 0.4 um pitch, for 32.5 um and 6312 um2.
 - **Implant gap at the end dummies.** The dummies on their own diffusion 0.3 um from the sink row left a
   0.05 um gap between two NSDM shapes (nsdm.1). One NSDM now covers the row and both dummies.
 - **Contacts at ring corners and on a shared side.** The mcons of the vertical ring sides overlapped those
