@@ -441,8 +441,8 @@ n_row(x + GAP, [
 
 # CHANNEL
 # One met1 track a net at the minimum pitch with a via, except that nets of the comparator reuse
-# the tracks of stretcher nets that end before it. The supplies are 1 um wide, and vcap lies between vt and vdd, away from
-# conv, convb and frac.
+# the tracks of stretcher nets that end before it. The supplies are 1 um wide, and vcap lies
+# between vt and vdd, away from conv, convb and frac.
 TRACKS = [("vss",), ("x",), ("y1", "o1n"), ("y2", "o1"), ("gon", "tail"), ("goff", "o2"),
           ("fa", "o3"), ("fb", "below"), ("rcn", "vbnc"), ("vbn",), ("vcn",), ("vcp",), ("p2",),
           ("xp",), ("zp",), ("vrst",), ("frac",), ("conv",), ("convb",), ("vt",), ("vcap",), ("vdd",)]
