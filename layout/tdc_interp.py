@@ -87,7 +87,8 @@ def mos(x0, y0, kind, width, length, strips, gate, direction=1, lvt=False, pin_g
         return y0 + direction * offset
 
     box("diff", x0, y(0), x0 + span, y(width))
-    box("nsdm" if kind == "n" else "psdm", x0 - 0.125, y(-0.125), x0 + span + 0.125, y(width + 0.125))
+    implant = "nsdm" if kind == "n" else "psdm"
+    box(implant, x0 - 0.125, y(-0.125), x0 + span + 0.125, y(width + 0.125))
     if lvt:
         box("lvtn", x0 - 0.18, y(-0.18), x0 + span + 0.18, y(width + 0.18))
 
@@ -95,11 +96,13 @@ def mos(x0, y0, kind, width, length, strips, gate, direction=1, lvt=False, pin_g
     pin_y = y(width + pin_gap)
     cuts = spread(0.06, width - 0.06, 0.17, 0.34)
     mcons = spread(0.06, width - 0.06, 0.17, 0.36)
+    li_low = min(cuts[0], mcons[0]) - 0.165
+    li_high = max(cuts[-1], mcons[-1]) + 0.165
     for i, net in enumerate(strips):
         xc = x0 + i * (STRIP + length) + STRIP / 2
         for c in cuts:
             square("licon", xc, y(c), 0.17)
-        box("li", xc - 0.085, y(min(cuts[0], mcons[0]) - 0.165), xc + 0.085, y(max(cuts[-1], mcons[-1]) + 0.165))
+        box("li", xc - 0.085, y(li_low), xc + 0.085, y(li_high))
         for c in mcons:
             square("mcon", xc, y(c), 0.17)
         box("m1", xc - 0.115, y(mcons[0] - 0.145), xc + 0.115, pin_y)
@@ -217,11 +220,13 @@ def pair(x0, y0, width, length, strips, gate_a, gate_b, pin_gap):
     pins = []
     cuts = spread(0.06, width - 0.06, 0.17, 0.34)
     mcons = spread(0.06, width - 0.06, 0.17, 0.36)
+    li_low = min(cuts[0], mcons[0]) - 0.165
+    li_high = max(cuts[-1], mcons[-1]) + 0.165
     centres = [x0 + i * (STRIP + length) + STRIP / 2 for i in range(5)]
     for net, xc in zip(strips, centres):
         for c in cuts:
             square("licon", xc, y0 + c, 0.17)
-        box("li", xc - 0.085, y0 + min(cuts[0], mcons[0]) - 0.165, xc + 0.085, y0 + max(cuts[-1], mcons[-1]) + 0.165)
+        box("li", xc - 0.085, y0 + li_low, xc + 0.085, y0 + li_high)
         for c in mcons:
             square("mcon", xc, y0 + c, 0.17)
         box("m1", xc - 0.115, y0 + mcons[0] - 0.145, xc + 0.115, pin_y)
@@ -299,7 +304,8 @@ def sink_strip(xc, net):
     mcons = spread(SINK_Y + 0.06, SINK_Y + SINK_W - 0.06, 0.17, 0.36)
     for c in cuts:
         square("licon", xc, c, 0.17)
-    box("li", xc - 0.085, min(cuts[0], mcons[0]) - 0.165, xc + 0.085, max(cuts[-1], mcons[-1]) + 0.165)
+    box("li", xc - 0.085, min(cuts[0], mcons[0]) - 0.165, xc + 0.085,
+        max(cuts[-1], mcons[-1]) + 0.165)
     for c in mcons:
         square("mcon", xc, c, 0.17)
     top_y = {"vss": mcons[-1] + 0.145, "x": BUS_X_Y, "vcp": BUS_VCP_Y, "p2": RISE_Y}[net]
@@ -445,7 +451,8 @@ n_row(x + GAP, [
 # between vt and vdd, away from conv, convb and frac.
 TRACKS = [("vss",), ("x",), ("y1", "o1n"), ("y2", "o1"), ("gon", "tail"), ("goff", "o2"),
           ("fa", "o3"), ("fb", "below"), ("rcn", "vbnc"), ("vbn",), ("vcn",), ("vcp",), ("p2",),
-          ("xp",), ("zp",), ("vrst",), ("frac",), ("conv",), ("convb",), ("vt",), ("vcap",), ("vdd",)]
+          ("xp",), ("zp",), ("vrst",), ("frac",), ("conv",), ("convb",), ("vt",), ("vcap",),
+          ("vdd",)]
 track_y = {}
 track_w = {}
 y = N_PIN_Y + 0.5
@@ -506,7 +513,8 @@ label("m1", "vdd", 2.0, WELL_TOP + 0.5)
 
 # comparator substrate ring, its bottom side shared with the sink ring
 COMP_TOP = WELL_TOP + 1.3
-ring(COMP_X, SINK_RING_TOP - 0.41, WIDTH, COMP_TOP, "p", straps=("top", "right"), shared=("bottom",))
+ring(COMP_X, SINK_RING_TOP - 0.41, WIDTH, COMP_TOP, "p", straps=("top", "right"),
+     shared=("bottom",))
 
 # ring ties of the comparator
 ties = [("vss", COMP_X + 0.8, SINK_RING_TOP - 0.205), ("vdd", COMP_X + 1.7, WELL_TOP - 0.205)]
