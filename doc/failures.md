@@ -250,9 +250,10 @@ Each entry is a first-cut attempt that missed, with its cause and the fix now in
 - **Switch drive and comparator spread along the channel.** With the PMOS drive 40 um from the
   switches and the comparator's PMOS beside its NMOS rather than over it, gon and goff carried 14 fF,
   x 47 fF and the comparator's inner nodes 12 to 16 fF. The drive now sits beside the NMOS drive, x
-  leaves its bus under the switches and the comparator's PMOS sit over its NMOS, for 11 fF on gon and
-  goff, 38 fF on x and 10 to 13 fF on o1, o1n and o2. In a transient of the block alone at tt, the
-  comparator still answers in 1.1 ns on the extracted netlist against 0.42 ns on the schematic.
+  leaves its bus near the switches and the comparator's PMOS sit over its NMOS, for 11 fF on gon and
+  goff, 39 fF on x and 10 to 12 fF on o1, o1n and o2. In a transient of the block alone at tt, the
+  comparator still answers in 1.05 to 1.08 ns on the extracted netlist against 0.42 ns on the
+  schematic, which the TDC's two periods for the comparator must still cover.
 - **A cap row of its own.** The MIM caps in a row above the PMOS made the block 62 um tall (12085 um2).
   Their bottom plates are supplies, so they now lie over the channel and shield it, and the channel's
   tracks are at 0.4 um pitch, for 32.5 um and 6312 um2.
