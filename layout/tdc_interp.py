@@ -465,8 +465,8 @@ for nets in TRACKS:
 CHANNEL_TOP = y - 0.14
 P_PIN_Y = CHANNEL_TOP + 0.5
 
-# stretcher PMOS: the p2 mirror side by side, the drive over the NMOS drive, and the I2 steering
-# and the vt diode over the switches, towards the comparator
+# stretcher PMOS: the p2 mirror side by side, the drive just before the NMOS drive, and the I2
+# steering and the vt diode over the switches, towards the comparator
 p_row(P_MIRROR, [
     ("xm23", 1.0, 0.5, ["vdd", "vcp"], "vcp", False),
     ("xm20", 4.0, 2.0, ["vdd", "vcn"] * 4 + ["vdd"], "p2", False),
