@@ -88,6 +88,8 @@ and `make test` install the Python packages in requirements.txt on a fresh machi
 `make layout-plot` draws doc/plots/tdc_interp_layout.png from build/gds/tdc_interp.gds with `$PYTHON_EXE`, which has the klayout module. The title names the last commit of the layout's generator.
 
 `make tables` rebuilds the device and delay tables in tools/sizing/tables and draws doc/plots/gm_id.png from them.
+`make gds` draws the stretcher and comparator (tdc_interp) into build/gds/tdc_interp.gds, and `make build` does
+so too. `signoff run signoff/tdc_interp.toml --only drc,lvs,pex` checks that layout.
 
 ## Layout of the repository
 
@@ -98,6 +100,7 @@ and `make test` install the Python packages in requirements.txt on a fresh machi
 | model/ | the event-driven C++ loop model around the Verilated controller, and its unit tests |
 | benches/ | osc, tdc and interp decks; the loop, pn, model, logic and settle command benches; the divider deck |
 | signoff/ | the configuration, the locked limits and the list of open items |
+| layout/ | the gdstk script that draws tdc_interp |
 | tools/sizing/ | gm/ID and delay tables and their generator |
 | doc/ | design review, design failures, datasheet and plots |
 | tests/ | unit tests of the logic and of the bench measurements, typical model parameters, planted faults |
