@@ -38,8 +38,12 @@ lock: build
 unit: build test-loop-logic test-rtl-units test-rtl-reset test-rtl-control lint-rtl sizing-test model-test
 	$(PYTHON) -m pytest -q tests/loop tests/pn tests/model_bench tests/settle tests/plots tests/interp
 
+# Both configurations run even when the first fails, and either failing fails the target.
 signoff: build
-	$(SIGNOFF) run $(CONFIG)
+	status=0; \
+	$(SIGNOFF) run signoff/tdc_interp.toml || status=1; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	exit $$status
 
 test: unit signoff
 
