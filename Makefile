@@ -6,7 +6,7 @@ CONFIG := signoff/wicta.toml
 RUN_FOLDER ?= build/signoff/wicta
 PLOTS ?= doc/plots
 
-.PHONY: all build gds lock unit signoff test datasheet plots layout-plot clean
+.PHONY: all build gds lock unit signoff interp-schematic test datasheet plots layout-plot clean
 
 all: build
 
@@ -45,7 +45,11 @@ signoff: build
 	$(SIGNOFF) run $(CONFIG) || status=1; \
 	exit $$status
 
-test: unit signoff
+# The interp bench on the schematic at every corner, beside the extracted block's run, for the datasheet
+interp-schematic: build
+	$(SIGNOFF) sim signoff/tdc_interp.toml interp --schematic --out build/signoff/tdc_interp.schematic
+
+test: unit signoff interp-schematic
 
 # The datasheet and the README's results from the figures of a signoff run, with the CI time from the
 # output of the .ci/run that made it: make datasheet CI_LOG=ci.log. RUN_FOLDER names a run made in

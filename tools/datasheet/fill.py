@@ -56,8 +56,26 @@ def faults(run):
                      for item in items)
 
 
+def drawn_block(run):
+    """Figures of the drawn tdc_interp: its own signoff run and the interp bench on its schematic, both
+    beside the loop's run folder. The schematic's figures go under the bench name interp_schematic."""
+    extracted, schematic = run.parent / "tdc_interp", run.parent / "tdc_interp.schematic"
+    for folder in (extracted, schematic):
+        if not folder.is_dir():
+            raise SystemExit(f"{folder} does not exist: the datasheet needs both runs of tdc_interp")
+    values = figures(extracted)
+    for (bench, corner), found in figures(schematic).items():
+        values[f"{bench}_schematic", corner] = found
+    report = json.loads((extracted / "report.json").read_text())
+    values["layout", "tt"] = {name.split(".", 1)[1]: value for name, value in report["figures"].items()
+                              if name.startswith("tdc_interp.")}
+    return values
+
+
 def fill(template, run, ci_log=None):
     values = figures(run)
+    if "{interp." in template or "{layout." in template:
+        values.update(drawn_block(run))
     text = template
     text = text.replace("{run_commit}", run_commit(run))
     if "{ci_time}" in text:
