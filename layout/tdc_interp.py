@@ -79,7 +79,8 @@ def poly_contact(x, y):
 STRIP = 0.29
 
 
-def mos(x0, y0, kind, width, length, strips, gate, direction=1, lvt=False, pin_gap=0.75):
+def mos(x0, y0, kind, width, length, strips, gate, direction=1, lvt=False, pin_gap=0.75,
+        gate_via=True):
     fingers = len(strips) - 1
     span = fingers * length + (fingers + 1) * STRIP
 
@@ -120,7 +121,8 @@ def mos(x0, y0, kind, width, length, strips, gate, direction=1, lvt=False, pin_g
     square("mcon", contact_x, y(bar), 0.17)
     box("m1", contact_x - 0.15, y(bar - 0.15), contact_x + 0.15, y(bar + 0.15))
     box("m1", contact_x - 0.13, y(bar), contact_x + 0.13, pin_y)
-    square("via1", contact_x, pin_y, 0.15)
+    if gate_via:
+        square("via1", contact_x, pin_y, 0.15)
     box("m1", contact_x - 0.13, pin_y - 0.16, contact_x + 0.13, pin_y + 0.16)
     pins.append((gate, contact_x, pin_y))
     return pins, x0 + span + 0.58
@@ -379,10 +381,15 @@ stubs += [("vcp", sink_x(0), BUS_VCP_Y), ("vbn", VBN_X, RISE_Y), ("x", sink_x(X_
 N_Y = 8.6
 N_START = 17.0
 P_MIRROR = 9.8
-P_DRIVE = 53.3
-P_STEER = 76.3
+P_STEER = 73.3
 N_PIN_Y = 14.35
 GAP = 1.0
+
+
+DRIVE_WIDTH = 4.98
+# the switch gates take their drive from below the pins, not from the channel
+SWITCH_GATES = {"goff": 13.1, "gon": 13.6}
+switch_gate_x = {}
 
 
 def n_row(x, devices):
@@ -394,7 +401,11 @@ def n_row(x, devices):
             pins, end = resistor(x, 9.5, length, strips[0], strips[1], N_PIN_Y)
             x = end + 1.5
         else:
-            pins, end = mos(x, N_Y, "n", width, length, strips, gate, pin_gap=N_PIN_Y - N_Y - width)
+            local = gate in SWITCH_GATES
+            pins, end = mos(x, N_Y, "n", width, length, strips, gate, pin_gap=N_PIN_Y - N_Y - width,
+                            gate_via=not local)
+            if local:
+                switch_gate_x[gate] = pins.pop()[1]
             x = end + GAP
         stubs.extend(pins)
     return x
@@ -414,15 +425,11 @@ def p_row(x, devices, pin_y):
 
 # stretcher NMOS: the long resistor, the switch drive, each switch beside its cascode, and the
 # vt sink and resistor last, so that vcap and vt reach the comparator in a few um
-n_end = n_row(N_START, [
+drive_x = n_row(N_START, [
     ("xr2", None, 40.0, ["vss", "rcn"], None),
     ("xm21", 1.0, 0.5, ["rcn", "vcn"], "vcn"),
-    ("xm6", 0.65, 0.15, ["vss", "fa"], "frac"),
-    ("gap", 0.0, None, None, None),
-    ("xm8", 0.65, 0.15, ["frac", "fb"], "vdd"),
-    ("xm10", 1.0, 0.15, ["vss", "gon"], "fa"),
-    ("xm12", 1.0, 0.15, ["vss", "goff"], "fb"),
-    ("gap", 0.0, None, None, None),
+]) + 0.4
+n_end = n_row(drive_x + DRIVE_WIDTH + 0.9, [
     ("xm5", 5.0, 0.5, ["y2", "vdd", "y2"], "vcn"),
     ("xm3", 4.0, 0.15, ["x", "y2"], "goff"),
     ("xm2", 4.0, 0.15, ["x", "y1"], "gon"),
@@ -431,6 +438,113 @@ n_end = n_row(N_START, [
     ("gap", 0.8, None, None, None),  # the vrst pin clear of the PMOS stubs
     ("xr1", None, 9.5, ["vrst", "vt"], None),
 ])
+
+# SWITCH DRIVE
+# The two phases of frac are drawn as standard cells, NMOS under PMOS on shared poly, so that frac,
+# fa, fb, gon and goff stay inside the cell on li or over it on met2. From the left: the goff
+# inverter, mirrored, the ties of the pass gate, the pass gate, the fa inverter and the gon
+# inverter. The gate contacts and the li between stages lie in one row between the diffusions,
+# and the supplies leave through li to the sink ring below and to a tap above.
+DRIVE_N_Y = N_Y
+DRIVE_P_Y = 11.6
+DRIVE_PAD_Y = 10.6
+TAP_Y = 14.23
+
+
+def drive_strip(xc, y0, width, up, down):
+    """Contacts along one strip, and li from below the diffusion to above it."""
+    cuts = spread(y0 + 0.06, y0 + width - 0.06, 0.17, 0.34)
+    for c in cuts:
+        square("licon", xc, c, 0.17)
+    box("li", xc - 0.085, min(y0 - down, cuts[0] - 0.165), xc + 0.085,
+        max(y0 + width + up, cuts[-1] + 0.165))
+
+
+def drive_device(x0, y0, kind, width):
+    box("diff", x0, y0, x0 + 2 * STRIP + 0.15, y0 + width)
+
+
+def drive_inverter(x0, n_width, p_width, mirrored, output_reach):
+    """Returns the x of the gate contact and of the output strip."""
+    source_x, output_x = x0 + STRIP / 2, x0 + 1.5 * STRIP + 0.15
+    if mirrored:
+        source_x, output_x = output_x, source_x
+    drive_device(x0, DRIVE_N_Y, "n", n_width)
+    drive_device(x0, DRIVE_P_Y, "p", p_width)
+    box("poly", x0 + STRIP, DRIVE_N_Y - 0.13, x0 + STRIP + 0.15, DRIVE_P_Y + p_width + 0.13)
+    poly_contact(source_x, DRIVE_PAD_Y)
+    box("poly", min(source_x, x0 + STRIP), DRIVE_PAD_Y - 0.165, max(source_x, x0 + STRIP + 0.15),
+        DRIVE_PAD_Y + 0.165)
+    drive_strip(source_x, DRIVE_N_Y, n_width, 0.0, DRIVE_N_Y - 7.2)
+    drive_strip(source_x, DRIVE_P_Y, p_width, TAP_Y + 0.2 - DRIVE_P_Y - p_width, 0.0)
+    drive_strip(output_x, DRIVE_N_Y, n_width, 0.0, 0.0)
+    drive_strip(output_x, DRIVE_P_Y, p_width, output_reach - DRIVE_P_Y - p_width, 0.0)
+    box("li", output_x - 0.085, DRIVE_N_Y + n_width - 0.1, output_x + 0.085, DRIVE_P_Y + 0.1)
+    return source_x, output_x
+
+
+def drive_output(x, y, net):
+    """From the output strip up to met2, and along met2 to the switch gate's contact."""
+    square("mcon", x, y, 0.17)
+    box("m1", x - 0.145, y - 0.16, x + 0.145, y + 0.16)
+    square("via1", x, y, 0.15)
+    gate_x = switch_gate_x[net]
+    box("m2", x - 0.13, y - 0.16, gate_x + 0.13, y + 0.16)
+    square("via1", gate_x, y, 0.15)
+
+
+goff_pad, goff_x = drive_inverter(drive_x, 1.0, 2.0, True, SWITCH_GATES["goff"] + 0.3)
+
+# pass gate, its NMOS gate tied to vdd and its PMOS gate to vss through pads on its left
+pass_x = drive_x + 2.25
+tie_vss_x, tie_vdd_x = drive_x + 1.25, drive_x + 1.75
+tie_vdd_y, tie_vss_y = 9.95, 11.25
+drive_device(pass_x, DRIVE_N_Y, "n", 0.65)
+drive_device(pass_x, DRIVE_P_Y, "p", 0.65)
+gate_left = pass_x + STRIP
+box("poly", gate_left, DRIVE_N_Y - 0.13, gate_left + 0.15, tie_vdd_y + 0.165)
+box("poly", tie_vdd_x, tie_vdd_y - 0.165, gate_left + 0.15, tie_vdd_y + 0.165)
+box("poly", gate_left, tie_vss_y - 0.165, gate_left + 0.15, DRIVE_P_Y + 0.65 + 0.13)
+box("poly", tie_vss_x, tie_vss_y - 0.165, gate_left + 0.15, tie_vss_y + 0.165)
+for x, y in ((tie_vdd_x, tie_vdd_y), (tie_vss_x, tie_vss_y)):
+    poly_contact(x, y)
+    square("mcon", x, y, 0.17)
+    box("m1", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+box("m1", tie_vdd_x - 0.13, tie_vdd_y, tie_vdd_x + 0.13, TAP_Y + 0.205)
+box("m1", tie_vss_x - 0.13, 7.2, tie_vss_x + 0.13, tie_vss_y)
+fb_x, frac_x = pass_x + STRIP / 2, pass_x + 1.5 * STRIP + 0.15
+for xc in (fb_x, frac_x):
+    drive_strip(xc, DRIVE_N_Y, 0.65, 0.0, 0.0)
+    drive_strip(xc, DRIVE_P_Y, 0.65, 0.0, 0.0)
+    box("li", xc - 0.085, DRIVE_N_Y + 0.55, xc + 0.085, DRIVE_P_Y + 0.1)
+
+fa_pad, fa_x = drive_inverter(pass_x + 1.0, 0.65, 1.0, False, DRIVE_P_Y + 1.0)
+gon_pad, gon_x = drive_inverter(pass_x + 2.0, 1.0, 2.0, False, SWITCH_GATES["gon"] + 0.3)
+
+# stage to stage in li along the contact row
+for left, right in ((goff_pad, fb_x), (frac_x, fa_pad), (fa_x, gon_pad)):
+    box("li", left - 0.085, DRIVE_PAD_Y - 0.085, right + 0.085, DRIVE_PAD_Y + 0.085)
+frac_pin_x = (frac_x + fa_pad) / 2
+square("mcon", frac_pin_x, DRIVE_PAD_Y, 0.17)
+box("m1", frac_pin_x - 0.15, DRIVE_PAD_Y - 0.15, frac_pin_x + 0.15, DRIVE_PAD_Y + 0.15)
+label("m1", "frac", frac_pin_x, DRIVE_PAD_Y)
+for net, x in (("goff", goff_x), ("gon", gon_x)):
+    drive_output(x, SWITCH_GATES[net], net)
+
+# implants over each row, and the tap over the PMOS with vdd from the channel
+box("nsdm", drive_x - 0.125, DRIVE_N_Y - 0.125, drive_x + DRIVE_WIDTH + 0.125, DRIVE_N_Y + 1.125)
+box("psdm", drive_x - 0.125, DRIVE_P_Y - 0.125, drive_x + DRIVE_WIDTH + 0.125, DRIVE_P_Y + 2.125)
+drive_left, drive_right = drive_x - 0.2, drive_x + DRIVE_WIDTH + 0.2
+box("tap", drive_left, TAP_Y, drive_right, TAP_Y + 0.41)
+box("li", drive_left, TAP_Y, drive_right, TAP_Y + 0.41)
+box("nsdm", drive_left - 0.125, TAP_Y - 0.125, drive_right + 0.125, TAP_Y + 0.535)
+for cx in spread(drive_left + 0.1, drive_right - 0.1, 0.17, 0.5):
+    square("licon", cx, TAP_Y + 0.205, 0.17)
+square("mcon", tie_vdd_x, TAP_Y + 0.205, 0.17)
+box("m1", tie_vdd_x - 0.15, TAP_Y + 0.045, tie_vdd_x + 0.15, TAP_Y + 0.365)
+square("via1", tie_vdd_x, TAP_Y + 0.205, 0.15)
+stubs.append(("vdd", tie_vdd_x, TAP_Y + 0.205))
+box("nwell", drive_left - 0.2, 10.3, drive_right + 0.2, TAP_Y + 0.59)
 
 # comparator NMOS, inside its own ring from COMP_X
 COMP_X = n_end + 0.5
@@ -449,10 +563,9 @@ n_row(x + GAP, [
 # One met1 track a net at the minimum pitch with a via, except that nets of the comparator reuse
 # the tracks of stretcher nets that end before it. The supplies are 1 um wide, and vcap lies
 # between vt and vdd, away from conv, convb and frac.
-TRACKS = [("vss",), ("x",), ("y1", "o1n"), ("y2", "o1"), ("gon", "tail"), ("goff", "o2"),
-          ("fa", "o3"), ("fb", "below"), ("rcn", "vbnc"), ("vbn",), ("vcn",), ("vcp",), ("p2",),
-          ("xp",), ("zp",), ("vrst",), ("frac",), ("conv",), ("convb",), ("vt",), ("vcap",),
-          ("vdd",)]
+TRACKS = [("vss",), ("x",), ("y1", "o1n"), ("y2", "o1"), ("tail",), ("o2",), ("o3",), ("below",),
+          ("rcn", "vbnc"), ("vbn",), ("vcn",), ("vcp",), ("p2",), ("xp",), ("zp",), ("vrst",),
+          ("conv",), ("convb",), ("vt",), ("vcap",), ("vdd",)]
 track_y = {}
 track_w = {}
 y = N_PIN_Y + 0.5
@@ -473,12 +586,6 @@ p_row(P_MIRROR, [
     ("xm16", 4.0, 2.0, ["vdd", "xp", "vdd"], "p2", False),
     ("xm15", 4.0, 2.0, ["vdd", "p2", "vdd"], "p2", False),
     ("xm26", 4.0, 2.0, ["vdd", "vrst", "vdd"], "p2", False),
-], P_PIN_Y)
-p_row(P_DRIVE, [
-    ("xm7", 1.0, 0.15, ["vdd", "fa"], "frac", False),
-    ("xm9", 0.65, 0.15, ["frac", "fb"], "vss", False),
-    ("xm11", 2.0, 0.15, ["vdd", "gon"], "fa", False),
-    ("xm13", 2.0, 0.15, ["vdd", "goff"], "fb", False),
 ], P_PIN_Y)
 p_row(P_STEER, [
     ("xm17", 2.0, 0.5, ["xp", "zp"], "vcp", True),
@@ -596,7 +703,7 @@ if clashes:
     sys.exit(1)
 
 # PORTS
-for net in ("frac", "conv", "convb", "vbn", "below", "vcap", "vt"):
+for net in ("conv", "convb", "vbn", "below", "vcap", "vt"):
     label("m1", net, min(spans[net]), track_y[net])
 box("boundary", 0, 0, WIDTH, HEIGHT)
 
