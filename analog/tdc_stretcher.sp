@@ -13,14 +13,14 @@ xm5 vdd vcn y2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 as=2.9 ad=1.45 ps=21.
 
 * SWITCH DRIVE
 * An inverter and a pass gate of equal delay split frac into two phases.
-xm6 fa frac vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88  $ phase inverter
+xm6 fa frac vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ as wide as xm7, so fa falls early and rises late on the weak frac pulse of the splitter
 xm7 fa frac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ phase inverter
 xm8 fb vdd frac vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88  $ pass gate, delay of the inverter
 xm9 fb vss frac vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88  $ pass gate
 xm10 gon fa vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ driver, 6 fF
 xm11 gon fa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ driver
-xm12 goff fb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ driver
-xm13 goff fb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ driver
+xm12 goff fb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ driver, strong NMOS as the mirror of xm10 and xm11, so goff is low as long as gon is high
+xm13 goff fb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ driver
 
 * RECHARGE CURRENT I2, STEERED
 xm14 p2 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ one finger of the I1 sink

@@ -445,7 +445,7 @@ n_end = n_row(drive_x + DRIVE_WIDTH + 0.9, [
 # inverter, mirrored, the ties of the pass gate, the pass gate, the fa inverter and the gon
 # inverter. The gate contacts and the li between stages lie in one row between the diffusions,
 # and the supplies leave through li to the sink ring below and to a tap above.
-DRIVE_N_Y = N_Y
+DRIVE_N_Y = 7.7
 DRIVE_P_Y = 11.6
 DRIVE_PAD_Y = 10.6
 TAP_Y = 14.23
@@ -493,7 +493,7 @@ def drive_output(x, y, net):
     square("via1", gate_x, y, 0.15)
 
 
-goff_pad, goff_x = drive_inverter(drive_x, 1.0, 2.0, True, SWITCH_GATES["goff"] + 0.3)
+goff_pad, goff_x = drive_inverter(drive_x, 2.0, 1.0, True, SWITCH_GATES["goff"] + 0.3)
 
 # pass gate, its NMOS gate tied to vdd and its PMOS gate to vss through pads on its left
 pass_x = drive_x + 2.25
@@ -518,7 +518,7 @@ for xc in (fb_x, frac_x):
     drive_strip(xc, DRIVE_P_Y, 0.65, 0.0, 0.0)
     box("li", xc - 0.085, DRIVE_N_Y + 0.55, xc + 0.085, DRIVE_P_Y + 0.1)
 
-fa_pad, fa_x = drive_inverter(pass_x + 1.0, 0.65, 1.0, False, DRIVE_P_Y + 1.0)
+fa_pad, fa_x = drive_inverter(pass_x + 1.0, 1.0, 1.0, False, DRIVE_P_Y + 1.0)
 gon_pad, gon_x = drive_inverter(pass_x + 2.0, 1.0, 2.0, False, SWITCH_GATES["gon"] + 0.3)
 
 # stage to stage in li along the contact row
@@ -531,8 +531,9 @@ label("m1", "frac", frac_pin_x, DRIVE_PAD_Y)
 for net, x in (("goff", goff_x), ("gon", gon_x)):
     drive_output(x, SWITCH_GATES[net], net)
 
-# implants over each row, and the tap over the PMOS with vdd from the channel
-box("nsdm", drive_x - 0.125, DRIVE_N_Y - 0.125, drive_x + DRIVE_WIDTH + 0.125, DRIVE_N_Y + 1.125)
+# implants over each row, and the tap over the PMOS with vdd from the channel. The NMOS implant
+# abuts that of the sink ring, because the 2 um goff NMOS leaves no room for the 0.38 um spacing.
+box("nsdm", drive_x - 0.125, SINK_RING_TOP + 0.125, drive_x + DRIVE_WIDTH + 0.125, DRIVE_N_Y + 2.125)
 box("psdm", drive_x - 0.125, DRIVE_P_Y - 0.125, drive_x + DRIVE_WIDTH + 0.125, DRIVE_P_Y + 2.125)
 drive_left, drive_right = drive_x - 0.2, drive_x + DRIVE_WIDTH + 0.2
 box("tap", drive_left, TAP_Y, drive_right, TAP_Y + 0.41)
