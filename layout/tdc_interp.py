@@ -562,11 +562,12 @@ n_row(x + GAP, [
 
 # CHANNEL
 # One met1 track a net at the minimum pitch with a via, except that nets of the comparator reuse
-# the tracks of stretcher nets that end before it. The supplies are 1 um wide, and vcap lies
+# the tracks of stretcher nets that end before it. o1n and o1 have more pins on the PMOS, so their
+# tracks lie high, and tail, with pins on the NMOS only, lies low. The supplies are 1 um wide, and vcap lies
 # between vt and vdd, away from conv, convb and frac.
-TRACKS = [("vss",), ("x",), ("y1", "o1n"), ("y2", "o1"), ("tail",), ("o2",), ("o3",), ("below",),
+TRACKS = [("vss",), ("x", "tail"), ("y1", "o2"), ("y2",), ("o3",), ("below",),
           ("rcn", "vbnc"), ("vbn",), ("vcn",), ("vcp",), ("p2",), ("xp",), ("zp",), ("vrst",),
-          ("conv",), ("convb",), ("vt",), ("vcap",), ("vdd",)]
+          ("conv", "o1n"), ("convb", "o1"), ("vt",), ("vcap",), ("vdd",)]
 track_y = {}
 track_w = {}
 y = N_PIN_Y + 0.5
