@@ -423,8 +423,8 @@ def p_row(x, devices, pin_y):
     return x
 
 
-# stretcher NMOS: the long resistor, the switch drive, each switch beside its cascode, and the
-# vt sink and resistor last, so that vcap and vt reach the comparator in a few um
+# stretcher NMOS: the long resistor, the switch drive (drawn below), each switch beside its
+# cascode, and the vt sink and resistor last, so that vcap and vt reach the comparator in a few um
 drive_x = n_row(N_START, [
     ("xr2", None, 40.0, ["vss", "rcn"], None),
     ("xm21", 1.0, 0.5, ["rcn", "vcn"], "vcn"),
@@ -580,8 +580,8 @@ for nets in TRACKS:
 CHANNEL_TOP = y - 0.14
 P_PIN_Y = CHANNEL_TOP + 0.5
 
-# stretcher PMOS: the p2 mirror side by side, the drive just before the NMOS drive, and the I2
-# steering and the vt diode over the switches, towards the comparator
+# stretcher PMOS: the p2 mirror side by side, and the I2 steering and the vt diode over the
+# switches, towards the comparator
 p_row(P_MIRROR, [
     ("xm23", 1.0, 0.5, ["vdd", "vcp"], "vcp", False),
     ("xm20", 4.0, 2.0, ["vdd", "vcn"] * 4 + ["vdd"], "p2", False),

@@ -264,6 +264,24 @@ Each entry is a first-cut attempt that missed, with its cause and the fix now in
   goff, 39 fF on x and 10 to 12 fF on o1, o1n and o2. In a transient of the block alone at tt, the
   comparator still answers in 1.05 to 1.08 ns on the extracted netlist against 0.42 ns on the
   schematic, which the TDC's two periods for the comparator must still cover.
+- **Switch drive through the channel.** With the drive's NMOS and PMOS on either side of the channel,
+  frac, fa, fb, gon and goff carried 9 to 13 fF each, and the splitter's fraction pulse reached only
+  1.21 V at the frac pin at tt, so the first conversion was lost at every corner. The drive is now a
+  group of standard-cell-like inverters, NMOS under PMOS on shared poly in its own n-well beside the
+  switches, with the stages joined in li and gon and goff on met2 below the pins. It carries 1.0 to
+  1.4 fF on frac, fa and fb and 3 fF on gon and goff, and tt and ff passed.
+- **goff's pulse shorter than gon's.** Both switch drivers had the strong PMOS, so on a weak fb pulse goff
+  fell late and rose early (107 ps low against 162 ps high for gon at ss on the schematic), and the dump
+  switch still took part of I1 during the fraction. At ss on the extracted netlist C_s fell only 6 mV
+  under vt in the first conversion and the comparator missed it. goff's driver now has the strong NMOS
+  (2 um against 1 um), the mirror of gon's, and the fa inverter's NMOS is 1 um, so fa falls early on the
+  splitter's weak pulse. The schematic step moved from 16.2 to 16.3 to 16.4 ps.
+- **Comparator nets on low tracks.** o1n and o1 have more pins on the PMOS than on the NMOS but ran on
+  tracks near the NMOS, so most of their stubs crossed the whole channel. They now reuse high tracks
+  of stretcher nets that end before the comparator, and tail, with NMOS pins only, a low one. This
+  gave 11.4 fF on o1n, 8.1 fF on o1 and 9.1 fF on tail, and the comparator answers in 0.74 to 0.97 ns
+  on the extracted netlist against 0.33 to 0.41 ns on the schematic. A compact comparator with its
+  own local wiring is still to be drawn.
 - **A cap row of its own.** The MIM caps in a row above the PMOS made the block 62 um tall (12085 um2).
   Their bottom plates are supplies, so they now lie over the channel and shield it, and the channel's
   tracks are at 0.4 um pitch, for 32.5 um and 6312 um2.
