@@ -275,7 +275,8 @@ Each entry is a first-cut attempt that missed, with its cause and the fix now in
   switch still took part of I1 during the fraction. At ss on the extracted netlist C_s fell only 6 mV
   under vt in the first conversion and the comparator missed it. goff's driver now has the strong NMOS
   (2 um against 1 um), the mirror of gon's, and the fa inverter's NMOS is 1 um, so fa falls early on the
-  splitter's weak pulse. The schematic step moved from 16.2 to 16.3 to 16.4 ps.
+  splitter's weak pulse. The schematic step moved from 16.2 ps to 16.3 to 16.4 ps, and the tdc bench's
+  offset at tt on the schematic from 7.2 to -15.3 ps, because the wider pulses take more charge from C_s.
 - **Comparator nets on low tracks.** o1n and o1 have more pins on the PMOS than on the NMOS but ran on
   tracks near the NMOS, so most of their stubs crossed the whole channel. They now reuse high tracks
   of stretcher nets that end before the comparator, and tail, with NMOS pins only, a low one. This
