@@ -154,6 +154,21 @@ def parent_includes(netlist, names, cells_path, bench_text=""):
     return "\n".join(lines)
 
 
+def inner_net(netlist, cell, instance, net):
+    """Name of a net inside a subcircuit instance of a cell, as the netlist holds the cell: instance.net in
+    a schematic, instance_net in a flat extracted layout, where Magic joins the path with an underscore."""
+    body = re.search(rf"(?ims)^\.subckt\s+{cell}\s.*?^\.ends", Path(netlist).read_text())
+    if not body:
+        raise SimulationError(f"{netlist} holds no subcircuit {cell}")
+    text = body.group(0)
+    flat = f"{instance}_{net}"
+    if re.search(rf"(?im)^{instance}\s", text):
+        return f"{instance}.{net}"
+    if re.search(rf"(?i)(?<![\w.]){flat}(?![\w.])", text):
+        return flat
+    raise SimulationError(f"{cell} in {netlist} has neither an instance {instance} nor a net {flat}")
+
+
 # PROCESSES
 
 def run_counted(command, folder, log):

@@ -259,6 +259,8 @@ def tdc_noise_run(bench):
         "PER_DECADE": per_decade,
         "START": f"{start:g}",
         "STOP": f"{stop:g}",
+        "O2": simulation.inner_net(bench.netlist, "tdc_interp", "xcomparator", "o2"),
+        "O3": simulation.inner_net(bench.netlist, "tdc_interp", "xcomparator", "o3"),
     }, "tdc_noise")
     return read_tdc_noise(folder, log, bench.vdd)
 

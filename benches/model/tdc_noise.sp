@@ -33,11 +33,11 @@ op
 let low = v(vt) - @SPAN@
 let high = v(vt) + @SPAN@
 dc vhold $&low $&high @DC_STEP@
-meas dc trip when v(xinterp.xcomparator.o3)=@HALF@
+meas dc trip when v(xinterp.@O3@)=@HALF@
 echo "noise_point trip_v = $&trip"
 alter vhold dc = $&trip
 op
-let trip_output = v(xinterp.xcomparator.o3)
+let trip_output = v(xinterp.@O3@)
 let recharge = -i(vprobe)
 echo "noise_point trip_output_v = $&trip_output"
 echo "noise_point recharge_a = $&recharge"
@@ -48,7 +48,7 @@ let capacitance = imag(i(vprobe)) / (2 * pi * @AC_FREQUENCY@)
 echo "noise_point capacitance_f = $&capacitance"
 
 * COMPARATOR AND RECHARGE CURRENT
-noise v(xinterp.xcomparator.o2) vhold dec @PER_DECADE@ @START@ @STOP@ 1
+noise v(xinterp.@O2@) vhold dec @PER_DECADE@ @START@ @STOP@ 1
 setplot previous
 write comparator.raw
 destroy all
