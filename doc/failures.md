@@ -326,3 +326,8 @@ cores. CPU times measured here run higher on a loaded machine (the tdc bench at 
   offset and divider delay were either calibrated away or stopped the sequencer in FAIL, which crashes the
   model bench rather than failing a row. The model fault is now a precharge enable built with a buffer,
   which leaves the replica on the tail gate; it is caught at ff only (2.82 ps against 2.5).
+- **Circuit fault out of reach of its bench.** Once the tdc bench simulated the extracted tdc_interp, the
+  recharge finger drawn at l=2 in the stretcher's schematic no longer reached it, so the fault would not
+  have been caught. That slip is now a schematic edit that the drawn block does not follow, caught by LVS
+  in the block's own configuration, and the circuit fault of the loop's configuration moved to a block
+  that stays schematic: coarse bit 3 with the MIM lines of bit 2, caught by the osc bench.
