@@ -68,26 +68,33 @@ def scale_length(width):
 
 
 def add_annotations(layout, cell, title, drawn):
-    """Title above the block, legend to its right and a scale bar below it, on a layer of their own."""
+    """Title above the block, a scale bar and the legend below it, on a layer of their own."""
     box = cell.dbbox()
     size = max(box.width(), box.height()) / 40
     shapes = cell.shapes(layout.layer(*TEXT_LAYER))
     shapes.insert(db.DText(title, db.DTrans(box.left, box.top + 2 * size), 1.5 * size, -1))
-
-    # LEGEND
-    left = box.right + 2 * size
-    for row, (name, layer, datatype, _, _) in enumerate(entry for entry in LAYERS if entry[0] in drawn):
-        top = box.top - row * 2 * size
-        swatch = db.DBox(left, top - 1.2 * size, left + 2 * size, top)
-        cell.shapes(layout.layer(layer, datatype)).insert(swatch)
-        shapes.insert(db.DText(name, db.DTrans(left + 3 * size, top - 1.2 * size), size, -1))
 
     # SCALE
     length = scale_length(box.width())
     bottom = box.bottom - 3 * size
     shapes.insert(db.DBox(box.left, bottom, box.left + length, bottom + 0.4 * size))
     shapes.insert(db.DText(f"{length:g} um", db.DTrans(box.left + length + size, bottom - 0.3 * size), size, -1))
-    return db.DBox(box.left - size, bottom - 2 * size, left + 10 * size, box.top + 5 * size)
+
+    # LEGEND
+    # Rows of swatches under the scale, as many a row as the block's width takes.
+    entries = [entry for entry in LAYERS if entry[0] in drawn]
+    pitch = 8 * size
+    columns = max(1, int(box.width() // pitch))
+    for number, (name, layer, datatype, _, _) in enumerate(entries):
+        left = box.left + (number % columns) * pitch
+        top = bottom - 2 * size - (number // columns) * 2 * size
+        swatch = db.DBox(left, top - 1.2 * size, left + 2 * size, top)
+        cell.shapes(layout.layer(layer, datatype)).insert(swatch)
+        shapes.insert(db.DText(name, db.DTrans(left + 3 * size, top - 1.2 * size), size, -1))
+    rows = (len(entries) + columns - 1) // columns
+    lowest = bottom - 2 * size - rows * 2 * size
+    right = max(box.right, box.left + min(columns, len(entries)) * pitch)
+    return db.DBox(box.left - size, lowest - size, right + size, box.top + 5 * size)
 
 
 def render(gds, output, cell_name, commit):
