@@ -26,9 +26,10 @@ oscillator resolves it to 15.6 ps.
 The whole loop is built as first-cut transistor circuits and locks at the typical corner. The controller
 (register block, sequencer, band search, TDC normalisation, loop filter with the band hop, lock
 detection, reference monitor) is synthesisable SystemVerilog, and the event-driven C++ loop model runs
-it through Verilator with parameters that its own bench measures at each corner. The layout of the
-stretcher and comparator, the power and detector benches and the logic's flow are not built yet. Every
-row and part that is still open stands in signoff/pending with its reason.
+it through Verilator with parameters that its own bench measures at each corner. The stretcher and
+comparator (tdc_interp) are drawn by a short gdstk script, pass DRC and LVS, and every bench that holds
+them simulates their extracted layout. The power and detector benches and the logic's flow are not built
+yet. Every row and part that is still open stands in signoff/pending with its reason.
 
 ## Results
 
@@ -81,8 +82,8 @@ and `make test` install the Python packages in requirements.txt on a fresh machi
 | Command | What it does |
 |---|---|
 | `make lock` | Main job. Runs the loop bench at the typical corner (fits, TDC transfer run, settling run, ten cycles on transistors) and draws build/plots/lock_transient.png. |
-| `make test` | Builds the logic, runs the unit tests of the logic and of the bench measurements, then `signoff run signoff/wicta.toml` over every corner. This is what CI runs. |
-| `make datasheet CI_LOG=ci.log` | Writes doc/datasheet.md and the results above from the figures of the signoff run in build/signoff/wicta (or `RUN_FOLDER`) and the output of the .ci/run that made it. |
+| `make test` | Builds the logic and draws tdc_interp, runs the unit tests of the logic and of the bench measurements, then `signoff run signoff/tdc_interp.toml` (DRC, LVS, extraction and the interp bench of the drawn block) and `signoff run signoff/wicta.toml` over every corner, and the interp bench on the schematic (`make interp-schematic`) for the datasheet. This is what CI runs. |
+| `make datasheet CI_LOG=ci.log` | Writes doc/datasheet.md and the results above from the figures of the signoff run in build/signoff/wicta (or `RUN_FOLDER`), the runs of tdc_interp beside it and the output of the .ci/run that made it. |
 | `make plots CI_LOG=ci.log` | Draws every plot in doc/plots. The lock transient, phase noise and tuning curve come from the run folders of the same signoff run and name the commit of its clone, and gm_id.png comes from the sizing tables. Nothing is drawn if a bench folder or file is missing. |
 
 `make layout-plot` draws doc/plots/tdc_interp_layout.png from build/gds/tdc_interp.gds with `$PYTHON_EXE`, which has the klayout module. The title names the last commit of the layout's generator.
