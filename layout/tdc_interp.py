@@ -179,6 +179,16 @@ def mim(x0, y0, side, top_net, bottom_net):
 # TAP RING
 # A tap ring on li, with met1 over the sides named in straps. A side shared with another ring is
 # drawn by that ring alone.
+def side_cuts(layer, a, b, c, d, horizontal):
+    """A row of cuts along one side of a ring; the vertical sides start 0.6 um in, clear of the corners."""
+    if horizontal:
+        for cx in spread(a + 0.1, c - 0.1, 0.17, 0.5):
+            square(layer, cx, (b + d) / 2, 0.17)
+    else:
+        for cy in spread(b + 0.6, d - 0.6, 0.17, 0.5):
+            square(layer, (a + c) / 2, cy, 0.17)
+
+
 def ring(x0, y0, x1, y1, kind, straps=(), width=0.41, shared=()):
     implant = "psdm" if kind == "p" else "nsdm"
     sides = {
@@ -191,20 +201,10 @@ def ring(x0, y0, x1, y1, kind, straps=(), width=0.41, shared=()):
         box("tap", a, b, c, d)
         box("li", a, b, c, d)
         horizontal = name in ("bottom", "top")
-        if horizontal:
-            for cx in spread(a + 0.1, c - 0.1, 0.17, 0.5):
-                square("licon", cx, (b + d) / 2, 0.17)
-        else:
-            for cy in spread(b + 0.6, d - 0.6, 0.17, 0.5):
-                square("licon", (a + c) / 2, cy, 0.17)
+        side_cuts("licon", a, b, c, d, horizontal)
         if name in straps:
             box("m1", a, b, c, d)
-            if horizontal:
-                for cx in spread(a + 0.1, c - 0.1, 0.17, 0.5):
-                    square("mcon", cx, (b + d) / 2, 0.17)
-            else:
-                for cy in spread(b + 0.6, d - 0.6, 0.17, 0.5):
-                    square("mcon", (a + c) / 2, cy, 0.17)
+            side_cuts("mcon", a, b, c, d, horizontal)
     box(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + width + 0.125)
     box(implant, x0 - 0.125, y1 - width - 0.125, x1 + 0.125, y1 + 0.125)
     box(implant, x0 - 0.125, y0 - 0.125, x0 + width + 0.125, y1 + 0.125)
@@ -214,6 +214,15 @@ def ring(x0, y0, x1, y1, kind, straps=(), width=0.41, shared=()):
 # INPUT PAIR, ABBA
 # The outer fingers (A) take their gate from a poly bar below the diffusion, the inner ones (B)
 # from a bar above it, so both gates leave the pair without crossing.
+def gate_riser(x, y, pin_y):
+    """From a gate contact's li up on met1 to a via at the pin height."""
+    square("mcon", x, y, 0.17)
+    box("m1", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    box("m1", x - 0.13, y, x + 0.13, pin_y)
+    square("via1", x, pin_y, 0.15)
+    box("m1", x - 0.13, pin_y - 0.16, x + 0.13, pin_y + 0.16)
+
+
 def pair(x0, y0, width, length, strips, gate_a, gate_b, pin_gap):
     span = 4 * length + 5 * STRIP
     box("diff", x0, y0, x0 + span, y0 + width)
@@ -249,11 +258,7 @@ def pair(x0, y0, width, length, strips, gate_a, gate_b, pin_gap):
     square("npc", centres[2], bar_y, 0.37)
     right_x = x0 + span + 0.415
     box("li", centres[2] - 0.165, bar_y - 0.165, right_x + 0.165, bar_y + 0.165)
-    square("mcon", right_x, bar_y, 0.17)
-    box("m1", right_x - 0.15, bar_y - 0.15, right_x + 0.15, bar_y + 0.15)
-    box("m1", right_x - 0.13, bar_y, right_x + 0.13, pin_y)
-    square("via1", right_x, pin_y, 0.15)
-    box("m1", right_x - 0.13, pin_y - 0.16, right_x + 0.13, pin_y + 0.16)
+    gate_riser(right_x, bar_y, pin_y)
     pins.append((gate_b, right_x, pin_y))
 
     # A below, contact beyond the left end
@@ -261,11 +266,7 @@ def pair(x0, y0, width, length, strips, gate_a, gate_b, pin_gap):
     low_y = y0 - 0.525
     box("poly", left_x - 0.165, y0 - 0.69, gates[3] + length, y0 - 0.36)
     poly_contact(left_x, low_y)
-    square("mcon", left_x, low_y, 0.17)
-    box("m1", left_x - 0.15, low_y - 0.15, left_x + 0.15, low_y + 0.15)
-    box("m1", left_x - 0.13, low_y, left_x + 0.13, pin_y)
-    square("via1", left_x, pin_y, 0.15)
-    box("m1", left_x - 0.13, pin_y - 0.16, left_x + 0.13, pin_y + 0.16)
+    gate_riser(left_x, low_y, pin_y)
     pins.append((gate_a, left_x, pin_y))
     return pins, x0 + span + 0.58
 
