@@ -281,8 +281,9 @@ Each entry is a first-cut attempt that missed, with its cause and the fix now in
   tracks near the NMOS, so most of their stubs crossed the whole channel. They now reuse high tracks
   of stretcher nets that end before the comparator, and tail, with NMOS pins only, a low one. This
   gave 11.4 fF on o1n, 8.1 fF on o1 and 9.1 fF on tail, and the comparator answers in 0.74 to 0.97 ns
-  on the extracted netlist against 0.33 to 0.41 ns on the schematic. A compact comparator with its
-  own local wiring is still to be drawn.
+  on the extracted netlist against 0.33 to 0.41 ns on the schematic, which leaves 0.28 ns of the two
+  periods at ss. The comparator still shares the block's channel; wiring of its own would bring these
+  nets to a few fF.
 - **A cap row of its own.** The MIM caps in a row above the PMOS made the block 62 um tall (12085 um2).
   Their bottom plates are supplies, so they now lie over the channel and shield it, and the channel's
   tracks are at 0.4 um pitch, for 32.5 um and 6312 um2.
