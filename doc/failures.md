@@ -331,4 +331,7 @@ cores. CPU times measured here run higher on a loaded machine (the tdc bench at 
   recharge finger drawn at l=2 in the stretcher's schematic no longer reached it, so the fault would not
   have been caught. That slip is now a schematic edit that the drawn block does not follow, caught by LVS
   in the block's own configuration, and the circuit fault of the loop's configuration moved to a block
-  that stays schematic: coarse bit 3 with the MIM lines of bit 2, caught by the osc bench.
+  that stays schematic: the coarse MSB with the MIM lines of bit 3, caught by the osc bench in its
+  lowest frequency at ff. Bit 3 with the MIM lines of bit 2 was tried first, but it reverses the band
+  steps next to the band nearest 1.6 GHz, where the osc bench refuses to give figures, and a run that
+  gives no figure is no catch.
