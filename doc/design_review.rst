@@ -150,9 +150,12 @@ signoff/pending under its own key until the run exists.
      - The extracted stretcher and comparator are used only in the tdc bench, so charge left on C_s from
        one conversion to the next could disturb the loop unseen.
      - moderate
-     - The settling run is repeated at each corner with the extracted tdc_interp, held to 32 cycles and
-       labelled extracted.
-     - Pending (tdc_interp_extracted_loop).
+     - tdc_interp is drawn and listed with its layout, so the tdc, model and loop benches simulate the
+       extracted block at every corner, and the settling run is held to 32 cycles on it. Each conversion
+       starts 20 ns after the last, and C_s settles back with a time constant of about 5 ns, so whatever
+       is left on C_s reaches the settling run as it would reach the loop.
+     - Loop bench on the extracted tdc_interp in .ci/run on a clean clone of a22682e: 37, 34 and 36 held
+       cycles at tt, ss and ff (lock_corners), count error 0 and correction sign 1 at every corner.
    * - R16
      - The hop step S taken from the fine gain averaged over the band is off by 1.5 times the relative
        step, since the fine gain goes as f cubed. With 16 cycles of acquisition after a hop the phase leaves

@@ -30,17 +30,21 @@ constexpr double kJitterHigh = 20e6;
 constexpr std::size_t kJitterSamples = 1 << 17;  // 655 us at four samples a reference cycle
 
 // COLD LOCK AND SETTLING
-void lock_from_reset(ClosedLoop& run, const char* what) {
+bool locked_from_reset(ClosedLoop& run) {
   run.loop.run_until(kResetRelease);
   run.release_reset();
-  const double locked = run.run_until_locked(kLockTimeout, kLockConfirm);
-  if (std::isnan(locked)) {
+  if (std::isnan(run.run_until_locked(kLockTimeout, kLockConfirm))) return false;
+  run.follow_target();
+  run.loop.run_cycles(kSettle / run.loop.period());
+  return true;
+}
+
+void lock_from_reset(ClosedLoop& run, const char* what) {
+  if (!locked_from_reset(run)) {
     const auto status = run.status();
     throw std::runtime_error(std::string(what) + ": no lock within 100 us of reset (state " +
                              reg::state_name(status.state) + ", fail " + reg::fail_name(status.fail) + ")");
   }
-  run.follow_target();
-  run.loop.run_cycles(kSettle / run.loop.period());
 }
 
 // TRUE PHASE ERROR
@@ -75,7 +79,8 @@ double cold_lock_time(const Parameters& parameters, int index) {
 
 double relock_time(const Parameters& parameters, int index) {
   ClosedLoop run(parameters, start_options(parameters, index, true));
-  lock_from_reset(run, "relock");
+  // A start that never locks has nothing to relock, so it counts as an unlocked run, as in the cold lock.
+  if (!locked_from_reset(run)) return kNone;
 
   // The reference stops after the edge now due and returns 200 periods later plus a fraction of an
   // oscillator period, so that the 32 runs spread the return phase over a whole period.

@@ -1,6 +1,7 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <sstream>
 #include <string>
 
 #include "../measurements.h"
@@ -27,6 +28,16 @@ TEST(ClosedLoop, PhaseStepStartsWhereAsked) {
   EXPECT_EQ(rows[1].fine, 128);
   EXPECT_LT(rows[2].fine, 128);
   EXPECT_LT(std::fabs(rows.back().error_s), std::fabs(rows[0].error_s) / 2);
+}
+
+// Every band lies 300 MHz or more above the target, so calibration stops in FAIL. A start that never
+// locks counts as an unlocked run in the relock as in the cold lock, and neither throws.
+TEST(ClosedLoop, StartThatNeverLocksIsUnlockedRun) {
+  std::ostringstream bands;
+  for (int band = 0; band < 32; ++band) bands << (band ? " " : "") << 2.2 - 0.01 * band;
+  const Parameters p = test::simple_parameters({{"band_mid_ghz", bands.str()}});
+  EXPECT_TRUE(std::isnan(cold_lock_time(p, 0)));
+  EXPECT_TRUE(std::isnan(relock_time(p, 0)));
 }
 
 // Every band step 3 LSB larger or smaller than the step that calibration measured. The hop spreads

@@ -335,3 +335,9 @@ cores. CPU times measured here run higher on a loaded machine (the tdc bench at 
   lowest frequency at ff. Bit 3 with the MIM lines of bit 2 was tried first, but it reverses the band
   steps next to the band nearest 1.6 GHz, where the osc bench refuses to give figures, and a run that
   gives no figure is no catch.
+- **A relock run that never locked crashed the model.** With the extracted tdc_interp, the precharge
+  fault left one start at tt and at ss that stopped calibration in FAIL (span coverage). The relock
+  measurement threw on it, the model bench gave no figure at those corners, and the fault counted as not
+  caught although ff's jitter (3.43 ps) failed. A start that never locks now counts as an unlocked relock
+  run, as it already did in the cold lock, so relock_us reads the 100 us time-out and those corners print
+  their jitter.
