@@ -50,8 +50,12 @@ def ci_time(log):
 
 
 def faults(run):
-    report = json.loads((run / "report.json").read_text())
-    items = report["checks"].get("faults", {}).get("items", [])
+    """The faults of the loop's configuration and of the drawn block's, which runs beside it."""
+    items = []
+    for folder in (run, run.parent / "tdc_interp"):
+        if (folder / "report.json").is_file():
+            report = json.loads((folder / "report.json").read_text())
+            items += report["checks"].get("faults", {}).get("items", [])
     return "\n".join(f"| {item['name']} | {'yes' if item['status'] == 'pass' else 'no'} | {item['text']} |"
                      for item in items)
 

@@ -2,11 +2,13 @@
 
 Wicta is a 1.6 GHz integer-N all-digital PLL on SKY130 with a 50 MHz reference and a feedback ratio of
 32. It runs from 1.8 V +-5 % at -40 to 125 C. Every figure below comes from `signoff run
-signoff/wicta.toml` in `.ci/run` on a clean clone of commit c9c5482,
-unless a line says otherwise. Schematic figures are transistor netlists with junction areas and estimated
-wire loads. Model figures come from the event-driven loop model around the Verilated controller, with
-parameters that the model bench measures on the schematic at the same corner. No figure comes from an
-extracted layout yet.
+signoff/wicta.toml` in `.ci/run` on a clean clone of commit a22682e,
+unless a line says otherwise. The stretcher and comparator (tdc_interp) are the one drawn block. Every
+bench that holds them simulates their extracted layout (capacitance only), so a figure of the tdc, model or
+loop bench is labelled "extracted tdc_interp": the TDC's stretcher and comparator extracted, every other
+block schematic. Schematic figures are transistor netlists with junction areas and estimated wire loads.
+Model figures come from the event-driven loop model around the Verilated controller, with parameters that
+the model bench measures at the same corner.
 
 ## Corners
 
@@ -81,18 +83,41 @@ figure here is an estimate.
 
 ![Phase noise by source at tt](plots/phase_noise.png)
 
-## TDC
+## Drawn stretcher and comparator
 
-From the tdc bench, schematic, with 16 mismatch samples at tt.
+layout/tdc_interp.py draws the stretcher and comparator into one cell, tdc_interp. The 38 I1 sink fingers
+and the I2 finger share one row with the I2 finger at its centre and dummies at the ends, the comparator's
+input pair is common-centroid, and C_s has its bottom plate at ground with no clock, conv or frac line near
+it. `signoff run signoff/tdc_interp.toml` in the same .ci/run checks DRC and LVS, extracts the cell with
+capacitance only and runs the interp bench on the extracted netlist at every corner. The interp bench
+drives frac, conv and convb from kit cells as the splitter does, loads below with the retiming flop's
+input, and takes the stretch from two conversions. The schematic column is `make interp-schematic` on the
+same commit.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Step before normalisation (ps) | 13 to 18 | 15.88 | 16.75 | 16.67 |
-| Offset (ps) | | 7.2 | -22.2 | 5.7 |
-| Largest deviation from the linear fit (LSB) | | 0.42 | 0.71 | 0.67 |
+| Area (um2) | | 6080 | | |
+| Extracted wiring capacitance (fF) | | 610 | | |
+| Step, 625 ps over the stretch, extracted (ps) | 13 to 18 | 15.73 | 15.18 | 15.74 |
+| Step on the schematic (ps) | | 16.30 | 16.41 | 16.32 |
+| Stretch, extracted | | 39.73 | 41.19 | 39.71 |
+| Stretch on the schematic | | 38.35 | 38.10 | 38.29 |
+| End of the short fraction to below, extracted / schematic (ns) | | 5.10 / 4.66 | 2.97 / 3.31 | 6.25 / 5.41 |
+
+![The drawn tdc_interp](plots/tdc_interp_layout.png)
+
+## TDC
+
+From the tdc bench, extracted tdc_interp, with 16 mismatch samples at tt.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Step before normalisation (ps) | 13 to 18 | 15.41 | 16.42 | 16.12 |
+| Offset (ps) | | -23.0 | -59.6 | -29.5 |
+| Largest deviation from the linear fit (LSB) | | 0.97 | 0.53 | 0.47 |
 | Largest code error in the carry sweep (LSB) | | 0.61 | 0.60 | 0.58 |
-| Worst conversion time from the reference edge (ns) | | 15.00 | 15.72 | 14.30 |
-| Supply current (mA) | | 0.70 | 0.68 | 0.72 |
+| Worst conversion time from the reference edge (ns) | | 16.25 | 16.97 | 16.17 |
+| Supply current (mA) | | 0.70 | 0.69 | 0.73 |
 
 ## Divider
 
@@ -108,26 +133,27 @@ schematic.
 
 ## Loop on transistors
 
-From the loop bench. The settling run uses a behavioural oscillator and dividers fitted to transistor
-runs at the same corner, with the TDC and bias on transistors and the logic co-simulated. The ten-cycle
+From the loop bench, extracted tdc_interp. The settling run uses a behavioural oscillator and dividers
+fitted to transistor runs at the same corner, with the TDC and bias on transistors and the logic
+co-simulated. The ten-cycle
 run has every analog block on transistors and counts oscillator edges from the alignment edge on.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | Band and fine preset | | 12, 109 | 3, 154 | 22, 143 | fits |
 | Fine-bank gain at the band (kHz a LSB) | | -115.4 | -151.2 | -87.7 | fits |
-| Reference cycles held within one TDC step at the end | at least 32 | 37 | 36 | 35 | settling run |
-| True phase error, rms (ps) | | 2.58 | 3.65 | 4.92 | settling run, noiseless, not a jitter figure |
-| Cycle of the gear shift (-1 for none) | | 40 | 40 | 41 | settling run |
-| Phase step at the start, from the settled phase (ps) | | 69.8 | 51.4 | 81.5 | settling run |
-| TDC step and offset of the transfer run (ps) | | 16.85, 23.7 | 16.24, 28.9 | 16.11, 9.8 | transfer run |
-| TDC step and offset fitted to the settling run's conversions (ps) | | 17.06, 26.7 | 15.01, 14.1 | 16.32, 11.3 | settling run |
-| Nearest settling-run conversion to a transfer-run boundary, negative when coded otherwise (ps) | | -1.06 | -1.66 | -2.49 | settling and transfer runs |
-| Largest difference of the model's step response, share of the step (%) | at most 20 | 6.9 | 4.3 | 3.4 | settling run and model |
+| Reference cycles held within one TDC step at the end | at least 32 | 37 | 34 | 36 | settling run |
+| True phase error, rms (ps) | | 2.52 | 3.86 | 5.94 | settling run, noiseless, not a jitter figure |
+| Cycle of the gear shift (-1 for none) | | 38 | -1 | 43 | settling run |
+| Phase step at the start, from the settled phase (ps) | | 60.8 | 95.4 | 76.1 | settling run |
+| TDC step and offset of the transfer run (ps) | | 15.20, 44.7 | 15.75, 61.4 | 16.97, 59.2 | transfer run |
+| TDC step and offset fitted to the settling run's conversions (ps) | | 16.06, 52.4 | 13.80, 37.8 | 17.23, 63.6 | settling run |
+| Nearest settling-run conversion to a transfer-run boundary, negative when coded otherwise (ps) | | -1.85 | -2.42 | -0.61 | settling and transfer runs |
+| Largest difference of the model's step response, share of the step (%) | at most 20 | 8.5 | 4.3 | 2.7 | settling run and model |
 | Largest count error in ten reference cycles | at most 0 | 0 | 0 | 0 | ten cycles on transistors |
 | Sign of the correction against the preset error | 1 | 1 | 1 | 1 | ten cycles on transistors |
-| Frequency change over the ten cycles (MHz) | | 0.26 | 0.46 | 0.21 | ten cycles on transistors |
-| CPU time of the bench (s) | | 2595 | 2518 | 2745 | fits and all three runs |
+| Frequency change over the ten cycles (MHz) | | 0.24 | 0.31 | 0.22 | ten cycles on transistors |
+| CPU time of the bench (s) | | 2868 | 2795 | 2985 | fits and all three runs |
 
 After the settling run the loop model runs on the same fits from the same phase step. Its TDC comes from
 the loop bench's own transfer run at the corner, which places the target boundary and its two neighbours
@@ -138,32 +164,32 @@ whole run, as a share of the run's step.
 
 ## Loop model
 
-From the model bench: block measurements at the corner on the schematic, then the loop model. Jitter is
+From the model bench: block measurements at the corner (extracted tdc_interp), then the loop model. Jitter is
 integrated from 10 kHz to 20 MHz over 655 us with every noise source on (oscillator white and flicker FM
 from the pn estimate, reference floor of -150 dBc/Hz, the TDC's own noise from .noise at the comparator's
 trip, below), so it is an estimate.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Integrated jitter (ps rms) | at most 2.5 | 0.83 | 0.86 | 0.80 |
-| Cold lock from reset, worst of 32 start phases (us) | at most 15 | 12.82 | 13.34 | 12.50 |
-| Relock after 200 missing cycles, worst of 32 (us) | at most 3 | 1.92 | 1.92 | 1.96 |
-| Bandwidth while acquiring (MHz) | 1.5 to 2.5, stretch | 2.09 | 1.99 | 2.23 |
-| Bandwidth once locked, a quarter of the rms phase error as modulation (kHz) | 375 to 625, stretch | 3587 | 3550 | 3854 |
-| The loop's own rms phase error and the modulation (ps) | | 1.14, 0.29 | 1.18, 0.30 | 1.13, 0.28 |
-| Bandwidth once locked, one TDC step of modulation (kHz), and refused points | | 506, 0 | 496, 0 | 527, 0 |
-| Drift ramp -40 to 125 C and back in 2 ms: largest phase error (ps) | one TDC step | 8.9 | 7.6 | 9.8 |
+| Integrated jitter (ps rms) | at most 2.5 | 0.78 | 0.84 | 0.73 |
+| Cold lock from reset, worst of 32 start phases (us) | at most 15 | 14.06 | 14.60 | 12.62 |
+| Relock after 200 missing cycles, worst of 32 (us) | at most 3 | 2.06 | 2.10 | 2.02 |
+| Bandwidth while acquiring (MHz) | 1.5 to 2.5, stretch | 1.86 | 1.72 | 1.99 |
+| Bandwidth once locked, a quarter of the rms phase error as modulation (kHz) | 375 to 625, stretch | 3526 | 3183 | 3745 |
+| The loop's own rms phase error and the modulation (ps) | | 1.10, 0.27 | 1.12, 0.28 | 1.04, 0.26 |
+| Bandwidth once locked, one TDC step of modulation (kHz), and refused points | | 468, 0 | 439, 0 | 492, 0 |
+| Drift ramp -40 to 125 C and back in 2 ms: largest phase error (ps) | one TDC step | 8.7 | 7.3 | 8.8 |
 | Hops in the drift ramp | | 6 | 2 | 6 |
-| Same with the band step 3 LSB too large (ps) | one TDC step | 9.5 | 7.7 | 9.6 |
-| Same with the band step 3 LSB too small (ps) | one TDC step | 10.0 | 10.6 | 9.0 |
+| Same with the band step 3 LSB too large (ps) | one TDC step | 9.2 | 7.5 | 9.3 |
+| Same with the band step 3 LSB too small (ps) | one TDC step | 9.8 | 10.7 | 9.0 |
 | Lock held through the ramp: steps right, 3 LSB large, 3 LSB small (1 = yes) | 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 |
-| Tracking-gear limit cycle, noiseless: amplitude (ps) and period (cycles) | | 1.64, 11.3 | 1.85, 12.5 | 1.70, 11.9 |
-| The same with noise | | 3.81, 20.5 | 4.21, 35.3 | 4.24, 22.8 |
-| Slew of a half-code error (ps a cycle) | above the walk | 0.351 | 0.324 | 0.382 |
+| Tracking-gear limit cycle, noiseless: amplitude (ps) and period (cycles) | | 1.64, 9.9 | 1.78, 12.5 | 1.52, 6.4 |
+| The same with noise | | 4.17, 14.6 | 3.99, 14.4 | 3.97, 30.1 |
+| Slew of a half-code error (ps a cycle) | above the walk | 0.325 | 0.301 | 0.333 |
 | Oscillator random walk (ps a cycle) | | 0.060 | 0.043 | 0.081 |
-| TDC noise of a conversion at its input: comparator, recharge, discharge, kT/C (ps rms) | | 0.39, 0.54, 0.57, 0.15 | 0.47, 0.53, 0.50, 0.17 | 0.33, 0.53, 0.58, 0.12 |
-| TDC noise of a conversion, root sum square (ps rms) | | 0.89 | 0.88 | 0.86 |
-| CPU time of the bench (s) | | 1031 | 988 | 1120 |
+| TDC noise of a conversion at its input: comparator, recharge, discharge, kT/C (ps rms) | | 0.30, 0.54, 0.57, 0.15 | 0.39, 0.53, 0.52, 0.19 | 0.22, 0.52, 0.53, 0.11 |
+| TDC noise of a conversion, root sum square (ps rms) | | 0.85 | 0.86 | 0.78 |
+| CPU time of the bench (s) | | 1139 | 1125 | 1223 |
 
 The tracking gear gives a half-code error three linear integral steps and 5/4 of the proportional step,
 so its slew stays above the oscillator's random walk and the drift ramp is followed. In lock, with a
@@ -182,13 +208,15 @@ and ports are in doc/registers.md.
 
 ## Planted faults
 
-Each fault is a patch that the sign-off applies to a copy of the design, and the row named must fail on
-the copy (faults check of the same signoff run).
+Each fault is a patch that the sign-off applies to a copy of the design, and the row or check named must
+fail on the copy (faults checks of the same signoff runs of both configurations).
 
 | Fault | Caught | What the row showed |
 |---|---|---|
 | coarse_word_late | yes | caught by spec:logic_bench: 3 (at most 0) at tt |
-| recharge_finger_short | yes | caught by spec:tdc_step: 31.8103 ps (at least 13, at most 18) at ff; 3 values from 28.584 to 31.81, 3 outside |
-| tail_precharge_left_on | yes | caught by spec:jitter: 2.7426 ps (at most 2.5) at ff; 3 values from 1.2129 to 2.7426, 1 outside |
+| tail_precharge_left_on | no | no item of spec:jitter went from pass to fail (error jitter: 2 of 3 runs gave no value: at tt, the command of bench model exited with 1: model bench failed: the model exited with 1: wicta_model: relock: no lock within 100 us of reset (state FAIL, fail span coverage); see /tmp/ci/wicta/build/signoff/wicta/faults/tail_precharge_left_on/run/spec/model/tt/command.log); see build/signoff/wicta/faults/tail_precharge_left_on |
+| coarse_msb_units | yes | caught by spec:osc_fmin: 1.601794 GHz (at most 1.56) at ff; 3 values from 1.4133 to 1.6018, 1 outside |
+| recharge_finger_short | yes | caught by lvs:tdc_interp: xstretcher/xm14 is nfet_01v8 W=2 L=2 in the schematic and W=2 L=4 in the layout |
+| i2_drain_strip | yes | caught by lvs:tdc_interp: nfet_01v8: 19 in the layout, 20 in the schematic (parallel ones as one); in the layout, port vbn lacks 1 nfet_01v8 gate; in the layout, port vss lacks 1 nfet_01v8 body, 1 nfet_01v8 source/drain; unmatched nets of the layout: net@(14.96,2) (4 nfet_01v8 source/drain), net@(12.75,24.58) (4 pfet_01v8 gate, 1 pfet_01v8 source/drain); unmatched nets of the schematic: xstretcher/p2 (2 nfet_01v8 source/drain, 4 pfet_01v8 gate, 1 pfet_01v8 source/drain), xstretcher/x (3 nfet_01v8 source/drain), xcomparator/tail (3 nfet_01v8 source/drain) |
 
 <!-- Written by tools/datasheet/fill.py from tools/datasheet/datasheet.md.in and the figures of a signoff run. -->
