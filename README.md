@@ -35,7 +35,7 @@ yet. Every row and part that is still open stands in signoff/pending with its re
 
 <!-- Written by tools/datasheet/fill.py from tools/datasheet/results.md.in and the figures of a signoff run. -->
 Figures at the typical corner (tt, 1.8 V, 27 C) from `signoff run signoff/wicta.toml` in `.ci/run` on a
-clean clone of commit a22682e. doc/datasheet.md has every corner. "Extracted tdc_interp" means
+clean clone of commit f851f8d. doc/datasheet.md has every corner. "Extracted tdc_interp" means
 the TDC's drawn stretcher and comparator simulated from their extracted layout (capacitance only) and the
 other blocks from their schematics. "Schematic" means transistor netlists with junction areas and
 estimated wire loads, "behavioural" a block replaced by a model fitted to
@@ -68,9 +68,9 @@ simulated sensitivities and device noise.
 | Step of the drawn tdc_interp, 625 ps over its stretch (ps) | 13 to 18 | 15.73 | interp bench, signoff/tdc_interp.toml | extracted |
 | Area of the drawn tdc_interp (um2) | | 6080 | signoff/tdc_interp.toml | layout |
 | Logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | logic bench | RTL in the model, Icarus |
-| Loop bench CPU time (s) | | 2868 | loop bench | |
+| Loop bench CPU time (s) | | 2491 | loop bench | |
 
-That CI run took 4285 s (71.4 minutes) of wall time and 469 CPU minutes on 8 cores, against the 40 minutes and 25 CPU minutes a
+That CI run took 4013 s (66.9 minutes) of wall time and 419 CPU minutes on 8 cores, against the 40 minutes and 25 CPU minutes a
 corner for the loop bench of the Wicta architecture (section Benches and CPU time); both stand in
 signoff/pending.
 

@@ -2,7 +2,7 @@
 
 Wicta is a 1.6 GHz integer-N all-digital PLL on SKY130 with a 50 MHz reference and a feedback ratio of
 32. It runs from 1.8 V +-5 % at -40 to 125 C. Every figure below comes from `signoff run
-signoff/wicta.toml` in `.ci/run` on a clean clone of commit a22682e,
+signoff/wicta.toml` in `.ci/run` on a clean clone of commit f851f8d,
 unless a line says otherwise. The stretcher and comparator (tdc_interp) are the one drawn block. Every
 bench that holds them simulates their extracted layout (capacitance only), so a figure of the tdc, model or
 loop bench is labelled "extracted tdc_interp": the TDC's stretcher and comparator extracted, every other
@@ -153,7 +153,7 @@ run has every analog block on transistors and counts oscillator edges from the a
 | Largest count error in ten reference cycles | at most 0 | 0 | 0 | 0 | ten cycles on transistors |
 | Sign of the correction against the preset error | 1 | 1 | 1 | 1 | ten cycles on transistors |
 | Frequency change over the ten cycles (MHz) | | 0.24 | 0.31 | 0.22 | ten cycles on transistors |
-| CPU time of the bench (s) | | 2868 | 2795 | 2985 | fits and all three runs |
+| CPU time of the bench (s) | | 2491 | 2379 | 2564 | fits and all three runs |
 
 After the settling run the loop model runs on the same fits from the same phase step. Its TDC comes from
 the loop bench's own transfer run at the corner, which places the target boundary and its two neighbours
@@ -189,7 +189,7 @@ trip, below), so it is an estimate.
 | Oscillator random walk (ps a cycle) | | 0.060 | 0.043 | 0.081 |
 | TDC noise of a conversion at its input: comparator, recharge, discharge, kT/C (ps rms) | | 0.30, 0.54, 0.57, 0.15 | 0.39, 0.53, 0.52, 0.19 | 0.22, 0.52, 0.53, 0.11 |
 | TDC noise of a conversion, root sum square (ps rms) | | 0.85 | 0.86 | 0.78 |
-| CPU time of the bench (s) | | 1139 | 1125 | 1223 |
+| CPU time of the bench (s) | | 989 | 981 | 1084 |
 
 The tracking gear gives a half-code error three linear integral steps and 5/4 of the proportional step,
 so its slew stays above the oscillator's random walk and the drift ramp is followed. In lock, with a
@@ -214,7 +214,7 @@ fail on the copy (faults checks of the same signoff runs of both configurations)
 | Fault | Caught | What the row showed |
 |---|---|---|
 | coarse_word_late | yes | caught by spec:logic_bench: 3 (at most 0) at tt |
-| tail_precharge_left_on | no | no item of spec:jitter went from pass to fail (error jitter: 2 of 3 runs gave no value: at tt, the command of bench model exited with 1: model bench failed: the model exited with 1: wicta_model: relock: no lock within 100 us of reset (state FAIL, fail span coverage); see /tmp/ci/wicta/build/signoff/wicta/faults/tail_precharge_left_on/run/spec/model/tt/command.log); see build/signoff/wicta/faults/tail_precharge_left_on |
+| tail_precharge_left_on | yes | caught by spec:jitter: 3.43419 ps (at most 2.5) at ff; 3 values from 1.23 to 3.4342, 1 outside |
 | coarse_msb_units | yes | caught by spec:osc_fmin: 1.601794 GHz (at most 1.56) at ff; 3 values from 1.4133 to 1.6018, 1 outside |
 | recharge_finger_short | yes | caught by lvs:tdc_interp: xstretcher/xm14 is nfet_01v8 W=2 L=2 in the schematic and W=2 L=4 in the layout |
 | i2_drain_strip | yes | caught by lvs:tdc_interp: nfet_01v8: 19 in the layout, 20 in the schematic (parallel ones as one); in the layout, port vbn lacks 1 nfet_01v8 gate; in the layout, port vss lacks 1 nfet_01v8 body, 1 nfet_01v8 source/drain; unmatched nets of the layout: net@(14.96,2) (4 nfet_01v8 source/drain), net@(12.75,24.58) (4 pfet_01v8 gate, 1 pfet_01v8 source/drain); unmatched nets of the schematic: xstretcher/p2 (2 nfet_01v8 source/drain, 4 pfet_01v8 gate, 1 pfet_01v8 source/drain), xstretcher/x (3 nfet_01v8 source/drain), xcomparator/tail (3 nfet_01v8 source/drain) |
