@@ -53,9 +53,10 @@ def faults(run):
     """The faults of the loop's configuration and of the drawn block's, which runs beside it."""
     items = []
     for folder in (run, run.parent / "tdc_interp"):
-        if (folder / "report.json").is_file():
-            report = json.loads((folder / "report.json").read_text())
-            items += report["checks"].get("faults", {}).get("items", [])
+        if not (folder / "report.json").is_file():
+            raise SystemExit(f"{folder} holds no report.json: the fault table needs both configurations")
+        report = json.loads((folder / "report.json").read_text())
+        items += report["checks"].get("faults", {}).get("items", [])
     return "\n".join(f"| {item['name']} | {'yes' if item['status'] == 'pass' else 'no'} | {item['text']} |"
                      for item in items)
 
