@@ -1,7 +1,6 @@
 Divider ripple at 1.6 and 1.76 GHz, and its highest input frequency
 .include ../analog/divider.sp
 
-.param vdd=1.8
 .param fin=1.6e9
 .option method=trap
 
