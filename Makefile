@@ -6,7 +6,7 @@ CONFIG := signoff/wicta.toml
 RUN_FOLDER ?= build/signoff/wicta
 PLOTS ?= doc/plots
 
-.PHONY: all build gds lock unit signoff interp-schematic test datasheet plots layout-plot clean
+.PHONY: all build gds lock power unit signoff interp-schematic test datasheet plots layout-plot clean
 
 all: build
 
@@ -34,9 +34,14 @@ lock: build
 	$(PYTHON) benches/loop/plot.py build/signoff/wicta.sim.loop/spec/loop/tt/settle/loop_records.txt \
 		--output build/plots/lock_transient.png --run-name "signoff sim of the loop bench at tt in the working copy"
 
+# POWER AT THE TYPICAL CORNER
+# The power bench alone: every analog block on transistors in lock and the synthesised controller.
+power: build
+	$(SIGNOFF) sim $(CONFIG) power --corner tt
+
 # TESTS
 unit: build test-loop-logic test-rtl-units test-rtl-reset test-rtl-control lint-rtl sizing-test model-test
-	$(PYTHON) -m pytest -q tests/loop tests/pn tests/model_bench tests/settle tests/plots tests/interp
+	$(PYTHON) -m pytest -q tests/loop tests/pn tests/model_bench tests/settle tests/plots tests/interp tests/power
 
 # Both configurations run even when the first fails, and either failing fails the target.
 signoff: build

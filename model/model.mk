@@ -15,9 +15,9 @@ MODEL_TEST_SOURCES := $(wildcard model/tests/*.cpp)
 
 model_objects = $(patsubst %.cpp,$(MODEL_BUILD)/obj/%.o,$(1))
 
-.PHONY: model model-test logic-bench
+.PHONY: model model-test logic-bench activity
 
-model: $(MODEL_BUILD)/wicta_model $(MODEL_BUILD)/wicta_logic_bench $(MODEL_BUILD)/wicta_model_tests
+model: $(MODEL_BUILD)/wicta_model $(MODEL_BUILD)/wicta_logic_bench $(MODEL_BUILD)/wicta_model_tests $(MODEL_BUILD)/wicta_activity
 
 # VERILATED CONTROLLER
 # Unset registers start random and reset must clear them, as on silicon.
@@ -55,9 +55,27 @@ $(MODEL_BUILD)/wicta_logic_bench: $(call model_objects,$(PLANT_SOURCES) $(CLOSED
 $(MODEL_BUILD)/wicta_model_tests: $(call model_objects,$(PLANT_SOURCES) $(CLOSED_SOURCES) $(MODEL_TEST_SOURCES)) $(MODEL_VERILATED)/Vwicta_ctrl__ALL.a
 	$(MODEL_CXX) $(MODEL_CXXFLAGS) -o $@ $(filter %.o,$^) $(MODEL_LIBRARIES) -lgtest -lgtest_main
 
+# TRACED CONTROLLER
+# A second Verilated build with VCD tracing, for the power bench's activity run in lock.
+MODEL_TRACED := $(MODEL_BUILD)/traced
+
+$(MODEL_TRACED)/Vwicta_ctrl__ALL.a: $(MODEL_RTL) model/model.mk
+	@test -n "$(MODEL_VERILATOR_ROOT)" || { echo "model.mk: verilator is missing" >&2; exit 1; }
+	rm -rf $(MODEL_TRACED) && mkdir -p $(MODEL_TRACED)
+	$(VERILATOR) --cc --build --build-jobs $(MODEL_JOBS) --trace -Wno-fatal --x-assign unique --x-initial unique \
+		--top-module wicta_ctrl --Mdir $(MODEL_TRACED) -CFLAGS "-O2 -std=c++17" \
+		-MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2" $(MODEL_RTL)
+
+$(MODEL_BUILD)/wicta_activity: benches/power/activity.cpp $(call model_objects,$(PLANT_SOURCES)) $(MODEL_TRACED)/Vwicta_ctrl__ALL.a
+	$(MODEL_CXX) $(MODEL_CXXFLAGS) -Imodel -isystem $(MODEL_TRACED) -isystem $(MODEL_VERILATOR_ROOT)/include \
+		-isystem $(MODEL_VERILATOR_ROOT)/include/vltstd -o $@ $< $(filter %.o,$^) \
+		$(MODEL_TRACED)/Vwicta_ctrl__ALL.a $(MODEL_TRACED)/libverilated.a -pthread
+
 # CHECKS
 model-test: $(MODEL_BUILD)/wicta_model_tests
 	$(MODEL_BUILD)/wicta_model_tests
+
+activity: $(MODEL_BUILD)/wicta_activity
 
 logic-bench: $(MODEL_BUILD)/wicta_logic_bench
 	python3 benches/logic/logic.py --work $(MODEL_BUILD)/logic

@@ -1,0 +1,122 @@
+import pytest
+
+from conftest import ROOT
+import activity
+import logic_power
+
+REPORT = (ROOT / "tests" / "cases" / "power" / "sta_report.txt").read_text()
+
+VCD = """\
+$timescale 1ps $end
+$scope module wicta_ctrl $end
+$var wire 1 ! clk $end
+$scope module wicta_ctrl $end
+$var wire 1 ! clk $end
+$var wire 2 " word [1:0] $end
+$scope module filter $end
+$scope module gears[1] $end
+$var wire 1 # ki $end
+$upscope $end
+$upscope $end
+$upscope $end
+$upscope $end
+$enddefinitions $end
+#0
+$dumpvars
+0!
+b10 "
+x#
+$end
+#10
+1!
+#20
+0!
+b1 "
+0#
+#30
+1!
+#40
+0!
+b11 "
+1#
+"""
+
+
+# TRACE
+
+def test_vcd_densities_and_duties():
+    bits, duration = activity.read_vcd(VCD, "wicta_ctrl/wicta_ctrl")
+    assert duration == pytest.approx(40e-12)
+    assert bits["clk"] == pytest.approx((4 / 40e-12, 0.5))
+    assert bits["word[1]"] == pytest.approx((2 / 40e-12, 0.5))
+    assert bits["word[0]"] == pytest.approx((1 / 40e-12, 0.5))
+    assert bits["filter/gears[1].ki"] == pytest.approx((1 / 40e-12, 0.0))
+    assert set(bits) == {"clk", "word[1]", "word[0]", "filter/gears[1].ki"}
+
+
+def test_vcd_scope_selects_the_design():
+    bits, _ = activity.read_vcd(VCD, "wicta_ctrl/wicta_ctrl/filter")
+    assert set(bits) == {"gears[1].ki"}
+
+
+def test_vcd_timescale_scales_the_density():
+    bits, duration = activity.read_vcd(VCD.replace("1ps", "10ns"), "wicta_ctrl/wicta_ctrl")
+    assert duration == pytest.approx(400e-9)
+    assert bits["clk"][0] == pytest.approx(1e7)
+
+
+@pytest.mark.parametrize("text", [
+    VCD.replace("$timescale 1ps $end\n", ""),
+    VCD.replace("b10 \"", "b12 \""),
+    VCD.replace("#30", "#5"),
+    VCD.replace("$enddefinitions $end", ""),
+    VCD.replace("[1:0]", "[3:0]"),
+    VCD.split("#0")[0],
+    "",
+])
+def test_vcd_garbled_fails(text):
+    with pytest.raises(activity.ActivityError):
+        activity.read_vcd(text, "wicta_ctrl/wicta_ctrl")
+
+
+def test_vcd_unknown_scope_fails():
+    with pytest.raises(activity.ActivityError, match="no signal"):
+        activity.read_vcd(VCD, "wicta_ctrl/other")
+
+
+# REPORT
+
+def test_power_report_groups():
+    groups = logic_power.parse_power_report(REPORT)
+    assert groups["Total"] == pytest.approx(7.011693e-3)
+    assert groups["Sequential"] == pytest.approx(3.187554e-3)
+    assert groups["Combinational"] == pytest.approx(3.824139e-3)
+
+
+def test_power_report_counts():
+    counts = logic_power.parse_counts(REPORT)
+    assert counts == {"registers": 1392, "registers_annotated": 1068, "inputs_annotated": 28}
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "\n".join(line for line in REPORT.splitlines() if not line.startswith("Total")),
+    REPORT.replace("7.011693e-03 100.0%", "1.4023386e-02 100.0%"),
+    REPORT.replace("3.824139e-03", "7.648278e-03"),
+    REPORT.replace("5.604508e-05", "-5.604508e-05"),
+    REPORT.replace("1.757253e-03", "1.7x7253e-03"),
+    REPORT + "Pad 0 0 0 0 0.0%\n",
+])
+def test_power_report_garbled_fails(text):
+    with pytest.raises(logic_power.LogicError):
+        logic_power.parse_power_report(text)
+
+
+@pytest.mark.parametrize("text", [
+    REPORT.replace("registers = 1392\n", ""),
+    REPORT.replace("registers = 1392", "registers = 0"),
+    REPORT + "registers_annotated = 3\n",
+])
+def test_power_report_counts_garbled_fails(text):
+    with pytest.raises(logic_power.LogicError):
+        logic_power.parse_counts(text)
