@@ -10,6 +10,7 @@
 #include "loop.h"
 #include "parameters.h"
 #include "verilated.h"
+#include "verilated_controller.h"
 #include "verilated_vcd_c.h"
 
 namespace {
@@ -54,20 +55,7 @@ class TracedController : public Controller {
   }
 
   void eval() override {
-    top_->ref_clk = ports.ref_clk;
-    top_->rst_n = ports.rst_n;
-    top_->div8_clk = ports.div8_clk;
-    top_->tdc_pol = ports.tdc_pol;
-    top_->tdc_code = ports.tdc_code;
-    top_->reg_addr = ports.reg_addr;
-    top_->reg_wdata = ports.reg_wdata;
-    top_->reg_we = ports.reg_we;
-    top_->eval();
-    ports.reg_rdata = top_->reg_rdata;
-    ports.coarse = top_->coarse;
-    ports.fine = top_->fine;
-    ports.lock = top_->lock;
-    ports.ref_lost = top_->ref_lost;
+    evaluate(*top_, ports);
     if (trace_) {
       const auto now = static_cast<std::uint64_t>(loop_->time() * 1e12);
       last_ps_ = now > last_ps_ ? now : last_ps_ + 1;

@@ -93,7 +93,36 @@ def read_vcd(text, scope):
         count(level, level, now - changed[code], toggles[code], high[code])
         for name, bit in codes[code]:
             result[name] = (toggles[code][bit] / ((now - start) * unit), high[code][bit] / (now - start))
+    for alias, name in packed_aliases(result).items():
+        result.setdefault(alias, result[name])
     return result, (now - start) * unit
+
+
+ELEMENT = re.compile(r"^(.*?)((?:\[\d+\])+)\[(\d+)\]$")
+
+
+def packed_aliases(names):
+    """Names of unpacked array bits as synthesis packs the array into one vector: row-major, the first
+    element in the top bits. The trace names a bit name[i][j][k] (element i, j and bit k)."""
+    arrays = {}
+    for name in names:
+        found = ELEMENT.match(name)
+        if found:
+            index = tuple(int(value) for value in re.findall(r"\d+", found.group(2)))
+            arrays.setdefault((found.group(1), len(index)), []).append((index, int(found.group(3)), name))
+    aliases = {}
+    for (base, _), bits in arrays.items():
+        sizes = [max(index[axis] for index, _, _ in bits) + 1 for axis in range(len(bits[0][0]))]
+        width = max(bit for _, bit, _ in bits) + 1
+        elements = 1
+        for size in sizes:
+            elements *= size
+        for index, bit, name in bits:
+            element = 0
+            for axis, value in enumerate(index):
+                element = element * sizes[axis] + value
+            aliases[f"{base}[{(elements - 1 - element) * width + bit}]"] = name
+    return aliases
 
 
 def words_to_end(tokens):

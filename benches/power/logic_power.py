@@ -21,11 +21,11 @@ class LogicError(RuntimeError):
     pass
 
 
-def run(command, folder, log_name, environment=None):
-    with open(folder / log_name, "w") as log:
+def run(command, folder, log_path, environment=None):
+    with open(log_path, "w") as log:
         done = subprocess.run([str(part) for part in command], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                               env=environment)
-    text = (folder / log_name).read_text(errors="replace")
+    text = log_path.read_text(errors="replace")
     if done.returncode != 0:
         tail = " | ".join(text.strip().splitlines()[-3:])
         raise LogicError(f"{Path(str(command[0])).name} exited with {done.returncode}: {tail}")
@@ -45,7 +45,7 @@ def synthesise(folder):
     (folder / "synth.ys").write_text(script)
     # abc can hang with a long TMPDIR or no TERM.
     environment = {**os.environ, "TMPDIR": "/tmp", "TERM": os.environ.get("TERM", "dumb")}
-    run(["yosys", "-q", "-l", "synth.log", "synth.ys"], folder, "yosys.out", environment)
+    run(["yosys", "-q", "-l", "synth.log", "synth.ys"], folder, folder / "yosys.out", environment)
     netlist = folder / "wicta_ctrl.v"
     if not netlist.is_file() or "module wicta_ctrl" not in netlist.read_text():
         raise LogicError("yosys wrote no netlist of wicta_ctrl")
@@ -60,9 +60,10 @@ def trace(folder):
     BUILD_LOCK.parent.mkdir(parents=True, exist_ok=True)
     with open(BUILD_LOCK, "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
-        run(["make", "--no-print-directory", "-f", "model/model.mk", TRACER.relative_to(ROOT)], ROOT, "build.log")
+        run(["make", "--no-print-directory", "-f", "model/model.mk", TRACER.relative_to(ROOT)], ROOT,
+            folder / "build.log")
     vcd = folder / "wicta_ctrl.vcd"
-    report = run([TRACER, PARAMETERS, vcd, TRACE_CYCLES], folder, "trace.log")
+    report = run([TRACER, PARAMETERS, vcd, TRACE_CYCLES], folder, folder / "trace.log")
     lock_low = re.findall(r"(?m)^lock_low_cycles = (\d+)$", report)
     if lock_low != ["0"]:
         raise LogicError(f"the traced run left lock or did not say: {report.strip()}")
@@ -125,7 +126,7 @@ def measure_logic(folder):
     script = script.replace("@LIBERTY@", str(LIBERTY)).replace("@NETLIST@", str(netlist))
     script = script.replace("@ACTIVITY@", str(table))
     (folder / "power.tcl").write_text(script)
-    report = run(["sta", "-no_splash", "-exit", "power.tcl"], folder, "sta.log")
+    report = run(["sta", "-no_splash", "-exit", "power.tcl"], folder, folder / "sta.log")
     groups = parse_power_report(report)
     counts = parse_counts(report)
     return {

@@ -120,3 +120,34 @@ def test_power_report_garbled_fails(text):
 def test_power_report_counts_garbled_fails(text):
     with pytest.raises(logic_power.LogicError):
         logic_power.parse_counts(text)
+
+
+# UNPACKED ARRAYS
+
+def test_array_bits_take_their_packed_names():
+    names = {f"f/a[{i}][{k}]": (float(10 * i + k), 0.5) for i in range(3) for k in range(2)}
+    aliases = activity.packed_aliases(names)
+    assert aliases["f/a[5]"] == "f/a[0][1]"
+    assert aliases["f/a[4]"] == "f/a[0][0]"
+    assert aliases["f/a[0]"] == "f/a[2][0]"
+    assert len(aliases) == 6
+
+
+def test_two_dimensional_array_is_row_major():
+    names = {f"f/b[{i}][{j}][{k}]": (1.0, 0.0) for i in range(2) for j in range(3) for k in range(4)}
+    aliases = activity.packed_aliases(names)
+    assert aliases["f/b[23]"] == "f/b[0][0][3]"
+    assert aliases["f/b[4]"] == "f/b[1][1][0]"
+    assert aliases["f/b[0]"] == "f/b[1][2][0]"
+
+
+def test_vectors_and_generate_scopes_get_no_alias():
+    assert activity.packed_aliases({"f/w[3]": 0, "f/gears[1].ki[0]": 0, "lock": 0}) == {}
+
+
+def test_vcd_array_reaches_its_packed_name():
+    text = VCD.replace('$var wire 2 " word [1:0] $end', '$var wire 2 " word[0] [1:0] $end\n$var wire 2 $ word[1] [1:0] $end')
+    text = text.replace('b10 "', 'b10 "\nb00 $')
+    bits, _ = activity.read_vcd(text, "wicta_ctrl/wicta_ctrl")
+    assert bits["word[3]"] == bits["word[0][1]"] == pytest.approx((2 / 40e-12, 0.5))
+    assert bits["word[1]"] == bits["word[1][1]"] == (0.0, 0.0)
