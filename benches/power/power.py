@@ -31,9 +31,10 @@ PLL_SUPPLIES = {
 BLOCKS = ["bias", "dco_core", "dco_banks", "cml2cmos_clock", "cml2cmos_out", "divider", "tdc"]
 
 # RUN
-# The lock codes come from short oscillator runs, the loop bench's band search and fine fit, and the
+# The lock codes come from short oscillator runs (the loop bench's band search and fine fit), and the
 # reference is aligned so that the first word the logic takes lies on the target boundary. The average
-# starts at the edge where the logic starts, 60 ns after the tank's start, and runs over whole cycles.
+# starts at the reference edge where the logic starts, 78 ns after the kick that starts the tank, and
+# runs over whole reference cycles.
 CYCLES = 6
 LOGIC_START_CODES = 0.0
 STOP = loop.REFERENCE_START + (loop.ENABLE_CYCLE + CYCLES) * loop.REFERENCE_PERIOD + 1e-9
@@ -132,6 +133,7 @@ def main():
     figure("analog_second_half_mw", second * 1e3)
     figure("steady_pct", steady)
     figure("reference_cycles", CYCLES)
+    figure("run_ns", STOP * 1e9)
     figure("count_error", analog["count_error"])
     figure("frequency_ghz", analog["frequency"] * 1e-9)
     figure("tdc_codes_seen", len(analog["codes"]))

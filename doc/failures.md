@@ -341,3 +341,14 @@ cores. CPU times measured here run higher on a loaded machine (the tdc bench at 
   caught although ff's jitter (3.43 ps) failed. A start that never locks now counts as an unlocked relock
   run, as it already did in the cold lock, so relock_us reads the 100 us time-out and those corners print
   their jitter.
+
+## Power
+
+- **Controller over its power budget.** The power bench puts the synthesised controller at 7.0 mW at tt
+  against the 1.5 mW planned for it, with the analog blocks at 10.9 mW against 13.3 mW, so the total of
+  17.9 mW stays under the 24 mW limit. The 1392 flip-flops take 3.2 mW in clock pin energy alone (about
+  45 fJ a flop a reference cycle in the kit's Liberty), whatever the data does, and the loop filter's
+  gain tables and sums take most of the 3.8 mW of combinational power, which OpenSTA propagates from the
+  traced register activity. Nothing was changed, because the limit holds. Clock gating of the registers
+  that hold still in lock (calibration results, band steps, gain tables) is the step that would bring
+  the controller towards its budget.
