@@ -151,4 +151,5 @@ def main():
 
 
 if __name__ == "__main__":
-    run_bench(main, "power bench", (SimulationError, ValueError, OSError, subprocess.SubprocessError))
+    run_bench(main, "power bench", (SimulationError, logic_power.LogicError, ValueError, OSError,
+                                    subprocess.SubprocessError))

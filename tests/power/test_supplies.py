@@ -153,3 +153,19 @@ def test_evaluate_of_a_missing_run(tmp_path):
 
 def test_root_is_the_project():
     assert (ROOT / "analog" / "wicta_pll.sp").is_file()
+
+
+# BENCH
+
+def test_bench_fails_without_its_environment(tmp_path):
+    import os
+    import subprocess
+    import sys
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment.update(SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(tmp_path / "none.spice"),
+                       SIGNOFF_NETLIST=str(tmp_path / "none.spice"), SIGNOFF_VDD="1.8", SIGNOFF_TEMP="27")
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "power" / "power.py")], env=environment,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 1
+    assert "does not exist" in done.stderr
+    assert "total_mw" not in done.stdout
