@@ -6,7 +6,7 @@ CONFIG := signoff/wicta.toml
 RUN_FOLDER ?= build/signoff/wicta
 PLOTS ?= doc/plots
 
-.PHONY: all build gds lock unit signoff interp-schematic test datasheet plots layout-plot clean
+.PHONY: all build gds lock unit signoff interp-schematic test datasheet plots layout-plot clean crossings crossing-runs
 
 all: build
 
@@ -50,6 +50,36 @@ interp-schematic: build
 	$(SIGNOFF) sim signoff/tdc_interp.toml interp --schematic --out build/signoff/tdc_interp.schematic
 
 test: unit signoff interp-schematic
+
+# CROSSINGS
+# Each block's shortest bench once at the crossings of process, supply, temperature and passives that the
+# signed-off corners leave out, outside make test: make -j 2 crossings. Every bench and corner is a run
+# of its own, and doc/crossings.md is written from their folders. A bench joins by its name here and its
+# [[bench]] entry in benches/crossings/crossings.toml, or in a configuration named as for interp.
+CROSSING_BENCHES := osc tdc interp divider
+CROSSING_CORNERS := ss_cold ff_hot ff_passives_high ss_passives_low ff_passives_high_hot
+CROSSING_CONFIG := benches/crossings/crossings.toml
+CROSSING_CONFIG_interp := benches/crossings/tdc_interp.toml
+CROSSING_FOLDER := build/crossings
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),$(CROSSING_FOLDER)/$(bench)/$(corner).status))
+
+crossings: build/.setup gds
+	rm -rf $(CROSSING_FOLDER)
+	mkdir -p $(CROSSING_FOLDER)
+	git describe --always --dirty > $(CROSSING_FOLDER)/commit
+	TIMEFORMAT='crossings: %R s wall, %U s user and %S s system CPU'; time $(MAKE) --no-print-directory crossing-runs
+	$(PYTHON) tools/crossings/table.py $(CROSSING_FOLDER) --benches "$(CROSSING_BENCHES)" --corners "$(CROSSING_CORNERS)" \
+		--config $(CROSSING_CONFIG) $(foreach bench,$(CROSSING_BENCHES),$(if $(CROSSING_CONFIG_$(bench)),--config $(CROSSING_CONFIG_$(bench)))) \
+		--output doc/crossings.md
+
+crossing-runs: $(CROSSING_RUNS)
+
+# A run that fails leaves its status and log, and the table reports it; the other runs go on.
+$(CROSSING_FOLDER)/%.status:
+	mkdir -p $(@D)
+	$(SIGNOFF) sim $(or $(CROSSING_CONFIG_$(firstword $(subst /, ,$*))),$(CROSSING_CONFIG)) $(firstword $(subst /, ,$*)) \
+		--corner $(lastword $(subst /, ,$*)) --samples 0 -j 1 --out $(CROSSING_FOLDER)/$* > $(CROSSING_FOLDER)/$*.log 2>&1; \
+		echo $$? > $@
 
 # The datasheet and the README's results from the figures of a signoff run, with the CI time from the
 # output of the .ci/run that made it: make datasheet CI_LOG=ci.log. RUN_FOLDER names a run made in
