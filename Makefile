@@ -6,7 +6,7 @@ CONFIG := signoff/wicta.toml
 RUN_FOLDER ?= build/signoff/wicta
 PLOTS ?= doc/plots
 
-.PHONY: all build gds lock unit signoff interp-schematic test datasheet plots layout-plot clean crossings crossing-runs
+.PHONY: all build gds lock unit signoff interp-schematic test datasheet plots layout-plot clean crossings crossing-runs crossing-table
 
 all: build
 
@@ -65,18 +65,20 @@ CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING
 
 crossings: build/.setup gds
 	rm -rf $(CROSSING_FOLDER)
-	mkdir -p $(CROSSING_FOLDER)
-	git describe --always --dirty > $(CROSSING_FOLDER)/commit
 	TIMEFORMAT='crossings: %R s wall, %U s user and %S s system CPU'; time $(MAKE) --no-print-directory crossing-runs
+	$(MAKE) --no-print-directory crossing-table
+
+crossing-runs: $(CROSSING_RUNS)
+
+crossing-table:
 	$(PYTHON) tools/crossings/table.py $(CROSSING_FOLDER) --benches "$(CROSSING_BENCHES)" --corners "$(CROSSING_CORNERS)" \
 		--config $(CROSSING_CONFIG) $(foreach bench,$(CROSSING_BENCHES),$(if $(CROSSING_CONFIG_$(bench)),--config $(CROSSING_CONFIG_$(bench)))) \
 		--output doc/crossings.md
 
-crossing-runs: $(CROSSING_RUNS)
-
 # A run that fails leaves its status and log, and the table reports it; the other runs go on.
 $(CROSSING_FOLDER)/%.status:
 	mkdir -p $(@D)
+	git describe --always --dirty > $(CROSSING_FOLDER)/$*.commit
 	$(SIGNOFF) sim $(or $(CROSSING_CONFIG_$(firstword $(subst /, ,$*))),$(CROSSING_CONFIG)) $(firstword $(subst /, ,$*)) \
 		--corner $(lastword $(subst /, ,$*)) --samples 0 -j 1 --out $(CROSSING_FOLDER)/$* > $(CROSSING_FOLDER)/$*.log 2>&1; \
 		echo $$? > $@

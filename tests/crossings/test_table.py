@@ -11,7 +11,7 @@ CONFIG = "tests/cases/crossings/crossings.toml"
 ROWS = ["fmin", "fmax", "amplitude", "running"]
 
 
-def write_run(folder, bench, corner, values, netlists=("bias.schematic.spice",), log=""):
+def write_run(folder, bench, corner, values, netlists=("bias.schematic.spice",), log="", commit="0123abc"):
     """A run folder as signoff sim leaves it, with values by row name (a string goes in as written)."""
     run = folder / bench / corner
     (run / "spec" / bench / corner).mkdir(parents=True)
@@ -22,12 +22,12 @@ def write_run(folder, bench, corner, values, netlists=("bias.schematic.spice",),
     lines += [f"{row},{corner},{value},GHz,schematic" for row, value in values.items()]
     (run / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
     (run / "spec" / bench / corner / "run.log").write_text(log)
+    (folder / bench / f"{corner}.commit").write_text(f"{commit}\n")
 
 
 def runs(tmp_path, cold=None, hot=None):
     folder = tmp_path / "crossings"
     folder.mkdir()
-    (folder / "commit").write_text("0123abc\n")
     write_run(folder, "osc", "cold", cold if cold is not None else {"fmin": 1.50, "fmax": 1.60, "amplitude": 0.7, "running": 1})
     write_run(folder, "osc", "hot", hot if hot is not None else {"fmin": 1.58, "fmax": 1.70, "amplitude": 0.9, "running": 1})
     return folder
@@ -50,7 +50,7 @@ def test_known_table(tmp_path):
     assert status == 0
     text = output.read_text()
     assert text.splitlines()[0].startswith("<!-- Written by tools/crossings/table.py")
-    assert "commit 0123abc" in text
+    assert "Commit: 0123abc." in text
     assert cells(text, "Lowest frequency") == ["Lowest frequency (GHz)", "at most 1.56 GHz (specification)",
                                                "1.5 met", "1.58 missed"]
     assert cells(text, "Highest frequency (GHz)") == ["Highest frequency (GHz)", "at least 1.64 GHz (specification)",
@@ -62,7 +62,7 @@ def test_known_table(tmp_path):
     assert "- osc at cold: fmax, 1.6 missed" in text
     assert "- osc at hot: fmin, 1.58 missed" in text
     assert "| cold | ss | 1.71 | -40 | res high, cap high |" in text
-    assert "Netlists: schematic." in text
+    assert "Netlists: schematic. Commit" in text
 
 
 def test_limits_are_met_at_the_bound(tmp_path):
@@ -94,7 +94,6 @@ def test_run_without_figures_is_a_miss_with_its_message(tmp_path):
 def test_extracted_block_is_named(tmp_path):
     folder = tmp_path / "crossings"
     folder.mkdir()
-    (folder / "commit").write_text("0123abc\n")
     values = {"fmin": 1.5, "fmax": 1.7, "amplitude": 0.7, "running": 1}
     write_run(folder, "osc", "cold", values, netlists=("bias.schematic.spice", "tdc_interp.spice",
                                                        "sky130_fd_sc_hd__inv_1.spice"))
@@ -112,7 +111,7 @@ def test_missing_folder_fails(tmp_path):
 
 def test_missing_commit_fails(tmp_path):
     folder = runs(tmp_path)
-    (folder / "commit").unlink()
+    (folder / "osc" / "hot.commit").unlink()
     status, output = make_table(folder, tmp_path)
     assert status == 1
     assert not output.exists()

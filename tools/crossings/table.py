@@ -84,6 +84,16 @@ def failure_message(folder, bench, corner):
     return lines[-1] if lines else "the run printed nothing"
 
 
+def run_commit(folder, bench, corner):
+    path = folder / bench / f"{corner}.commit"
+    if not path.is_file():
+        raise TableError(f"{path} is missing, so the {bench} run at {corner} names no commit")
+    commit = path.read_text().strip()
+    if not commit:
+        raise TableError(f"{path} is empty")
+    return commit
+
+
 def netlist_label(folder, bench, corner):
     """Schematic, or which project blocks were extracted, from the netlists that the run simulated."""
     netlists = folder / bench / corner / "netlists"
@@ -152,10 +162,6 @@ def corner_table(corners, names):
 
 def write_table(folder, benches, corner_names, configurations, root):
     folder = Path(folder)
-    commit_file = folder / "commit"
-    if not commit_file.is_file():
-        raise TableError(f"{commit_file} is missing, so the runs name no commit")
-    commit = commit_file.read_text().strip()
     rows, corners = [], {}
     for configuration in configurations:
         more_rows, more_corners = load_configuration(configuration, root)
@@ -163,7 +169,7 @@ def write_table(folder, benches, corner_names, configurations, root):
         corners.update(more_corners)
 
     lines = [HEADER, "", "# Crossings", "",
-             f"Each block's shortest bench ran once at every crossing below, on commit {commit}. The signed-off "
+             "Each block's shortest bench ran once at every crossing below, on the commit named in its section. The signed-off "
              "corners are tt, ss (1.71 V, 125 C, passives high) and ff (1.89 V, -40 C, passives low). "
              "Every figure comes from a transistor simulation, and each bench names its netlists. A limit is "
              "the specification's where a row of the locked limits names the figure, and the project's where a "
@@ -175,7 +181,8 @@ def write_table(folder, benches, corner_names, configurations, root):
         chosen = bench_rows(rows, bench)
         results = {corner: read_values(folder, bench, corner) for corner in corner_names}
         labels = {netlist_label(folder, bench, corner) for corner in corner_names}
-        lines += ["", f"## {bench}", "", f"Netlists: {'; '.join(sorted(labels))}.", "",
+        commits = {run_commit(folder, bench, corner) for corner in corner_names}
+        lines += ["", f"## {bench}", "", f"Netlists: {'; '.join(sorted(labels))}. Commit: {', '.join(sorted(commits))}.", "",
                   "| Figure | Limit | " + " | ".join(corner_names) + " |",
                   "|---|---|" + "---|" * len(corner_names)]
         for row in chosen:
