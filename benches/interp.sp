@@ -5,9 +5,10 @@
 * Two conversions in one run, as the splitter makes them: s rises on the reference edge, the stop x
 * falls a fraction later, and s falls 2 to 5 ns after below at every corner. frac lasts about 165 and
 * 370 ps, as for fractions of 100 and 300 ps. C_s returns to its reset level with a time constant of
-* about 5 ns, so the second conversion waits 20 ns for it.
+* about 5 ns at tt and about 7 ns with fast devices, high resistors and capacitors at 125 C, so the second
+* conversion waits 30 ns for it.
 .param tstart1=1n tstop1={tstart1+180p} tend1={tstart1+7n}
-.param tstart2={tend1+20n} tstop2={tstart2+380p} tend2={tstart2+15n}
+.param tstart2={tend1+30n} tstop2={tstart2+380p} tend2={tstart2+15n}
 .param tedge=40p
 
 * SUPPLY AND BIAS
@@ -63,7 +64,7 @@ xm66 d dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 as=0.1827 ad=0.1827 ps=1
 xload_below_a below vdd 0 retime_below_input
 xload_below_b below vdd 0 retime_below_input
 
-.tran 5p 44n 0 5p
+.tran 5p 54n 0 5p
 .option method=trap
 
 .control
@@ -72,7 +73,7 @@ xload_below_b below vdd 0 retime_below_input
 * comparator and of the drivers drop out.
 set noaskquit
 * A 12.5 ps step read the stretch 0.9 % low at tt, while 5, 2.5 and 1 ps agreed within 0.02 %.
-tran 5p 44n 0 5p
+tran 5p 54n 0 5p
 
 * EDGES
 let vmid = 0.5*v(vdd)[0]
