@@ -169,11 +169,13 @@ def write_table(folder, benches, corner_names, configurations, root):
         corners.update(more_corners)
 
     lines = [HEADER, "", "# Crossings", "",
-             "Each block's shortest bench ran once at every crossing below, on the commit named in its section. The signed-off "
-             "corners are tt, ss (1.71 V, 125 C, passives high) and ff (1.89 V, -40 C, passives low). "
-             "Every figure comes from a transistor simulation, and each bench names its netlists. A limit is "
-             "the specification's where a row of the locked limits names the figure, and the project's where a "
-             "row of the crossings configuration does. A figure without a limit is printed only.", ""]
+             "Each block's shortest bench ran once at every crossing below (`make -j 2 crossings`), on the commit "
+             "named in its section. The signed-off corners are tt, ss (1.71 V, 125 C, passives high) and "
+             "ff (1.89 V, -40 C, passives low), and the crossings configuration gives the reason for each "
+             "crossing's supply and temperature. Every figure comes from a transistor simulation, and each bench "
+             "names its netlists. A limit is the specification's where a row of the locked limits names the "
+             "figure, and the project's where a row of the crossings configuration does. A figure without a "
+             "limit is printed only.", ""]
     lines += corner_table(corners, corner_names)
     misses = []
     cpu_total = 0.0
