@@ -172,16 +172,19 @@ Each entry is a first-cut attempt that missed, with its cause and the fix now in
   took C_s only 7 mV under the threshold there, for less than a nanosecond, and the comparator did not
   trip. On that 150 ps frac pulse gon rises about 100 ps after frac and goff falls only to 0.66 V, so
   little of the pulse steers I1, and the 60 mV reset offset and the slower comparator take the rest.
-  The span ramp would then see code 0 and codes 10 to 22 only, about 60 % of the span against the 80 %
-  that calibration needs (read from the bench, not run in the loop). This is not mended yet. It needs a faster switch drive or a smaller dead zone at cold in the drawn block, and it
-  stands in the open items.
+  A frac of the same width with 20 ps edges through 200 Ohm does trip it (step 15.33 ps), but a
+  splitter with twice the NAND4 and output inverter still gave 7.51 LSB at the carry points and took
+  the conversion to 18.25 ns, so the fix belongs in the block's switch drive or its reset offset. The
+  span ramp would then see code 0 and codes 10 to 22 only, about 60 % of the span against the 80 % that
+  calibration needs (read from the bench, not run in the loop). This is not mended yet and stands in
+  the open items.
 - **C_s reset switch nearly off when slow and cold.** At ss, 1.71 V and -40 C with low passives, the
   interp bench's first conversion left C_s about 30 mV above its reset level (I2 keeps charging it from
   the trip until s falls), and the reset switch brought it down by only about 11 mV in the 30 ns before
-  the second conversion, which started 20.3 mV from the first (against 1 mV). The switch is a PMOS with its gate at ground and its
-  source near 0.96 V, which is barely above its threshold on slow devices at -40 C. The tdc bench
-  starts every conversion from idle and does not see it, but back-to-back conversions will start from a
-  level that the previous one set. This is not mended yet and stands in the open items.
+  the second conversion, which started 20.3 mV from the first (against 1 mV). The switch is a PMOS with
+  its gate at ground and its source near 0.96 V, which is barely above its threshold on slow devices at
+  -40 C. The tdc bench starts every conversion from idle and does not see it, but back-to-back conversions
+  will start from a level that the previous one set. This is not mended yet and stands in the open items.
 - **Interp bench, idle still too short at the crossings.** With fast devices and high passives at 1.71 V
   and 125 C, C_s began the second conversion 1.6 mV from the first after 20 ns of idle, because the
   reset resistor and C_s settle with a time constant of about 7 ns there. The second conversion now
