@@ -41,7 +41,7 @@ power: build
 
 # TESTS
 unit: build test-loop-logic test-rtl-units test-rtl-reset test-rtl-control lint-rtl sizing-test model-test
-	$(PYTHON) -m pytest -q tests/loop tests/pn tests/model_bench tests/settle tests/plots tests/interp tests/power \
+	$(PYTHON) -m pytest -q tests/loop tests/pn tests/model_bench tests/settle tests/plots tests/interp tests/power tests/datasheet \
 		tests/crossings
 
 # Both configurations run even when the first fails, and either failing fails the target.

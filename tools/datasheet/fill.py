@@ -77,6 +77,17 @@ def drawn_block(run):
     return values
 
 
+def crossings_table(path):
+    """The body of the crossings table that tools/crossings/table.py wrote, one heading level down."""
+    if not path.is_file():
+        raise SystemExit(f"{path} is missing: run make crossings")
+    lines = path.read_text().splitlines()
+    if "# Crossings" not in lines:
+        raise SystemExit(f"{path} has no '# Crossings' heading")
+    body = lines[lines.index("# Crossings") + 1:]
+    return "\n".join("#" + line if line.startswith("## ") else line for line in body).strip()
+
+
 def fill(template, run, ci_log=None):
     values = figures(run)
     if "{interp." in template or "{layout." in template:
@@ -88,6 +99,8 @@ def fill(template, run, ci_log=None):
     for corner in ("tt", "ss", "ff"):
         text = text.replace(f"{{osc_steps_{corner}}}", band_steps(values["osc", corner]))
     text = text.replace("{faults}", faults(run))
+    if "{crossings}" in text:
+        text = text.replace("{crossings}", crossings_table(ROOT / "doc" / "crossings.md"))
     missing = []
 
     def value(match):
