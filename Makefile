@@ -6,7 +6,7 @@ CONFIG := signoff/wicta.toml
 RUN_FOLDER ?= build/signoff/wicta
 PLOTS ?= doc/plots
 
-.PHONY: all build gds lock unit signoff interp-schematic test datasheet plots layout-plot clean
+.PHONY: all build gds lock pd unit signoff interp-schematic test datasheet plots layout-plot clean
 
 all: build
 
@@ -34,9 +34,15 @@ lock: build
 	$(PYTHON) benches/loop/plot.py build/signoff/wicta.sim.loop/spec/loop/tt/settle/loop_records.txt \
 		--output build/plots/lock_transient.png --run-name "signoff sim of the loop bench at tt in the working copy"
 
+# DETECTOR BENCH
+# Static phase error and reference spur at one corner while designing: make pd CORNER=ss
+CORNER ?= tt
+pd: build/.setup gds
+	$(SIGNOFF) sim $(CONFIG) pd --corner $(CORNER) --out build/sim-pd-$(CORNER) -j 1
+
 # TESTS
 unit: build test-loop-logic test-rtl-units test-rtl-reset test-rtl-control lint-rtl sizing-test model-test
-	$(PYTHON) -m pytest -q tests/loop tests/pn tests/model_bench tests/settle tests/plots tests/interp
+	$(PYTHON) -m pytest -q tests/loop tests/pn tests/model_bench tests/settle tests/plots tests/interp tests/pd
 
 # Both configurations run even when the first fails, and either failing fails the target.
 signoff: build
