@@ -134,22 +134,18 @@ def static_errors(t, reference, ck, ckb, frac, vcap, vt, pol, level, references,
     return results
 
 
-def error_at(rows, interval, reach=20e-12):
-    """Static error at the given true interval: a straight line through the conversions' errors against
-    their true intervals, or their mean where the intervals span under 3 ps. The line may reach at most
-    reach beyond the nearest conversion."""
+def error_at(rows, interval, reach=10e-12):
+    """Static error at the target interval: the mean error of the conversions, whose mean true interval
+    must lie within reach of the target. Returns (error, mean true interval)."""
     if len(rows) < 2:
         raise ValueError("two or more conversions are needed")
     true = np.array([row["true"] for row in rows])
     error = np.array([row["error"] for row in rows])
     if not (np.all(np.isfinite(true)) and np.all(np.isfinite(error))):
         raise ValueError("not a number in the conversions")
-    if np.ptp(true) < 3e-12:
-        return float(error.mean()), 0.0
-    if np.min(np.abs(true - interval)) > reach:
-        raise ValueError(f"no conversion within {reach * 1e12:.0f} ps of the target interval")
-    slope, offset = np.polyfit(true, error, 1)
-    return float(slope * interval + offset), float(slope)
+    if abs(true.mean() - interval) > reach:
+        raise ValueError(f"the conversions sit {1e12 * (true.mean() - interval):.1f} ps from the target interval")
+    return float(error.mean()), float(true.mean())
 
 
 # REFERENCE SPUR

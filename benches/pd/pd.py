@@ -26,12 +26,12 @@ FIT_FROM = 8e-9
 FINE_WORD = 128
 
 # START RUN
-# The full deck with the reference held low. The tank settles within 9 ns, and its clock edges from then
-# on give the period and the phase at which the reference edges are placed in the spur run, which repeats
-# it exactly up to the first edge.
-START_STOP = 13e-9
-START_FROM = 9e-9
-EARLIEST_EDGE = 13.5e-9
+# The full deck with the reference held low. The tank's frequency overshoots by up to 1.6 MHz (ss) as its
+# amplitude settles and is steady from 13 ns on. The clock edges from then give the period and the phase at
+# which the reference edges are placed in the spur run, which repeats the start run up to the first edge.
+START_STOP = 18e-9
+START_FROM = 13e-9
+EARLIEST_EDGE = 18.5e-9
 
 # SPUR RUN
 # The reference period is 32 clock periods of the start run, so every edge meets the clock near the lock
@@ -192,16 +192,20 @@ def analyse(data, vdd, edge, period):
     references = [edge + k * reference_period for k in range(CYCLES)]
 
     # STATIC PHASE ERROR
-    # The start run reads the clock while the tank still settles, so the edges drift a few ps later each
-    # cycle. The error is taken at the target interval from a line through the conversions after the first.
+    # The true interval runs from the reference crossing vdd/2 at the IP's ref_clk pin to the crossing of
+    # ck and ckb at the TDC's clock pins that ends frac. The stretcher counts the part of its discharge that
+    # takes vcap below vt, which is vcap's lowest depth below vt over the full discharge slope. The static
+    # error is the counted interval less the true one, as the mean of the conversions after the first, whose
+    # mean true interval lies within 10 ps of the target interval of a quarter period. The edges drift by
+    # a few ps a cycle with the oscillator, and the error moves by about 1.5 ps from one cycle to the next.
     conversions = detector.static_errors(
         t, data["ref"][1] - ground, data["xpll.ck"][1], data["xpll.ckb"][1], data["xpll.xtdc.frac"][1] - ground,
         data["xpll.xtdc.vcap"][1] - ground, data["xpll.xtdc.vt"][1] - ground, data["pol"][1] - ground, level,
         references, reference_period)
     locked = conversions[WARM_UP:]
-    error, slope = detector.error_at(locked, interval)
+    error, mean_interval = detector.error_at(locked, interval)
     figure("static_error_ps", 1e12 * error)
-    figure("static_error_slope", slope)
+    figure("interval_ps", 1e12 * mean_interval)
     figure("target_interval_ps", 1e12 * interval)
     for number, row in enumerate(conversions):
         figure(f"conversion{number}_true_ps", 1e12 * row["true"])
@@ -209,6 +213,10 @@ def analyse(data, vdd, edge, period):
         figure(f"conversion{number}_counted_ps", 1e12 * row["counted"])
 
     # REFERENCE SPUR
+    # The tank's rising zero crossings give its phase against an ideal clock at their mean rate. Its
+    # component phi_1 at the reference rate, fitted beside every harmonic of the dither pattern and a
+    # quadratic trend, sets each sideband at 20 log10(phi_1 / 2) dBc. Only the trend is taken out, which
+    # the loop removes too; the loop, 0.5 to 2 MHz wide, does not correct anything at 50 MHz.
     start = edge - WINDOW_LEAD
     tank = detector.crossings(t, data["coil_p"][1] - data["coil_n"][1], 0.0)
     spur, phi, _ = detector.spur_dbc(tank, reference_period, len(PATTERN), start, CYCLES)

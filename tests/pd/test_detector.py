@@ -196,16 +196,14 @@ def test_static_error_refuses_bad_conversions():
 
 
 def test_error_at_the_target_interval():
-    rows = [{"true": true, "error": 30e-12 - 0.25 * (true - 150e-12)} for true in (160e-12, 165e-12, 171e-12)]
-    error, slope = detector.error_at(rows, 156e-12)
-    assert error == pytest.approx(28.5e-12, abs=1e-15)
-    assert slope == pytest.approx(-0.25)
-    error, _ = detector.error_at(list(reversed(rows)), 156e-12)
-    assert error == pytest.approx(28.5e-12, abs=1e-15)
-    flat = [{"true": 156e-12 + k * 1e-12, "error": (20 + k) * 1e-12} for k in range(3)]
-    assert detector.error_at(flat, 156e-12) == (pytest.approx(21e-12), 0.0)
+    rows = [{"true": true, "error": error} for true, error in ((152e-12, 31e-12), (157e-12, 29e-12),
+                                                                (161e-12, 27.5e-12))]
+    error, interval = detector.error_at(rows, 156e-12)
+    assert error == pytest.approx(29.1667e-12, abs=1e-15)
+    assert interval == pytest.approx(156.6667e-12, abs=1e-15)
+    assert detector.error_at(list(reversed(rows)), 156e-12)[0] == pytest.approx(error, abs=1e-18)
     with pytest.raises(ValueError):
-        detector.error_at(rows, 100e-12)
+        detector.error_at(rows, 140e-12)
     with pytest.raises(ValueError):
         detector.error_at(rows[:1], 156e-12)
     with pytest.raises(ValueError):

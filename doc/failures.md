@@ -341,3 +341,22 @@ cores. CPU times measured here run higher on a loaded machine (the tdc bench at 
   caught although ff's jitter (3.43 ps) failed. A start that never locks now counts as an unlocked relock
   run, as it already did in the cold lock, so relock_us reads the 100 us time-out and those corners print
   their jitter.
+
+## Detector and retiming flop
+
+- **Stop taken for a later edge.** The first pd bench refused a conversion whose frac ended more than
+  0.2 ns after the rising ck crossing, taking it for one that a later edge had stopped. With the internal
+  buffer's clock, frac falls 351 ps after that crossing at tt (75 ps through the two stop-clock inverters,
+  about 120 ps in the stop flop and 150 ps through the NOR, the NAND4 and the output inverter), and it
+  starts 250 ps after the reference edge. The bench now checks that the first crossing after the
+  reference edge is a rising ck and that pol reads low before the next edge.
+- **Fit over one dither period.** Over two reference cycles, one period of the half-fraction dither, the
+  quadratic trend and the reference tone are not apart: the tt spur read anywhere from -52 to -82 dBc
+  with the trend's order and the number of harmonics. Over four cycles it reads -82.6 to -83.8 dBc for
+  trend orders 1 to 3 and 3 to 10 harmonics a pattern, so the run holds four cycles.
+- **First conversion after the idle start.** After the idle start the first conversion counted 5 ps less
+  than the next three at tt. It is now a warm-up and the static error comes from the later three.
+- **Reference placed from a settling tank.** The start run first read the clock from 9 to 13 ns. At ss the
+  tank's frequency overshoots by 1.6 MHz while its amplitude settles and is steady only from about 13 ns,
+  so the reference edges drifted 20 ps a cycle from the target (156 to 218 ps) and no later conversion
+  came within 20 ps of it. The start run now reads the clock from 13 to 18 ns.
