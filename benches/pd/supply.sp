@@ -7,8 +7,9 @@
 * SUPPLY
 * Each rail has one bond wire with its package lead (1 nH, 0.2 Ohm) and 0.5 Ohm of on-chip grid from the
 * pad to the IP. The decap at the IP is 2000 decap_12 cells of the kit (103 pF at tt, 0.03 mm2), drawn
-* here as their two devices at the total width. The package resonance is then near 340 MHz with a Q of
-* about 3, so it rings out within a reference period.
+* here as their two devices at the width of 1000 cells each, twice, because the models' widest bin ends
+* at 1 mm. The package resonance is then near 350 MHz with a Q of about 3, so it rings out within a
+* reference period.
 vboard board 0 {vdd}
 lvdd board vdd_pad 1n
 rvdd_bond vdd_pad vdd_grid 0.2
