@@ -6,7 +6,7 @@ CONFIG := signoff/wicta.toml
 RUN_FOLDER ?= build/signoff/wicta
 PLOTS ?= doc/plots
 
-.PHONY: all build gds lock power unit signoff interp-schematic test datasheet plots layout-plot clean crossings crossing-runs crossing-table
+.PHONY: all build gds lock power pd unit signoff interp-schematic test datasheet plots layout-plot clean crossings crossing-runs crossing-table
 
 all: build
 
@@ -39,10 +39,16 @@ lock: build
 power: build
 	$(SIGNOFF) sim $(CONFIG) power --corner tt
 
+# DETECTOR BENCH
+# Static phase error and reference spur at one corner while designing: make pd CORNER=ss
+CORNER ?= tt
+pd: build/.setup gds
+	$(SIGNOFF) sim $(CONFIG) pd --corner $(CORNER) --out build/sim-pd-$(CORNER) -j 1
+
 # TESTS
 unit: build test-loop-logic test-rtl-units test-rtl-reset test-rtl-control lint-rtl sizing-test model-test
 	$(PYTHON) -m pytest -q tests/loop tests/pn tests/model_bench tests/settle tests/plots tests/interp tests/power tests/datasheet \
-		tests/crossings
+		tests/crossings tests/pd
 
 # Both configurations run even when the first fails, and either failing fails the target.
 signoff: build
