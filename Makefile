@@ -6,7 +6,7 @@ CONFIG := signoff/wicta.toml
 RUN_FOLDER ?= build/signoff/wicta
 PLOTS ?= doc/plots
 
-.PHONY: all build gds lock unit signoff interp-schematic test datasheet plots layout-plot clean
+.PHONY: all build gds lock unit signoff interp-schematic test datasheet plots layout-plot clean cml-bench tdc-meta
 
 all: build
 
@@ -34,9 +34,19 @@ lock: build
 	$(PYTHON) benches/loop/plot.py build/signoff/wicta.sim.loop/spec/loop/tt/settle/loop_records.txt \
 		--output build/plots/lock_transient.png --run-name "signoff sim of the loop bench at tt in the working copy"
 
+# CLOCK BUFFERS AT LOW SWING AND TDC METASTABILITY
+# One corner of each bench while designing. signoff runs them at every corner.
+CORNER ?= tt
+cml-bench: build/.setup
+	$(SIGNOFF) sim $(CONFIG) cml --corner $(CORNER) --out build/sim-cml-$(CORNER) -j 1
+
+tdc-meta: build/gds/tdc_interp.gds
+	$(SIGNOFF) sim $(CONFIG) tdc_meta --corner $(CORNER) --out build/sim-tdc_meta-$(CORNER) -j 1
+
 # TESTS
 unit: build test-loop-logic test-rtl-units test-rtl-reset test-rtl-control lint-rtl sizing-test model-test
-	$(PYTHON) -m pytest -q tests/loop tests/pn tests/model_bench tests/settle tests/plots tests/interp
+	$(PYTHON) -m pytest -q tests/loop tests/pn tests/model_bench tests/settle tests/plots tests/interp \
+		tests/cml2cmos tests/tdc_meta
 
 # Both configurations run even when the first fails, and either failing fails the target.
 signoff: build

@@ -94,8 +94,8 @@ signoff/pending under its own key until the run exists.
        for.
      - moderate
      - The tail is 4 mA, and cml2cmos gives full swing from 0.25 V per side at ss.
-     - osc bench amp_v at every corner; a cml2cmos bench at 0.25 V per side at ss is pending
-       (cml2cmos_small_signal).
+     - osc bench amp_v at every corner; cml bench at 0.25 V per side at every corner (rows
+       cml_low_level, cml_high_level and cml_duty).
    * - R11
      - In lock on a code boundary the comparator trips at the retiming clock edge in every conversion. A
        TSPC flop has no regeneration, so a late or half-level busy can send a runt into the counter and
@@ -103,8 +103,8 @@ signoff/pending under its own key until the run exists.
      - serious
      - The comparator output passes two regenerative flops on the oscillator clock, and only the second
        gates the counter and starts capture and reset. The extra period is in the conversion time.
-     - tdc bench conv_ns and carry sweep; a metastability case with the comparator trip swept across the
-       clock edge is pending (tdc_metastability).
+     - tdc bench conv_ns and carry sweep; tdc_meta bench, the comparator trip swept in 0.96 ps steps
+       across the clock edge at every corner (row tdc_metastability).
    * - R12
      - A reference that starts after reset sets ref_lost, and its return sends the sequencer to RELOCK
        with no band search, so the loop never reaches 1.6 GHz and no path leads to FAIL.

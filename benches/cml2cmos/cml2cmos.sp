@@ -12,14 +12,15 @@ xbias vbp vbn vdd 0 bias
 * TANK
 * At resonance the tank is a resistance: its 4 mA tail gives about 1.0 V of differential amplitude (osc
 * bench), so about 200 Ohm. Each side is therefore a 1.6 GHz sine behind 100 Ohm, in antiphase. The
-* common mode is the tank's own at 0.25 V per side at tt, and the coupling capacitors keep it off the
-* amplifiers. The resistor also carries the buffers' harmonic currents, which the real tank's capacitance
-* would short, so the waveform at the inputs is if anything worse than the tank's. The control section
-* sets the sine so that the inputs swing exactly 0.25 V.
+* common mode, 0.7 V, is the tank's own with the core running at tt, and the coupling capacitors keep it
+* and its spread over the corners off the amplifiers. The resistors also carry the buffers' harmonic
+* currents, which the real tank's capacitance would short, so the waveform at the inputs is if anything
+* worse than the tank's. The control section sets the sine so that the mean amplitude of the two inputs
+* is 0.25 V within 0.5 %.
 vtp sp 0 sin({cm} {swing} 1.6g 0 0 0)
 vtn sn 0 sin({cm} {swing} 1.6g 0 0 180)
-rtp sp coil_p 100
-rtn sn coil_n 100
+rtp sp coil_p 100  $ half the tank's 200 Ohm at resonance
+rtn sn coil_n 100  $ as rtp
 
 * BUFFERS
 * Both hang on the tank, as in the PLL.
@@ -31,16 +32,16 @@ xbuf_out coil_p coil_n clk_out clk_outb vdd 0 cml2cmos
 * the PLL netlist.
 x1 ck d2 vdd 0 div2_tspc
 vref refs 0 0
-rref refs ref 600
+rref refs ref 600  $ as in the tdc bench
 xtdc ref ck ckb vbp vbn pol q0 q1 q2 q3 q4 vdd 0 tdc
-cwire_ck ck 0 8f
-cwire_ckb ckb 0 6f
-cwire_clk_outb clk_outb 0 1f
+cwire_ck ck 0 8f  $ about 80 um to the divider and the TDC
+cwire_ckb ckb 0 6f  $ about 60 um to the TDC
+cwire_clk_outb clk_outb 0 1f  $ unused complement, stub only
 
 * OUTPUT CLOCK LOAD
 * A clkbuf_16 input and 100 fF.
 xlout clk_out 0 0 vdd vdd clk_ext sky130_fd_sc_hd__clkbuf_16
-xcout clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+xcout clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9  $ 100 fF with the kit's edge allowance
 
 .control
 set noaskquit

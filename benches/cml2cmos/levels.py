@@ -1,4 +1,3 @@
-"""Output levels, duty cycle and delay of the clock buffers from the window that cml2cmos.sp wrote."""
 import os
 import sys
 from pathlib import Path

@@ -48,6 +48,15 @@ Each entry is a first-cut attempt that missed, with its cause and the fix now in
 - **Osc sweep read high after a coarse turn-on.** The turning-on switch gate and the amplitude recovery
   kept the sweep 0.6 to 0.8 MHz high. The sweep runs in two passes with longer waits, and a held run gives
   the fine gain and band steps.
+- **Buffer bench on a damped oscillator.** The first cml2cmos bench ran the whole PLL with a resistor
+  across the tank to bring the core's swing down to 0.25 V per side. It needed a band search for 1.6 GHz
+  and a search on the resistor, each run took 40 to 100 CPU s, and near the oscillation threshold the
+  swing fell from 0.155 V at 200 ohm to 0.038 V at 150 ohm, so the search on the resistor did not
+  settle. At resonance the tank is a resistance, so the bench now drives each side with a 1.6 GHz sine
+  behind 100 ohm, and one or two runs take 40 to 50 CPU s.
+- **Buffer polarity.** The buffer bench first took ck as the inverse of coil_p and read a delay of
+  490 ps, half a period too long. ck and clk_out follow coil_p through three inversions of the other
+  side, and the delay is 177 ps at tt.
 
 ## Loop
 
@@ -165,6 +174,14 @@ Each entry is a first-cut attempt that missed, with its cause and the fix now in
   370 ps, the frac of fractions of 100 and 300 ps.
 - **Interp bench time step.** A 12.5 ps step read the stretch 0.9 % low against 5, 2.5 and 1 ps, which
   agree within 0.02 %. The bench runs at 5 ps, for about 12 CPU s a corner.
+- **Metastability bench, predicted edge.** The first search put the k to k + 1 edge where the trip,
+  delayed to the first regenerative flop's input, met the next ck rise. That flop's input must settle
+  60 to 170 ps of trip ahead of the edge at tt, so the edge lay outside the 115 ps grid around the
+  prediction. The bench now bisects on the grid between a conversion that reads k and one that reads
+  k + 1.
+- **Metastability bench, grid scan.** Scanning the whole 1000-slot grid after every fill conversion in
+  ngspice's control language cost about 8 CPU s a conversion, and the bench took 510 CPU s at tt. The
+  bisection's two ends and each fill conversion now move the first k + 1 and the last k directly.
 
 ## Phase noise
 
