@@ -49,14 +49,16 @@ save ref ck ckb pol q0 q1 q2 q3 q4 xtdc.done xtdc.below
 
 * PLAN
 * Every conversion has the reference edge in the low half of ck, so pol is 0 and the fraction ends on
-* the ck rise after 640 ps. The first conversion sits inside code 3 or a neighbour, and its word k names
-* the edge. The second, one nominal step of fraction later, must read k + 1, and is moved by 4 ps and run
-* again until it does. The two trips give the stretch, and between the two conversions lies a grid of
-* fractions 0.96 ps of trip apart. Bisection on the grid finds the edge, and the grid is then filled from
-* 11 steps below the first k + 1 to 11 steps above the last k, 10.56 ps either side of the edge. Results
-* stay in the const plot, which a run leaves alone, so every vector that outlives a run is made here.
+* the ck rise after 640 ps. The first conversion sits 80 ps before that edge, and its word k names the
+* edge. Nearer the edge the trip moves less than 40 times the fraction at ss (11 times at 32 ps), which
+* would stretch the grid's steps. The second conversion, one nominal step of fraction later, must read
+* k + 1, and is moved by 4 ps and run again until it does. The two trips give the stretch, and between
+* the two conversions lies a grid of fractions 0.96 ps of trip apart. Bisection on the grid finds the
+* edge, and the grid is then filled from 11 steps below the first k + 1 to 11 steps above the last k,
+* 10.56 ps either side of the edge. Results stay in the const plot, which a run leaves alone, so every
+* vector that outlives a run is made here.
 let tedge = 640e-12
-let first = 32e-12
+let first = 80e-12
 let bracket = 15.6e-12
 let retries = 0
 let tstep = 0.96e-12

@@ -182,6 +182,11 @@ Each entry is a first-cut attempt that missed, with its cause and the fix now in
 - **Metastability bench, grid scan.** Scanning the whole 1000-slot grid after every fill conversion in
   ngspice's control language cost about 8 CPU s a conversion, and the bench took 510 CPU s at tt. The
   bisection's two ends and each fill conversion now move the first k + 1 and the last k directly.
+- **Metastability bench, short fraction at ss.** With the first conversion 32 ps before the clock edge,
+  the trip at ss moved only 3.7 times the fraction over the next 15.6 ps and 27 times near 55 ps, so a
+  grid laid out with the mean stretch stepped the trip by up to 6.6 ps. The first conversion now sits
+  80 ps before the edge, where the stretch reads 40.3 at ss and 42.6 at ff. The longer conversions cost
+  412 and 623 CPU s at ss and ff, against the 5 minutes planned for the bench.
 
 ## Phase noise
 
