@@ -6,7 +6,7 @@ CONFIG := signoff/wicta.toml
 RUN_FOLDER ?= build/signoff/wicta
 PLOTS ?= doc/plots
 
-.PHONY: all build gds lock power pd unit signoff interp-schematic test datasheet plots layout-plot clean crossings crossing-runs crossing-table
+.PHONY: all build gds lock power pd unit signoff interp-schematic test datasheet plots layout-plot clean crossings crossing-runs crossing-table cml-bench tdc-meta
 
 all: build
 
@@ -45,10 +45,18 @@ CORNER ?= tt
 pd: build/.setup gds
 	$(SIGNOFF) sim $(CONFIG) pd --corner $(CORNER) --out build/sim-pd-$(CORNER) -j 1
 
+# CLOCK BUFFERS AT LOW SWING AND TDC METASTABILITY
+# One corner of each bench while designing. signoff runs them at every corner.
+cml-bench: build/.setup
+	$(SIGNOFF) sim $(CONFIG) cml --corner $(CORNER) --out build/sim-cml-$(CORNER) -j 1
+
+tdc-meta: build/gds/tdc_interp.gds
+	$(SIGNOFF) sim $(CONFIG) tdc_meta --corner $(CORNER) --out build/sim-tdc_meta-$(CORNER) -j 1
+
 # TESTS
 unit: build test-loop-logic test-rtl-units test-rtl-reset test-rtl-control lint-rtl sizing-test model-test
 	$(PYTHON) -m pytest -q tests/loop tests/pn tests/model_bench tests/settle tests/plots tests/interp tests/power tests/datasheet \
-		tests/crossings tests/pd
+		tests/crossings tests/pd tests/cml2cmos tests/tdc_meta
 
 # Both configurations run even when the first fails, and either failing fails the target.
 signoff: build
