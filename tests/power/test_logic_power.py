@@ -1,6 +1,7 @@
+import pathlib
 import pytest
 
-from conftest import ROOT
+ROOT = pathlib.Path(__file__).resolve().parents[2]
 import activity
 import logic_power
 

@@ -1,7 +1,8 @@
+import pathlib
 import numpy as np
 import pytest
 
-from conftest import ROOT
+ROOT = pathlib.Path(__file__).resolve().parents[2]
 import supplies
 
 PARENT = """\
