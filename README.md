@@ -23,13 +23,15 @@ oscillator resolves it to 15.6 ps.
 
 ## Status
 
-The whole loop is built as first-cut transistor circuits and locks at the typical corner. The controller
-(register block, sequencer, band search, TDC normalisation, loop filter with the band hop, lock
-detection, reference monitor) is synthesisable SystemVerilog, and the event-driven C++ loop model runs
-it through Verilator with parameters that its own bench measures at each corner. The stretcher and
-comparator (tdc_interp) are drawn by a short gdstk script, pass DRC and LVS, and every bench that holds
-them simulates their extracted layout. The power and detector benches and the logic's flow are not built
-yet. Every row and part that is still open stands in signoff/pending with its reason.
+Every block of the loop is a first-cut transistor circuit, and the loop holds lock at every corner. The
+controller (register block, sequencer, band search, TDC normalisation, loop filter with the band hop, lock
+detection, reference monitor) is synthesisable SystemVerilog, and the event-driven C++ loop model runs it
+through Verilator with parameters that its own bench measures at each corner. The stretcher and comparator
+(tdc_interp) are drawn by a short gdstk script, pass DRC and LVS, and every bench that holds them simulates
+their extracted layout. The controller goes through the kit's stock OpenROAD flow (flow/run.sh), and the
+power, detector, clock-buffer and trip-sweep benches run in the sign-off. The crossings of process, supply,
+temperature and passives are run outside CI by `make crossings`. Every row and part that is still open
+stands in signoff/pending with its reason.
 
 ## Results
 
@@ -88,6 +90,7 @@ and `make test` install the Python packages in requirements.txt on a fresh machi
 | `make lock` | Main job. Runs the loop bench at the typical corner (fits, TDC transfer run, settling run, ten cycles on transistors) and draws build/plots/lock_transient.png. |
 | `make test` | Builds the logic and draws tdc_interp, runs the unit tests of the logic and of the bench measurements, then `signoff run signoff/tdc_interp.toml` (DRC, LVS, extraction and the interp bench of the drawn block) and `signoff run signoff/wicta.toml` over every corner, and the interp bench on the schematic (`make interp-schematic`) for the datasheet. This is what CI runs. |
 | `make datasheet CI_LOG=ci.log` | Writes doc/datasheet.md and the results above from the figures of the signoff run in build/signoff/wicta (or `RUN_FOLDER`), the runs of tdc_interp beside it and the output of the .ci/run that made it. |
+| `make crossings` | Runs the shortest bench of each block once at each crossing of process, supply, temperature and passives outside the signed-off corners (about 85 CPU minutes; use `-j 2` or more) and writes doc/crossings.md. Not part of CI. |
 | `make plots CI_LOG=ci.log` | Draws every plot in doc/plots. The lock transient, phase noise and tuning curve come from the run folders of the same signoff run and name the commit of its clone, and gm_id.png comes from the sizing tables. Nothing is drawn if a bench folder or file is missing. |
 
 `make layout-plot` draws doc/plots/tdc_interp_layout.png from build/gds/tdc_interp.gds with `$PYTHON_EXE`, which has the klayout module. The title names the last commit of the layout's generator.
@@ -103,9 +106,10 @@ so too. `signoff run signoff/tdc_interp.toml --only drc,lvs,pex` checks that lay
 | analog/ | One SPICE subcircuit a block. Parents (dco, divider, tdc, tdc_interp, wicta_pll) only instantiate leaves. |
 | rtl/ | the controller, one module a file, with wicta_ctrl at the top (doc/registers.md) |
 | model/ | the event-driven C++ loop model around the Verilated controller, and its unit tests |
-| benches/ | osc, tdc and interp decks; the loop, pn, model, logic and settle command benches; the divider deck |
+| benches/ | osc, tdc, interp, divider, cml2cmos and tdc_meta decks; the loop, pn, model, logic, settle, power, pd and flow command benches; the crossings configuration |
 | signoff/ | the configuration, the locked limits and the list of open items |
 | layout/ | the gdstk script that draws tdc_interp |
+| flow/ | the controller's stock OpenROAD flow on sky130hd: configuration, constraints and its run script |
 | tools/sizing/ | gm/ID and delay tables and their generator |
 | doc/ | design review, design failures, datasheet and plots |
 | tests/ | unit tests of the logic and of the bench measurements, typical model parameters, planted faults |
