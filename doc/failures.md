@@ -190,6 +190,37 @@ Each entry is a first-cut attempt that missed, with its cause and the fix now in
   reset resistor and C_s settle with a time constant of about 7 ns there. The second conversion now
   waits 30 ns, which leaves 0.63 mV there and moves the step at tt, ss and ff by 0.03 to 0.08 ps
   (15.81, 15.25 and 15.77 ps, extracted).
+- **Switch drive when slow and cold, sizes tried.** On the 150 ps frac at ss, 1.71 V and -40 C, fb
+  rose only to about 1.0 V, because the pass gate's NMOS stops a threshold below vdd and its 0.65 um
+  PMOS is too weak for so short a pulse. The goff PMOS then stayed on and goff fell only to 0.66 V. We
+  changed device sizes in the extracted netlist of the drawn block and ran the interp bench at that
+  crossing. A 1.3 um pass-gate PMOS with a 0.5 um goff PMOS took goff below 0.1 V, but C_s went only 8
+  to 12 mV under the threshold and the comparator did not trip. A 4 um gon PMOS (two fingers) gave
+  20 mV and a step of 15.11 ps, all three changes together gave 30.6 mV, and doubling the gon NMOS as
+  well slowed fa and gave 16 to 22 mV. We drew all three with the low-Vt reset switch below. DRC and LVS
+  passed and both planted faults were caught. The tdc bench at that crossing read the carry points
+  1.61 LSB off the fit (7.51 before) with a step of 16.42 ps, but the worst conversion took 18.88 ns
+  against 18 (17.0 before). At ff the interp bench's short conversion ended 7.07 ns after frac, past the
+  end of its 7 ns conversion (6.29 ns with the 2 um gon PMOS), so the signoff of the block failed. The
+  stronger drive shrinks the dead zone at every corner, and the codes of the largest fractions and the
+  conversion time grow with it. It was not kept. A mend must shrink the dead zone only at the slow and
+  cold end, or the conversion needs room for the extra codes.
+- **C_s reset switch, attempts.** With the interp bench at ss, 1.71 V, -40 C and low passives on the
+  extracted netlist, a standard PMOS 8 um wide left the second conversion 10.8 mV from the first, and
+  the standard PMOS with a 2 um NMOS beside it (gate on convb) left 14.7 mV, because the NMOS source
+  near 0.96 V leaves it only 0.75 V of gate drive. A low-Vt PMOS (w=2, l=0.35) left 0.11 mV. Drawn, it
+  passed DRC and LVS and gave 0.01 mV and a step of 15.95 ps in the crossing run, with steps of 14.90
+  to 17.04 ps at the three fast crossings. Its larger channel charge raises C_s at the end of the reset,
+  though. At the signed-off ss corner (1.71 V, 125 C) the short conversion then took C_s 15.5 mV under
+  the threshold against 20.4 mV with the standard switch, and in the signoff run of the block it did not
+  trip. A low-Vt PMOS with a 2 um NMOS beside it, whose charge cancels that of the PMOS, left 0.10 mV at
+  the crossing and 19.3 mV under the threshold at ss. That was run on the extracted netlist with the
+  NMOS added. Drawn, with the NMOS in the NMOS row beside the vt sink, it passed DRC and LVS and both
+  planted faults were caught, and tt gave a step of 15.82 ps with the second conversion 0.34 mV from the
+  first. At ss, though, conv rose 111 ps after frac, because the NMOS gate loads convb, and the bench
+  stopped on the order of its edges, and at ff the long conversion's below fell after the conversion
+  had ended. It was not kept. A smaller NMOS, or a stronger convb driver in the splitter, is the next
+  step. Either way, the short conversion at ss has only about 20 mV of margin.
 
 ## Phase noise
 
