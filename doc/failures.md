@@ -219,7 +219,10 @@ Each entry is a first-cut attempt that missed, with its cause and the fix now in
   planted faults were caught, and tt gave a step of 15.82 ps with the second conversion 0.34 mV from the
   first. At ss, though, conv rose 111 ps after frac, because the NMOS gate loads convb, and the bench
   stopped on the order of its edges, and at ff the long conversion's below fell after the conversion
-  had ended. It was not kept. A smaller NMOS, or a stronger convb driver in the splitter, is the next
+  had ended. A 0.65 um NMOS met tt and ff (steps of 15.82 and 15.78 ps, second conversion within
+  0.35 mV), but at ss conv still rose 43 ps later than without it, 104 ps after frac, because the
+  splitter's inv_1 drives convb and the NMOS gate and its wire add to that load. Neither was kept. A
+  stronger convb driver in the splitter, or a local inverter of conv for the NMOS gate, is the next
   step. Either way, the short conversion at ss has only about 20 mV of margin.
 
 ## Phase noise
