@@ -6,7 +6,7 @@ CONFIG := signoff/wicta.toml
 RUN_FOLDER ?= build/signoff/wicta
 PLOTS ?= doc/plots
 
-.PHONY: all build gds lock unit signoff interp-schematic test datasheet plots layout-plot clean
+.PHONY: all build gds lock unit signoff interp-schematic test datasheet plots layout-plot flow flow-plot clean
 
 all: build
 
@@ -36,7 +36,7 @@ lock: build
 
 # TESTS
 unit: build test-loop-logic test-rtl-units test-rtl-reset test-rtl-control lint-rtl sizing-test model-test
-	$(PYTHON) -m pytest -q tests/loop tests/pn tests/model_bench tests/settle tests/plots tests/interp
+	$(PYTHON) -m pytest -q tests/loop tests/pn tests/model_bench tests/settle tests/plots tests/interp tests/flow
 
 # Both configurations run even when the first fails, and either failing fails the target.
 signoff: build
@@ -69,6 +69,19 @@ LAYOUT_PYTHON ?= $(PYTHON_EXE)
 layout-plot: build/gds/tdc_interp.gds
 	test -n "$(LAYOUT_PYTHON)" || { echo "make layout-plot needs PYTHON_EXE, a Python with the klayout module"; exit 1; }
 	$(LAYOUT_PYTHON) tools/plots/layout.py build/gds/tdc_interp.gds --cell tdc_interp --output $(PLOTS)/tdc_interp_layout.png
+
+# CONTROLLER THROUGH THE OPENROAD FLOW
+# The flow bench alone, and a drawing of the controller that a flow run routed:
+# make flow-plot FLOW_RUN=build/signoff/wicta.sim.flow/spec/flow/tt RUN_NAME="flow bench, ..."
+flow: build/.setup
+	$(SIGNOFF) sim $(CONFIG) flow --out build/signoff/wicta.sim.flow
+
+flow-plot:
+	test -n "$(LAYOUT_PYTHON)" || { echo "make flow-plot needs PYTHON_EXE, a Python with the klayout module"; exit 1; }
+	test -n "$(FLOW_RUN)" && test -n "$(RUN_NAME)" || { echo "make flow-plot needs FLOW_RUN and RUN_NAME"; exit 1; }
+	$(LAYOUT_PYTHON) tools/plots/layout.py $(FLOW_RUN)/results/sky130hd/wicta_ctrl/base/6_final.gds --cell wicta_ctrl \
+		--layers routing --output $(PLOTS)/wicta_ctrl_routed.png \
+		--title "wicta_ctrl routed by the stock OpenROAD flow on sky130hd (flow bench)"$$'\n'"$(RUN_NAME)"
 
 clean:
 	rm -rf build

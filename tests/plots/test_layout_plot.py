@@ -77,3 +77,23 @@ def test_commit_needed_without_a_generator(tmp_path, commit):
     result = plot(gds, tmp_path / "layout.png", *extra)
     assert result.returncode != 0
     assert "has no commit" in result.stderr
+
+
+# ROUTED BLOCK
+
+def test_routed_block_with_a_two_line_title(tmp_path):
+    gds = small_gds(tmp_path / "routed.gds", cell="wicta_ctrl", layers=((68, 20), (71, 20), (72, 20)))
+    output = tmp_path / "routed.png"
+    title = "wicta_ctrl routed by the stock OpenROAD flow on sky130hd (flow bench)\nflow bench run at commit 0123abc"
+    result = plot(gds, output, "--cell", "wicta_ctrl", "--layers", "routing", "--title", title)
+    assert result.returncode == 0, result.stderr
+    width, height = png_size(output)
+    assert width == 1600
+    assert 0 < height < 2 * width
+
+
+def test_routed_layers_leave_out_devices(tmp_path):
+    gds = small_gds(tmp_path / "devices.gds", cell="wicta_ctrl", layers=((65, 20), (66, 20)))
+    result = plot(gds, tmp_path / "routed.png", "--cell", "wicta_ctrl", "--layers", "routing", "--title", "run")
+    assert result.returncode != 0
+    assert "nothing on the plotted layers" in result.stderr

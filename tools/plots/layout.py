@@ -22,6 +22,16 @@ LAYERS = [
     ("met3", 70, 20, "#17a5b8", 14),
     ("capm", 89, 44, "#8c5a2b", 3),
 ]
+# A routed block shows its wires alone, the upper metal on top.
+ROUTING = [
+    ("li1", 67, 20, "#ff9f1c", 13),
+    ("met1", 68, 20, "#1f4fd0", 6),
+    ("met2", 69, 20, "#c030c0", 10),
+    ("met3", 70, 20, "#17a5b8", 14),
+    ("met4", 71, 20, "#2ca02c", 10),
+    ("met5", 72, 20, "#606060", 6),
+]
+LAYER_SETS = {"devices": LAYERS, "routing": ROUTING}
 TEXT_LAYER = (10000, 0)  # not a kit layer: title, legend and scale
 TEXT_COLOUR = "#000000"
 SOLID = 0
@@ -41,7 +51,7 @@ def drawn_from(generator):
     return commit
 
 
-def read_layout(path, cell_name):
+def read_layout(path, cell_name, layers=LAYERS):
     if not path.is_file():
         raise ValueError(f"{path}: no such GDS")
     layout = db.Layout()
@@ -52,7 +62,7 @@ def read_layout(path, cell_name):
     cell = layout.cell(cell_name)
     if cell is None:
         raise ValueError(f"{path}: no cell {cell_name}")
-    drawn = [name for name, layer, datatype, _, _ in LAYERS
+    drawn = [name for name, layer, datatype, _, _ in layers
              if layout.find_layer(layer, datatype) is not None
              and not cell.dbbox_per_layer(layout.find_layer(layer, datatype)).empty()]
     if not drawn:
@@ -67,12 +77,19 @@ def scale_length(width):
     return max(step * power for step in (1, 2, 5) if step * power <= target)
 
 
-def add_annotations(layout, cell, title, drawn):
+def add_annotations(layout, cell, title, drawn, layers=LAYERS):
     """Title above the block, a scale bar and the legend below it, on a layer of their own."""
     box = cell.dbbox()
     size = max(box.width(), box.height()) / 40
     shapes = cell.shapes(layout.layer(*TEXT_LAYER))
-    shapes.insert(db.DText(title, db.DTrans(box.left, box.top + 2 * size), 1.5 * size, -1))
+
+    # TITLE
+    # One text a line, upwards from the block, smaller where the longest line would pass its width.
+    lines = title.split("\n")
+    height = min(1.5 * size, box.width() / (0.7 * max(len(line) for line in lines)))
+    for number, line in enumerate(reversed(lines)):
+        shapes.insert(db.DText(line, db.DTrans(box.left, box.top + 2 * size + 1.5 * number * height), height, -1))
+    top = box.top + 2 * size + 1.5 * len(lines) * height
 
     # SCALE
     length = scale_length(box.width())
@@ -82,7 +99,7 @@ def add_annotations(layout, cell, title, drawn):
 
     # LEGEND
     # Rows of swatches under the scale, as many a row as the block's width takes.
-    entries = [entry for entry in LAYERS if entry[0] in drawn]
+    entries = [entry for entry in layers if entry[0] in drawn]
     pitch = 8 * size
     columns = max(1, int(box.width() // pitch))
     for number, (name, layer, datatype, _, _) in enumerate(entries):
@@ -94,22 +111,22 @@ def add_annotations(layout, cell, title, drawn):
     rows = (len(entries) + columns - 1) // columns
     lowest = bottom - 2 * size - rows * 2 * size
     right = max(box.right, box.left + min(columns, len(entries)) * pitch)
-    return db.DBox(box.left - size, lowest - size, right + size, box.top + 5 * size)
+    return db.DBox(box.left - size, lowest - size, right + size, max(top, box.top + 5 * size))
 
 
-def render(gds, output, cell_name, commit):
-    drawn = read_layout(gds, cell_name)
+def render(gds, output, cell_name, title, layers=LAYERS):
+    drawn = read_layout(gds, cell_name, layers)
     view = lay.LayoutView()
     index = view.load_layout(str(gds), False)
     layout = view.cellview(index).layout()
     cell = layout.cell(cell_name)
     view.select_cell(cell.cell_index(), index)
-    frame = add_annotations(layout, cell, f"{cell_name}, drawn at {commit}", drawn)
+    frame = add_annotations(layout, cell, title, drawn, layers)
 
     # LAYER COLOURS
     # KLayout draws the list in order, so the last entry lies on top.
     view.clear_layers()
-    for name, layer, datatype, colour, pattern in LAYERS + [(None, *TEXT_LAYER, TEXT_COLOUR, SOLID)]:
+    for name, layer, datatype, colour, pattern in layers + [(None, *TEXT_LAYER, TEXT_COLOUR, SOLID)]:
         properties = lay.LayerPropertiesNode()
         properties.source = f"{layer}/{datatype}@{index + 1}"
         properties.name = name or "annotation"
@@ -138,10 +155,15 @@ def main(argv=None):
     parser.add_argument("--output", type=Path, required=True)
     parser.add_argument("--cell", default="tdc_interp")
     parser.add_argument("--commit", help="commit the layout was drawn from (default: the last of layout/CELL.py)")
+    parser.add_argument("--title", help="title naming the run that drew the layout (default: the cell and its commit)")
+    parser.add_argument("--layers", choices=sorted(LAYER_SETS), default="devices")
     arguments = parser.parse_args(argv)
     try:
-        commit = arguments.commit or drawn_from(Path("layout") / f"{arguments.cell}.py")
-        render(arguments.gds, arguments.output, arguments.cell, commit)
+        if arguments.title:
+            title = arguments.title
+        else:
+            title = f"{arguments.cell}, drawn at {arguments.commit or drawn_from(Path('layout') / f'{arguments.cell}.py')}"
+        render(arguments.gds, arguments.output, arguments.cell, title, LAYER_SETS[arguments.layers])
     except ValueError as failure:
         print(f"layout plot: {failure}", file=sys.stderr)
         return 1
