@@ -33,10 +33,12 @@ set_output_delay -clock div8_clk -max 0.9 [get_ports ref_lost]
 set_output_delay -clock div8_clk -min 0.0 [get_ports ref_lost]
 
 # BANK WORDS
-# The banks settle within the rest of the reference period.
+# The words must reach the banks within 5 ns of the edge that the bank register takes, so their budget
+# counts from the clock at that register, after the clock tree.
 set bank_words [get_ports {coarse[*] fine[*]}]
-set_output_delay -clock ref_clk -max 15.0 $bank_words
-set_output_delay -clock ref_clk -min 0.0 $bank_words
+set bank_clock [lindex [get_pins banks.fine_q*/CLK] 0]
+set_output_delay -clock ref_clk -reference_pin $bank_clock -max 15.0 $bank_words
+set_output_delay -clock ref_clk -reference_pin $bank_clock -min 0.0 $bank_words
 
 # RESET
 # rst_n reaches the two reset synchronisers alone, and each releases it on its own clock.

@@ -427,16 +427,6 @@ module loop_filter #(
       dither_after = dither_value;
     end
 
-  // HELD WORD
-  // The rounded integral is registered beside the integral, from the same value, so that the banks take
-  // it through the hold select alone. Rounded behind the integral register, it left the bank word 0.9 ns
-  // late for its pins at the slow corner.
-  function automatic logic [7:0] round_fine(input logic [TOP-1:0] value);
-    logic [8:0] rounded;
-    rounded = {1'b0, value[TOP-1:FRAC]} + {8'd0, value[FRAC-1]};
-    return rounded[8] ? 8'hff : rounded[7:0];
-  endfunction
-
   // NEXT WORDS
   logic [12:0] word_load;
   logic [4:0]  coarse_load;
@@ -477,7 +467,6 @@ module loop_filter #(
       count       <= '0;
       window      <= '0;
       integral    <= {8'd128, FRAC'(0)};
-      fine_held   <= 8'd128;
       word        <= {8'd128, 5'd0};
       coarse      <= 5'd16;
     end else begin
@@ -504,12 +493,9 @@ module loop_filter #(
         count       <= hop ? '0 : (count == 8'hff) ? count : count + 8'd1;
         window      <= hop ? hop_window : window;
         integral    <= integral_next;
-        fine_held   <= round_fine(integral_next);
       end
-      if (!enable) begin
-        integral  <= {fine_preset, FRAC'(0)};
-        fine_held <= fine_preset;
-      end
+      if (!enable)
+        integral <= {fine_preset, FRAC'(0)};
       word   <= word_load;
       coarse <= coarse_load;
     end
@@ -517,7 +503,11 @@ module loop_filter #(
   assign fine     = word[12:5];
   assign fraction = word[4:0];
 
-  // HOP LEVEL
-  assign level = integral[TOP-1:FRAC-4];
+  // HELD WORD AND HOP LEVEL
+  logic [8:0] rounded;
+
+  assign rounded   = {1'b0, integral[TOP-1:FRAC]} + {8'd0, integral[FRAC-1]};
+  assign fine_held = rounded[8] ? 8'hff : rounded[7:0];
+  assign level     = integral[TOP-1:FRAC-4];
 
 endmodule
