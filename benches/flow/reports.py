@@ -26,27 +26,18 @@ def whole(text, path, pattern):
 # ROUTING DRC
 
 def drc_violations(path):
-    """Violations in the detailed router's final DRC report. An empty report is a clean route."""
-    count, expected = 0, None
+    """Violations in the detailed router's final DRC report. An empty report is a clean route.
+
+    Each violation starts with its type at the line's start, and its sources, comment and box follow on
+    indented lines."""
+    count = 0
     for number, line in enumerate(read(path).splitlines(), 1):
-        text = line.strip()
-        if not text:
+        if not line.strip():
             continue
-        where = f"{path}:{number}"
-        if text.startswith("violation type:"):
-            if expected:
-                raise ReportError(f"{where}: violation {count} has no {expected} line")
+        if line.startswith("violation type: "):
             count += 1
-            expected = "srcs"
-        elif text.startswith("srcs:") and expected == "srcs":
-            expected = "bbox"
-        elif expected == "bbox":
-            whole(text, where, r"bbox = \( *-?[\d.]+, *-?[\d.]+ *\) - \( *-?[\d.]+, *-?[\d.]+ *\) on Layer \S+")
-            expected = None
-        else:
-            raise ReportError(f"{where}: unparsed line {text!r}")
-    if expected:
-        raise ReportError(f"{path}: the last violation has no {expected} line")
+        elif not line[0].isspace() or count == 0:
+            raise ReportError(f"{path}:{number}: unparsed line {line.strip()!r}")
     return count
 
 
