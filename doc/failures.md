@@ -251,6 +251,18 @@ Each entry is a first-cut attempt that missed, with its cause and the fix now in
   and the tracking gear's proportional path moved the fine word 2.6 to 3.7 LSB from its mean over 32
   start phases at tt (3.8 to 4.9 at ff), against 0.7 LSB in quiet lock (model). The tracking gear's error
   now stops at five half codes, which leaves 0.6 to 1.7 LSB (0.8 to 1.9 at ff).
+- **Adder cells in the stock flow.** The OpenROAD flow maps the sums that it finds onto the kit's full
+  and half adder cells. The loop filter's carry-save trees and prefix adders became ripple chains of
+  them, and the path from the TDC word to the bank register still missed its reference period by
+  4.4 ns at the slow corner after the floorplan's repair. The div8 count's increment lost 0.37 ns the
+  same way. With the adder map left empty the gates keep their structure, and the loop path takes
+  12.2 ns at ss_100C_1v60 in the netlist without wires.
+- **Bank words late behind the clock tree.** The fine word's pins had 5 ns from the ideal reference edge,
+  and the tree took 2.4 to 2.6 ns of it at the slow corner, so the held word (rounded integral, hold
+  select) missed by 0.94 ns after clock tree synthesis. Registering the rounded integral beside the
+  integral cut that to 0.15 ns, but it put the rounding at the end of the loop path, whose slack fell
+  from 0.61 to 0.24 ns. The loop filter stays as it was, and the words' budget counts from the clock at
+  the bank register, which is how sign-off timing counts port budgets.
 
 ## Layout
 
