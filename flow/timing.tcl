@@ -11,8 +11,8 @@ source $::env(FLOW_HOME)/platforms/sky130hd/setRC.tcl
 # The flow's extraction rules are for the typical process. Resistance and capacitance are scaled up by
 # 10 % at the slow corner and down by 10 % at the fast one, about the spread of the kit's corner rules.
 define_process_corner -ext_model_index 0 X
-adjust_rc -res_factor $::env(RC_SCALE) -cc_factor $::env(RC_SCALE) -gndc_factor $::env(RC_SCALE)
 extract_parasitics -ext_model_file $::env(FLOW_HOME)/platforms/sky130hd/rcx_patterns.rules
+adjust_rc -res_factor $::env(RC_SCALE) -cc_factor $::env(RC_SCALE) -gndc_factor $::env(RC_SCALE)
 set spef [file rootname $::env(REPORT)].spef
 write_spef $spef
 read_spef $spef
