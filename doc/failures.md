@@ -309,6 +309,19 @@ Each entry is a first-cut attempt that missed, with its cause and the fix now in
   is +4.3 and +3.7 ps at tt, +2.5 and +2.1 at ss and +7.6 and +4.9 at ff. The rest is an amplitude dip of
   about 5 ns after every coarse change, of one sign in both directions. Removing the on-state pull-downs
   made it worse (+10 ps), and it stays open.
+- **Phase kick in the loop model, not landed.** A version of the model bench that measures the kick of a
+  coarse change each way (changes 20 ns apart, against copies held at each word, between the band nearest
+  1.6 GHz and the neighbour whose change moves the higher coarse bit), with a model that steps the phase
+  by it at every coarse change, read +3.88 and +2.53 ps (down and up in code) at tt, +11.28 and -0.37 ps
+  at ss (bands 3 and 4, bits 0 to 2 move) and +3.27 and +0.65 ps at ff (schematic, signoff sim of that
+  model bench at each corner). The drift case's largest phase error grew from 8.7 to 10.3 ps at tt and
+  from 8.8 to 10.0 ps at ff, and every drift row held there. At ss the case with band steps 3 LSB too
+  small reached 17.00 ps against a 16.94 ps TDC step with lock held, and seeds 2 to 5 gave 11.8 to
+  19.2 ps over the three cases. That model would miss the drift row at ss, so it was not merged, and the
+  model still takes every coarse change as a clean bank delay. A first run with the band below at ss
+  (band 3 to 2, bit 0 only) kicked only +1.52 and +0.19 ps, which is not the change that the ss ramp
+  makes, and changes 14 ns apart kicked 0.3 to 1.5 ps more than changes 20 ns apart at tt, because the
+  banks still settle from the change before.
 - **In-lock bandwidth at a fixed modulation.** 0.8 ps was about 0.7 of the loop's own rms phase error,
   so the sign detector's gain was partly set by the modulation and the figure read 3.2 to 3.8 MHz. The
   modulation is now a quarter of the rms error, read first in the same run, with 800 us windows against
