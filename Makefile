@@ -123,10 +123,13 @@ layout-plot: build/gds/tdc_interp.gds
 	$(LAYOUT_PYTHON) tools/plots/layout.py build/gds/tdc_interp.gds --cell tdc_interp --output $(PLOTS)/tdc_interp_layout.png
 
 # CONTROLLER THROUGH THE OPENROAD FLOW
-# The flow bench alone, and a drawing of the controller that a flow run routed:
-# make flow-plot FLOW_RUN=build/signoff/wicta.sim.flow/spec/flow/tt RUN_NAME="flow bench, ..."
+# The flow bench runs outside the sign-off for now, because one run takes longer than CI allows (see
+# signoff/pending). NUM_CORES sets the flow's threads. A drawing of the controller that a run routed:
+# make flow-plot FLOW_RUN=build/flow RUN_NAME="flow bench, ..."
+NUM_CORES ?= 4
 flow: build/.setup
-	$(SIGNOFF) sim $(CONFIG) flow --out build/signoff/wicta.sim.flow
+	mkdir -p build/flow
+	NUM_CORES=$(NUM_CORES) $(PYTHON) benches/flow/flow.py --work build/flow | tee build/flow/figures.txt
 
 flow-plot:
 	test -n "$(LAYOUT_PYTHON)" || { echo "make flow-plot needs PYTHON_EXE, a Python with the klayout module"; exit 1; }

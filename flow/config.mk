@@ -16,7 +16,7 @@ export SDC_FILE           = $(FLOW_SOURCE)/wicta_ctrl.sdc
 export CORNERS = slow fast
 
 # FLOORPLAN
-export CORE_UTILIZATION = 40
+export CORE_UTILIZATION = 30
 
 # REPAIR
 export HOLD_SLACK_MARGIN  = 0.1

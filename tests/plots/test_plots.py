@@ -3,7 +3,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import gdstk
 import pytest
 
 import plots
@@ -41,16 +40,6 @@ def osc_log():
     return f"fmax_ghz = {top[0] * 1e-9:.7e}\nfmin_ghz = {bottom[-1] * 1e-9:.7e}\nband_1g6 = 15\n"
 
 
-def routed_gds(path):
-    """Stripes on met1 to met5, in the flow's top cell."""
-    library = gdstk.Library()
-    top = library.new_cell("wicta_ctrl")
-    for number, layer in enumerate(range(68, 73)):
-        top.add(gdstk.rectangle((0, 3 * number), (60, 3 * number + 1), layer=layer, datatype=20))
-    path.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(path))
-
-
 @pytest.fixture
 def clone(tmp_path):
     folder = tmp_path / "clone"
@@ -73,12 +62,9 @@ def clone(tmp_path):
         files[f"spec/osc/{corner}/run.log"] = osc_log()
         files[f"spec/osc/{corner}/bands.txt"] = wrdata(BANDS_COLUMNS, band_rows())
         files[f"spec/osc/{corner}/held.txt"] = wrdata(HELD_COLUMNS, held_rows())
-    files["spec/flow/tt/command.log"] = ("drc_violations = 0\nantenna_violations = 0\nsetup_slack_ns = 2.5000\n"
-                                         "hold_slack_ns = 0.0800\n")
     for name, text in files.items():
         (run / name).parent.mkdir(parents=True, exist_ok=True)
         (run / name).write_text(text)
-    routed_gds(run / "spec" / "flow" / "tt" / plots.ROUTED_GDS)
     log = tmp_path / "ci.log"
     log.write_text(f"running\nSIGNOFF OPEN wicta (not signed off): 40 passed, 2 open\n{COMMIT_CI_TIME}\n")
     return run, log
@@ -153,7 +139,7 @@ def test_every_plot_drawn(clone, tmp_path):
     assert list(inputs["tuning curve"]) == ["tt", "ss", "ff"]
     written = plots.draw(inputs, tmp_path / "plots")
     assert [path.name for path in written] == ["lock_transient.png", "phase_noise.png", "tuning_curve.png",
-                                               "gm_id.png", "wicta_ctrl_routed.png"]
+                                               "gm_id.png"]
     assert all(path.stat().st_size > 5000 for path in written)
 
 
@@ -165,8 +151,6 @@ def test_every_plot_drawn(clone, tmp_path):
     ("spec/osc/tt", "no osc bench folder"),
     ("spec/osc/ff", "no osc bench folder"),
     ("spec/osc/ss/held.txt", "held.txt"),
-    ("spec/flow/tt", "no flow bench folder"),
-    ("spec/flow/tt/results/sky130hd/wicta_ctrl/base/6_final.gds", "6_final.gds"),
 ])
 def test_missing_input_fails(clone, name, message):
     run, log = clone
@@ -184,7 +168,6 @@ def test_missing_input_fails(clone, name, message):
     ("spec/pn/tt/command.log", "band = 12\n", "", "printed no band"),
     ("spec/loop/tt/command.log", "held_cycles", "held", "printed no held_cycles"),
     ("spec/osc/ss/run.log", "band_1g6 = 15", "band_1g6 = 14", "band_1g6 = 14"),
-    ("spec/flow/tt/command.log", "hold_slack_ns = 0.0800\n", "", "printed no hold_slack_ns"),
 ])
 def test_figures_of_another_run_fail(clone, name, old, new, message):
     run, log = clone

@@ -1,7 +1,6 @@
 import argparse
 import importlib.util
 import json
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -20,7 +19,6 @@ LEVEL_TOLERANCE_DB = 0.01
 # Files that make datasheet and make plots write into a clone; a change anywhere else means that the
 # commit no longer names what ran.
 GENERATED = ("README.md", "doc/datasheet.md", "doc/plots/")
-ROUTED_GDS = Path("results") / "sky130hd" / "wicta_ctrl" / "base" / "6_final.gds"
 PARTS = ("PARTIAL", "ERROR")  # verdicts of a run that left checks out or read no configuration
 
 
@@ -129,19 +127,6 @@ def tuning_input(run, figures):
     return corners
 
 
-def routed_input(run, figures):
-    """The flow bench's routed GDS, drawn by the layout script under the Python that has klayout."""
-    folder = bench_folder(run, "flow", "tt")
-    figures_of(figures, "flow", "tt", ["drc_violations", "antenna_violations", "setup_slack_ns", "hold_slack_ns"])
-    gds = folder / ROUTED_GDS
-    if not gds.is_file():
-        raise Missing(f"the flow bench left no {gds}")
-    python = os.environ.get("PYTHON_EXE")
-    if not python:
-        raise Missing("PYTHON_EXE names no Python with the klayout module")
-    return gds, python
-
-
 def read_inputs(run, ci_log):
     """Every input of every plot, or the list of what is missing or wrong."""
     inputs, problems = {}, []
@@ -155,7 +140,6 @@ def read_inputs(run, ci_log):
         "phase noise": lambda: noise_input(run, figures),
         "tuning curve": lambda: tuning_input(run, figures),
         "gm/ID": lambda: sizing.read_sweep_tables(ROOT / "tools" / "sizing" / "tables"),
-        "routed controller": lambda: routed_input(run, figures),
     }
     for name, reader in readers.items():
         try:
@@ -178,13 +162,6 @@ def draw(inputs, output):
                     f"{printed['fine_word']:.0f}, {printed['frequency_ghz']:.3f} GHz\n({noise_plot.KIND})\n{name}")
     tuning.draw(inputs["tuning curve"], written[2], f"Oscillator tuning at tt, ss and ff (osc bench, schematic)\n{name}")
     sizing.plot(inputs["gm/ID"], written[3])
-    written.append(output / "wicta_ctrl_routed.png")
-    gds, python = inputs["routed controller"]
-    title = f"wicta_ctrl routed by the stock OpenROAD flow on sky130hd (flow bench)\n{name}"
-    done = subprocess.run([python, str(HERE / "layout.py"), str(gds), "--cell", "wicta_ctrl", "--layers", "routing",
-                           "--title", title, "--output", str(written[-1])], capture_output=True, text=True)
-    if done.returncode != 0:
-        raise SystemExit(f"plots: the routed controller was not drawn: {done.stderr.strip()}")
     return written
 
 
