@@ -16,7 +16,8 @@ GENERATED = "<!-- Written by tools/datasheet/fill.py from {template} and the fig
 def figures(run):
     """Every 'name = number' that a bench printed, by bench and corner."""
     found = defaultdict(dict)
-    for log in sorted(run.glob("spec/*/*/command.log")) + sorted(run.glob("spec/*/*/run.log")):
+    logs = [sorted(run.glob(f"spec/*/*/{name}")) for name in ("command.log", "run.log", "post.log")]
+    for log in sum(logs, []):
         bench, corner = log.parts[-3], log.parts[-2]
         for line in log.read_text(errors="replace").splitlines():
             match = FIGURE.match(line)

@@ -37,7 +37,7 @@ stands in signoff/pending with its reason.
 
 <!-- Written by tools/datasheet/fill.py from tools/datasheet/results.md.in and the figures of a signoff run. -->
 Figures at the typical corner (tt, 1.8 V, 27 C) from `signoff run signoff/wicta.toml` in `.ci/run` on a
-clean clone of commit f851f8d. doc/datasheet.md has every corner. "Extracted tdc_interp" means
+clean clone of commit f378cc4. doc/datasheet.md has every corner. "Extracted tdc_interp" means
 the TDC's drawn stretcher and comparator simulated from their extracted layout (capacitance only) and the
 other blocks from their schematics. "Schematic" means transistor netlists with junction areas and
 estimated wire loads, "behavioural" a block replaced by a model fitted to
@@ -67,12 +67,19 @@ simulated sensitivities and device noise.
 | TDC noise of a conversion at its input (ps rms) | | 0.85 | model bench | extracted tdc_interp, estimate from .noise |
 | Drift ramp -40 to 125 C and back, largest phase error (ps) | one TDC step | 8.7 | model bench | model |
 | The same with the band steps 3 LSB too large / too small (ps) | one TDC step | 9.2 / 9.8 | model bench | model |
-| Step of the drawn tdc_interp, 625 ps over its stretch (ps) | 13 to 18 | 15.73 | interp bench, signoff/tdc_interp.toml | extracted |
+| Total power in lock (mW) | at most 24 | 17.86 | power bench | extracted tdc_interp, schematic, logic from the synthesised netlist |
+| Controller's share of the power (mW) | | 6.99 | power bench | synthesised netlist, traced activity |
+| Reference spur (dBc) | at most -60, stretch | -83.5 | pd bench | extracted tdc_interp |
+| Static phase error of the detector (ps) | stretch, printed | 21.5 | pd bench | extracted tdc_interp |
+| Clock buffers from 0.25 V a side: low / high level (of vdd), duty (%) | 0.1 / 0.9, 45 to 55 | -0.013 / 1.031, 51.8 | cml bench | schematic, extracted tdc_interp as load |
+| Words other than k and k + 1 in the trip sweep | 0 | 0 | tdc_meta bench | extracted tdc_interp |
+| Divider divides by 32 at 1.6 and 1.76 GHz | 1 | 1 | divider bench | schematic |
+| Step of the drawn tdc_interp, 625 ps over its stretch (ps) | 13 to 18 | 15.81 | interp bench, signoff/tdc_interp.toml | extracted |
 | Area of the drawn tdc_interp (um2) | | 6080 | signoff/tdc_interp.toml | layout |
 | Logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | logic bench | RTL in the model, Icarus |
-| Loop bench CPU time (s) | | 2491 | loop bench | |
+| Loop bench CPU time (s) | | 2850 | loop bench | |
 
-That CI run took 4013 s (66.9 minutes) of wall time and 419 CPU minutes on 8 cores, against the 40 minutes and 25 CPU minutes a
+That CI run took 5685 s (94.8 minutes) of wall time and 546 CPU minutes on 8 cores, against the 40 minutes and 25 CPU minutes a
 corner for the loop bench of the Wicta architecture (section Benches and CPU time); both stand in
 signoff/pending.
 

@@ -2,7 +2,7 @@
 
 Wicta is a 1.6 GHz integer-N all-digital PLL on SKY130 with a 50 MHz reference and a feedback ratio of
 32. It runs from 1.8 V +-5 % at -40 to 125 C. Every figure below comes from `signoff run
-signoff/wicta.toml` in `.ci/run` on a clean clone of commit f851f8d,
+signoff/wicta.toml` in `.ci/run` on a clean clone of commit f378cc4,
 unless a line says otherwise. The stretcher and comparator (tdc_interp) are the one drawn block. Every
 bench that holds them simulates their extracted layout (capacitance only), so a figure of the tdc, model or
 loop bench is labelled "extracted tdc_interp": the TDC's stretcher and comparator extracted, every other
@@ -63,6 +63,21 @@ coarse drivers by weight). The loop model does not include it yet, and it stands
 The tank frequency moves by -27.6, -23.9 and -27.1 MHz from -40 to 125 C at
 the tt, ss and ff process (model bench, band nearest 1.6 GHz at fine word 128, schematic).
 
+## Clock buffers at low swing
+
+From the cml bench, schematic. Each tank side is a 1.6 GHz sine of 0.25 V amplitude behind 100 Ohm, in
+antiphase, about the tank's own impedance at resonance, with the common mode that the running core gives
+at tt. Both buffers hang on it with their loads in the PLL (the internal one drives the first divider
+stage and the idle TDC with its extracted tdc_interp, the output one a clkbuf_16 input and 100 fF). Each
+figure is the worst of ck, ckb and clk_out.
+
+| Figure | Limit (project rows) | tt | ss | ff |
+|---|---|---|---|---|
+| Low level (fraction of vdd) | -0.1 to 0.1 | -0.013 | -0.012 | -0.010 |
+| High level (fraction of vdd) | 0.9 to 1.1 | 1.031 | 1.032 | 1.028 |
+| Duty cycle at half supply (%) | 45 to 55 | 51.8 | 52.0 | 51.6 |
+| Delay from the tank's zero crossing (ps) | | 208 | 268 | 160 |
+
 ## Phase noise
 
 From the pn bench, an estimate from the impulse sensitivity function (20 charge kicks in one transient)
@@ -98,10 +113,10 @@ same commit.
 |---|---|---|---|---|
 | Area (um2) | | 6080 | | |
 | Extracted wiring capacitance (fF) | | 610 | | |
-| Step, 625 ps over the stretch, extracted (ps) | 13 to 18 | 15.73 | 15.18 | 15.74 |
-| Step on the schematic (ps) | | 16.30 | 16.41 | 16.32 |
-| Stretch, extracted | | 39.73 | 41.19 | 39.71 |
-| Stretch on the schematic | | 38.35 | 38.10 | 38.29 |
+| Step, 625 ps over the stretch, extracted (ps) | 13 to 18 | 15.81 | 15.25 | 15.77 |
+| Step on the schematic (ps) | | 16.36 | 16.48 | 16.34 |
+| Stretch, extracted | | 39.52 | 40.98 | 39.64 |
+| Stretch on the schematic | | 38.21 | 37.92 | 38.24 |
 | End of the short fraction to below, extracted / schematic (ns) | | 5.10 / 4.66 | 2.97 / 3.31 | 6.25 / 5.41 |
 
 ![The drawn tdc_interp](plots/tdc_interp_layout.png)
@@ -119,17 +134,63 @@ From the tdc bench, extracted tdc_interp, with 16 mismatch samples at tt.
 | Worst conversion time from the reference edge (ns) | | 16.25 | 16.97 | 16.17 |
 | Supply current (mA) | | 0.70 | 0.69 | 0.73 |
 
+The tdc_meta bench runs the whole TDC on transistors (extracted tdc_interp) and sweeps the comparator's
+trip across the oscillator edge that decides between two words k and k + 1. It finds that edge by
+bisection and then fills a grid of 0.96 ps of trip at tt from 10 ps before it to 10 ps after.
+Only k and k + 1 may appear (project row tdc_metastability).
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Words other than k and k + 1 | 0 | 0 | 0 | 0 |
+| k | | 6 | 8 | 6 |
+| Conversions within 10 ps of the edge | at least 21 | 28 | 22 | 22 |
+| Largest step of the simulated trip near the edge (ps) | | 5.63 | 1.50 | 1.04 |
+| CPU time of the bench (s) | | 515 | 495 | 734 |
+
+At the bench's 12.5 ps time step the simulated trip scatters about the grid, so the largest step of the
+trip itself can exceed 1 ps, and the case stands in signoff/pending until the conversions near the edge
+run at a finer step.
+
+## Detector and retiming flop
+
+From the pd bench: the whole IP on transistors (extracted tdc_interp, the rest schematic) on a shared supply
+with one bond wire and package lead on each rail (1 nH, 0.2 Ohm), 0.5 Ohm of on-chip grid and about 100 pF
+of kit decap cells. The reference comes through 200 Ohm with 30 ps edges, a quarter period ahead of a rising
+oscillator edge, the lock target in the middle of the rising half period. The sigma-delta toggles fine
+bit 0 at every reference edge, the most switching it can make. The spur is the oscillator phase's component
+at the reference rate, fitted over four reference cycles beside the dither's own pattern and a slow trend,
+as 20 log10 of half its amplitude. The static phase error is the interval that the stretcher counts less the
+true interval from the reference pin to the oscillator edge at the TDC's clock pins, so a positive figure
+means the TDC reads the phase late. The loop locks to a code boundary, so this offset moves the lock point
+and not its jitter.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Static phase error (ps) | printed, stretch | 21.5 | 31.2 | 25.1 |
+| Reference spur on the tank (dBc) | at most -60, stretch | -83.5 | -94.4 | -78.9 |
+| Reference spur at clk_out (dBc) | | -79.3 | -70.8 | -76.5 |
+| Sideband of the dither at half the reference rate (dBc) | | -56.8 | -54.6 | -59.2 |
+| Fine LSB measured in the same run (kHz) | | -115.1 | -147.3 | -90.1 |
+| Supply ripple at the reference rate / peak to peak (mV) | | 0.26 / 4.77 | 0.23 / 3.89 | 0.28 / 5.24 |
+| CPU time of the bench (s) | | 506 | 466 | 521 |
+
+The fit of the spur is steady within about 1 dB against the trend's order and the number of dither
+harmonics. A looser fit that also admits a quarter of the reference rate reads no better than -77 dBc at
+any corner, so a figure below that is not resolved. The dither's sideband at half the reference rate is the
+fine LSB's frequency modulation, and the loop's sigma-delta moves it with the fraction.
+
 ## Divider
 
-From benches/divider.sp at each corner, run outside signoff on an earlier commit with the same divider,
-schematic.
+From the divider bench, schematic. A kit inverter drives the first stage from 30 ps source edges, and d8
+and d32 are loaded by the logic's flip-flops. The search for the highest input frequency steps by 25 % from
+2.75 GHz and stops at the first that misdivides.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| Divides by 32 at 1.6 and 1.76 GHz | yes | yes | yes |
-| Clock to d32 delay (ps) | 538 | 720 | 424 |
-| Highest input frequency found (GHz) | 5.37 | 4.30 | 6.71 or more |
-| Power (mW) | 0.13 | 0.12 | 0.14 |
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Divides by 32 at 1.6 and 1.76 GHz (1 = yes, project row divider_ratio) | 1 | 1 | 1 | 1 |
+| Clock to d32 delay (ps) | | 538 | 720 | 421 |
+| Highest input frequency that divides (GHz) | | 5.37 | 4.30 | 6.71 |
+| Power at 1.6 GHz (mW) | | 0.126 | 0.118 | 0.135 |
 
 ## Loop on transistors
 
@@ -153,7 +214,7 @@ run has every analog block on transistors and counts oscillator edges from the a
 | Largest count error in ten reference cycles | at most 0 | 0 | 0 | 0 | ten cycles on transistors |
 | Sign of the correction against the preset error | 1 | 1 | 1 | 1 | ten cycles on transistors |
 | Frequency change over the ten cycles (MHz) | | 0.24 | 0.31 | 0.22 | ten cycles on transistors |
-| CPU time of the bench (s) | | 2491 | 2379 | 2564 | fits and all three runs |
+| CPU time of the bench (s) | | 2850 | 2793 | 2993 | fits and all three runs |
 
 After the settling run the loop model runs on the same fits from the same phase step. Its TDC comes from
 the loop bench's own transfer run at the corner, which places the target boundary and its two neighbours
@@ -189,7 +250,7 @@ trip, below), so it is an estimate.
 | Oscillator random walk (ps a cycle) | | 0.060 | 0.043 | 0.081 |
 | TDC noise of a conversion at its input: comparator, recharge, discharge, kT/C (ps rms) | | 0.30, 0.54, 0.57, 0.15 | 0.39, 0.53, 0.52, 0.19 | 0.22, 0.52, 0.53, 0.11 |
 | TDC noise of a conversion, root sum square (ps rms) | | 0.85 | 0.86 | 0.78 |
-| CPU time of the bench (s) | | 989 | 981 | 1084 |
+| CPU time of the bench (s) | | 1079 | 1115 | 1205 |
 
 The tracking gear gives a half-code error three linear integral steps and 5/4 of the proportional step,
 so its slew stays above the oscillator's random walk and the drift ramp is followed. In lock, with a
@@ -200,11 +261,145 @@ sweep where lock fell or the gear left tracking is refused. A hop moves the bank
 reference cycles, with a sigma-delta whose input ramps from 0 to 1 choosing the band of each edge, so an
 error in the measured band step reaches the loop as a slow frequency ramp that the integral follows.
 
+## Power
+
+From the power bench at tt. Every analog block runs on transistors (extracted tdc_interp, the rest
+schematic) in lock at 1.6 GHz with the logic co-simulated, so the TDC converts and the sigma-delta dithers
+the fine word each reference cycle. Each block has its own supply net behind a current probe, and the
+power is averaged over 6 whole reference cycles. The controller's power comes
+from its netlist synthesised to the typical Liberty, at the register activity of a
+20 us window of the logic bench's cold lock on typical parameters, once locked.
+OpenSTA propagates the activity through the combinational cells, and the netlist has no clock tree or
+wiring yet.
+
+| Block | Budget (mW) | Power (mW) | Share (%) |
+|---|---|---|---|
+| Oscillator core, tail and start-up | 7.2 | 6.88 | 38.5 |
+| Coarse and fine banks with their drivers | | 0.003 | 0.02 |
+| Internal cml2cmos with the divider and TDC clock loads | 3.4 for both | 1.08 | 6.0 |
+| Output cml2cmos into a clkbuf_16 input and 100 fF | | 1.32 | 7.4 |
+| Divider | 0.8 | 0.122 | 0.7 |
+| TDC | 1.5 | 1.10 | 6.2 |
+| Bias | 0.4 | 0.361 | 2.0 |
+| Controller, synthesised | 1.5 | 6.99 | 39.1 |
+| Total (limit 24) | 14.8 | 17.86 | |
+
+The controller takes about five times its budget. About half of it is the clock pin power of its
+1392 flip-flops (3.19 mW), most of which hold still in
+lock, and the rest is the loop filter's arithmetic. Clock gating of the registers that hold still is the
+mend, and doc/failures.md records it. The two halves of
+the analog window differ by 0.03 %. The bench took 826 s of CPU.
+
 ## Controller
 
 From the logic bench (Verilated controller in the loop model, on typical parameters in tests/cases and,
 for the cold lock within the loop bounds, on slow and fast ones) and its Icarus reset test: 39 cases, 0 failures, 0 unknown outputs after reset. The register map
 and ports are in doc/registers.md.
+
+## Controller through the OpenROAD flow
+
+flow/run.sh takes the controller through the kit's stock OpenROAD flow on sky130hd, with read_slang for
+synthesis, 30 % utilisation, repair at the slow and fast corners together, and then times the routed
+design at each corner alone on its own extraction (resistance and capacitance up 10 % at slow, down 10 %
+at fast) with the 5 % derate of the constraints. The reference clock is 50 MHz and the div8 clock 220 MHz,
+and the crossings between them are bounded at one div8 period. The flow is not part of the sign-off run
+yet, because one run takes longer than CI allows, so its rows stand in signoff/pending. The figures below
+come from one run of flow/run.sh outside CI on commit f378cc4, with 5 threads on a machine that ran CI
+beside it (120 minutes of wall time, 243 CPU minutes).
+
+| Figure | Limit | Routed layout |
+|---|---|---|
+| Cells and area (um2) | | 36,531 and 183,612 |
+| Routing DRC violations | 0 | 0 |
+| Antenna violations, nets and pins | 0 | 0 and 0 |
+| Worst setup slack, slow / fast corner (ns) | at least 0 | +0.216 / +1.662 |
+| Worst hold slack, slow / fast corner (ns) | at least 0 | +0.312 / +0.110 |
+
+The slow corner is the kit's ss Liberty at 1.60 V and 100 C, below the specification's 1.71 V, and the
+fast one ff at 1.95 V and -40 C. The flow bench refused these timing reports because 158 drivers had no
+extracted parasitics: 155 clock-tree load cells whose outputs drive nothing and 3 tie cells. The figures
+above are read from the same reports. The bench's check must learn to pass a driver that has no load
+before the flow can join the sign-off.
+
+![The routed controller](plots/wicta_ctrl_routed.png)
+
+## Crossings
+
+Outside CI, `make -j 2 crossings` runs each block's shortest bench once at the crossings of process,
+supply, temperature and passives that the specification's ranges allow and the signed-off corners leave
+out. The tables below are doc/crossings.md, as tools/crossings/table.py wrote it from those runs, with the
+commit of each bench's runs. Misses there stand in signoff/pending.
+
+Each block's shortest bench ran once at every crossing below (`make -j 2 crossings`), on the commit named in its section. The signed-off corners are tt, ss (1.71 V, 125 C, passives high) and ff (1.89 V, -40 C, passives low), and the crossings configuration gives the reason for each crossing's supply and temperature. Every figure comes from a transistor simulation, and each bench names its netlists. A limit is the specification's where a row of the locked limits names the figure, and the project's where a row of the crossings configuration does. A figure without a limit is printed only.
+
+| Crossing | Process | Supply (V) | Temperature (C) | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold | ss | 1.71 | -40 | res high, cap high |
+| ff_hot | ff | 1.71 | 125 | res low, cap low |
+| ff_passives_high | ff | 1.71 | -40 | res high, cap high |
+| ss_passives_low | ss | 1.71 | -40 | res low, cap low |
+| ff_passives_high_hot | ff | 1.71 | 125 | res high, cap high |
+
+### osc
+
+Netlists: schematic. Commit: 5aa4623, 7befe9d.
+
+| Figure | Limit | ss_cold | ff_hot | ff_passives_high | ss_passives_low | ff_passives_high_hot |
+|---|---|---|---|---|---|---|
+| Lowest oscillator frequency, every bank on (schematic) (GHz) | at most 1.56 GHz (specification) | 1.3441 met | 1.4981 met | 1.3426 met | 1.5238 met | 1.3351 met |
+| Highest oscillator frequency, every bank off (schematic) (GHz) | at least 1.64 GHz (specification) | 1.6891 met | 1.8149 met | 1.6991 met | 1.8392 met | 1.6695 met |
+| Least overlap of adjacent coarse bands, share of the fine range (schematic) (%) | at least 20 % (specification) | 67.627 met | 59.556 met | 67.517 met | 60.302 met | 68.603 met |
+| Differential tank amplitude in the band nearest 1.6 GHz (schematic) (V) |  | 0.70735 | 1.2051 | 0.64606 | 1.0465 | 0.85827 |
+| Core and bank current (schematic) (mA) |  | 2.363 | 5.8405 | 2.2626 | 3.8125 | 3.8015 |
+| Bias block supply current (schematic) (mA) |  | 0.12474 | 0.33314 | 0.11656 | 0.19853 | 0.19605 |
+| CPU time of the osc bench (s) |  | 621.3 | 600.7 | 594.2 | 587.6 | 511.5 |
+
+### tdc
+
+Netlists: schematic, extracted tdc_interp. Commit: 7befe9d.
+
+| Figure | Limit | ss_cold | ff_hot | ff_passives_high | ss_passives_low | ff_passives_high_hot |
+|---|---|---|---|---|---|---|
+| TDC step before normalisation (schematic) (ps) | at least 13 ps, at most 18 ps (specification) | 16.642 met | 16.78 met | 16.358 met | 16.696 met | 15.719 met |
+| Largest deviation from the linear fit, codes 1 to 30 (LSB) |  | 0.67555 | 0.58767 | 0.54086 | 0.61571 | 0.50833 |
+| Largest code error at the carry points, 1 ps either side of the 7 to 8, 11 to 12 and 15 to 16 steps of the fit (LSB) | at most 1 LSB (project) | 7.5113 missed | 0.58473 met | 0.59845 met | 0.61214 met | 0.59028 met |
+| Offset of the linear fit (ps) |  | -60.599 | -35.01 | -9.5075 | -82.309 | -26.473 |
+| Worst conversion time from the reference edge, for a word stable 2 ns before the next (ns) | at most 18 ns (project) | 17.002 met | 15.591 met | 14.976 met | 17.627 met | 16.217 met |
+| CPU time of the tdc bench (s) |  | 251.4 | 269.2 | 370.6 | 310.3 | 270.9 |
+
+### interp
+
+Netlists: extracted tdc_interp. Commit: acb96c1.
+
+| Figure | Limit | ss_cold | ff_hot | ff_passives_high | ss_passives_low | ff_passives_high_hot |
+|---|---|---|---|---|---|---|
+| TDC step before normalisation, 625 ps over the stretch of the extracted stretcher and comparator (ps) | at least 13 ps, at most 18 ps (specification) | no figure | 17.06 met | 14.87 met | no figure | 15.29 met |
+| Stretch of the extracted stretcher and comparator |  | no figure | 36.635 | 42.029 | no figure | 40.875 |
+| End of the short fraction to the fall of below (ns) |  | no figure | 5.1717 | 4.5241 | no figure | 5.2752 |
+| CPU time of the interp bench (s) |  | no figure | 24.1 | 22.6 | no figure | 22.6 |
+
+At ss_cold the interp bench gave no figure: conversion 1: below did not fall within the conversion
+
+At ss_passives_low the interp bench gave no figure: C_s did not return to its reset level between the conversions
+
+### divider
+
+Netlists: schematic. Commit: 7befe9d.
+
+| Figure | Limit | ss_cold | ff_hot | ff_passives_high | ss_passives_low | ff_passives_high_hot |
+|---|---|---|---|---|---|---|
+| Divides by 32 at 1.6 and 1.76 GHz, 1 for yes (schematic) | at least 1 (project) | 1 met | 1 met | 1 met | 1 met | 1 met |
+| Clock to d32 delay at 1.6 GHz (schematic) (ps) |  | 699.44 | 518.18 | 498.35 | 699.44 | 518.18 |
+| Highest input frequency found that divides right (schematic) (GHz) |  | 3.44 | 5.37 | 5.37 | 3.44 | 5.37 |
+| CPU time of the divider bench (s) |  | 70.49 | 87.35 | 85.34 | 64.07 | 80.25 |
+
+### Misses
+
+- tdc at ss_cold: crossing_tdc_carry, 7.5113 missed
+- interp at ss_cold: interp_step, no figure
+- interp at ss_passives_low: interp_step, no figure
+
+The benches' own CPU time adds up to 4845 s, counting only the runs that gave figures.
 
 ## Planted faults
 

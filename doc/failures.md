@@ -358,6 +358,15 @@ Each entry is a first-cut attempt that missed, with its cause and the fix now in
   from 0.61 to 0.24 ns. The loop filter stays as it was, and the words' budget counts from the clock at
   the bank register, which is how sign-off timing counts port budgets.
 
+- **Flow too long for CI.** At 40 % utilisation the router's first pass left 18,238 violations after
+  19 minutes on 2 threads, and the run hit the bench's time-out. At 30 % on 5 threads, beside a CI run at
+  the lowest priority, global routing took 7 minutes (pin access 4) and detailed routing 84 minutes over
+  six passes to reach 0 violations, 120 minutes in all. The flow stays outside CI until the controller is
+  smaller or routing cheaper.
+- **Flow bench refused a clean run.** The per-corner timing found 158 drivers without extracted
+  parasitics, 155 clock-tree load cells whose outputs drive nothing and 3 tie cells, and the bench takes
+  any unannotated driver as a failed extraction. The check must pass a driver that has no load.
+
 ## Layout
 
 - **Comparator far from C_s.** With the comparator at the far end of the sink row, the vcap track ran
