@@ -9,13 +9,12 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "loop"))
 import detector  # noqa: E402
+import loop  # noqa: E402
 import measure  # noqa: E402
-from simulation import (LOAD_SUBCIRCUITS, CommandBench, SimulationError, fill, load_lines, run_bench,  # noqa: E402
-                        run_counted)
+from simulation import LOAD_SUBCIRCUITS, SimulationError, load_lines, run_bench  # noqa: E402
 
 TARGET_FREQUENCY = 1.6e9
 RATIO = 32
-MAX_STEP = 12.5e-12  # 50 steps a period at 1.6 GHz
 
 # BAND FITS
 # Two oscillator runs at the ends of a span of bands give 1/f^2, which is linear in the bank's capacitance,
@@ -52,32 +51,15 @@ TAIL = 1e-9
 PROBES = ["coil_p", "coil_n", "ref", "vdd", "vss", "xpll.ck", "xpll.ckb", "xpll.xtdc.frac", "xpll.xtdc.vcap",
           "xpll.xtdc.vt", "pol", "clk_out", "f0"]
 LOAD_NODES = ["pol", "q0", "q1", "q2", "q3", "q4", "div8", "div32"]
-CLOCK_OUTPUT_LOAD = "\nxload_clk_out clk_out vdd 0 bench_load_clkbuf"
 
 
 def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-class Bench(CommandBench):
-    def run(self, name, template, fields):
-        folder = self.environment.folder(name)
-        fields = {"HEADER": self.header, "NETLIST": self.netlist, "STEP": MAX_STEP, **fields}
-        (folder / "deck.sp").write_text(fill((HERE / template).read_text(), fields, template))
-        with open(folder / "ngspice.log", "w") as log:
-            returncode, cpu = run_counted(["ngspice", "-b", "deck.sp"], folder, log)
-        self.count(name.split("/")[0], cpu)
-        problems = measure.simulation_problems((folder / "ngspice.log").read_text(errors="replace"))
-        if returncode != 0 or problems:
-            raise SimulationError(f"ngspice failed in {folder}: {problems[:3]}")
-        return folder
-
-    def waveforms(self, folder, file, names, stop):
-        data = measure.read_wrdata(folder / file, names)
-        last = data[names[0]][0][-1]
-        if last < stop * (1 - 1e-6):
-            raise SimulationError(f"{folder}: run ended at {last:g} s of {stop:g} s")
-        return data
+class Bench(loop.Bench):
+    def deck(self, name, template, fields):
+        return self.run(self.folder(name), HERE / template, fields, name.split("/")[0])
 
 
 def code_lines(vdd, band, fine, bit0):
@@ -108,10 +90,10 @@ def fit_frequency(bench, band):
     fields = {
         "PARENTS": bench.parents(["dco"]),
         "WORDS": code_lines(bench.vdd, band, FINE_WORD, "0 0"),
-        "LOADS": LOAD_SUBCIRCUITS + load_lines(["ck", "ckb", "clk_outb"]) + CLOCK_OUTPUT_LOAD,
+        "LOADS": LOAD_SUBCIRCUITS + load_lines(["ck", "ckb", "clk_outb"]) + loop.CLOCK_OUTPUT_LOAD,
         "STOP": FIT_STOP,
     }
-    folder = bench.run(f"fit/band{band}", "oscillator.sp", fields)
+    folder = bench.deck(f"fit/band{band}", "oscillator.sp", fields)
     t, v = bench.waveforms(folder, "tank.txt", ["tank"], FIT_STOP)["tank"]
     return measure.frequency(t, v, FIT_FROM)
 
@@ -121,7 +103,7 @@ def supply_fields(bench, band, stop, reference, bit0):
     return {
         "PARENTS": bench.parents(["dco", "tdc_interp", "tdc", "divider", "wicta_pll"]),
         "WORDS": code_lines(bench.vdd, band, FINE_WORD, bit0),
-        "LOADS": LOAD_SUBCIRCUITS + load_lines(LOAD_NODES) + CLOCK_OUTPUT_LOAD,
+        "LOADS": LOAD_SUBCIRCUITS + load_lines(LOAD_NODES) + loop.CLOCK_OUTPUT_LOAD,
         "REF_DELAY": f"{delay:.6e}",
         "REF_HIGH": f"{period / 2 - 30e-12:.6e}",
         "REF_PERIOD": f"{period:.6e}",
@@ -131,7 +113,7 @@ def supply_fields(bench, band, stop, reference, bit0):
 
 
 def start_run(bench, band):
-    folder = bench.run(f"start/band{band}", "supply.sp",
+    folder = bench.deck(f"start/band{band}", "supply.sp",
                        supply_fields(bench, band, START_STOP, (1.0, 20e-9), "0 0"))
     data = bench.waveforms(folder, "waves.txt", PROBES, START_STOP)
     t, ck = data["xpll.ck"]
@@ -172,7 +154,7 @@ def main():
     stop = edge + CYCLES * reference_period + TAIL
     fields = supply_fields(bench, band, stop, (edge - PIN_DELAY, reference_period),
                            bit0_pwl(vdd, edge, reference_period, CYCLES))
-    folder = bench.run("spur", "supply.sp", fields)
+    folder = bench.deck("spur", "supply.sp", fields)
     data = bench.waveforms(folder, "waves.txt", PROBES, stop)
     figure("ref_mhz", 1e-6 / reference_period)
     analyse(data, vdd, edge, period)
