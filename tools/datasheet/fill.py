@@ -10,6 +10,8 @@ ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 FIELD = re.compile(r"\{(\w+)\.(\w+)\.(\w+):([^}]*)\}")
+# Run folders of the rows held again at ss and -40 C, named cold in the templates
+CORNER_NAMES = {"ss_temp_-40": "cold"}
 GENERATED = "<!-- Written by tools/datasheet/fill.py from {template} and the figures of a signoff run. -->\n"
 
 
@@ -19,6 +21,7 @@ def figures(run):
     logs = [sorted(run.glob(f"spec/*/*/{name}")) for name in ("command.log", "run.log", "post.log")]
     for log in sum(logs, []):
         bench, corner = log.parts[-3], log.parts[-2]
+        corner = CORNER_NAMES.get(corner, corner)
         for line in log.read_text(errors="replace").splitlines():
             match = FIGURE.match(line)
             if match:
