@@ -25,9 +25,9 @@ std::string state_name(State state) {
 
 std::string fail_name(Fail fail) {
   static const char* const names[] = {"none", "span out of range", "span coverage", "fine gain", "band",
-                                      "integral at an end", "no lock"};
+                                      "integral at an end", "no lock", "conversion time"};
   const int index = static_cast<int>(fail);
-  return index >= 0 && index < 7 ? names[index] : "reason " + std::to_string(index);
+  return index >= 0 && index < 8 ? names[index] : "reason " + std::to_string(index);
 }
 
 }  // namespace wicta::reg

@@ -35,7 +35,7 @@ constexpr std::uint16_t kControlReset = kEnable | kHopEnable | kTargetAuto | (10
 
 enum class State { kReset = 0, kBias, kBand, kTdcCal, kAcquire, kTrack, kLocked, kHold, kRelock, kFail };
 
-enum class Fail { kNone = 0, kSpanRange, kSpanCoverage, kGain, kBand, kRange, kLock };
+enum class Fail { kNone = 0, kSpanRange, kSpanCoverage, kGain, kBand, kRange, kLock, kConversionTime };
 
 struct Status {
   State state = State::kReset;
@@ -57,6 +57,9 @@ inline std::uint16_t start_word(int band, int fine) { return static_cast<std::ui
 inline int bank_coarse(std::uint16_t word) { return word & 0x1f; }
 inline int bank_fine(std::uint16_t word) { return word >> 8; }
 inline int span_value(std::uint16_t word) { return word & 0x1f; }
+inline int smallest_value(std::uint16_t word) { return (word >> 5) & 0x1f; }
+inline int codes_value(std::uint16_t word) { return word >> 10; }
+inline std::uint16_t span_word(int span, int smallest) { return static_cast<std::uint16_t>((smallest << 5) | span); }
 inline int hop_count(std::uint16_t word) { return word & 0xff; }
 
 }  // namespace wicta::reg

@@ -23,10 +23,12 @@ void ClosedLoop::write(int address, std::uint16_t value) {
   while (loop.writes_pending()) loop.run_cycles(0.25);
 }
 
+// The TARGET field and the automatic target count from the smallest code seen.
 int ClosedLoop::target() {
   const std::uint16_t control = read(reg::kControl);
-  if (control & reg::kTargetAuto) return span() / 2;
-  return (control >> reg::kTargetShift) & 0x1f;
+  const int smallest = reg::smallest_value(read(reg::kSpan));
+  const int above = control & reg::kTargetAuto ? span() / 2 : (control >> reg::kTargetShift) & 0x1f;
+  return (smallest + above) & 0x1f;
 }
 
 void ClosedLoop::release_reset() { loop.set_reset(false); }

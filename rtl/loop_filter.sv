@@ -10,7 +10,8 @@ module loop_filter #(
   input  logic              tdc_pol,
   input  logic [4:0]        tdc_code,
   input  logic [4:0]        span,
-  input  logic [4:0]        target,
+  input  logic [4:0]        smallest,        // smallest code seen, where the half period starts
+  input  logic [4:0]        target,          // codes above the smallest
   input  logic [7:0]        fine_preset,
   input  logic [4:0]        coarse_preset,
   input  logic [3:0]        kp_acquire,      // proportional shift, acquisition gear
@@ -152,11 +153,13 @@ module loop_filter #(
   // wraps by a whole one. The error e2 = 2 theta - 2 target - 1 is kept as its base part, e2 = base_error
   // + (pick - 2) 2 span + 2 code, and again scaled by gain_scale, so that only the new code and the pick
   // of wrap and polarity come late. The wrap thresholds of the last x are registered for each polarity.
-  // The target is read at the start of each run.
+  // The target is read at the start of each run. A TDC offset hides the codes below the smallest, so the
+  // phase counts from the smallest code, which the base subtracts when it starts.
   logic               running;
   logic signed [16:0] base_error, base_error_next;
   logic signed [21:0] base_scaled, base_scaled_next;  // gain_scale base_error
   logic signed [7:0]  up_low, up_high, down_low, down_high;
+  logic [4:0]         target_code;
   logic               wrap_down, wrap_up;
   logic [2:0]         pick;
   logic signed [16:0] e2_next;
@@ -166,6 +169,7 @@ module loop_filter #(
   assign wrap_up   = running && $signed({3'd0, code_q}) < (pol_q ? down_high : down_low);
   assign pick      = {2'd0, pol_q} + (wrap_down ? 3'd0 : wrap_up ? 3'd4 : 3'd2);
   assign x         = {3'd0, code_q} + (pol_q ? {3'd0, span} : 8'd0);
+  assign target_code = target + smallest;
 
   // The error of each pick is formed at once, and the pick selects among them, as it does their
   // comparisons with the tracking gear's limit.
@@ -472,8 +476,8 @@ module loop_filter #(
     end else begin
       if (!enable || hold || reacquire) begin
         running     <= 1'b0;
-        base_error  <= -17'(2 * target + 1);
-        base_scaled <= -22'($signed({1'b0, gain_scale}) * $signed({11'd0, target, 1'b1}));
+        base_error  <= -17'(2 * target_code + 1);
+        base_scaled <= -22'($signed({1'b0, gain_scale}) * $signed({11'd0, target_code, 1'b1}));
         gear        <= 1'b0;
         count       <= '0;
         window      <= acquire_cycles;

@@ -25,6 +25,7 @@ module tdc_norm (
   output logic [9:0]         ramp_count,
   output logic               span_done,
   output logic [4:0]         span_found,
+  output logic [4:0]         smallest_found,
   output logic [5:0]         codes_seen,
   output logic               gain_done,
   output logic               fail,             // with span_done or gain_done
@@ -36,7 +37,8 @@ module tdc_norm (
   output logic [11:0]        step_down
 );
 
-  localparam logic [2:0] FAIL_SPAN_RANGE = 3'd1, FAIL_SPAN_COVERAGE = 3'd2, FAIL_GAIN = 3'd3, FAIL_BAND = 3'd4;
+  localparam logic [2:0] FAIL_SPAN_RANGE = 3'd1, FAIL_SPAN_COVERAGE = 3'd2, FAIL_GAIN = 3'd3, FAIL_BAND = 3'd4,
+                         FAIL_CONVERSION_TIME = 3'd7;
 
   localparam logic [3:0] IDLE = 4'd0, RAMP = 4'd1, RAMP_CHECK = 4'd2, LOW_SETTLE = 4'd3, LOW_RUN = 4'd4,
                          HIGH_SETTLE = 4'd5, HIGH_RUN = 4'd6, GAIN_CHECK = 4'd7, SCALE = 4'd8,
@@ -48,13 +50,16 @@ module tdc_norm (
   localparam logic [6:0] RAMP_WORDS = 7'd64, SAMPLE_FIRST = 7'd3, RAMP_LAST = 7'd66, COUNT_START = 7'd18;
   localparam logic [1:0] SETTLE = 2'd2;
 
+  // 18 ns less 1.85 ns of pulse, trip and capture is 25.1 periods at 1.552 GHz, and code n may count n + 1
+  localparam logic [4:0] LARGEST_CODE = 5'd24;
+
   logic [3:0]  phase;
   logic [6:0]  cycle;
   logic        retried;
   logic [1:0]  wait_cycles;
   logic [31:0] seen;
   logic [1:0]  polarities;
-  logic [4:0]  largest;
+  logic [4:0]  smallest, largest;
   logic signed [15:0] drift_first;
 
   // DRIFT RUNS
@@ -65,14 +70,21 @@ module tdc_norm (
   assign count_restart = phase == RAMP && cycle == COUNT_START;
 
   // SPAN CHECKS
-  // The span is the number of codes in a half period, the largest code seen plus one. Both polarities
-  // and 80 % of the codes must have been seen, or the ramp aliased and the largest code is not trusted.
+  // A TDC offset hides the lowest codes, so the span runs from the smallest code seen to the largest.
+  // Both polarities and 80 % of the codes in that range must have been seen, or the ramp aliased and
+  // the ends are not trusted. The span then no longer bounds the conversion time, which the largest
+  // code must meet on its own.
   logic [5:0] span_value;
-  logic       span_in_range, covered;
+  logic       span_in_range, covered, in_time, accepted;
+  logic [2:0] span_reason;
 
-  assign span_value    = {1'b0, largest} + 6'd1;
+  assign span_value    = {1'b0, largest} - {1'b0, smallest} + 6'd1;
   assign span_in_range = span_value >= 6'd16 && span_value <= 6'd25;
   assign covered       = polarities == 2'b11 && 8'd5 * {2'd0, codes_seen} >= 8'd4 * {2'd0, span_value};
+  assign in_time       = largest <= LARGEST_CODE;
+  assign accepted      = span_in_range && covered && in_time;
+  assign span_reason   = !span_in_range ? FAIL_SPAN_RANGE : !covered ? FAIL_SPAN_COVERAGE :
+                         !in_time ? FAIL_CONVERSION_TIME : 3'd0;
 
   // GAIN CHECKS
   // The target lies outside every band when even the nearest band's mid-scale is more than 127 fine LSB
@@ -151,12 +163,14 @@ module tdc_norm (
       wait_cycles     <= '0;
       seen            <= '0;
       polarities      <= '0;
+      smallest        <= '1;
       largest         <= '0;
       codes_seen      <= '0;
       fine            <= 8'd128;
       ramp_count      <= '0;
       span_done       <= 1'b0;
       span_found      <= '0;
+      smallest_found  <= '0;
       gain_done       <= 1'b0;
       fail            <= 1'b0;
       fail_reason     <= '0;
@@ -186,6 +200,7 @@ module tdc_norm (
         fine       <= RAMP_FIRST;
         seen       <= '0;
         polarities <= '0;
+        smallest   <= '1;
         largest    <= '0;
         codes_seen <= '0;
       end else if (gain_start) begin
@@ -206,6 +221,8 @@ module tdc_norm (
               polarities[tdc_pol] <= 1'b1;
               if (!seen[tdc_code])
                 codes_seen <= codes_seen + 6'd1;
+              if (tdc_code < smallest)
+                smallest <= tdc_code;
               if (tdc_code > largest)
                 largest <= tdc_code;
             end
@@ -216,18 +233,19 @@ module tdc_norm (
           // A ramp that fails runs once more and adds its codes to the first, because near 0 and 12.5 MHz
           // from the target a single ramp can see just under 80 % of the codes.
           RAMP_CHECK:
-            if ((!span_in_range || !covered) && !retried) begin
+            if (!accepted && !retried) begin
               retried <= 1'b1;
               cycle   <= '0;
               fine    <= RAMP_FIRST;
               phase   <= RAMP;
             end else begin
-              fine        <= 8'd128;
-              span_done   <= 1'b1;
-              span_found  <= span_value[5] ? 5'd31 : span_value[4:0];
-              fail        <= !span_in_range || !covered;
-              fail_reason <= !span_in_range ? FAIL_SPAN_RANGE : !covered ? FAIL_SPAN_COVERAGE : 3'd0;
-              phase       <= IDLE;
+              fine           <= 8'd128;
+              span_done      <= 1'b1;
+              span_found     <= span_value[5] ? 5'd31 : span_value[4:0];
+              smallest_found <= smallest;
+              fail           <= !accepted;
+              fail_reason    <= span_reason;
+              phase          <= IDLE;
             end
 
           // FINE GAIN AT BOTH ENDS OF THE MIDDLE HALF

@@ -46,7 +46,7 @@ module wicta_ctrl (
 
   // REGISTERS
   logic        enable, start, preset, hop_enable;
-  logic [4:0]  target, start_band, span;
+  logic [4:0]  target, start_band, span, smallest;
   logic [7:0]  start_fine, acquire_cycles, hop_cycles, gain_scale;
   logic [3:0]  kp_acquire, ki_acquire, kp_track, ki_track;
   logic [9:0]  gain_reference;
@@ -60,7 +60,7 @@ module wicta_ctrl (
   logic [11:0] learned_step;
 
   logic        span_write, result_write, steps_done;
-  logic [4:0]  span_found, band;
+  logic [4:0]  span_found, smallest_found, band;
   logic [5:0]  codes_seen;
   logic [7:0]  gain_scale_found;
   logic [9:0]  fine_gain;
@@ -70,10 +70,10 @@ module wicta_ctrl (
   wicta_regs registers (
     .clk(ref_clk), .rst_n(ref_rst_n), .addr(reg_addr), .wdata(reg_wdata), .we(reg_we), .rdata(reg_rdata),
     .enable, .start, .preset, .hop_enable, .target, .start_band, .start_fine, .kp_acquire, .ki_acquire,
-    .kp_track, .ki_track, .acquire_cycles, .hop_cycles, .span, .gain_scale, .gain_reference, .step_up,
+    .kp_track, .ki_track, .acquire_cycles, .hop_cycles, .span, .smallest, .gain_scale, .gain_reference, .step_up,
     .step_down, .state, .step, .lock, .hold, .calibrated, .gear, .fail_reason, .slipped, .recalibrated,
     .bank_coarse(coarse), .bank_fine(fine), .hop_count, .learned_step, .count, .count_valid, .clear, .lock_event,
-    .loss_event, .span_write, .span_found, .codes_seen, .result_write, .band_found(band), .gain_scale_found,
+    .loss_event, .span_write, .span_found, .smallest_found, .codes_seen, .result_write, .band_found(band), .gain_scale_found,
     .fine_gain, .drift_found(drift_mid), .steps_write(steps_done), .step_up_found, .step_down_found
   );
 
@@ -113,7 +113,7 @@ module wicta_ctrl (
     .tdc_code(code_q), .span, .count, .count_valid, .drift_low, .drift_mid, .drift_high, .has_low,
     .has_high, .gain_reference, .meter_drift, .meter_done, .meter_start(norm_meter_start),
     .meter_center(norm_meter_center), .fine(cal_fine), .count_restart(ramp_restart), .ramp_count, .span_done,
-    .span_found, .codes_seen, .gain_done, .fail(cal_fail), .fail_reason(cal_fail_reason), .fine_gain,
+    .span_found, .smallest_found, .codes_seen, .gain_done, .fail(cal_fail), .fail_reason(cal_fail_reason), .fine_gain,
     .gain_scale(gain_scale_found), .steps_done, .step_up(step_up_found), .step_down(step_down_found)
   );
 
@@ -160,7 +160,7 @@ module wicta_ctrl (
   /* verilator lint_off PINCONNECTEMPTY */
   loop_filter filter (
     .clk(ref_clk), .rst_n(ref_rst_n), .enable(loop_enable), .hold, .reacquire(loop_reacquire), .tdc_pol,
-    .tdc_code, .span, .target, .fine_preset, .coarse_preset, .kp_acquire, .ki_acquire, .kp_track,
+    .tdc_code, .span, .smallest, .target, .fine_preset, .coarse_preset, .kp_acquire, .ki_acquire, .kp_track,
     .ki_track, .acquire_cycles, .gain_scale, .hop_up, .hop_down, .hop_step, .hop_window, .dither, .fine(),
     .fraction(), .coarse(coarse_word), .gear, .error, .bank_fine, .dither_next, .coarse_next, .fine_held,
     .level

@@ -22,6 +22,7 @@ module wicta_regs (
   output logic [7:0]         acquire_cycles,
   output logic [7:0]         hop_cycles,
   output logic [4:0]         span,
+  output logic [4:0]         smallest,
   output logic [7:0]         gain_scale,
   output logic [9:0]         gain_reference,
   output logic [11:0]        step_up,
@@ -50,6 +51,7 @@ module wicta_regs (
   // CALIBRATION RESULTS
   input  logic               span_write,
   input  logic [4:0]         span_found,
+  input  logic [4:0]         smallest_found,
   input  logic [5:0]         codes_seen,
   input  logic               result_write,
   input  logic [4:0]         band_found,
@@ -100,6 +102,7 @@ module wicta_regs (
       acquire_cycles <= 8'd32;
       hop_cycles     <= 8'd64;
       span           <= 5'd20;
+      smallest       <= '0;
       codes          <= '0;
       gain_scale     <= 8'd64;
       gain_reference <= 10'd295;
@@ -128,7 +131,7 @@ module wicta_regs (
           end
           GAINS: {ki_track, kp_track, ki_acquire, kp_acquire} <= wdata;
           WINDOWS: {hop_cycles, acquire_cycles} <= wdata;
-          SPAN: span <= wdata[4:0];
+          SPAN: {smallest, span} <= wdata[9:0];
           GAIN_SCALE: gain_scale <= wdata[7:0];
           GAIN_REFERENCE: gain_reference <= wdata[9:0];
           STEP_UP: step_up <= wdata[11:0];
@@ -137,8 +140,9 @@ module wicta_regs (
         endcase
 
       if (span_write) begin
-        span  <= span_found;
-        codes <= codes_seen;
+        span     <= span_found;
+        smallest <= smallest_found;
+        codes    <= codes_seen;
       end
       if (result_write) begin
         start_band    <= band_found;
@@ -175,7 +179,7 @@ module wicta_regs (
       BANK:           rdata = {bank_fine, 3'd0, bank_coarse};
       GAINS:          rdata = {ki_track, kp_track, ki_acquire, kp_acquire};
       WINDOWS:        rdata = {hop_cycles, acquire_cycles};
-      SPAN:           rdata = {2'd0, codes, 3'd0, span};
+      SPAN:           rdata = {codes, smallest, span};
       GAIN_SCALE:     rdata = {8'd0, gain_scale};
       GAIN_REFERENCE: rdata = {6'd0, gain_reference};
       FINE_GAIN:      rdata = {6'd0, measured_gain};

@@ -62,7 +62,7 @@ module loop_bench (
 
   loop_filter logic_filter (
     .clk(logic_clk), .rst_n, .enable, .tdc_pol(pol_in), .tdc_code(code_in),
-    .span(5'(SPAN)), .target(5'(TARGET)), .fine_preset(8'(FINE_PRESET)), .coarse_preset(5'(COARSE_PRESET)),
+    .span(5'(SPAN)), .smallest(5'd0), .target(5'(TARGET)), .fine_preset(8'(FINE_PRESET)), .coarse_preset(5'(COARSE_PRESET)),
     .kp_acquire(4'(KP_ACQUIRE)), .ki_acquire(4'(KI_ACQUIRE)), .kp_track(4'(KP_TRACK)), .ki_track(4'(KI_TRACK)),
     .acquire_cycles(8'(ACQUIRE_CYCLES)), .gain_scale(8'd64), .hold(1'b0), .reacquire(1'b0), .hop_up(1'b0),
     .hop_down(1'b0), .hop_step(12'd0), .hop_window(8'd0), .dither(5'd0), .fine, .fraction, .coarse, .gear,

@@ -132,7 +132,7 @@ module tb_ctrl_loop;
       4'h1: value = {2'd0, dut.slipped, dut.fail_reason, dut.gear, dut.calibrated, dut.hold, lock, dut.step,
                      dut.state};
       4'h2: value = {dut.start_fine, 3'd0, dut.start_band};
-      4'h6: value = {2'd0, dut.registers.codes, 3'd0, dut.span};
+      4'h6: value = {dut.registers.codes, dut.smallest, dut.span};
       4'h7: value = {8'd0, dut.gain_scale};
       4'h9: value = {6'd0, dut.registers.measured_gain};
       4'ha: value = {4'd0, dut.step_up};
@@ -197,7 +197,7 @@ module tb_ctrl_loop;
 
   task automatic report_calibration();
     $display("state %0d band %0d span %0d codes %0d gain %0d scale %0d steps %0.2f %0.2f offset %0d",
-             state_now(), peek(4'h2) & 16'h1f, peek(4'h6) & 16'h1f, peek(4'h6) >> 8, peek(4'h9),
+             state_now(), peek(4'h2) & 16'h1f, peek(4'h6) & 16'h1f, peek(4'h6) >> 10, peek(4'h9),
              peek(4'h7), peek(4'ha) / 16.0, peek(4'hb) / 16.0, $signed(peek(4'hf)));
   endtask
 

@@ -7,7 +7,7 @@ module tb_loop_logic;
   logic       clk = 0, rst_n = 0, enable = 0;
   logic       tdc_pol = 0;
   logic [4:0] tdc_code = 0;
-  logic [4:0] span = 20, target = 10;
+  logic [4:0] span = 20, smallest = 0, target = 10;
   logic [7:0] fine_preset = 128;
   logic [4:0] coarse_preset = 5'd17;
   logic [3:0] kp_acquire = 11, ki_acquire = 6, kp_track = 9, ki_track = 3;
@@ -86,6 +86,32 @@ module tb_loop_logic;
       tick();
       check(error == 2 * theta - 21, $sformatf("unwrap x=%0d theta=%0d error=%0d", xs[i], theta, error));
     end
+
+    // OFFSET TDC
+    // Codes 4 to 23 in each polarity: a target 10 codes above the smallest is the 14/15 boundary, and the
+    // unwrap runs on across both polarity boundaries.
+    smallest = 4;
+    restart(128, 14);
+    check(error == -1, $sformatf("code 14 with smallest 4, error %0d", error));
+    restart(128, 15);
+    check(error == 1, $sformatf("code 15 with smallest 4, error %0d", error));
+    xs = '{14, 23, 24, 30, 43, 4, 10};
+    restart(128, xs[0]);
+    theta = xs[0];
+    x_prev = xs[0];
+    foreach (xs[i]) begin
+      if (i == 0) continue;
+      delta = xs[i] - x_prev;
+      if (delta >= 20) delta -= 40;
+      else if (delta < -20) delta += 40;
+      theta += delta;
+      x_prev = xs[i];
+      tdc_word(xs[i]);
+      tick();
+      tick();
+      check(error == 2 * theta - 29, $sformatf("unwrap from smallest 4, x=%0d theta=%0d error=%0d", xs[i], theta, error));
+    end
+    smallest = 0;
 
     // SIGN AND SIZE OF THE ACQUISITION STEP
     // x = 12 is 1.5 codes late: e2 = 3, word = 128 - 3 * 2^-6 - 3 * 2^-1 LSB.

@@ -13,7 +13,7 @@ module tb_tdc_norm;
   logic signed [15:0] meter_drift;
   logic [7:0]  fine, gain_scale;
   logic [9:0]  ramp_count, fine_gain;
-  logic [4:0]  span_found;
+  logic [4:0]  span_found, smallest_found;
   logic [5:0]  codes_seen;
   logic [2:0]  fail_reason;
   logic [11:0] step_up, step_down;
@@ -62,14 +62,19 @@ module tb_tdc_norm;
     seen = codes_seen;
   endtask
 
-  // Codes 0 to top in both polarities, in an order that is not monotonic.
-  task automatic sweep(input int top, input int skip);
+  // Codes bottom to top in both polarities, in an order that is not monotonic.
+  task automatic sweep_from(input int bottom, input int top);
+    int size;
+    size = top - bottom + 1;
     pattern = {};
-    for (int i = 0; i <= top; i++)
-      if (i != skip) begin
-        pattern.push_back((i * 7) % (top + 1));
-        pattern.push_back(32 + (i * 11) % (top + 1));
-      end
+    for (int i = 0; i < size; i++) begin
+      pattern.push_back(bottom + (i * 7) % size);
+      pattern.push_back(32 + bottom + (i * 11) % size);
+    end
+  endtask
+
+  task automatic sweep(input int top);
+    sweep_from(0, top);
   endtask
 
   // A count arrives every 32 cycles, as from the frequency counter.
@@ -94,23 +99,61 @@ module tb_tdc_norm;
     rst_n = 1;
 
     // SPAN ACCEPTANCE
-    sweep(19, -1);
+    sweep(19);
     ramp(found, reason, seen);
     check(found == 20 && reason == 0 && seen == 20, $sformatf("span 20 read %0d reason %0d seen %0d", found, reason, seen));
     check(fine == 128, "fine word back at mid-scale");
 
-    sweep(15, -1);
+    sweep(15);
     ramp(found, reason, seen);
     check(found == 16 && reason == 0, $sformatf("span 16 accepted, read %0d reason %0d", found, reason));
-    sweep(24, -1);
+    sweep(24);
     ramp(found, reason, seen);
     check(found == 25 && reason == 0, $sformatf("span 25 accepted, read %0d reason %0d", found, reason));
-    sweep(14, -1);
+    sweep(14);
     ramp(found, reason, seen);
     check(found == 15 && reason == 1, $sformatf("span 15 fails range, read %0d reason %0d", found, reason));
-    sweep(25, -1);
+    sweep(25);
     ramp(found, reason, seen);
     check(found == 26 && reason == 1, $sformatf("span 26 fails range, read %0d reason %0d", found, reason));
+
+    // LOWEST CODES HIDDEN BY AN OFFSET
+    // The span runs from the smallest code seen, and the largest code is held to the timing count of 24.
+    sweep_from(3, 22);
+    ramp(found, reason, seen);
+    check(found == 20 && smallest_found == 3 && reason == 0 && seen == 20,
+          $sformatf("codes 3 to 22 read span %0d from %0d, reason %0d seen %0d", found, smallest_found, reason, seen));
+    sweep_from(5, 24);
+    ramp(found, reason, seen);
+    check(found == 20 && smallest_found == 5 && reason == 0,
+          $sformatf("codes 5 to 24 read span %0d from %0d, reason %0d", found, smallest_found, reason));
+    sweep_from(5, 25);
+    ramp(found, reason, seen);
+    check(found == 21 && reason == 7, $sformatf("largest code 25 fails the timing count, span %0d reason %0d", found, reason));
+    sweep_from(4, 28);
+    ramp(found, reason, seen);
+    check(found == 25 && reason == 7, $sformatf("codes 4 to 28 fail the timing count, span %0d reason %0d", found, reason));
+    sweep_from(2, 17);
+    ramp(found, reason, seen);
+    check(found == 16 && smallest_found == 2 && reason == 0, $sformatf("codes 2 to 17 read span %0d reason %0d", found, reason));
+    sweep_from(3, 17);
+    ramp(found, reason, seen);
+    check(found == 15 && reason == 1, $sformatf("codes 3 to 17 fail range, span %0d reason %0d", found, reason));
+    sweep_from(6, 31);
+    ramp(found, reason, seen);
+    check(found == 26 && reason == 1, $sformatf("span 26 past the timing count gives the range reason, reason %0d", reason));
+
+    // Coverage counts over the seen range: 16 of codes 4 to 23 is 80 %, 15 is not.
+    pattern = {};
+    for (int i = 0; i < 16; i++) pattern.push_back(i < 15 ? 4 + i : 23);
+    pattern.push_back(32 + 7);
+    ramp(found, reason, seen);
+    check(found == 20 && reason == 0 && seen == 16, $sformatf("16 of codes 4 to 23 accepted, reason %0d seen %0d", reason, seen));
+    pattern = {};
+    for (int i = 0; i < 15; i++) pattern.push_back(i < 14 ? 4 + i : 23);
+    pattern.push_back(32 + 7);
+    ramp(found, reason, seen);
+    check(found == 20 && reason == 2 && seen == 15, $sformatf("15 of codes 4 to 23 fail coverage, reason %0d seen %0d", reason, seen));
 
     // 16 of 20 codes is 80 %, 15 is not
     pattern = {};
@@ -219,7 +262,7 @@ module tb_tdc_norm;
     // A ramp count more than three from 128 puts the target outside every band, and that reason wins
     // over a gain that could not be measured there. Three counts off leaves the gain reason.
     phase_mode = 0;
-    sweep(19, -1);
+    sweep(19);
     count = 124;
     ramp(found, reason, seen);
     phase_mode = 1;
