@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <functional>
@@ -105,15 +106,27 @@ int fine_for_target(const Parameters& parameters, int band) {
   return best;
 }
 
-// Spans that the ramp over the words 96 to 159 can report at a band. The top code covers only the
-// fraction of a step that the half period leaves, so it may go unseen and the span read one lower.
+// Smallest codes that the span ramp can report. The code at zero fraction covers only the part of a step
+// above the offset, so below half a step it may go unseen and the next code read as the smallest.
+std::pair<int, int> smallest_range(const Parameters& parameters) {
+  const double bottom =
+      (parameters.tdc_offset_s + std::min(0.0, parameters.tdc_polarity_offset_s)) / parameters.tdc_step_s;
+  const int first = std::max(0, static_cast<int>(std::floor(bottom)));
+  return {first, first + 1 - bottom < 0.5 ? first + 1 : first};
+}
+
+// Spans that the ramp over the words 96 to 159 can report at a band, from the smallest code seen to the
+// largest. The top code covers only the fraction of a step that the half period leaves, so it may go
+// unseen and the span read one lower.
 std::pair<int, int> span_range(const Parameters& parameters, int band, double pull_hz = 0) {
   const Tuning tuning(parameters);
-  const auto codes = [&](int fine) {
+  const auto top = [&](int fine) {
     const double frequency = tuning.frequency(band, fine, parameters.band_temperature_c) + pull_hz;
-    return (0.5 / frequency + parameters.tdc_offset_s) / parameters.tdc_step_s;
+    return (0.5 / frequency + parameters.tdc_offset_s + std::max(0.0, parameters.tdc_polarity_offset_s)) /
+           parameters.tdc_step_s;
   };
-  return {static_cast<int>(std::floor(codes(96))), static_cast<int>(std::floor(codes(159))) + 1};
+  const auto [first, last] = smallest_range(parameters);
+  return {static_cast<int>(std::floor(top(96))) - last, static_cast<int>(std::floor(top(159))) + 1 - first};
 }
 
 // Band table around one band, given the offset of that band's mid-scale from the target and the spacing.
@@ -228,7 +241,7 @@ void calibration_offset(Check& check, const Parameters& parameters, double offse
   const auto [low, high] = span_range(parameters, band, offset_hz);
   const std::uint16_t span_word = run.read(reg::kSpan);
   const int span = reg::span_value(span_word);
-  const int codes = span_word >> 8 & 0x3f;
+  const int codes = reg::codes_value(span_word);
   check.expect(span >= low && span <= high,
                "span " + std::to_string(span) + ", true span " + std::to_string(low) + " to " + std::to_string(high));
   check.expect(5 * codes >= 4 * span, std::to_string(codes) + " codes seen of " + std::to_string(span));
@@ -255,6 +268,110 @@ void span_case(Check& check, const Parameters& typical, double step_ps, int expe
   check.expect(status.fail == reg::Fail::kSpanRange, "fail reason " + reg::fail_name(status.fail));
   check.expect(!run.loop.ports().lock && !trace.visited(reg::State::kLocked), "lock seen with the span out of range");
   check.expect(!status.calibrated, "calibrated flag set");
+  run.loop.run_cycles(500);
+  check.expect(run.status().state == reg::State::kFail, "left FAIL without a start");
+}
+
+// OFFSET AND MISSING CODES
+
+// Codes first to last read as the code below them: their lower boundaries coincide with the next
+// code's, and the code below the gap covers it.
+Parameters with_missing_codes(Parameters parameters, int first, int last) {
+  for (int code = first; code <= last + 1; ++code) parameters.tdc_carry_error_lsb[code - 1] = last + 1 - code;
+  return parameters;
+}
+
+// Largest phase error over 64 cycles against the target that the registers give.
+double error_at_target(ClosedLoop& run, Trace& trace) {
+  run.follow_target();
+  double largest = 0;
+  trace.after = [&](const ReferenceEdge& edge, const reg::Status&) { largest = std::max(largest, std::fabs(edge.phase_error_s)); };
+  run.loop.run_cycles(64);
+  trace.after = nullptr;
+  return largest;
+}
+
+void hidden_codes(Check& check, const Parameters& base, double offset_codes, int index) {
+  // The offset puts code offset_codes at zero fraction, so every code below it is hidden. The span must
+  // run from the smallest code seen, and the loop must lock on the middle of the half period.
+  Parameters parameters = base;
+  parameters.tdc_offset_s = offset_codes * parameters.tdc_step_s;
+  ClosedLoop run(parameters, start_options(parameters, index, true));
+  Trace trace(run);
+  run.loop.run_until(kReset);
+  run.release_reset();
+  const double locked = lock_within(run, 30e-6);
+  const auto status = run.status();
+  check.expect(!std::isnan(locked), "no lock within 30 us, state " + reg::state_name(status.state) +
+                                        ", fail reason " + reg::fail_name(status.fail));
+  if (std::isnan(locked)) return;
+  check.expect(status.calibrated && status.fail == reg::Fail::kNone, "not calibrated");
+
+  const std::uint16_t word = run.read(reg::kSpan);
+  const int smallest = reg::smallest_value(word), span = reg::span_value(word);
+  const int band = reg::bank_coarse(run.read(reg::kBank));
+  const auto [first, last] = smallest_range(parameters);
+  const auto [low, high] = span_range(parameters, band);
+  check.expect(smallest >= first && smallest <= last, "smallest code " + std::to_string(smallest) + ", expected " +
+                                                         std::to_string(first) + " to " + std::to_string(last));
+  check.expect(span >= low && span <= high, "span " + std::to_string(span) + ", expected " + std::to_string(low) +
+                                                " to " + std::to_string(high));
+
+  // The target boundary sits a code or so above the quarter period, as it does with no offset.
+  const double quarter = (0.25 / parameters.target_hz() + parameters.tdc_offset_s) / parameters.tdc_step_s;
+  const int target = run.target();
+  check.expect(std::fabs(target + 1 - quarter) <= 1.5,
+               "target boundary at code " + std::to_string(target + 1) + ", quarter period at " + text(quarter, 3));
+  const double largest = error_at_target(run, trace);
+  check.expect(largest <= parameters.tdc_step_s, "phase " + text(largest * 1e12) + " ps from the target boundary");
+  expect_locked_state(check, run, parameters, trace);
+}
+
+void missing_below_target(Check& check, const Parameters& typical, int first, int last, bool calibrates) {
+  // Codes missing below the target. With 80 % of the span seen the loop must calibrate and lock on its
+  // target, and with fewer it must stop in FAIL with the coverage reason.
+  const Parameters parameters = with_missing_codes(typical, first, last);
+  ClosedLoop run(parameters, start_options(parameters, 27, true));
+  Trace trace(run);
+  start_from_reset(run);
+  if (calibrates) {
+    const double locked = lock_within(run, 30e-6);
+    const auto status = run.status();
+    check.expect(!std::isnan(locked), "no lock within 30 us, state " + reg::state_name(status.state) +
+                                          ", fail reason " + reg::fail_name(status.fail));
+    if (std::isnan(locked)) return;
+    const std::uint16_t word = run.read(reg::kSpan);
+    const int span = reg::span_value(word), codes = reg::codes_value(word);
+    check.expect(codes <= span - (last - first + 1), std::to_string(codes) + " codes seen of a span of " +
+                                                         std::to_string(span) + " with codes missing");
+    const double largest = error_at_target(run, trace);
+    check.expect(largest <= parameters.tdc_step_s, "phase " + text(largest * 1e12) + " ps from the target boundary");
+    expect_locked_state(check, run, parameters, trace);
+    return;
+  }
+  run.loop.run_cycles(1500);
+  const auto status = run.status();
+  check.expect(status.state == reg::State::kFail, "state " + reg::state_name(status.state) + ", not FAIL");
+  check.expect(status.fail == reg::Fail::kSpanCoverage, "fail reason " + reg::fail_name(status.fail));
+  check.expect(!trace.visited(reg::State::kLocked) && !status.calibrated, "locked or calibrated with codes missing");
+}
+
+void past_timing_count(Check& check, const Parameters& typical) {
+  // An offset of 4.3 codes and a 13 ps step put the largest code at 27 or 28, past the 24 that the
+  // steady-state timing allows, while the span from the smallest code, 24 or 25, is in range.
+  Parameters parameters = typical;
+  parameters.tdc_step_s = 13e-12;
+  parameters.tdc_offset_s = 4.3 * parameters.tdc_step_s;
+  ClosedLoop run(parameters, start_options(parameters, 28, true));
+  Trace trace(run);
+  start_from_reset(run);
+  run.loop.run_cycles(1500);
+  const auto status = run.status();
+  const int span = run.span();
+  check.expect(span >= 16 && span <= 25, "span " + std::to_string(span) + " out of range");
+  check.expect(status.state == reg::State::kFail, "state " + reg::state_name(status.state) + ", not FAIL");
+  check.expect(status.fail == reg::Fail::kConversionTime, "fail reason " + reg::fail_name(status.fail));
+  check.expect(!trace.visited(reg::State::kLocked) && !status.calibrated, "locked or calibrated past the timing count");
   run.loop.run_cycles(500);
   check.expect(run.status().state == reg::State::kFail, "left FAIL without a start");
 }
@@ -819,7 +936,7 @@ void registers_write_read(Check& check, const Parameters& parameters) {
   };
   const std::vector<Field> fields = {
       {reg::kControl, 0x02ac, 0x03fd}, {reg::kStart, 0xa50b, 0xff1f}, {reg::kGains, 0x1234, 0xffff},
-      {reg::kWindows, 0x7f81, 0xffff}, {reg::kSpan, 0x0017, 0x001f}, {reg::kGainScale, 0x00c3, 0x00ff},
+      {reg::kWindows, 0x7f81, 0xffff}, {reg::kSpan, 0x0097, 0x03ff}, {reg::kGainScale, 0x00c3, 0x00ff},
       {reg::kGainReference, 0x0355, 0x03ff}, {reg::kStepUp, 0x0abc, 0x0fff}, {reg::kStepDown, 0x0cab, 0x0fff},
   };
   for (const auto& field : fields) {
@@ -870,6 +987,12 @@ int main(int argc, char** argv) {
       {"span_26_codes_fails_r8", [](Check& c, const Parameters& p) { span_case(c, p, 12.2, 26, false); }},
       {"span_16_codes_accepted_r8", [](Check& c, const Parameters& p) { span_case(c, p, 20.5, 16, true); }},
       {"span_25_codes_accepted_r8", [](Check& c, const Parameters& p) { span_case(c, p, 12.65, 25, true); }},
+      {"lowest_three_codes_hidden_r28", [](Check& c, const Parameters& p) { hidden_codes(c, p, 3.3, 26); }},
+      {"lowest_five_codes_hidden_r28", [](Check& c, const Parameters& p) { hidden_codes(c, p, 5.1, 26); }},
+      {"offset_4p6_codes_ss_r28", [&slow](Check& c, const Parameters&) { hidden_codes(c, slow, 4.6, 26); }},
+      {"codes_6_to_8_missing_calibrates_r27", [](Check& c, const Parameters& p) { missing_below_target(c, p, 6, 8, true); }},
+      {"codes_1_to_9_missing_fails_coverage_r27", [](Check& c, const Parameters& p) { missing_below_target(c, p, 1, 9, false); }},
+      {"largest_code_past_timing_count_r28", past_timing_count},
       {"target_30mhz_above_every_band", [](Check& c, const Parameters& p) { outside_every_band(c, p, 30e6); }},
       {"target_30mhz_below_every_band", [](Check& c, const Parameters& p) { outside_every_band(c, p, -30e6); }},
       {"target_60mhz_above_every_band", [](Check& c, const Parameters& p) { outside_every_band(c, p, 60e6); }},
