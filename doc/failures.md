@@ -358,6 +358,21 @@ Each entry is a first-cut attempt that missed, with its cause and the fix now in
   from 0.61 to 0.24 ns. The loop filter stays as it was, and the words' budget counts from the clock at
   the bank register, which is how sign-off timing counts port budgets.
 
+- **Span taken from the largest code.** The span was the largest code seen plus one, and the target
+  half of it, but a TDC offset hides the lowest codes (code 3.6 at zero fraction at ss from idle, 4.6 in
+  steady state). Coverage was then counted over codes that can never appear, so 19 codes seen of a span
+  of 24 failed, two cold-lock starts of 32 at the fast-and-hot crossing sat exactly on the 80 % limit,
+  and the target sat below the middle of the half period. The span now runs from the smallest code seen
+  to the largest, coverage counts over that range, the target sits at its middle, and the loop filter
+  starts its phase base from the smallest code. A span counted from the smallest code no longer bounds
+  the conversion time (an offset of 4 codes and a 13 ps step at ss count 28.6 periods and capture at
+  19.7 ns), so the largest code seen must be 24 or less, the count that the steady-state timing allows,
+  or calibration stops with FAIL reason 7. In the logic bench (model, typical and slow parameters) the
+  cases with offsets of 3.3, 5.1 and 4.6 codes now lock on the middle of the half period. Run on the
+  controller before this change, the same cases read spans of 23, 25 and 24, and at 5.1 codes the target
+  boundary sat at code 13 against a quarter period at code 14.9. Codes 1 to 9 missing, as at the
+  slow-and-cold crossing, still stop in FAIL on coverage, which only a TDC without missing codes mends.
+
 - **Flow too long for CI.** At 40 % utilisation the router's first pass left 18,238 violations after
   19 minutes on 2 threads, and the run hit the bench's time-out. At 30 % on 5 threads, beside a CI run at
   the lowest priority, global routing took 7 minutes (pin access 4) and detailed routing 84 minutes over

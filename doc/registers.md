@@ -32,7 +32,7 @@ A bank bit at 1 adds capacitance, so a higher code means a lower frequency. Both
 | 0x3 | BANK | read | 0x8010 | band and fine word at the banks |
 | 0x4 | GAINS | read/write | 0x396b | gain shifts of both gears |
 | 0x5 | WINDOWS | read/write | 0x4020 | least acquisition cycles, at start and after a band hop |
-| 0x6 | SPAN | read/write | 0x0014 | TDC span, written by calibration, and the codes seen |
+| 0x6 | SPAN | read/write | 0x0014 | TDC span and smallest code, written by calibration, and the codes seen |
 | 0x7 | GAIN_SCALE | read/write | 0x0040 | loop gain factor, written by calibration |
 | 0x8 | GAIN_REFERENCE | read/write | 0x0127 | fine-bank gain at which GAINS hold unscaled |
 | 0x9 | FINE_GAIN | read | 0x0000 | measured fine-bank gain |
@@ -54,9 +54,9 @@ A write to a field that calibration also writes (START, SPAN, GAIN_SCALE, STEP_U
 | 2 | PRESET | 0 | 1 starts the loop in the acquisition gear from START, SPAN, GAINS, GAIN_SCALE and the steps as written, with no calibration |
 | 3 | HOP_ENABLE | 1 | band hops allowed in TRACK and LOCKED |
 | 4 | TARGET_AUTO | 1 | lock target is SPAN / 2, rounded down |
-| 9:5 | TARGET | 10 | lock target code when TARGET_AUTO is 0 |
+| 9:5 | TARGET | 10 | lock target when TARGET_AUTO is 0 |
 
-The loop locks on the boundary between codes TARGET and TARGET + 1 of the rising-edge half period. The target is read when the loop starts a run, at the start of ACQUIRE and of RELOCK.
+The target counts from the smallest code of the half period, SPAN.SMALLEST, so the loop locks on the boundary between codes SMALLEST + TARGET and SMALLEST + TARGET + 1 of the rising-edge half period. With TARGET_AUTO that is the middle of the codes that calibration saw. The target is read when the loop starts a run, at the start of ACQUIRE and of RELOCK.
 
 ### STATUS (0x1)
 
@@ -118,8 +118,11 @@ The gear shifts at the first zero crossing of the phase error after the least cy
 
 | Bits | Field | Function |
 |---|---|---|
-| 4:0 | SPAN | TDC codes in a half oscillator period, 20 at reset; calibration writes the largest code seen plus one (31 when larger) |
-| 13:8 | CODES | distinct codes seen by the span ramp, read only |
+| 4:0 | SPAN | TDC codes in a half oscillator period, 20 at reset; calibration writes the largest code seen less the smallest, plus one (31 when larger) |
+| 9:5 | SMALLEST | smallest code of the half period, 0 at reset; calibration writes the smallest code seen |
+| 15:10 | CODES | distinct codes seen by the span ramp, read only |
+
+A TDC offset hides the lowest codes (code 3.6 at zero fraction at ss), so the half period runs from SMALLEST to SMALLEST + SPAN - 1. The loop filter counts its phase from SMALLEST, and a preset start takes SMALLEST as written.
 
 ### GAIN_SCALE (0x7), GAIN_REFERENCE (0x8) and FINE_GAIN (0x9)
 
@@ -156,7 +159,7 @@ After reset, with ENABLE at 1, the sequencer leaves RESET as soon as the referen
 
 TDCCAL follows in four steps:
 
-- The span ramp moves the fine word one LSB a cycle from 96 to 159 and collects the TDC codes, so that the phase sweeps at any frequency offset. The count over the ramp's middle 32 words gives the frequency at mid-scale. The span is accepted only if both polarities and at least 80 % of its codes were seen and it lies between 16 and 25. A ramp that fails runs once more and adds its codes to the first.
+- The span ramp moves the fine word one LSB a cycle from 96 to 159 and collects the TDC codes, so that the phase sweeps at any frequency offset. The count over the ramp's middle 32 words gives the frequency at mid-scale. The span runs from the smallest code seen to the largest. It is accepted only if both polarities and at least 80 % of the codes in that range were seen, it lies between 16 and 25, and the largest code is 24 or less. A ramp that fails runs once more and adds its codes to the first.
 - The band walk measures the TDC drift of the found band for 16 cycles, unwrapped about the advance that the count predicts, which makes it exact modulo 50 MHz with the count choosing the alias. A band more than 5.1 MHz off moves one band towards the target at once. The walk then measures each neighbour band for 64 cycles, moving while the neighbour towards the target is nearer, and ends on the band whose mid-scale frequency is nearest the target.
 - The fine gain is the drift at fine words 64 and 192 of that band, 16 cycles each, which stays within 25 MHz of the target.
 - The results are stored, and the loop starts in ACQUIRE. The band steps are worked out from the neighbour drifts, corrected for the f^3 law of the fine gain, while the loop acquires.
@@ -174,11 +177,14 @@ When ref_lost rises, the reference domain holds at once: lock falls, the fine wo
 | Code | Reason | Test |
 |---|---|---|
 | 0 | none | |
-| 1 | span outside 16 to 25 codes | largest code seen plus one, after the second ramp |
-| 2 | span ramp saw one polarity only or fewer than 80 % of the codes | after the second ramp |
+| 1 | span outside 16 to 25 codes | largest code seen less the smallest, plus one, after the second ramp |
+| 2 | span ramp saw one polarity only or fewer than 80 % of the codes | codes from the smallest seen to the largest, after the second ramp |
 | 3 | fine-bank gain out of range | FINE_GAIN outside 32 to 1023, which includes a gain of the wrong sign |
 | 4 | target outside every band | the nearest band's mid-scale is more than 127 fine LSB from the target, or the span ramp's count is more than 3 from 128 |
 | 5 | fine integral at an end | the integral stayed at 0 or 255 for 64 cycles in ACQUIRE, TRACK or RELOCK |
 | 6 | no lock | no lock 4096 cycles after entering ACQUIRE or RELOCK |
+| 7 | conversion time | largest code seen above 24, after the second ramp |
+
+The span reasons are given in the order 1, 2, 7, because a range or coverage failure leaves the largest code untrusted. A span counted from the smallest code no longer bounds the conversion time, so reason 7 holds the largest code to the steady-state timing budget. The word must be captured by 18 ns with the oscillator 3 % below 1.6 GHz, which leaves 16.15 ns after the pulse, the trip and the capture delay. That is 25.1 periods, and code n can count n + 1 of them.
 
 Reasons 5 and 6 stop the sequencer in FAIL only at a loop's second bound since its last lock, or at the first one when it was started with PRESET. The band reason is given ahead of the gain reason. A band beyond the TDC's range also spoils the fine-gain runs, so a failed gain there says nothing about the fine bank.
