@@ -27,13 +27,14 @@ test-rtl-units: $(RTL_UNITS:%=build/rtl/tb_%.vvp)
 	    tail -n 2 build/rtl/tb_$$bench.log | head -n 1 | sed "s/^/tb_$$bench: /"; \
 	done
 
-# Closed-loop cases of wicta_ctrl around a behavioural tank, divider and TDC. The fail cases set a span
-# of 15 and 26 codes and a tank 15 % fast, beyond every band.
+# Closed-loop cases of wicta_ctrl around a behavioural tank, divider and TDC. cold_offset hides the
+# lowest three codes. The fail cases set a span of 15 and 26 codes and a tank 15 % fast, beyond every band.
 CONTROL_CASES := \
     cold:+case=cold \
     cold_fast:+case=cold+process=0.033 \
     cold_slow:+case=cold+process=-0.033 \
     band_edge:+case=cold+process=-0.006875 \
+    cold_offset:+case=cold+offset=3.3 \
     refloss:+case=refloss \
     late:+case=late \
     drift:+case=drift+cycles=50000 \

@@ -14,6 +14,7 @@ module tb_ctrl_loop;
   real process = 0.0;         // relative frequency offset of the corner
   real drift = 0.0;           // frequency drift in Hz
   real tdc_step = 15.6e-3;    // ns
+  real tdc_offset = 0.0;      // code at zero fraction
   real jitter = 0.16e-3;      // random walk of the oscillator phase, ns rms a reference cycle
   integer seed = 7;
 
@@ -95,7 +96,7 @@ module tb_ctrl_loop;
       pol_now = fraction < 0.5;
       to_edge = (pol_now ? 0.5 - fraction : 1.0 - fraction) / (frequency * 1e-9);
       true_late = (1.0 - fraction) / (frequency * 1e-9);
-      code_now = $rtoi(to_edge / tdc_step);
+      code_now = $rtoi(to_edge / tdc_step + tdc_offset);
       if (code_now > 31) code_now = 31;
       fork
         begin
@@ -151,12 +152,12 @@ module tb_ctrl_loop;
     return dut.sequencer.state;
   endfunction
 
-  // Phase error of the rising edge from the lock target, in TDC steps. Code k covers k to k + 1 steps,
-  // so the boundary above code target lies target + 1 steps after the reference edge.
+  // Phase error of the rising edge from the lock target, in TDC steps. Code k covers k to k + 1 steps
+  // less the offset, and the target counts from the smallest code.
   function automatic real phase_error();
     real error, period;
     period = 1.0 / (frequency * 1e-9) / tdc_step;
-    error = true_late / tdc_step - (dut.target + 1.0);
+    error = true_late / tdc_step + tdc_offset - (dut.target + dut.smallest + 1.0);
     if (error > period / 2.0) error = error - period;
     return error;
   endfunction
@@ -268,6 +269,7 @@ module tb_ctrl_loop;
     if (!$value$plusargs("case=%s", which)) which = "cold";
     void'($value$plusargs("process=%f", process));
     void'($value$plusargs("step=%f", tdc_step));
+    void'($value$plusargs("offset=%f", tdc_offset));
     void'($value$plusargs("seed=%d", seed));
 
     // COLD LOCK, CALIBRATION AND THE REGISTERS IT FILLS
@@ -282,6 +284,9 @@ module tb_ctrl_loop;
       // The top code of a half period can be narrow or missed by the ramp, so the span may read one below.
       check((peek(4'h6) & 16'h1f) > 0.3125 / tdc_step - 1.5 && (peek(4'h6) & 16'h1f) < 0.3125 / tdc_step + 1.0,
             "span within a code of the half period");
+      // The code at zero fraction can be narrow or missed as well.
+      check((peek(4'h6) >> 5 & 16'h1f) == $rtoi(tdc_offset) || (peek(4'h6) >> 5 & 16'h1f) == $rtoi(tdc_offset) + 1,
+            $sformatf("smallest code %0d with an offset of %0.2f codes", peek(4'h6) >> 5 & 16'h1f, tdc_offset));
       if ((peek(4'h2) & 16'h1f) == 31)
         check(peek(4'ha) == 0, "no step up from the last band");
       else
@@ -298,6 +303,7 @@ module tb_ctrl_loop;
       watching = 0;
       $display("worst_phase_error_steps = %0.2f", worst_error);
       check(lock_drops == 0 && dut.registers.losses == 0, "lock held for 500 cycles");
+      check(worst_error < 1.0, "phase within a step of the target boundary for 500 cycles");
       check((peek(4'h1) & 16'h0f) == LOCKED && status_bit(6), "status shows lock");
     end
 
