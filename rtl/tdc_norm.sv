@@ -37,8 +37,8 @@ module tdc_norm (
   output logic [11:0]        step_down
 );
 
-  localparam logic [2:0] FAIL_SPAN_RANGE = 3'd1, FAIL_SPAN_COVERAGE = 3'd2, FAIL_GAIN = 3'd3, FAIL_BAND = 3'd4,
-                         FAIL_CONVERSION_TIME = 3'd7;
+  localparam logic [2:0] FAIL_SPAN_RANGE = 3'd1, FAIL_SPAN_COVERAGE = 3'd2, FAIL_GAIN = 3'd3,
+                         FAIL_BAND = 3'd4, FAIL_CONVERSION_TIME = 3'd7;
 
   localparam logic [3:0] IDLE = 4'd0, RAMP = 4'd1, RAMP_CHECK = 4'd2, LOW_SETTLE = 4'd3, LOW_RUN = 4'd4,
                          HIGH_SETTLE = 4'd5, HIGH_RUN = 4'd6, GAIN_CHECK = 4'd7, SCALE = 4'd8,

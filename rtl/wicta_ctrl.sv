@@ -70,11 +70,12 @@ module wicta_ctrl (
   wicta_regs registers (
     .clk(ref_clk), .rst_n(ref_rst_n), .addr(reg_addr), .wdata(reg_wdata), .we(reg_we), .rdata(reg_rdata),
     .enable, .start, .preset, .hop_enable, .target, .start_band, .start_fine, .kp_acquire, .ki_acquire,
-    .kp_track, .ki_track, .acquire_cycles, .hop_cycles, .span, .smallest, .gain_scale, .gain_reference, .step_up,
-    .step_down, .state, .step, .lock, .hold, .calibrated, .gear, .fail_reason, .slipped, .recalibrated,
-    .bank_coarse(coarse), .bank_fine(fine), .hop_count, .learned_step, .count, .count_valid, .clear, .lock_event,
-    .loss_event, .span_write, .span_found, .smallest_found, .codes_seen, .result_write, .band_found(band), .gain_scale_found,
-    .fine_gain, .drift_found(drift_mid), .steps_write(steps_done), .step_up_found, .step_down_found
+    .kp_track, .ki_track, .acquire_cycles, .hop_cycles, .span, .smallest, .gain_scale, .gain_reference,
+    .step_up, .step_down, .state, .step, .lock, .hold, .calibrated, .gear, .fail_reason, .slipped,
+    .recalibrated, .bank_coarse(coarse), .bank_fine(fine), .hop_count, .learned_step, .count, .count_valid,
+    .clear, .lock_event, .loss_event, .span_write, .span_found, .smallest_found, .codes_seen, .result_write,
+    .band_found(band), .gain_scale_found, .fine_gain, .drift_found(drift_mid), .steps_write(steps_done),
+    .step_up_found, .step_down_found
   );
 
   // SEQUENCER
@@ -113,8 +114,9 @@ module wicta_ctrl (
     .tdc_code(code_q), .span, .count, .count_valid, .drift_low, .drift_mid, .drift_high, .has_low,
     .has_high, .gain_reference, .meter_drift, .meter_done, .meter_start(norm_meter_start),
     .meter_center(norm_meter_center), .fine(cal_fine), .count_restart(ramp_restart), .ramp_count, .span_done,
-    .span_found, .smallest_found, .codes_seen, .gain_done, .fail(cal_fail), .fail_reason(cal_fail_reason), .fine_gain,
-    .gain_scale(gain_scale_found), .steps_done, .step_up(step_up_found), .step_down(step_down_found)
+    .span_found, .smallest_found, .codes_seen, .gain_done, .fail(cal_fail), .fail_reason(cal_fail_reason),
+    .fine_gain, .gain_scale(gain_scale_found), .steps_done, .step_up(step_up_found),
+    .step_down(step_down_found)
   );
 
   assign meter_start  = search_meter_start || norm_meter_start;

@@ -129,26 +129,32 @@ module tb_tdc_norm;
           $sformatf("codes 5 to 24 read span %0d from %0d, reason %0d", found, smallest_found, reason));
     sweep_from(5, 25);
     ramp(found, reason, seen);
-    check(found == 21 && reason == 7, $sformatf("largest code 25 fails the timing count, span %0d reason %0d", found, reason));
+    check(found == 21 && reason == 7,
+          $sformatf("largest code 25 fails the timing count, span %0d reason %0d", found, reason));
     sweep_from(4, 28);
     ramp(found, reason, seen);
-    check(found == 25 && reason == 7, $sformatf("codes 4 to 28 fail the timing count, span %0d reason %0d", found, reason));
+    check(found == 25 && reason == 7,
+          $sformatf("codes 4 to 28 fail the timing count, span %0d reason %0d", found, reason));
     sweep_from(2, 17);
     ramp(found, reason, seen);
-    check(found == 16 && smallest_found == 2 && reason == 0, $sformatf("codes 2 to 17 read span %0d reason %0d", found, reason));
+    check(found == 16 && smallest_found == 2 && reason == 0,
+          $sformatf("codes 2 to 17 read span %0d reason %0d", found, reason));
     sweep_from(3, 17);
     ramp(found, reason, seen);
-    check(found == 15 && reason == 1, $sformatf("codes 3 to 17 fail range, span %0d reason %0d", found, reason));
+    check(found == 15 && reason == 1,
+          $sformatf("codes 3 to 17 fail range, span %0d reason %0d", found, reason));
     sweep_from(6, 31);
     ramp(found, reason, seen);
-    check(found == 26 && reason == 1, $sformatf("span 26 past the timing count gives the range reason, reason %0d", reason));
+    check(found == 26 && reason == 1,
+          $sformatf("span 26 past the timing count gives the range reason, reason %0d", reason));
 
     // Coverage counts over the seen range: 16 of codes 4 to 23 is 80 %, 15 is not.
     pattern = {};
     for (int i = 0; i < 16; i++) pattern.push_back(i < 15 ? 4 + i : 23);
     pattern.push_back(32 + 7);
     ramp(found, reason, seen);
-    check(found == 20 && reason == 0 && seen == 16, $sformatf("16 of codes 4 to 23 accepted, reason %0d seen %0d", reason, seen));
+    check(found == 20 && reason == 0 && seen == 16,
+          $sformatf("16 of codes 4 to 23 accepted, reason %0d seen %0d", reason, seen));
     pattern = {};
     for (int i = 0; i < 15; i++) pattern.push_back(i < 14 ? 4 + i : 23);
     pattern.push_back(32 + 7);
