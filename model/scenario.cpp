@@ -33,9 +33,11 @@ int ClosedLoop::target() {
 
 void ClosedLoop::release_reset() { loop.set_reset(false); }
 
+// The smallest code stays as calibration or reset left it, so that a preset after a calibration keeps
+// its target.
 void ClosedLoop::preset_start(int band, int fine, int span) {
   write(reg::kStart, reg::start_word(band, fine));
-  write(reg::kSpan, static_cast<std::uint16_t>(span));
+  write(reg::kSpan, reg::span_word(span, reg::smallest_value(read(reg::kSpan))));
   const std::uint16_t control = read(reg::kControl) & ~reg::kStartPulse;
   write(reg::kControl, control | reg::kEnable | reg::kPreset | reg::kStartPulse);
 }
