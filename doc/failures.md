@@ -370,8 +370,14 @@ Each entry is a first-cut attempt that missed, with its cause and the fix now in
   or calibration stops with FAIL reason 7. In the logic bench (model, typical and slow parameters) the
   cases with offsets of 3.3, 5.1 and 4.6 codes now lock on the middle of the half period. Run on the
   controller before this change, the same cases read spans of 23, 25 and 24, and at 5.1 codes the target
-  boundary sat at code 13 against a quarter period at code 14.9. Codes 1 to 9 missing, as at the
-  slow-and-cold crossing, still stop in FAIL on coverage, which only a TDC without missing codes mends.
+  boundary sat at code 13 against a quarter period at code 14.9. The model bench at ss (signoff sim on
+  13428d7, schematic) fits an offset of 72.9 ps to a 16.94 ps step there, and its 32 cold-lock starts
+  read smallest codes of 4 and 5 and spans of 18 and 19 with 17 to 19 codes seen, and locked in 13.20 us
+  at worst. Spans of 23 from code 0 would have failed coverage with 18 codes seen or fewer. At the
+  slow-and-cold point one start of 32 still stops in FAIL on a span of 26 from code 0, because the
+  six-conversion fit there (12.24 ps, a residual of 2.96 LSB) swallows the missing codes. Codes 1 to 9
+  missing, as measured at that point, stop in FAIL on coverage in the logic bench, which only a TDC
+  without missing codes mends.
 
 - **Flow too long for CI.** At 40 % utilisation the router's first pass left 18,238 violations after
   19 minutes on 2 threads, and the run hit the bench's time-out. At 30 % on 5 threads, beside a CI run at
