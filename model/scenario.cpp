@@ -23,17 +23,21 @@ void ClosedLoop::write(int address, std::uint16_t value) {
   while (loop.writes_pending()) loop.run_cycles(0.25);
 }
 
+// The TARGET field and the automatic target count from the smallest code seen.
 int ClosedLoop::target() {
   const std::uint16_t control = read(reg::kControl);
-  if (control & reg::kTargetAuto) return span() / 2;
-  return (control >> reg::kTargetShift) & 0x1f;
+  const int smallest = reg::smallest_value(read(reg::kSpan));
+  const int above = control & reg::kTargetAuto ? span() / 2 : (control >> reg::kTargetShift) & 0x1f;
+  return (smallest + above) & 0x1f;
 }
 
 void ClosedLoop::release_reset() { loop.set_reset(false); }
 
+// The smallest code stays as calibration or reset left it, so that a preset after a calibration keeps
+// its target.
 void ClosedLoop::preset_start(int band, int fine, int span) {
   write(reg::kStart, reg::start_word(band, fine));
-  write(reg::kSpan, static_cast<std::uint16_t>(span));
+  write(reg::kSpan, reg::span_word(span, reg::smallest_value(read(reg::kSpan))));
   const std::uint16_t control = read(reg::kControl) & ~reg::kStartPulse;
   write(reg::kControl, control | reg::kEnable | reg::kPreset | reg::kStartPulse);
 }
