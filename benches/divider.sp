@@ -2,7 +2,7 @@ Divider ripple at 1.6 and 1.76 GHz, and its highest input frequency
 .include ../analog/divider.sp
 
 .param fin=1.6e9
-.option method=trap
+.option method=trap klu
 
 * SUPPLIES
 * The divider has a supply of its own, so that its power is read apart from the driver and loads.
