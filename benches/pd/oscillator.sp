@@ -2,7 +2,7 @@
 .include @HEADER@
 .include @NETLIST@
 @PARENTS@
-.option method=trap
+.option method=trap klu
 
 vdd vdd 0 {vdd}
 xbias vbp vbn vdd 0 bias
