@@ -433,6 +433,34 @@ cores. CPU times measured here run higher on a loaded machine (the tdc bench at 
   held copy, still drifted 13 to 15 kHz at tt and ff, because the gate settles below vbp under oscillation.
   The copy stays. Keeping only the tank nodes saved 7 % of CPU, and the three copies now run side by side
   as separate runs, which cuts the bench's wall time to about a third.
+- **Attempt 4: the settle bench again.** Three more cuts were tried on the coarse copy cut to 125 ns at tt,
+  alone on the machine, where the full bench took 421.6 CPU s (139.9, 142.6 and 139.1 s a copy). None is
+  kept, and the bench still runs three copies of 425 ns.
+  - The inv_4 and clkbuf_16 loads written as their kit transistors with m in place of repeated fingers
+    gave the same frequencies to 12 digits, but took 45.5 and 54.4 CPU s against 39.6 and 47.7 for the
+    kit cells in the same conditions.
+  - ngspice's bypass of unchanged devices (bypass=1) took 36.3 s against 39.6 but moved the tank by 65 kHz,
+    more than half a fine LSB.
+  - A held copy stopped once its frequency holds still would save a quarter of the bench. Over 24-period
+    windows from 20 to 130 ns the held copy drifts at a steady -13 Hz/ns at ss and +106 Hz/ns at ff, as
+    the tail gate settles through its 3.2 us filter, so over the 380 ns between the windows it moves 5 and
+    40 kHz (0.03 and 0.46 LSB) and must run to the end.
+- **Attempt 5: the coarse MSB fault on a short row.** The coarse_msb_units fault failed osc_fmin at ff
+  only, so the fault phase ran the osc bench at three corners (about 1800 CPU s in CI). The bank bench
+  reads the coarse bank's capacitance across the tank at all 32 codes from one AC point each, in about
+  1.5 CPU s a corner, and its row coarse_dnl holds the largest differential nonlinearity to 0.5 of a mean
+  step. With the fault applied to a copy it reads 13.07, 12.95 and 13.25 LSB at tt, ss and ff (code 16
+  below code 15), against 5.6e-7, 4.8e-6 and 2.5e-8 without it, and 8.0e-7 at ss and -40 C.
+- **Attempt 6: KLU where the default solver was left.** Each bench ran at tt before and after, alone.
+
+  | Bench | Deck on KLU | Bench CPU s before | After | Figures |
+  |---|---|---|---|---|
+  | pn | oscillator.sp, band and ISF runs | 148.7 | 127.6 | the same to the printed digit |
+  | divider | divider.sp | 37.2 | 33.7 | every measure the same |
+  | pd | oscillator.sp, fits (16.1 s before, 12.6 s after) | 220.7 | 218.8 | the same to the printed digit |
+
+  The noise deck of the pn bench keeps the sparse solver. The loop bench's fit decks are still on the
+  default solver, because a change to the loop bench needs a run at tt, and that run was not made.
 
 ## Planted faults
 
@@ -450,6 +478,9 @@ cores. CPU times measured here run higher on a loaded machine (the tdc bench at 
   lowest frequency at ff. Bit 3 with the MIM lines of bit 2 was tried first, but it reverses the band
   steps next to the band nearest 1.6 GHz, where the osc bench refuses to give figures, and a run that
   gives no figure is no catch.
+- **Circuit fault on a long bench.** The osc bench caught the coarse MSB fault only at ff, by 42 MHz, and
+  the fault phase ran that whole bench at every corner. The fault now names row coarse_dnl of the bank
+  bench, which it fails by 26 times the limit at every corner (design failures, section CI time).
 - **A relock run that never locked crashed the model.** With the extracted tdc_interp, the precharge
   fault left one start at tt and at ss that stopped calibration in FAIL (span coverage). The relock
   measurement threw on it, the model bench gave no figure at those corners, and the fault counted as not
