@@ -461,6 +461,41 @@ cores. CPU times measured here run higher on a loaded machine (the tdc bench at 
 
   The noise deck of the pn bench keeps the sparse solver. The loop bench's fit decks are still on the
   default solver, because a change to the loop bench needs a run at tt, and that run was not made.
+- **Attempt 7: the model fault at one corner.** The tail_precharge_left_on fault reruns the model bench at
+  three corners, and fails jitter at ff only. Aimed at jitter_cold it would rerun one corner, but with the
+  fault applied to a copy the model bench at ss and -40 C read 0.73 ps against 2.5, so the fault stays on
+  jitter.
+
+We budget the CPU of CI with the cold rows, the TDC sweep and the model's measured transfer in, per run
+in CI terms (the CI run of f378cc4 on 8 cores, where the benches took about twice the CPU of a run alone).
+The new rows' figures are the planned ones: about 25 CPU s a conversion, 40 conversions a sweep and 40 more
+in every model run. Before means with the new rows and without the cuts above. The cml, logic and interp benches, the drawn block's checks, the builds and the unit
+tests are not itemised. The itemised runs of the f378cc4 set add up to 32,500 CPU s against the 546 CPU
+minutes (32,760 s) of its CI, so the items left out are small or the tdc runs are estimated high.
+
+| Bench | CPU s a run before | After | Runs in CI | CPU s in CI before | After |
+|---|---|---|---|---|---|
+| loop | 2879 | 2879 | 3 corners | 8637 | 8637 |
+| model, with the measured transfer | 2133 | 2133 | 3 corners, cold, 3 for tail_precharge_left_on | 14,931 | 14,931 |
+| osc | 600 | 600 | 3 corners, cold, 3 for coarse_msb_units before | 4200 | 2400 |
+| tdc | 300 | 300 | 3 corners, cold, 16 mismatch samples | 6000 | 6000 |
+| tdc_sweep | 1000 | 1000 | 3 corners, cold | 4000 | 4000 |
+| tdc_meta | 581 | 581 | 3 corners | 1743 | 1743 |
+| settle | 800 | 800 | 3 corners | 2400 | 2400 |
+| pd | 498 | 494 | 3 corners | 1494 | 1482 |
+| pn | 360 | 309 | 3 corners | 1080 | 927 |
+| power | 826 | 826 | tt | 826 | 826 |
+| divider | 80 | 72 | 3 corners | 240 | 216 |
+| bank | | 2 | 3 corners, 3 for coarse_msb_units | | 12 |
+| Itemised total | | | | 45,551 (759 CPU minutes) | 43,574 (726 CPU minutes) |
+
+The cuts save about 2000 CPU s, against the 13,000 that the new rows add here (the model's fault runs
+convert too), and the itemised total stays
+above the 600 CPU minutes of the Wicta architecture (section Benches and CPU time). They save little wall
+time. The pn, divider and pd cuts are about 200 CPU s of the rows' phase, under half a minute on 8 cores,
+and the osc runs that left the faults' phase ran beside the model bench's fault runs, which end that phase
+(1091 s of wall time in the f378cc4 run, more with the measured transfer). The loop bench (a fifth of the
+total) and the model bench (a third, with its three fault runs) are where the rest must come from.
 
 ## Planted faults
 
@@ -480,7 +515,7 @@ cores. CPU times measured here run higher on a loaded machine (the tdc bench at 
   gives no figure is no catch.
 - **Circuit fault on a long bench.** The osc bench caught the coarse MSB fault only at ff, by 42 MHz, and
   the fault phase ran that whole bench at every corner. The fault now names row coarse_dnl of the bank
-  bench, which it fails by 26 times the limit at every corner (design failures, section CI time).
+  bench, which it fails by 26 times the limit at every corner (section CI time, attempt 5).
 - **A relock run that never locked crashed the model.** With the extracted tdc_interp, the precharge
   fault left one start at tt and at ss that stopped calibration in FAIL (span coverage). The relock
   measurement threw on it, the model bench gave no figure at those corners, and the fault counted as not
