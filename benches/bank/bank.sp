@@ -1,6 +1,6 @@
 Wicta coarse bank: capacitance across the tank at every code, for its differential nonlinearity
 
-.option method=trap klu
+.option klu
 .csparam vcode = {vdd}
 
 * SUPPLY
@@ -16,7 +16,7 @@ rtn cm tn 10k
 iac tn tp dc 0 ac 1m
 
 * BANK
-* The code sources go through 1 kOhm, as the controller's drivers do in the other benches.
+* The code sources go through 1 kOhm, as in the osc bench.
 vc0 c0s 0 0
 vc1 c1s 0 0
 vc2 c2s 0 0
