@@ -433,14 +433,14 @@ cores. CPU times measured here run higher on a loaded machine (the tdc bench at 
   held copy, still drifted 13 to 15 kHz at tt and ff, because the gate settles below vbp under oscillation.
   The copy stays. Keeping only the tank nodes saved 7 % of CPU, and the three copies now run side by side
   as separate runs, which cuts the bench's wall time to about a third.
-- **Attempt 4: the settle bench again.** Three more cuts were tried on the coarse copy cut to 125 ns at tt,
-  alone on the machine, where the full bench took 421.6 CPU s (139.9, 142.6 and 139.1 s a copy). None is
+- **Attempt 4: the settle bench again.** Three more cuts were tried on copies cut to 125 or 150 ns, alone
+  on the machine, where the full bench took 421.6 CPU s at tt (139.9, 142.6 and 139.1 s a copy). None is
   kept, and the bench still runs three copies of 425 ns.
   - The inv_4 and clkbuf_16 loads written as their kit transistors with m in place of repeated fingers
     gave the same frequencies to 12 digits, but took 45.5 and 54.4 CPU s against 39.6 and 47.7 for the
-    kit cells in the same conditions.
-  - ngspice's bypass of unchanged devices (bypass=1) took 36.3 s against 39.6 but moved the tank by 65 kHz,
-    more than half a fine LSB.
+    kit cells in two pairs of runs at tt.
+  - ngspice's bypass of unchanged devices (bypass=1) took 36.3 s against 39.6 at tt but moved the tank by
+    65 kHz, more than half a fine LSB.
   - A held copy stopped once its frequency holds still would save a quarter of the bench. Over 24-period
     windows from 20 to 130 ns the held copy drifts at a steady -13 Hz/ns at ss and +106 Hz/ns at ff, as
     the tail gate settles through its 3.2 us filter, so over the 380 ns between the windows it moves 5 and
