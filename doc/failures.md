@@ -459,8 +459,10 @@ cores. CPU times measured here run higher on a loaded machine (the tdc bench at 
   | divider | divider.sp | 37.2 | 33.7 | every measure the same |
   | pd | oscillator.sp, fits (16.1 s before, 12.6 s after) | 220.7 | 218.8 | the same to the printed digit |
 
-  The noise deck of the pn bench keeps the sparse solver. The loop bench's fit decks are still on the
-  default solver, because a change to the loop bench needs a run at tt, and that run was not made.
+  The noise deck of the pn bench keeps the sparse solver. The loop bench's fit decks stay on the default
+  solver. One oscillator fit and the divider fit, run through the loop bench's own functions at tt, took
+  11.8 CPU s and 11.4 s on KLU with the same frequency to 1 mHz, which does not pay for the run at tt that
+  a loop bench change needs.
 - **Attempt 7: the model fault at one corner.** The tail_precharge_left_on fault reruns the model bench at
   three corners, and fails jitter at ff only. Aimed at jitter_cold it would rerun one corner, but with the
   fault applied to a copy the model bench at ss and -40 C read 0.73 ps against 2.5, so the fault stays on
