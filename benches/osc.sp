@@ -59,6 +59,7 @@ rf7 fhi f7 1k
 
 .control
 set noaskquit
+save v(tp) v(tn) v(ck) v(clk_out) i(vdco) i(vbuf) i(vbias)
 let nband = 32
 let window = 2.3n
 let tstart = 8n
