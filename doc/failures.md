@@ -451,7 +451,7 @@ cores. CPU times measured here run higher on a loaded machine (the tdc bench at 
   1.5 CPU s a corner, and its row coarse_dnl holds the largest differential nonlinearity to 0.5 of a mean
   step. With the fault applied to a copy it reads 13.07, 12.95 and 13.25 LSB at tt, ss and ff (code 16
   below code 15), against 5.6e-7, 4.8e-6 and 2.5e-8 without it, and 8.0e-7 at ss and -40 C.
-- **Attempt 6: KLU where the default solver was left.** Each bench ran at tt before and after, alone.
+- **Attempt 6: KLU where the default solver was left, and fewer saved vectors.** Each bench ran at tt before and after, alone.
 
   | Bench | Deck on KLU | Bench CPU s before | After | Figures |
   |---|---|---|---|---|
@@ -459,6 +459,9 @@ cores. CPU times measured here run higher on a loaded machine (the tdc bench at 
   | divider | divider.sp | 37.2 | 33.7 | every measure the same |
   | pd | oscillator.sp, fits (16.1 s before, 12.6 s after) | 220.7 | 218.8 | the same to the printed digit |
 
+  The osc bench also saved every node and branch of its run. Saving only the tank nodes, ck, clk_out and
+  the three supply currents gave the same figures at tt and at tt and -40 C in 173.0 and 180.3 CPU s,
+  against 177.0 and 185.8. The same change to the divider bench gained nothing (34.5 s), so it was left.
   The noise deck of the pn bench keeps the sparse solver. The loop bench's fit decks stay on the default
   solver. One oscillator fit and the divider fit, run through the loop bench's own functions at tt, took
   11.8 CPU s and 11.4 s on KLU with the same frequency to 1 mHz, which does not pay for the run at tt that
@@ -479,7 +482,7 @@ minutes (32,760 s) of its CI, so the items left out are small or the tdc runs ar
 |---|---|---|---|---|---|
 | loop | 2879 | 2879 | 3 corners | 8637 | 8637 |
 | model, with the measured transfer | 2133 | 2133 | 3 corners, cold, 3 for tail_precharge_left_on | 14,931 | 14,931 |
-| osc | 600 | 600 | 3 corners, cold, 3 for coarse_msb_units before | 4200 | 2400 |
+| osc | 600 | 588 | 3 corners, cold, 3 for coarse_msb_units before | 4200 | 2352 |
 | tdc | 300 | 300 | 3 corners, cold, 16 mismatch samples | 6000 | 6000 |
 | tdc_sweep | 1000 | 1000 | 3 corners, cold | 4000 | 4000 |
 | tdc_meta | 581 | 581 | 3 corners | 1743 | 1743 |
@@ -489,12 +492,12 @@ minutes (32,760 s) of its CI, so the items left out are small or the tdc runs ar
 | power | 826 | 826 | tt | 826 | 826 |
 | divider | 80 | 72 | 3 corners | 240 | 216 |
 | bank | | 2 | 3 corners, 3 for coarse_msb_units | | 12 |
-| Itemised total | | | | 45,551 (759 CPU minutes) | 43,574 (726 CPU minutes) |
+| Itemised total | | | | 45,551 (759 CPU minutes) | 43,526 (725 CPU minutes) |
 
 The cuts save about 2000 CPU s, against the 13,000 that the new rows add here (the model's fault runs
 convert too), and the itemised total stays
 above the 600 CPU minutes of the Wicta architecture (section Benches and CPU time). They save little wall
-time. The pn, divider and pd cuts are about 200 CPU s of the rows' phase, under half a minute on 8 cores,
+time. The osc, pn, divider and pd cuts are about 250 CPU s of the rows' phase, about half a minute on 8 cores,
 and the osc runs that left the faults' phase ran beside the model bench's fault runs, which end that phase
 (1091 s of wall time in the f378cc4 run, more with the measured transfer). The loop bench (a fifth of the
 total) and the model bench (a third, with its three fault runs) are where the rest must come from.
