@@ -454,6 +454,74 @@ cores. CPU times measured here run higher on a loaded machine (the tdc bench at 
   held copy, still drifted 13 to 15 kHz at tt and ff, because the gate settles below vbp under oscillation.
   The copy stays. Keeping only the tank nodes saved 7 % of CPU, and the three copies now run side by side
   as separate runs, which cuts the bench's wall time to about a third.
+- **Attempt 4: the settle bench again.** Three more cuts were tried on copies cut to 125 or 150 ns, alone
+  on the machine, where the full bench took 421.6 CPU s at tt (139.9, 142.6 and 139.1 s a copy). None is
+  kept, and the bench still runs three copies of 425 ns.
+  - The inv_4 and clkbuf_16 loads written as their kit transistors with m in place of repeated fingers
+    gave the same frequencies to 12 digits, but took 45.5 and 54.4 CPU s against 39.6 and 47.7 for the
+    kit cells in two pairs of runs at tt.
+  - ngspice's bypass of unchanged devices (bypass=1) took 36.3 s against 39.6 at tt but moved the tank by
+    65 kHz, more than half a fine LSB.
+  - A held copy stopped once its frequency holds still would save a quarter of the bench. Over 24-period
+    windows from 20 to 130 ns the held copy drifts at a steady -13 Hz/ns at ss and +106 Hz/ns at ff, as
+    the tail gate settles through its 3.2 us filter, so over the 380 ns between the windows it moves 5 and
+    40 kHz (0.03 and 0.46 LSB) and must run to the end.
+- **Attempt 5: the coarse MSB fault on a short row.** The coarse_msb_units fault failed osc_fmin at ff
+  only, so the fault phase ran the osc bench at three corners (about 1800 CPU s in CI). The bank bench
+  reads the coarse bank's capacitance across the tank at all 32 codes from one AC point each, in about
+  1.5 CPU s a corner, and its row coarse_dnl holds the largest differential nonlinearity to 0.5 of a mean
+  step. With the fault applied to a copy it reads 13.07, 12.95 and 13.25 LSB at tt, ss and ff (code 16
+  below code 15), against 5.6e-7, 4.8e-6 and 2.5e-8 without it, and 8.0e-7 at ss and -40 C.
+- **Attempt 6: KLU where the default solver was left, and fewer saved vectors.** Each bench ran at tt before and after, alone.
+
+  | Bench | Deck on KLU | Bench CPU s before | After | Figures |
+  |---|---|---|---|---|
+  | pn | oscillator.sp, band and ISF runs | 148.7 | 127.6 | the same to the printed digit |
+  | divider | divider.sp | 37.2 | 33.7 | every measure the same |
+  | pd | oscillator.sp, fits (16.1 s before, 12.6 s after) | 220.7 | 218.8 | the same to the printed digit |
+
+  The osc bench also saved every node and branch of its run. Saving only the tank nodes, ck, clk_out and
+  the three supply currents gave the same figures at tt and at tt and -40 C in 173.0 and 180.3 CPU s,
+  against 177.0 and 185.8. The same change to the divider bench gained nothing (34.5 s), so it was left.
+  The noise deck of the pn bench keeps the sparse solver. The loop bench's fit decks stay on the default
+  solver. One oscillator fit and the divider fit, run through the loop bench's own functions at tt, took
+  11.8 CPU s and 11.4 s on KLU with the same frequency to 1 mHz, which does not pay for the run at tt that
+  a loop bench change needs.
+- **Attempt 7: the model fault at one corner.** The tail_precharge_left_on fault reruns the model bench at
+  three corners, and fails jitter at ff only. Aimed at jitter_cold it would rerun one corner, but with the
+  fault applied to a copy the model bench at ss and -40 C read 0.73 ps against 2.5, so the fault stays on
+  jitter.
+
+We budget the CPU of CI with the cold rows, the TDC sweep and the model's measured transfer in, per run
+in CI terms (the CI run of f378cc4 on 8 cores, where the benches took about twice the CPU of a run alone).
+The new rows' figures are the planned ones: about 25 CPU s a conversion, 40 conversions a sweep and 40 more
+in every model run. Before means with the new rows and without the cuts above. The cml, logic and interp benches, the drawn block's checks, the builds and the unit
+tests are not itemised. The itemised runs of the f378cc4 set add up to 32,500 CPU s against the 546 CPU
+minutes (32,760 s) of its CI, so the items left out are small or the tdc runs are estimated high.
+
+| Bench | CPU s a run before | After | Runs in CI | CPU s in CI before | After |
+|---|---|---|---|---|---|
+| loop | 2879 | 2879 | 3 corners | 8637 | 8637 |
+| model, with the measured transfer | 2133 | 2133 | 3 corners, cold, 3 for tail_precharge_left_on | 14,931 | 14,931 |
+| osc | 600 | 588 | 3 corners, cold, 3 for coarse_msb_units before | 4200 | 2352 |
+| tdc | 300 | 300 | 3 corners, cold, 16 mismatch samples | 6000 | 6000 |
+| tdc_sweep | 1000 | 1000 | 3 corners, cold | 4000 | 4000 |
+| tdc_meta | 581 | 581 | 3 corners | 1743 | 1743 |
+| settle | 800 | 800 | 3 corners | 2400 | 2400 |
+| pd | 498 | 494 | 3 corners | 1494 | 1482 |
+| pn | 360 | 309 | 3 corners | 1080 | 927 |
+| power | 826 | 826 | tt | 826 | 826 |
+| divider | 80 | 72 | 3 corners | 240 | 216 |
+| bank | | 2 | 3 corners, 3 for coarse_msb_units | | 12 |
+| Itemised total | | | | 45,551 (759 CPU minutes) | 43,526 (725 CPU minutes) |
+
+The cuts save about 2000 CPU s, against the 13,000 that the new rows add here (the model's fault runs
+convert too), and the itemised total stays
+above the 600 CPU minutes of the Wicta architecture (section Benches and CPU time). They save little wall
+time. The osc, pn, divider and pd cuts are about 250 CPU s of the rows' phase, about half a minute on 8 cores,
+and the osc runs that left the faults' phase ran beside the model bench's fault runs, which end that phase
+(1091 s of wall time in the f378cc4 run, more with the measured transfer). The loop bench (a fifth of the
+total) and the model bench (a third, with its three fault runs) are where the rest must come from.
 
 ## Planted faults
 
@@ -471,6 +539,9 @@ cores. CPU times measured here run higher on a loaded machine (the tdc bench at 
   lowest frequency at ff. Bit 3 with the MIM lines of bit 2 was tried first, but it reverses the band
   steps next to the band nearest 1.6 GHz, where the osc bench refuses to give figures, and a run that
   gives no figure is no catch.
+- **Circuit fault on a long bench.** The osc bench caught the coarse MSB fault only at ff, by 42 MHz, and
+  the fault phase ran that whole bench at every corner. The fault now names row coarse_dnl of the bank
+  bench, which it fails by 26 times the limit at every corner (section CI time, attempt 5).
 - **A relock run that never locked crashed the model.** With the extracted tdc_interp, the precharge
   fault left one start at tt and at ss that stopped calibration in FAIL (span coverage). The relock
   measurement threw on it, the model bench gave no figure at those corners, and the fault counted as not
