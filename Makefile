@@ -56,7 +56,7 @@ tdc-meta: build/gds/tdc_interp.gds
 # TESTS
 unit: build test-loop-logic test-rtl-units test-rtl-reset test-rtl-control lint-rtl sizing-test model-test
 	$(PYTHON) -m pytest -q tests/loop tests/pn tests/model_bench tests/settle tests/plots tests/interp tests/power tests/datasheet \
-		tests/crossings tests/pd tests/cml2cmos tests/tdc_meta tests/flow
+		tests/crossings tests/pd tests/cml2cmos tests/tdc_meta tests/tdc_sweep tests/flow
 
 # Both configurations run even when the first fails, and either failing fails the target.
 signoff: build
