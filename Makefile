@@ -76,7 +76,7 @@ test: unit signoff interp-schematic
 # signed-off corners leave out, outside make test: make -j 2 crossings. Every bench and corner is a run
 # of its own, and doc/crossings.md is written from their folders. A bench joins by its name here and its
 # [[bench]] entry in benches/crossings/crossings.toml, or in a configuration named as for interp.
-CROSSING_BENCHES := osc tdc interp divider
+CROSSING_BENCHES := osc tdc tdc_sweep interp divider
 CROSSING_CORNERS := ss_cold ff_hot ff_passives_high ss_passives_low ff_passives_high_hot
 CROSSING_CONFIG := benches/crossings/crossings.toml
 CROSSING_CONFIG_interp := benches/crossings/tdc_interp.toml

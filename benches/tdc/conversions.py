@@ -29,7 +29,7 @@ class Conversion:
     pol: int
     code: int
     capture: float  # ref edge to the rise of the capture pulse
-    trip: float  # ref edge to the comparator's trip
+    trip: float  # ref edge to the comparator's trip, nan where it did not trip
     current: float  # mean supply current from this ref edge to the next, nan for the last
 
 
@@ -112,9 +112,10 @@ def split(wave, vdd, skip=0):
         if len(inside) == 0:
             raise MeasurementError(f"conversion {k} did not end")
         capture = inside[0]
+        # A fraction too short to take C_s under the threshold leaves below low and the count at its
+        # least, with no trip.
         tripped = trips[(trips > start) & (trips < capture)]
-        if len(tripped) == 0:
-            raise MeasurementError(f"conversion {k}: the comparator did not trip before the capture")
+        trip = tripped[-1] - start if len(tripped) else math.nan
         read = end - WORD_LEAD if k + 1 < len(references) else t[-1]
         if read < capture + 0.3e-9:
             raise MeasurementError(f"conversion {k}: the run ends inside the capture pulse")
@@ -136,8 +137,8 @@ def split(wave, vdd, skip=0):
         if "idd" in wave and k + 1 < len(references):
             window = (t >= start) & (t <= end)
             current = float(np.trapezoid(wave["idd"][window], t[window]) / (t[window][-1] - t[window][0]))
-        result.append(Conversion(start, fraction, t1 - start, first_polarity, pol, code, capture - start,
-                                 tripped[-1] - start, current))
+        result.append(Conversion(start, fraction, t1 - start, first_polarity, pol, code, capture - start, trip,
+                                 current))
     return result
 
 
@@ -214,4 +215,6 @@ def memory(after_short, after_long, period):
     conversion that follows a short one and the same fraction after a long one."""
     if abs(after_short.pins_fraction - after_long.pins_fraction) > 1e-12:
         raise MeasurementError("the two conversions that follow the short and the long one differ in fraction")
+    if math.isnan(after_short.trip) or math.isnan(after_long.trip):
+        raise MeasurementError("the comparator did not trip in a conversion that measures the memory")
     return (after_long.trip - after_short.trip) / period

@@ -2,7 +2,10 @@ TDC words with the comparator trip swept across the oscillator clock edge that s
 .include ../../analog/tdc_interp.sp
 .include ../../analog/tdc.sp
 
-.param tosc=625p tref=0.5n
+* KLU read the default solver's codes and trips to 1 ps in the tdc bench, with a sixth less CPU time.
+.option method=trap klu
+
+.param tosc=625p tref=10n swing=0.5 cm=0.7
 
 * IDLE START
 * Every flop of the start, stop and retiming paths holds 0 in its slave latch, as in the tdc bench.
@@ -19,17 +22,20 @@ vdd vdd 0 {vdd}
 xbias vbp vbn vdd 0 bias
 
 * OSCILLATOR CLOCK
-* Two complementary pulses through 600 Ohm, loaded like the internal clock of the PLL, as in the tdc bench.
-vck cks 0 pulse(0 {vdd} 0 30p 30p {tosc/2-30p} {tosc})
-vckb ckbs 0 pulse({vdd} 0 0 30p 30p {tosc/2-30p} {tosc})
-rck cks ck 600  $ source impedance of the clock, as in the tdc bench
-rckb ckbs ckb 600  $ as rck
+* Each tank side is a sine of the core's swing behind half the tank's 200 Ohm at resonance, and the
+* internal clock buffer makes ck and ckb from it, as in the PLL and the tdc bench.
+vtp sp 0 sin({cm} {swing} {1/tosc} 0 0 0)
+vtn sn 0 sin({cm} {swing} {1/tosc} 0 0 180)
+rtp sp coil_p 100
+rtn sn coil_n 100
+xbuf coil_p coil_n ck ckb vdd 0 cml2cmos
 xdiv ck d2 vdd 0 div2_tspc
 cwire_ck ck 0 8f  $ wire estimate of the PLL netlist
 cwire_ckb ckb 0 6f  $ wire estimate of the PLL netlist
 
 * REFERENCE
-vref refs 0 pulse(0 {vdd} {tref} 40p 40p 10n 20n)
+* Two edges one reference period apart: a warm-up conversion and the measured one, at the same fraction.
+vref refs 0 pulse(0 {vdd} {tref} 40p 40p 10n {32*tosc})
 rref refs ref 600  $ source impedance of the reference, as in the tdc bench
 
 * DEVICE UNDER TEST
@@ -41,23 +47,33 @@ xlq3 q3 0 0 vdd vdd lq3 sky130_fd_sc_hd__inv_1
 xlq4 q4 0 0 vdd vdd lq4 sky130_fd_sc_hd__inv_1
 xlpol pol 0 0 vdd vdd lpol sky130_fd_sc_hd__inv_1
 
-.option method=trap
 
 .control
 set noaskquit
+
+* CLOCK PHASE
+* A short run with the reference held low finds the rising ck edges at the TDC's pins.
+tran 12.5p 4n 0 12.5p
+meas tran tck when v(ck)=v(ckb) rise=1 td=2.5n
+setplot const
+let phase = tran1.tck - 625e-12*floor(tran1.tck/625e-12)
 save ref ck ckb pol q0 q1 q2 q3 q4 xtdc.done xtdc.below
 
 * PLAN
-* Every conversion has the reference edge in the low half of ck, so pol is 0 and the fraction ends on
-* the ck rise after 640 ps. The first conversion sits 80 ps before that edge, and its word k names the
-* edge. Nearer the edge the trip moves less than 40 times the fraction at ss (11 times at 32 ps), which
+* Every conversion is the second of a run, and the first, one reference period earlier at the same
+* fraction, warms the TDC up as in lock. ngspice cannot move a source's edge between the conversions
+* of one run, so each conversion of the search has a warm-up of its own. The reference edge lies in
+* the low half of ck, so pol is 0 and the fraction ends on the rising ck edge tedge, 40 periods after
+* the clock phase. The first conversion sits 80 ps before that edge, and its word k names the edge.
+* Nearer the edge the trip moves less than 40 times the fraction at ss (11 times at 32 ps), which
 * would stretch the grid's steps. The second conversion, one nominal step of fraction later, must read
 * k + 1, and is moved by 4 ps and run again until it does. The two trips give the stretch, and between
 * the two conversions lies a grid of fractions 0.96 ps of trip apart. Bisection on the grid finds the
 * edge, and the grid is then filled from 11 steps below the first k + 1 to 11 steps above the last k,
 * 10.56 ps either side of the edge. Results stay in the const plot, which a run leaves alone, so every
 * vector that outlives a run is made here.
-let tedge = 640e-12
+let tedge = phase + 40*625e-12
+let pinlag = 25e-12
 let first = 80e-12
 let bracket = 15.6e-12
 let retries = 0
@@ -85,11 +101,13 @@ let f = first
 let finished = 0
 let k = 0
 while k < nmax
-  let tr = tedge - f
+  let tr = tedge - f - pinlag - 32*625e-12
+  let measured = tedge - f + 0.5e-9
+  let tstop = tedge + 22e-9
   alterparam tref = $&tr
   reset
-  stop when v(xtdc.done) > 0.9
-  tran 10p 22n 0 12.5p
+  stop when time > $&measured when v(xtdc.done) > 0.9
+  tran 10p $&tstop 0 12.5p
 
   * word
   let li = length(time) - 1

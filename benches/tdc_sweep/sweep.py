@@ -1,3 +1,4 @@
+import math
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -9,7 +10,8 @@ sys.path.insert(0, str(ROOT / "benches" / "loop"))
 sys.path.insert(0, str(ROOT / "benches" / "tdc"))
 import conversions as cv  # noqa: E402
 import loop  # noqa: E402
-from simulation import SimulationError, run_bench  # noqa: E402
+import measure  # noqa: E402
+from simulation import SimulationError, fill, run_bench, run_counted  # noqa: E402
 
 PERIOD = 625e-12
 HALF = PERIOD / 2
@@ -19,9 +21,9 @@ MAX_STEP = 12.5e-12
 # PLAN
 # Each half of the sweep is a run of its own, beside the other. A run starts with a warm-up conversion
 # at the memory target, then a short or a long conversion, then the target again, and then steps the
-# fraction by 7.5 ps a conversion away from the target, up to the half period in one run and down to
-# zero in the other. The polarity alternates, so the two polarities share the sweep.
-STEP = 7.5e-12  # half a code for a 15 ps step; the measurement checks it against the sweep's own step
+# fraction by 7 ps a conversion away from the target, up to the half period in one run and down to
+# zero and a little past it in the other. The polarity alternates, so the two polarities share the sweep.
+STEP = 7e-12  # half a code for a 14 ps step; the measurement checks it against the sweep's own step
 TARGET = 160e-12
 SHORT = 40e-12
 LONG = 270e-12
@@ -35,18 +37,43 @@ TAIL = 21e-9
 WARM_UP = 1
 
 
+STOPPED = "tran simulation interrupted"  # the deck's stop after the last capture
+
+
+class Bench(loop.Bench):
+    def folder(self, name):
+        return self.environment.folder(name, init_extra="set norefvalue\n")
+
+    def run(self, folder, template, fields, part):
+        """The loop bench's deck runner, except that the run ends at the stop after the last capture."""
+        fields = {"HEADER": self.header, "NETLIST": self.netlist, **fields}
+        (folder / "deck.sp").write_text(fill(template.read_text(), fields, template.name))
+        with open(folder / "ngspice.log", "w") as log:
+            returncode, cpu = run_counted(["ngspice", "-b", "deck.sp"], folder, log)
+        self.count(part, cpu)
+        problems = measure.simulation_problems((folder / "ngspice.log").read_text(errors="replace"))
+        if problems.count(STOPPED) > 1:
+            raise SimulationError(f"ngspice stopped more than once in {folder}")
+        problems = [problem for problem in problems if problem != STOPPED]
+        if returncode != 0 or problems:
+            raise SimulationError(f"ngspice failed in {folder}: {problems[:3]}")
+        return folder
+
+
 def figure(name, value):
     print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
 
 
 def plan(ahead, upward):
     """Fractions and polarities of one run: warm-up at the target, the conversion ahead of it, the target
-    again, and the sweep away from the target."""
+    again, and the sweep away from the target. The downward sweep goes on past zero, where the ref edge
+    follows the clock edge, until it meets the top of the upward one less a step."""
+    top = TARGET + STEP * math.floor((HALF - TARGET) / STEP - 1e-9)
     rows = [(TARGET, 0), (ahead, 0), (TARGET, 0)]
     j = 1
     while True:
         fraction = TARGET + STEP * j if upward else TARGET - STEP * j
-        if not 0 < fraction < HALF:
+        if fraction >= HALF or fraction <= top - HALF:
             return rows
         rows.append((fraction, j % 2))
         j += 1
@@ -125,7 +152,7 @@ def cpu_seconds():
 
 
 def main():
-    bench = loop.Bench()
+    bench = Bench()
     with ThreadPoolExecutor(max_workers=2) as pool:
         upper = pool.submit(run_half, bench, "upper", plan(SHORT, upward=True))
         lower = pool.submit(run_half, bench, "lower", plan(LONG, upward=False))

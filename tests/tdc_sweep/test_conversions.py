@@ -55,11 +55,12 @@ def test_conversion_without_capture_fails():
         cv.split(data, synthetic.VDD)
 
 
-def test_comparator_that_never_trips_fails():
+def test_comparator_that_never_trips_gives_no_trip():
     data = synthetic.wave(synthetic.transfer([100e-12, 150e-12]))
     data["below"][:] = 0.0
-    with pytest.raises(cv.MeasurementError, match="did not trip"):
-        cv.split(data, synthetic.VDD)
+    measured = cv.split(data, synthetic.VDD)
+    assert [c.code for c in measured] == [8, 12]
+    assert all(math.isnan(c.trip) for c in measured)
 
 
 # FILES
@@ -195,12 +196,22 @@ def test_memory_needs_the_same_fraction():
         cv.memory(short, long, 625e-12)
 
 
+def test_memory_needs_a_trip_in_both():
+    short = cv.Conversion(0, 160e-12, 160e-12, 0, 0, 12, 10e-9, math.nan, math.nan)
+    long = cv.Conversion(0, 160e-12, 160e-12, 0, 0, 13, 10.6e-9, 8.3e-9, math.nan)
+    with pytest.raises(cv.MeasurementError, match="did not trip"):
+        cv.memory(short, long, 625e-12)
+    with pytest.raises(cv.MeasurementError, match="did not trip"):
+        cv.memory(long, short, 625e-12)
+
+
 def test_plan_covers_the_half_period_in_half_codes():
     upper = sweep.plan(sweep.SHORT, upward=True)
     lower = sweep.plan(sweep.LONG, upward=False)
-    fractions = sorted(f for f, _ in upper[2:] + lower[2:])
-    assert fractions[0] <= sweep.STEP and fractions[-1] >= sweep.HALF - sweep.STEP
-    assert max(np.diff(fractions)) <= sweep.STEP + 1e-15
+    fractions = sorted(f % sweep.HALF for f, _ in upper[2:] + lower[2:])
+    gaps = list(np.diff(fractions)) + [fractions[0] + sweep.HALF - fractions[-1]]
+    assert max(gaps) <= sweep.STEP + 1e-15
+    assert len(fractions) == math.ceil(sweep.HALF / sweep.STEP) + 1  # the target in both runs
     assert [p for _, p in upper[2:6]] == [0, 1, 0, 1]
     assert upper[1] == (sweep.SHORT, 0) and lower[1] == (sweep.LONG, 0)
 
@@ -213,6 +224,7 @@ def sweep_runs(step=STEP, fraction_step=7.5e-12, memory_trip=0.0):
         j = np.arange(len(fractions) - 2)
         fractions[2:] = list(sweep.TARGET + (1 if upward else -1) * fraction_step * (j + 1))
         fractions = [f for f in fractions if 0 < f < sweep.HALF]
+        fractions += [] if upward else [fractions[-1] - fraction_step]
         rows = synthetic.transfer(fractions, step, polarity_of=lambda k: 0 if k < 2 else (k - 1) % 2)
         if not upward:
             f, p, code, capture, trip = rows[1]

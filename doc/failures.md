@@ -247,6 +247,20 @@ Each entry is a first-cut attempt that missed, with its cause and the fix now in
   stronger convb driver in the splitter, or a local inverter of conv for the NMOS gate, is the next
   step. Either way, the short conversion at ss has only about 20 mV of margin.
 
+- **Back-to-back benches, stop and resume.** The trip sweep's search places each reference edge from
+  the word before it. ngspice in batch mode would not move a pulse source's delay between a stop and a
+  resume of one transient, and the resumed run lost convergence. Each conversion of the search now
+  runs with a warm-up conversion of its own one reference period ahead, at the same fraction.
+- **Sweep bench's stop read as a failure.** The loop bench's deck runner takes any interrupted
+  simulation as a failed run, so the first tdc_sweep run at tt failed although its data were whole. The
+  sweep bench now accepts the one stop after the last capture and nothing else.
+- **Sweep step against the code.** A 7.5 ps plan gave neighbouring fractions up to 7.86 ps apart at the
+  pins at tt, against half of a 16.34 ps code, so a corner with a code under 15.7 ps would have been
+  refused. The sweep now plans 7 ps steps and refuses any gap over half its own fitted code.
+- **Warm-up from an unset start.** Without the idle-start initial conditions a run without KLU made a
+  warm-up conversion whose comparator never tripped. The benches keep the initial conditions, and the
+  warm-up is left out of every figure.
+
 ## Phase noise
 
 - **Bias noise through the tail filter.** The bias block's noise is mirrored about 40 times into the 4 mA
