@@ -97,6 +97,7 @@ def split(wave, vdd, skip=0):
     clock_rises = crossings(t, difference, 0.0)
     clock_falls = crossings(t, difference, 0.0, rising=False)
     captures = crossings(t, wave["cap"], level)
+    capture_ends = crossings(t, wave["cap"], level, rising=False)
     trips = crossings(t, wave["below"], level, rising=False)
     result = []
     for k, start in enumerate(references):
@@ -117,7 +118,8 @@ def split(wave, vdd, skip=0):
         tripped = trips[(trips > start) & (trips < capture)]
         trip = tripped[-1] - start if len(tripped) else math.nan
         read = end - WORD_LEAD if k + 1 < len(references) else t[-1]
-        if read < capture + 0.3e-9:
+        closed = capture_ends[capture_ends > capture]
+        if len(closed) == 0 or closed[0] > read:
             raise MeasurementError(f"conversion {k}: the run ends inside the capture pulse")
         bits = [value_at(t, wave[f"q{i}"], read) > level for i in range(5)]
         code = sum(bit << i for i, bit in enumerate(bits))

@@ -55,6 +55,14 @@ def test_conversion_without_capture_fails():
         cv.split(data, synthetic.VDD)
 
 
+def test_run_that_ends_inside_the_capture_pulse_fails():
+    data = synthetic.wave(synthetic.transfer([100e-12, 150e-12]))
+    inside = data["time"] <= data["time"][-1] - 0.8e-9
+    data = {name: values[inside] for name, values in data.items()}
+    with pytest.raises(cv.MeasurementError, match="inside the capture pulse"):
+        cv.split(data, synthetic.VDD)
+
+
 def test_comparator_that_never_trips_gives_no_trip():
     data = synthetic.wave(synthetic.transfer([100e-12, 150e-12]))
     data["below"][:] = 0.0

@@ -113,7 +113,7 @@ so too. `signoff run signoff/tdc_interp.toml --only drc,lvs,pex` checks that lay
 | analog/ | One SPICE subcircuit a block. Parents (dco, divider, tdc, tdc_interp, wicta_pll) only instantiate leaves. |
 | rtl/ | the controller, one module a file, with wicta_ctrl at the top (doc/registers.md) |
 | model/ | the event-driven C++ loop model around the Verilated controller, and its unit tests |
-| benches/ | osc, tdc, interp, divider, cml2cmos and tdc_meta decks; the loop, pn, model, logic, settle, power, pd and flow command benches; the crossings configuration |
+| benches/ | osc, tdc, interp, divider, cml2cmos and tdc_meta decks; the loop, pn, model, logic, settle, power, pd, tdc_sweep and flow command benches; the crossings configuration |
 | signoff/ | the configuration, the locked limits and the list of open items |
 | layout/ | the gdstk script that draws tdc_interp |
 | flow/ | the controller's stock OpenROAD flow on sky130hd: configuration, constraints and its run script |
