@@ -257,6 +257,9 @@ Each entry is a first-cut attempt that missed, with its cause and the fix now in
 - **Sweep step against the code.** A 7.5 ps plan gave neighbouring fractions up to 7.86 ps apart at the
   pins at tt, against half of a 16.34 ps code, so a corner with a code under 15.7 ps would have been
   refused. The sweep now plans 7 ps steps and refuses any gap over half its own fitted code.
+- **Last word inside the capture pulse.** The tdc bench's measurement first asked for 0.3 ns after the
+  rise of the capture pulse before it read the last word, but at ff the run stops on done 0.24 ns after
+  that rise, when the 0.17 ns pulse has already closed. It now asks for the fall of the pulse.
 - **Warm-up from an unset start.** Without the idle-start initial conditions a run without KLU made a
   warm-up conversion whose comparator never tripped. The benches keep the initial conditions, and the
   warm-up is left out of every figure.
