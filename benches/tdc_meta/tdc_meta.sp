@@ -47,7 +47,6 @@ xlq3 q3 0 0 vdd vdd lq3 sky130_fd_sc_hd__inv_1
 xlq4 q4 0 0 vdd vdd lq4 sky130_fd_sc_hd__inv_1
 xlpol pol 0 0 vdd vdd lpol sky130_fd_sc_hd__inv_1
 
-
 .control
 set noaskquit
 
