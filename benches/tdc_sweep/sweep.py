@@ -35,8 +35,6 @@ EDGE = 40e-12
 HIGH = 10e-9
 TAIL = 21e-9
 WARM_UP = 1
-
-
 STOPPED = "tran simulation interrupted"  # the deck's stop after the last capture
 
 
