@@ -49,13 +49,18 @@ class Bench(loop.Bench):
         with open(folder / "ngspice.log", "w") as log:
             returncode, cpu = run_counted(["ngspice", "-b", "deck.sp"], folder, log)
         self.count(part, cpu)
-        problems = measure.simulation_problems((folder / "ngspice.log").read_text(errors="replace"))
-        if problems.count(STOPPED) > 1:
-            raise SimulationError(f"ngspice stopped more than once in {folder}")
-        problems = [problem for problem in problems if problem != STOPPED]
+        problems = run_problems((folder / "ngspice.log").read_text(errors="replace"))
         if returncode != 0 or problems:
             raise SimulationError(f"ngspice failed in {folder}: {problems[:3]}")
         return folder
+
+
+def run_problems(log):
+    """Messages of an ngspice log that void the run, less the one stop after the last capture."""
+    problems = measure.simulation_problems(log)
+    if problems.count(STOPPED) > 1:
+        return ["ngspice stopped more than once"]
+    return [problem for problem in problems if problem != STOPPED]
 
 
 def figure(name, value):

@@ -263,3 +263,14 @@ def test_sweep_coarser_than_half_a_code_fails():
     short, long = sweep_runs(step=12e-12, fraction_step=7.5e-12)
     with pytest.raises(cv.MeasurementError, match="half"):
         sweep.figures(short, long, synthetic.PERIOD)
+
+
+# RUNS
+
+def test_one_stop_after_the_last_capture_is_a_whole_run():
+    assert sweep.run_problems("Doing analysis\ntran simulation interrupted\ncpu\n") == []
+
+
+def test_a_second_stop_or_an_error_voids_the_run():
+    assert sweep.run_problems("tran simulation interrupted\ntran simulation interrupted\n")
+    assert sweep.run_problems("tran simulation interrupted\nError: timestep too small\n")
