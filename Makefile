@@ -6,7 +6,7 @@ CONFIG := signoff/wicta.toml
 RUN_FOLDER ?= build/signoff/wicta
 PLOTS ?= doc/plots
 
-.PHONY: all build gds lock power pd unit signoff interp-schematic test datasheet plots layout-plot flow flow-plot clean crossings crossing-runs crossing-table cml-bench tdc-meta
+.PHONY: all build gds lock power pd unit signoff interp-schematic test datasheet plots layout-plot flow flow-plot clean crossings crossing-runs crossing-table cml-bench tdc-meta tdc-sweep
 
 all: build
 
@@ -53,6 +53,10 @@ cml-bench: build/.setup
 tdc-meta: build/gds/tdc_interp.gds
 	$(SIGNOFF) sim $(CONFIG) tdc_meta --corner $(CORNER) --out build/sim-tdc_meta-$(CORNER) -j 1
 
+# The sweep runs its two halves side by side, on two cores.
+tdc-sweep: build/gds/tdc_interp.gds
+	$(SIGNOFF) sim $(CONFIG) tdc_sweep --corner $(CORNER) --out build/sim-tdc_sweep-$(CORNER) -j 1
+
 # TESTS
 unit: build test-loop-logic test-rtl-units test-rtl-reset test-rtl-control lint-rtl sizing-test model-test
 	$(PYTHON) -m pytest -q tests/loop tests/pn tests/model_bench tests/settle tests/plots tests/interp tests/power tests/datasheet \
@@ -73,7 +77,8 @@ test: unit signoff interp-schematic
 
 # CROSSINGS
 # Each block's shortest bench once at the crossings of process, supply, temperature and passives that the
-# signed-off corners leave out, outside make test: make -j 2 crossings. Every bench and corner is a run
+# signed-off corners leave out, outside make test: make -j 2 crossings. The tdc_sweep bench runs two
+# simulations side by side, so one of its runs takes two cores. Every bench and corner is a run
 # of its own, and doc/crossings.md is written from their folders. A bench joins by its name here and its
 # [[bench]] entry in benches/crossings/crossings.toml, or in a configuration named as for interp.
 CROSSING_BENCHES := osc tdc tdc_sweep interp divider
