@@ -23,8 +23,8 @@ vtdc vddtdc 0 {vdd}
 xbias vbp vbn vdd 0 bias
 
 * OSCILLATOR CLOCK
-* Each tank side is a sine of the core's swing behind half the tank's 200 Ohm at resonance, and the
-* internal clock buffer makes ck and ckb from it, as in the PLL.
+* Each tank side is a sine of the core's swing (0.5 V at tt, ss and ff in the osc bench) behind half the
+* tank's 200 Ohm at resonance, and the internal clock buffer makes ck and ckb from it, as in the PLL.
 vtp sp 0 sin({cm} {swing} {1/tosc} 0 0 0)
 vtn sn 0 sin({cm} {swing} {1/tosc} 0 0 180)
 rtp sp coil_p 100

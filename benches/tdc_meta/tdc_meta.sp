@@ -22,8 +22,9 @@ vdd vdd 0 {vdd}
 xbias vbp vbn vdd 0 bias
 
 * OSCILLATOR CLOCK
-* Each tank side is a sine of the core's swing behind half the tank's 200 Ohm at resonance, and the
-* internal clock buffer makes ck and ckb from it, as in the PLL and the tdc bench.
+* Each tank side is a sine of the core's swing (0.5 V at tt, ss and ff in the osc bench) behind half the
+* tank's 200 Ohm at resonance, and the internal clock buffer makes ck and ckb from it, as in the PLL
+* and the tdc bench.
 vtp sp 0 sin({cm} {swing} {1/tosc} 0 0 0)
 vtn sn 0 sin({cm} {swing} {1/tosc} 0 0 180)
 rtp sp coil_p 100
@@ -60,17 +61,17 @@ save ref ck ckb pol q0 q1 q2 q3 q4 xtdc.done xtdc.below
 
 * PLAN
 * Every conversion is the second of a run, and the first, one reference period earlier at the same
-* fraction, warms the TDC up as in lock. ngspice cannot move a source's edge between the conversions
-* of one run, so each conversion of the search has a warm-up of its own. The reference edge lies in
-* the low half of ck, so pol is 0 and the fraction ends on the rising ck edge tedge, 40 periods after
-* the clock phase. The first conversion sits 80 ps before that edge, and its word k names the edge.
-* Nearer the edge the trip moves less than 40 times the fraction at ss (11 times at 32 ps), which
-* would stretch the grid's steps. The second conversion, one nominal step of fraction later, must read
-* k + 1, and is moved by 4 ps and run again until it does. The two trips give the stretch, and between
-* the two conversions lies a grid of fractions 0.96 ps of trip apart. Bisection on the grid finds the
-* edge, and the grid is then filled from 11 steps below the first k + 1 to 11 steps above the last k,
-* 10.56 ps either side of the edge. Results stay in the const plot, which a run leaves alone, so every
-* vector that outlives a run is made here.
+* fraction, warms the TDC up as in lock. A reference edge moved between a stop and a resume of one run
+* lost convergence in ngspice, so each conversion of the search has a warm-up of its own. The reference
+* edge lies in the low half of ck, so pol is 0 and the fraction ends on the rising ck edge tedge, 40
+* periods after the clock phase. The first conversion sits 80 ps before that edge, and its word k names
+* the edge. Nearer the edge the trip moves less than 40 times the fraction at ss (11 times at 32 ps),
+* which would stretch the grid's steps. The second conversion, one nominal step of fraction later, must
+* read k + 1, and is moved by 4 ps and run again until it does. The two trips give the stretch, and
+* between the two conversions lies a grid of fractions 0.96 ps of trip apart. Bisection on the grid
+* finds the edge, and the grid is then filled from 11 steps below the first k + 1 to 11 steps above the
+* last k, 10.56 ps either side of the edge. Results stay in the const plot, which a run leaves alone, so
+* every vector that outlives a run is made here.
 let tedge = phase + 40*625e-12
 let pinlag = 25e-12
 let first = 80e-12

@@ -248,8 +248,8 @@ Each entry is a first-cut attempt that missed, with its cause and the fix now in
   step. Either way, the short conversion at ss has only about 20 mV of margin.
 
 - **Back-to-back benches, stop and resume.** The trip sweep's search places each reference edge from
-  the word before it. ngspice in batch mode would not move a pulse source's delay between a stop and a
-  resume of one transient, and the resumed run lost convergence. Each conversion of the search now
+  the word before it. A pulse source's delay altered between a stop and a resume of one ngspice
+  transient did not move the edges cleanly, and the resumed run lost convergence. Each conversion of the search now
   runs with a warm-up conversion of its own one reference period ahead, at the same fraction.
 - **Sweep bench's stop read as a failure.** The loop bench's deck runner takes any interrupted
   simulation as a failed run, so the first tdc_sweep run at tt failed although its data were whole. The
