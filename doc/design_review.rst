@@ -4,7 +4,8 @@ Design review of the plan
 The plan was reviewed before design work by reviewers who had no part in it and worked only from the
 requirements and the plan. They worked concrete cases by hand and reported faults that they could show.
 A second reading of the plan added R11 to R15, a review of the band hop added R16 to R20, and a review
-of the controller, the loop model and the corner benches added R21 to R26. This table keeps each finding with its fix and the run
+of the controller, the loop model and the corner benches added R21 to R26, and a review of the finished
+specification at slow and cold added R27 to R30. This table keeps each finding with its fix and the run
 that covers it. Where that run belongs to a part that is not built yet, the finding stands in
 signoff/pending under its own key until the run exists.
 
@@ -272,3 +273,29 @@ signoff/pending under its own key until the run exists.
        within three half codes. The fine word now moves 0.6 to 1.7 LSB at tt and 0.8 to 1.9 LSB at ff.
      - Logic bench case late_reference_edge_r26 (fine word within 2 LSB of its mean, lock held); Icarus
        loop filter bench tb_loop_logic, section tracking limit.
+   * - R28
+     - The span was the largest code plus one, coverage needed 5 x codes seen >= 4 x span and the target
+       was span/2. A TDC offset hides the lowest codes (code 3.6 at zero fraction at ss from idle, 4.6 in
+       steady state), so 19 codes seen of a span of 24 failed, two fast-and-hot starts of 32 sat on the
+       80 % limit, and the target sat off the middle of the codes the TDC gives.
+     - serious
+     - The span runs from the smallest to the largest code seen, coverage counts over that range, the
+       target is the middle of the seen range and the unwrap subtracts the smallest code. The largest code
+       seen must be 24 or less, the count that a capture by 18 ns allows with the oscillator 3 % low, or
+       calibration stops in FAIL with reason 7 (conversion time).
+     - Logic bench cases lowest_three_codes_hidden_r28, lowest_five_codes_hidden_r28,
+       offset_4p6_codes_ss_r28 (each locks on the middle of the half period) and
+       largest_code_past_timing_count_r28 (FAIL, reason 7); Icarus unit bench tb_tdc_norm; model bench
+       cold_lock_us at every corner and at ss and -40 C.
+   * - R29
+     - The tdc, model-conversion and trip-sweep decks converted once from idle. Back to back at 20 ns the
+       TDC read one code higher at ss, captured 0.6 ns later and ended a 293 ps conversion at 18.57 ns,
+       and at tt a 143.4 ps fraction read 11 after a long conversion and 12 after a mid one, so every
+       signed TDC figure was a first-conversion figure.
+     - serious
+     - Every TDC deck clocks the TDC through cml2cmos and converts back to back at the reference period
+       after a warm-up conversion. The tdc bench prints the capture time at the largest code, and the
+       tdc_sweep bench prints the change of a word with the conversion before it.
+     - tdc bench conv_ns at every corner and at ss and -40 C; tdc_sweep bench memory_lsb (project rows
+       tdc_memory and tdc_memory_cold, at most half a code); trip sweep (tdc_meta) with a warm-up
+       conversion ahead of each conversion of its search.
