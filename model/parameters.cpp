@@ -97,8 +97,8 @@ const std::vector<ParameterKey>& parameter_keys() {
       {"div8_delay_ps", 1, "ps"},
       {"tdc_step_ps", 1, "ps"},
       {"tdc_offset_ps", 1, "ps"},
-      {"tdc_polarity_offset_ps", 1, "ps"},
-      {"tdc_carry_error_lsb", kCodes - 1, "LSB"},
+      {"tdc_boundary_low_ps", kCodes - 1, "ps"},
+      {"tdc_boundary_high_ps", kCodes - 1, "ps"},
       {"tdc_latency_ns", 1, "ns"},
       {"tdc_noise_ps", 1, "ps"},
       {"seed", 1, ""},
@@ -176,15 +176,18 @@ Parameters read_parameters(std::istream& input, const std::string& source) {
 
   p.tdc_step_s = bind.positive("tdc_step_ps", 1e-12);
   p.tdc_offset_s = bind.any("tdc_offset_ps", 1e-12);
-  p.tdc_polarity_offset_s = bind.any("tdc_polarity_offset_ps", 1e-12);
-  p.tdc_carry_error_lsb = bind.entry("tdc_carry_error_lsb").values;
-  double boundary = 0;
-  for (int code = 1; code < kCodes; ++code) {
-    const double next = code + p.tdc_carry_error_lsb[code - 1];
-    if (next <= boundary) bind.fail("tdc_carry_error_lsb", "makes the boundary of code " + std::to_string(code) +
-                                                               " fall below the one before");
-    boundary = next;
-  }
+  // A missing code has zero width, so a boundary may equal the one before but never fall below it.
+  const auto boundaries = [&](const std::string& name) {
+    std::vector<double> values;
+    for (double value : bind.entry(name).values) {
+      if (!values.empty() && value * 1e-12 < values.back())
+        bind.fail(name, "makes the boundary of code " + std::to_string(values.size() + 1) + " fall below the one before");
+      values.push_back(value * 1e-12);
+    }
+    return values;
+  };
+  p.tdc_boundary_low_s = boundaries("tdc_boundary_low_ps");
+  p.tdc_boundary_high_s = boundaries("tdc_boundary_high_ps");
   p.tdc_latency_s = bind.positive("tdc_latency_ns", 1e-9);
   if (p.tdc_latency_s >= p.reference_period()) bind.fail("tdc_latency_ns", "must be shorter than the reference period");
   p.tdc_noise_s = bind.not_negative("tdc_noise_ps", 1e-12);

@@ -36,10 +36,10 @@ struct Parameters {
   double div8_delay_s = 0;
 
   // TDC
-  double tdc_step_s = 0;
-  double tdc_offset_s = 0;
-  double tdc_polarity_offset_s = 0;       // added when the oscillator is high at the reference edge
-  std::vector<double> tdc_carry_error_lsb;  // lower boundary of codes 1 to 31
+  double tdc_step_s = 0;                    // line through the codes present
+  double tdc_offset_s = 0;                  // added to every interval on that line
+  std::vector<double> tdc_boundary_low_s;   // interval where codes 1 to 31 start, oscillator low
+  std::vector<double> tdc_boundary_high_s;  // the same with the oscillator high
   double tdc_latency_s = 0;
   double tdc_noise_s = 0;                   // comparator noise referred to the input, rms
 

@@ -1,28 +1,37 @@
 #include "tdc.h"
 
 #include <algorithm>
+#include <limits>
 
 namespace wicta {
 
+namespace {
+
+std::vector<double> with_code_zero(const std::vector<double>& boundaries) {
+  std::vector<double> all{-std::numeric_limits<double>::infinity()};
+  all.insert(all.end(), boundaries.begin(), boundaries.end());
+  return all;
+}
+
+}  // namespace
+
 Tdc::Tdc(const Parameters& parameters)
     : step_s_(parameters.tdc_step_s),
-      offset_s_(parameters.tdc_offset_s),
-      polarity_offset_s_(parameters.tdc_polarity_offset_s),
-      boundary_lsb_(kCodes, 0.0) {
-  for (int code = 1; code < kCodes; ++code) boundary_lsb_[code] = code + parameters.tdc_carry_error_lsb[code - 1];
-}
+      boundary_low_s_(with_code_zero(parameters.tdc_boundary_low_s)),
+      boundary_high_s_(with_code_zero(parameters.tdc_boundary_high_s)) {}
 
 TdcWord Tdc::convert(bool oscillator_high, double to_next_edge_s, double noise_s) const {
-  const double measured = to_next_edge_s + offset_s_ + (oscillator_high ? polarity_offset_s_ : 0.0) + noise_s;
-  const double position = measured / step_s_;
+  const auto& boundaries = oscillator_high ? boundary_high_s_ : boundary_low_s_;
+  const double measured = to_next_edge_s + noise_s;
 
   // SATURATING FLOOR
-  const auto above = std::upper_bound(boundary_lsb_.begin() + 1, boundary_lsb_.end(), position);
-  return {oscillator_high, static_cast<int>(above - boundary_lsb_.begin()) - 1};
+  // A missing code starts where the next one does, so the search steps over it.
+  const auto above = std::upper_bound(boundaries.begin() + 1, boundaries.end(), measured);
+  return {oscillator_high, static_cast<int>(above - boundaries.begin()) - 1};
 }
 
-double Tdc::boundary_s(int code) const {
-  return boundary_lsb_.at(code) * step_s_ - offset_s_;
+double Tdc::boundary_s(int code, bool oscillator_high) const {
+  return (oscillator_high ? boundary_high_s_ : boundary_low_s_).at(code);
 }
 
 }  // namespace wicta

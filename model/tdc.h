@@ -16,15 +16,14 @@ class Tdc {
   explicit Tdc(const Parameters& parameters);
 
   TdcWord convert(bool oscillator_high, double to_next_edge_s, double noise_s) const;
-  double boundary_s(int code) const;  // interval where code starts, low half
+  double boundary_s(int code, bool oscillator_high = false) const;  // interval where code starts
 
   double step_s() const { return step_s_; }
 
  private:
   double step_s_;
-  double offset_s_;
-  double polarity_offset_s_;
-  std::vector<double> boundary_lsb_;  // lower boundary of each code
+  std::vector<double> boundary_low_s_;   // code 0 starts at minus infinity
+  std::vector<double> boundary_high_s_;
 };
 
 }  // namespace wicta

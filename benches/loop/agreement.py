@@ -135,6 +135,7 @@ def fit_tdc(pairs, steps=np.arange(10e-12, 25e-12, 0.005e-12)):
 def parameter_text(band, fit, divider_delay, tdc, temperature):
     f128, gain = fit[0], fit[1]
     bands = " ".join(f"{(f128 - (index - band) * BAND_SPACING) * 1e-9:.6f}" for index in range(32))
+    boundaries = " ".join(f"{tdc.boundary(code) * 1e12:.5f}" for code in range(1, CODES))
     return "\n".join([
         "# Loop bench: the settling run's own fits and the transfer run's TDC, for the model's step response.",
         "reference_mhz = 50",
@@ -153,8 +154,9 @@ def parameter_text(band, fit, divider_delay, tdc, temperature):
         "# Quantiser from the loop bench's own TDC transfer run.",
         f"tdc_step_ps = {tdc.step * 1e12:.5f}",
         f"tdc_offset_ps = {tdc.offset * 1e12:.5f}",
-        "tdc_polarity_offset_ps = 0",
-        "tdc_carry_error_lsb = " + " ".join(f"{carry:.5f}" for carry in tdc.carries),
+        "# The transfer run converts in the rising polarity alone, so both polarities take its boundaries.",
+        "tdc_boundary_low_ps = " + boundaries,
+        "tdc_boundary_high_ps = " + boundaries,
         "tdc_latency_ns = 15",
         "tdc_noise_ps = 0",
         "seed = 1",

@@ -1,4 +1,4 @@
-* model bench: one TDC conversion from an idle start
+* model bench: TDC conversions back to back at the reference period, clocked through cml2cmos
 .include @HEADER@
 .include @NETLIST@
 @PARENTS@
@@ -6,7 +6,8 @@
 .option method=trap klu
 
 * IDLE START
-* Every flop of the start, stop and retiming paths holds 0 in its slave latch, as in the tdc bench.
+* Every flop of the start, stop and retiming paths holds 0 in its slave latch, as in the tdc bench. The
+* warm-up conversion then leaves the TDC as any earlier conversion would.
 .ic v(xtdc.xsplitter.s)=0 v(xtdc.xsplitter.sls)={vdd} v(xtdc.done)=0
 .ic v(xtdc.p)=0 v(xtdc.xsplitter.slp)={vdd} v(xtdc.n)=0 v(xtdc.xsplitter.sln)={vdd}
 .ic v(xtdc.xretime.h0a)=0 v(xtdc.xretime.slh0a)={vdd} v(xtdc.xretime.h0b)=0 v(xtdc.xretime.slh0b)={vdd}
@@ -18,18 +19,26 @@
 vdd vdd 0 {vdd}
 xbias vbp vbn vdd 0 bias
 
-* OSCILLATOR CLOCK
-* Complementary 1.6 GHz pulses through 600 Ohm with 30 ps edges. ck also drives the first divider stage.
-vck cks 0 pulse(0 {vdd} 0 30p 30p 282.5p 625p)
-vckb ckbs 0 pulse({vdd} 0 0 30p 30p 282.5p 625p)
-rck cks ck 600
-rckb ckbs ckb 600
+* TANK
+* Each side of the tank is a 1.6 GHz sine behind half its 200 Ohm at resonance, in antiphase, at the
+* 0.5 V per side that the 4 mA tail gives, as in the cml2cmos bench.
+vtp sp 0 sin(@COMMON@ @SWING@ @OSCILLATOR@ 0 0 0)
+vtn sn 0 sin(@COMMON@ @SWING@ @OSCILLATOR@ 0 0 180)
+rtp sp coil_p 100
+rtn sn coil_n 100
+
+* CLOCK BUFFERS
+xbuf_clock coil_p coil_n ck ckb vdd 0 cml2cmos
+xbuf_out coil_p coil_n clk_out clk_outb vdd 0 cml2cmos
 xdiv ck d2 vdd 0 div2_tspc
 cwire_ck ck 0 8f
 cwire_ckb ckb 0 6f
+cwire_clk_outb clk_outb 0 1f
 
 * REFERENCE
-vref refs 0 pulse(0 {vdd} @REFERENCE@ 40p 40p 10n 20n)
+* A period a little longer than 32 oscillator periods moves each edge later against the clock, so that
+* the conversions sweep the fraction.
+vref refs 0 pulse(0 {vdd} @REFERENCE@ 40p 40p @REFERENCE_HIGH@ @REFERENCE_PERIOD@)
 rref refs ref 600
 
 xtdc ref ck ckb vbp vbn pol q0 q1 q2 q3 q4 vdd 0 tdc
@@ -39,7 +48,6 @@ xtdc ref ck ckb vbp vbn pol q0 q1 q2 q3 q4 vdd 0 tdc
 
 .control
 save v(ref) v(ck) v(ckb) v(pol) v(q0) v(q1) v(q2) v(q3) v(q4) v(xtdc.done)
-stop when v(xtdc.done) > @DONE_LEVEL@
 tran @STEP@ @STOP@ 0 @STEP@
 wrdata conversion.txt v(ref) v(ck) v(ckb) v(pol) v(q0) v(q1) v(q2) v(q3) v(q4) v(xtdc.done)
 .endc

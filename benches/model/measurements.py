@@ -121,73 +121,193 @@ def drift(cold_frequency, hot_frequency):
 
 @dataclass
 class Conversion:
-    interval: float  # reference edge to the next clock edge of either polarity
-    clock_high: int  # clock high at the reference edge, so that edge falls
+    interval: float  # reference edge to the clock edge that pol names
+    clock_high: int  # clock high at the reference edge, so the next edge falls
     pol: int
     code: int
     done: float  # reference edge to the TDC's done
 
 
-def read_conversion(t, waves, vdd):
-    """One conversion from the pins: ref, ck, ckb, pol, q0 to q4 and done, as {name: values}."""
+def read_conversions(t, waves, vdd, reference_period, clock_period, read_lead):
+    """Every conversion of a back-to-back run from the pins: ref, ck, ckb, pol, q0 to q4 and done, as
+    {name: values}. The word is read read_lead before the next reference edge, where the logic takes it.
+    The interval runs to the first edge of the polarity that pol names from a quarter period before the
+    reference edge, so that a stop flop that still catches the edge just before ref reads a small
+    negative interval."""
     level = vdd / 2
+    t = np.asarray(t, dtype=float)
     references = measure.crossings(t, waves["ref"], level)
     if not len(references):
         raise ValueError("no reference edge")
-    reference = references[0]
-    difference = np.asarray(waves["ck"]) - np.asarray(waves["ckb"])
-    rising = measure.crossings(t, difference, 0.0, rising=True)
-    falling = measure.crossings(t, difference, 0.0, rising=False)
-    rising, falling = rising[rising > reference], falling[falling > reference]
-    if not len(rising) or not len(falling):
-        raise ValueError("no clock edge after the reference edge")
+    difference = np.asarray(waves["ck"], dtype=float) - np.asarray(waves["ckb"], dtype=float)
+    edges = {0: measure.crossings(t, difference, 0.0, rising=True),
+             1: measure.crossings(t, difference, 0.0, rising=False)}
     dones = measure.crossings(t, waves["done"], level)
-    dones = dones[dones > reference]
-    if not len(dones):
-        raise ValueError("the conversion did not end")
-    bits = [int(waves[f"q{bit}"][-1] > level) for bit in range(5)]
-    return Conversion(
-        interval=float(min(rising[0], falling[0]) - reference),
-        clock_high=int(falling[0] < rising[0]),
-        pol=int(waves["pol"][-1] > level),
-        code=sum(bit << k for k, bit in enumerate(bits)),
-        done=float(dones[0] - reference),
-    )
+    conversions = []
+    for index, reference in enumerate(references):
+        read = (references[index + 1] if index + 1 < len(references) else reference + reference_period) - read_lead
+        if read > t[-1]:
+            raise ValueError(f"the run ends before the word of conversion {index} is read")
+        at = int(np.searchsorted(t, read, side="right")) - 1
+        bits = [int(waves[f"q{bit}"][at] > level) for bit in range(5)]
+        pol = int(waves["pol"][at] > level)
+        named = edges[pol][edges[pol] > reference - clock_period / 4]
+        if not len(named):
+            raise ValueError(f"no clock edge after reference edge {index}")
+        ended = dones[(dones > reference) & (dones < read)]
+        if not len(ended):
+            raise ValueError(f"conversion {index} did not end before its word is read")
+        level_at_edge = np.interp(reference, t, difference)
+        conversions.append(Conversion(
+            interval=float(named[0] - reference),
+            clock_high=int(level_at_edge > 0),
+            pol=pol,
+            code=sum(bit << k for k, bit in enumerate(bits)),
+            done=float(ended[0] - reference),
+        ))
+    return conversions
 
 
 @dataclass
-class TdcFit:
+class Polarity:
+    """Measured transfer of one polarity: the boundary where each code starts, the codes read and the
+    width of the bracket that places each boundary."""
+    boundaries: dict  # code: interval where it starts, from the smallest code read + 1 to the largest
+    brackets: dict  # code: (longest interval below it, shortest interval at or above it)
+    codes: set
+    missing: list  # codes between the smallest and the largest read that no conversion read
+    shortest: float
+    longest: float
+
+
+def polarity_transfer(pairs):
+    """Code boundaries of one polarity from its (interval, code) pairs. A boundary sits in the middle of
+    its bracket. Codes out of order give a bracket whose ends cross, and the middle still lies between."""
+    if len(pairs) < 2:
+        raise ValueError(f"{len(pairs)} conversions in a polarity, 2 needed")
+    intervals = np.array([interval for interval, _ in pairs])
+    codes = np.array([code for _, code in pairs])
+    seen = set(int(code) for code in codes)
+    boundaries, brackets = {}, {}
+    for code in range(min(seen) + 1, max(seen) + 1):
+        below = float(intervals[codes < code].max())
+        above = float(intervals[codes >= code].min())
+        brackets[code] = (below, above)
+        boundaries[code] = (below + above) / 2
+    missing = [code for code in range(min(seen), max(seen) + 1) if code not in seen]
+    return Polarity(boundaries, brackets, seen, missing, float(intervals.min()), float(intervals.max()))
+
+
+@dataclass
+class TdcLine:
     step: float
-    offset: float  # added to every interval, as in the loop model
-    polarity_offset: float  # added when the clock is high at the reference edge
-    residual_lsb: float
+    offset: float  # added to every interval
+    polarity_offset: float  # added when pol is 1
+
+    def position(self, interval, pol):
+        """Place on the line in codes: code k spans k to k + 1."""
+        return (interval + self.offset + pol * self.polarity_offset) / self.step
+
+    def boundary(self, code, pol):
+        return code * self.step - self.offset - pol * self.polarity_offset
 
 
-def fit_tdc(conversions):
-    """Floor quantiser code = floor((interval + offset + pol x polarity_offset) / step) fitted to the
-    conversions by least squares on code + 1/2, the centre of each code."""
-    if len(conversions) < 4:
-        raise ValueError(f"{len(conversions)} conversions, 4 needed")
-    for conversion in conversions:
-        if conversion.pol != conversion.clock_high:
-            raise ValueError(f"pol {conversion.pol} with the clock {'high' if conversion.clock_high else 'low'} "
-                             f"at the reference edge, interval {conversion.interval * 1e12:.1f} ps")
-    if len({conversion.pol for conversion in conversions}) < 2:
+def tdc_line(transfers):
+    """Line code = (interval + offset + pol x polarity_offset) / step through the boundaries between two
+    codes that were both read, by least squares. A boundary next to a missing code is left out."""
+    rows = []
+    for pol, transfer in transfers.items():
+        used = [(transfer.boundaries[code], code) for code in transfer.boundaries
+                if code in transfer.codes and code - 1 in transfer.codes]
+        if len(used) < 2:
+            raise ValueError(f"polarity {pol} has {len(used)} boundaries between codes that were read, 2 needed")
+        rows += [(interval, code, pol) for interval, code in used]
+    if {pol for _, _, pol in rows} != {0, 1}:
         raise ValueError("both polarities are needed")
-    intervals = np.array([conversion.interval for conversion in conversions])
-    pols = np.array([conversion.pol for conversion in conversions], dtype=float)
-    codes = np.array([conversion.code for conversion in conversions], dtype=float)
+    intervals = np.array([row[0] for row in rows])
+    codes = np.array([row[1] for row in rows], dtype=float)
+    pols = np.array([row[2] for row in rows], dtype=float)
     basis = np.column_stack([intervals, np.ones_like(intervals), pols])
-    (slope, intercept, polarity), _, rank, _ = np.linalg.lstsq(basis, codes + 0.5, rcond=None)
+    (slope, intercept, polarity), _, rank, _ = np.linalg.lstsq(basis, codes, rcond=None)
     if rank < 3 or slope <= 0:
         raise ValueError("the codes do not rise with the interval")
-    residual = float(np.max(np.abs(basis @ np.array([slope, intercept, polarity]) - codes - 0.5)))
-    return TdcFit(1 / slope, intercept / slope, polarity / slope, residual)
+    return TdcLine(1 / slope, intercept / slope, polarity / slope)
 
 
-def tdc_latency(conversions, fit, longest_interval):
-    """Time to done, extrapolated along the conversions' own trend in code to the code of the longest
-    interval the loop can present."""
+def off_line(conversion, line, missing):
+    """How far, in LSB, a conversion lies outside the span that the line gives its code, less one LSB for
+    each missing code between its code and the line's. Codes 0 and 31 take everything beyond them."""
+    position = line.position(conversion.interval, conversion.pol)
+    code = conversion.code
+    if position >= code + 1 and code < CODES - 1:
+        between = range(code + 1, math.floor(position) + 1)
+        distance = position - (code + 1)
+    elif position < code and code > 0:
+        between = range(math.floor(position), code)
+        distance = code - position
+    else:
+        return 0.0
+    return distance - sum(1 for other in between if other in missing)
+
+
+@dataclass
+class TdcTransfer:
+    line: TdcLine
+    polarities: dict  # pol: Polarity
+    worst: Conversion  # the conversion furthest off the line
+    off_line_lsb: float
+
+    @property
+    def missing_codes(self):
+        return sum(len(transfer.missing) for transfer in self.polarities.values())
+
+    @property
+    def bracket_lsb(self):
+        """Widest bracket that places a boundary, in LSB of the line."""
+        return max(above - below for transfer in self.polarities.values()
+                   for below, above in transfer.brackets.values()) / self.line.step
+
+    def boundaries(self, pol, codes=CODES):
+        """Interval where each code from 1 to codes - 1 starts. Codes beyond those read follow the line,
+        held outside the intervals that were measured, and a missing code has zero width."""
+        transfer = self.polarities[pol]
+        low, high = min(transfer.codes), max(transfer.codes)
+        values = []
+        for code in range(1, codes):
+            if code <= low:
+                values.append(min(self.line.boundary(code, pol), transfer.shortest))
+            elif code <= high:
+                values.append(transfer.boundaries[code])
+            else:
+                values.append(max(self.line.boundary(code, pol), np.nextafter(transfer.longest, math.inf)))
+        return list(np.maximum.accumulate(values))
+
+
+def tdc_transfer(conversions, limit_lsb=0.5):
+    """Measured transfer of both polarities and the line through the codes present. A conversion more
+    than limit_lsb off the line, other than through a missing code, fails."""
+    pairs = {0: [], 1: []}
+    for conversion in conversions:
+        if conversion.pol not in pairs or not 0 <= conversion.code < CODES:
+            raise ValueError(f"word pol {conversion.pol} code {conversion.code} is out of range")
+        pairs[conversion.pol].append((conversion.interval, conversion.code))
+    polarities = {pol: polarity_transfer(pairs[pol]) for pol in (0, 1)}
+    line = tdc_line(polarities)
+    distances = [off_line(conversion, line, polarities[conversion.pol].missing) for conversion in conversions]
+    worst = int(np.argmax(distances))
+    transfer = TdcTransfer(line, polarities, conversions[worst], float(distances[worst]))
+    if transfer.off_line_lsb > limit_lsb:
+        conversion = transfer.worst
+        raise ValueError(f"the conversion at {conversion.interval * 1e12:.1f} ps with pol {conversion.pol} reads "
+                         f"{conversion.code}, {transfer.off_line_lsb:.2f} LSB off the line through the codes present "
+                         f"(step {line.step * 1e12:.2f} ps, offset {line.offset * 1e12:.2f} ps), more than "
+                         f"{limit_lsb:g} LSB and not through a missing code")
+    return transfer
+
+
+def tdc_latency(conversions, transfer, longest_interval):
+    """Time to done, extrapolated along the conversions' own trend in code to the largest code that the
+    measured transfer gives below the longest interval the loop can present."""
     codes = np.array([conversion.code for conversion in conversions], dtype=float)
     dones = np.array([conversion.done for conversion in conversions])
     if len(set(codes)) < 2:
@@ -195,7 +315,7 @@ def tdc_latency(conversions, fit, longest_interval):
     slope, intercept = np.polyfit(codes, dones, 1)
     if slope <= 0:
         raise ValueError("conversion time does not grow with the code")
-    top = min(CODES - 1, math.floor((longest_interval + max(fit.offset, fit.offset + fit.polarity_offset)) / fit.step))
+    top = max(sum(1 for boundary in transfer.boundaries(pol) if boundary <= longest_interval) for pol in (0, 1))
     return max(float(dones.max()), slope * top + intercept)
 
 
@@ -331,7 +451,7 @@ PARAMETER_KEYS = [
     ("reference_mhz", 1), ("reference_floor_dbc", 1), ("band_mid_ghz", BANDS), ("band_temperature_c", 1),
     ("fine_gain_khz", 1), ("fine_gain_at_ghz", 1), ("drift_mhz", 1), ("phase_noise_dbc", 1),
     ("flicker_corner_khz", 1), ("bank_delay_ns", 1), ("div8_delay_ps", 1), ("tdc_step_ps", 1),
-    ("tdc_offset_ps", 1), ("tdc_polarity_offset_ps", 1), ("tdc_carry_error_lsb", CODES - 1),
+    ("tdc_offset_ps", 1), ("tdc_boundary_low_ps", CODES - 1), ("tdc_boundary_high_ps", CODES - 1),
     ("tdc_latency_ns", 1), ("tdc_noise_ps", 1), ("seed", 1),
 ]
 

@@ -43,13 +43,21 @@ COLD = -40
 HOT = 125
 
 # TDC
-# Three intervals in each polarity, spaced by a fraction of a code, between the short-pulse region and
-# the polarity boundary.
-TDC_INTERVALS = [(0, 60e-12), (1, 105e-12), (0, 150e-12), (1, 195e-12), (0, 240e-12), (1, 280e-12)]
+# Two runs side by side, each a warm-up conversion and then 40 back to back. The reference period is
+# one fortieth of an oscillator period longer than 32 of them, so that each run sweeps the fraction over
+# a whole oscillator period, both polarities, and the second run starts half a sweep step later. Together
+# they place every boundary within 7.8 ps, half a code of 15.6 ps.
 CLOCK_PERIOD = 1 / TARGET_FREQUENCY
-CLOCK_EDGE = 1.275e-9  # a rising ck/ckb crossing of the conversion deck's clock
-REFERENCE_HALF_EDGE = 20e-12
-TDC_STOP = 25e-9
+SWEEP_CONVERSIONS = 40
+SWEEP_RUNS = 2
+WARM_UP = 1
+SWEEP_STEP = CLOCK_PERIOD / SWEEP_CONVERSIONS
+SWEEP_PERIOD = 1 / REFERENCE_FREQUENCY + SWEEP_STEP
+# The self-biased buffers settle in about 8 ns from the operating point (cml2cmos bench).
+FIRST_REFERENCE = 8e-9
+READ_LEAD = 1e-9
+TANK_COMMON = 0.7
+TANK_SWING = 0.5
 
 # TDC NOISE
 # .noise from 1 kHz to 100 GHz with C_s held at the comparator's trip. Noise below the jitter band's
@@ -105,14 +113,14 @@ class Bench(CommandBench):
     def folder(self, name):
         return self.environment.folder("model", name, init_extra="set norefvalue\n")
 
-    def run(self, folder, template, fields, part, stopped_by=None):
+    def run(self, folder, template, fields, part):
         fields = {"HEADER": self.header, "NETLIST": self.netlist, "STEP": f"{MAX_STEP:g}", **fields}
         (folder / "deck.sp").write_text(fill((HERE / template).read_text(), fields, template))
         with open(folder / "ngspice.log", "w") as log:
             returncode, cpu = run_counted(["ngspice", "-b", "deck.sp"], folder, log)
         self.count(part, cpu)
         log = (folder / "ngspice.log").read_text(errors="replace")
-        problems = measure.simulation_problems(expected_stop(log, stopped_by))
+        problems = measure.simulation_problems(log)
         if returncode != 0 or problems:
             raise SimulationError(f"ngspice failed in {folder}: {problems[:3]}")
         return log
@@ -126,20 +134,6 @@ class Bench(CommandBench):
         if stop is not None and last < stop * (1 - 1e-6):
             raise SimulationError(f"{folder}: run ended at {last:g} s of {stop:g} s")
         return data
-
-
-def expected_stop(log, condition):
-    """The log without the messages that a 'stop when' ends a run with, once that condition was met."""
-    if condition is None:
-        return log
-    found = re.search(r"condition met: stop\s+when " + re.escape(condition), log)
-    if not found:
-        return log
-    met = found.start()
-    after = log[met:]
-    for message in ("doAnalyses: Too many iterations without convergence", "tran simulation interrupted"):
-        after = after.replace(message, "", 1)
-    return log[:met] + after
 
 
 def temperature_line(temperature):
@@ -211,23 +205,33 @@ def tank_at(bench, band, temperature):
 
 # TDC
 
-def conversion(bench, index, clock_high, interval):
-    edge = CLOCK_EDGE + clock_high * CLOCK_PERIOD / 2
-    folder = bench.folder(f"tdc{index}")
+def sweep(bench, run):
+    folder = bench.folder(f"tdc{run}")
     names = ["ref", "ck", "ckb", "pol", "q0", "q1", "q2", "q3", "q4", "done"]
+    first = FIRST_REFERENCE + run * SWEEP_STEP / SWEEP_RUNS
+    stop = first + (WARM_UP + SWEEP_CONVERSIONS) * SWEEP_PERIOD - READ_LEAD / 2
     bench.run(folder, "conversion.sp", {
         "PARENTS": bench.parents(["tdc_interp", "tdc"]),
-        "REFERENCE": f"{edge - interval - REFERENCE_HALF_EDGE:.6e}",
-        "LOADS": LOADS + "\n".join(f"xload_{node} {node} vdd 0 bench_load_inverter" for node in names[3:9]),
-        "STOP": f"{TDC_STOP:g}",
-        "DONE_LEVEL": f"{0.7 * bench.vdd:.4g}",
-    }, "tdc", stopped_by="v(xtdc.done) >")
-    data = bench.waveforms(folder, "conversion.txt", names)
+        "COMMON": f"{TANK_COMMON:g}",
+        "SWING": f"{TANK_SWING:g}",
+        "OSCILLATOR": f"{TARGET_FREQUENCY:g}",
+        "REFERENCE": f"{first:.6e}",
+        "REFERENCE_HIGH": f"{SWEEP_PERIOD / 2:.6e}",
+        "REFERENCE_PERIOD": f"{SWEEP_PERIOD:.6e}",
+        "LOADS": LOADS + "\n".join(f"xload_{node} {node} vdd 0 bench_load_inverter" for node in names[3:9])
+                 + "\nxload_clk_out clk_out vdd 0 bench_load_clkbuf",
+        "STOP": f"{stop:.6e}",
+    }, "tdc")
+    data = bench.waveforms(folder, "conversion.txt", names, stop)
     t = data["ref"][0]
     try:
-        return measurements.read_conversion(t, {name: values for name, (_, values) in data.items()}, bench.vdd)
+        converted = measurements.read_conversions(t, {name: values for name, (_, values) in data.items()},
+                                                  bench.vdd, SWEEP_PERIOD, CLOCK_PERIOD, READ_LEAD)
     except ValueError as failure:
         raise SimulationError(f"{folder}: {failure}") from None
+    if len(converted) != WARM_UP + SWEEP_CONVERSIONS:
+        raise SimulationError(f"{folder}: {len(converted)} conversions, {WARM_UP + SWEEP_CONVERSIONS} expected")
+    return converted[WARM_UP:]
 
 
 # TDC NOISE
@@ -350,6 +354,7 @@ def phase_noise_estimate():
 # PARAMETER FILE
 
 def parameter_file(bench, blocks):
+    tdc = blocks["tdc"]
     values = {
         "reference_mhz": REFERENCE_FREQUENCY * 1e-6,
         "reference_floor_dbc": REFERENCE_FLOOR_DBC,
@@ -362,10 +367,10 @@ def parameter_file(bench, blocks):
         "flicker_corner_khz": blocks["flicker_corner"] * 1e-3,
         "bank_delay_ns": BANK_DELAY_NS,
         "div8_delay_ps": blocks["div8_delay"] * 1e12,
-        "tdc_step_ps": blocks["tdc"].step * 1e12,
-        "tdc_offset_ps": blocks["tdc"].offset * 1e12,
-        "tdc_polarity_offset_ps": blocks["tdc"].polarity_offset * 1e12,
-        "tdc_carry_error_lsb": [0.0] * (measurements.CODES - 1),
+        "tdc_step_ps": tdc.line.step * 1e12,
+        "tdc_offset_ps": tdc.line.offset * 1e12,
+        "tdc_boundary_low_ps": [value * 1e12 for value in tdc.boundaries(0)],
+        "tdc_boundary_high_ps": [value * 1e12 for value in tdc.boundaries(1)],
         "tdc_latency_ns": blocks["tdc_latency"] * 1e9,
         "tdc_noise_ps": blocks["tdc_noise"].total * 1e12,
         "seed": 1,
@@ -388,12 +393,17 @@ def parameter_file(bench, blocks):
         "flicker_corner_khz": ["pn estimate, where flicker FM meets white FM; 0 if flicker never dominates."],
         "bank_delay_ns": ["Stated, not measured: register, kit buffer and bank switch."],
         "div8_delay_ps": ["Divider run at 1.6 GHz: ck to div8 as the sum of three ripple stages."],
-        "tdc_step_ps": [f"{len(blocks['conversions'])} TDC conversions from an idle start, a floor quantiser fitted to",
-                        f"the code centres, largest residual {blocks['tdc'].residual_lsb:.2f} LSB."],
-        "tdc_carry_error_lsb": ["Not measured: an ideal counter. Placing every code boundary would take far more",
-                                "conversions than this bench can afford."],
-        "tdc_latency_ns": ["Reference edge to done, extrapolated along the conversions to the code of half an",
-                           "oscillator period."],
+        "tdc_step_ps": transfer_note(tdc, len(blocks["conversions"])),
+        "tdc_offset_ps": ["The same line's offset, added to every interval. The polarity with the oscillator high",
+                          f"at the reference edge reads {tdc.line.polarity_offset * 1e12:.2f} ps more on it."],
+        "tdc_boundary_low_ps": ["Measured boundaries with the oscillator low at the reference edge: each sits in the",
+                                "middle of the bracket between the conversions either side of it. Codes outside those",
+                                "read follow the line, and a missing code has zero width. "
+                                + missing_note(tdc.polarities[0].missing)],
+        "tdc_boundary_high_ps": ["The same with the oscillator high at the reference edge. "
+                                 + missing_note(tdc.polarities[1].missing)],
+        "tdc_latency_ns": ["Reference edge to done in steady state, extrapolated along the conversions to the code",
+                           "that the measured boundaries give at half an oscillator period."],
         "tdc_noise_ps": tdc_noise_note(blocks["tdc_noise"]),
         "seed": ["Fixed seed of every noise sequence and start condition."],
     }
@@ -405,6 +415,20 @@ def parameter_file(bench, blocks):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return path
+
+
+def transfer_note(tdc, count):
+    return [f"{count} TDC conversions back to back at the reference period after a warm-up, clocked through",
+            f"cml2cmos, sweeping both polarities over the whole half period with boundaries placed within",
+            f"{tdc.bracket_lsb:.2f} LSB (schematic, extracted tdc_interp where the netlist holds it). This is the",
+            "step of the line through the boundaries between codes that were both read. The conversion",
+            f"furthest off it, outside the missing codes, lies {tdc.off_line_lsb:.2f} LSB outside its code."]
+
+
+def missing_note(missing):
+    if not missing:
+        return "No code is missing."
+    return f"Missing codes: {', '.join(str(code) for code in missing)}."
 
 
 def tdc_noise_note(noise):
@@ -471,21 +495,21 @@ def measure_blocks(bench):
 
 
 def gather_blocks(bench, pool):
-    # Two simulations at a time. The phase-noise estimate runs its own sequence in one worker, and the
-    # band table, the divider and the TDC conversions take the other. The fine and drift runs need the
-    # band nearest the target, so they are queued once the band table is in.
+    # Two simulations at a time. The two TDC sweeps are the longest runs and go first, side by side. The
+    # phase-noise estimate then runs its own sequence in one worker, and the other runs take the other.
+    # The fine and drift runs need the band nearest the target, so they are queued once the band table
+    # is in.
+    sweeps = [pool.submit(sweep, bench, run) for run in range(SWEEP_RUNS)]
     noise = pool.submit(phase_noise_estimate)
     table = pool.submit(band_table, bench)
     division = pool.submit(divider, bench)
-    conversions = [pool.submit(conversion, bench, index, clock_high, interval)
-                   for index, (clock_high, interval) in enumerate(TDC_INTERVALS)]
     stretcher = pool.submit(tdc_noise_run, bench)
     bands, changes = table.result()
     band = measurements.nearest_band(bands, TARGET_FREQUENCY)
     fine = pool.submit(fine_gain, bench, band)
     cold = pool.submit(tank_at, bench, band, COLD)
     hot = pool.submit(tank_at, bench, band, HOT)
-    converted = [run.result() for run in conversions]
+    converted = [conversion for run in sweeps for conversion in run.result()]
     gain, fine_at = fine.result()
     result = noise.result()
     blocks = {
@@ -504,12 +528,12 @@ def gather_blocks(bench, pool):
         raise SimulationError("phase noise: flicker FM dominates at every offset, so no corner can be given")
     blocks["flicker_corner"] = 0.0 if math.isnan(corner) else corner
     try:
-        blocks["tdc"] = measurements.fit_tdc(converted)
+        blocks["tdc"] = measurements.tdc_transfer(converted)
         blocks["tdc_latency"] = measurements.tdc_latency(converted, blocks["tdc"], CLOCK_PERIOD / 2)
     except ValueError as failure:
         raise SimulationError(f"TDC: {failure}") from None
     blocks["tdc_noise_run"] = stretcher.result()
-    blocks["tdc_noise"] = tdc_noise(blocks["tdc_noise_run"], blocks["tdc"].step, bench.temperature)
+    blocks["tdc_noise"] = tdc_noise(blocks["tdc_noise_run"], blocks["tdc"].line.step, bench.temperature)
     return blocks
 
 
@@ -530,10 +554,17 @@ def print_blocks(figure, blocks):
     figure("drift_mhz", blocks["drift"] * 1e-6)
     figure("drift_lsb", blocks["drift"] / abs(gain))
     tdc = blocks["tdc"]
-    figure("tdc_step_ps", tdc.step * 1e12)
-    figure("tdc_offset_ps", tdc.offset * 1e12)
-    figure("tdc_polarity_offset_ps", tdc.polarity_offset * 1e12)
-    figure("tdc_fit_residual_lsb", tdc.residual_lsb)
+    figure("tdc_step_ps", tdc.line.step * 1e12)
+    figure("tdc_offset_ps", tdc.line.offset * 1e12)
+    figure("tdc_polarity_offset_ps", tdc.line.polarity_offset * 1e12)
+    figure("tdc_off_line_lsb", tdc.off_line_lsb)
+    figure("tdc_missing_codes", tdc.missing_codes)
+    for pol, name in ((0, "low"), (1, "high")):
+        transfer = tdc.polarities[pol]
+        figure(f"tdc_{name}_smallest_code", min(transfer.codes))
+        figure(f"tdc_{name}_largest_code", max(transfer.codes))
+        figure(f"tdc_{name}_missing_codes", len(transfer.missing))
+    figure("tdc_bracket_lsb", tdc.bracket_lsb)
     figure("tdc_latency_ns", blocks["tdc_latency"] * 1e9)
     figure("tdc_conversions", len(blocks["conversions"]))
     noise, run = blocks["tdc_noise"], blocks["tdc_noise_run"]
@@ -556,7 +587,12 @@ def print_blocks(figure, blocks):
     figure("pn_band", blocks["pn_band"])
     figure("stated_reference_floor_dbc", REFERENCE_FLOOR_DBC)
     figure("stated_bank_delay_ns", BANK_DELAY_NS)
-    print("model bench: the TDC carry errors are not measured; params.txt holds an ideal counter", file=sys.stderr)
+    for pol in (0, 1):
+        missing = tdc.polarities[pol].missing
+        if missing:
+            print(f"model bench: pol {pol} misses codes {missing}; the model takes them as measured", file=sys.stderr)
+    if tdc.bracket_lsb > 0.5:
+        print(f"model bench: a TDC boundary is placed only within {tdc.bracket_lsb:.2f} LSB", file=sys.stderr)
 
 
 def main():

@@ -112,10 +112,10 @@ TEST(Parameters, OutOfRange) {
   values["seed"] = "1.5";
   expect_error(parameter_text(values), "seed", line_of("seed"));
   values = simple_values();
-  std::string carries = "0 0 0 0 0 0 0 0 0 0 1.2";
-  for (int code = 12; code < kCodes; ++code) carries += " 0";
-  values["tdc_carry_error_lsb"] = carries;
-  expect_error(parameter_text(values), "tdc_carry_error_lsb", line_of("tdc_carry_error_lsb"));
+  std::string boundaries;
+  for (int code = 1; code < kCodes; ++code) boundaries += (code > 1 ? " " : "") + std::to_string(code == 11 ? 200 : 16 * code);
+  values["tdc_boundary_high_ps"] = boundaries;
+  expect_error(parameter_text(values), "tdc_boundary_high_ps", line_of("tdc_boundary_high_ps"));
 }
 
 TEST(Parameters, MissingFile) {

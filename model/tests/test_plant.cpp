@@ -103,16 +103,34 @@ TEST(Tdc, PolarityBoundary) {
   }
 }
 
-TEST(Tdc, CarryErrorAndEnds) {
-  auto values = test::simple_values();
-  std::string carries;
-  for (int code = 1; code < kCodes; ++code) carries += (code == 12 ? " 0.3" : " 0");
-  const Tdc tdc(test::simple_parameters({{"tdc_carry_error_lsb", carries}}));
-  // The 11 to 12 carry sits 0.3 LSB late: 12.3 x 16 - 4 = 192.8 ps.
+TEST(Tdc, MeasuredBoundariesAndEnds) {
+  // Code 12 starts 0.3 LSB late, at 12.3 x 16 - 4 = 192.8 ps.
+  std::string boundaries;
+  for (int code = 1; code < kCodes; ++code)
+    boundaries += (code > 1 ? " " : "") + std::to_string((code == 12 ? 12.3 : code) * 16 - 4);
+  const Tdc tdc(test::simple_parameters({{"tdc_boundary_low_ps", boundaries}}));
   EXPECT_EQ(tdc.convert(false, 192.7e-12, 0).code, 11);
   EXPECT_EQ(tdc.convert(false, 192.9e-12, 0).code, 12);
+  EXPECT_EQ(tdc.convert(true, 192.7e-12, 0).code, 12);
   EXPECT_EQ(tdc.convert(false, 600e-12, 0).code, 31);
   EXPECT_EQ(tdc.convert(false, -10e-12, 0).code, 0);
+}
+
+TEST(Tdc, MissingCodesHaveZeroWidth) {
+  // Codes 1 to 9 missing: code 0 up to 90 ps, then 10.
+  std::string boundaries;
+  for (int code = 1; code < kCodes; ++code)
+    boundaries += (code > 1 ? " " : "") + std::to_string(code < 10 ? 90.0 : 90.0 + (code - 10) * 13);
+  const Tdc tdc(test::simple_parameters({{"tdc_boundary_high_ps", boundaries}}));
+  EXPECT_EQ(tdc.convert(true, 89e-12, 0).code, 0);
+  EXPECT_EQ(tdc.convert(true, 91e-12, 0).code, 10);
+  EXPECT_EQ(tdc.convert(true, 104e-12, 0).code, 11);
+  for (double interval = 0; interval < 312.5e-12; interval += 0.5e-12) {
+    const int code = tdc.convert(true, interval, 0).code;
+    EXPECT_TRUE(code == 0 || code >= 10) << interval;
+  }
+  EXPECT_EQ(tdc.boundary_s(5, true), 90e-12);
+  EXPECT_EQ(tdc.boundary_s(5, false), 5 * 16e-12 - 4e-12);
 }
 
 // FREE-RUNNING LOOP

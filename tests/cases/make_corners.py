@@ -53,6 +53,12 @@ BANK_DELAY_NS = 1.0
 TDC_NOISE_PS = 0.8
 
 
+def ideal_boundaries(corner, polarity_offset):
+    """Where codes 1 to 31 start for a floor quantiser on the corner's line."""
+    return " ".join(f"{code * corner['tdc_step_ps'] - corner['tdc_offset_ps'] - polarity_offset:.4f}"
+                    for code in range(1, 32))
+
+
 def text(corner, name):
     rows = [
         f"# Loop model parameters, {corner['title']}.",
@@ -79,9 +85,9 @@ def text(corner, name):
         "# TDC",
         f"tdc_step_ps = {corner['tdc_step_ps']}",
         f"tdc_offset_ps = {corner['tdc_offset_ps']}",
-        f"tdc_polarity_offset_ps = {corner['tdc_polarity_offset_ps']}",
-        "# Stated: an ideal counter.",
-        "tdc_carry_error_lsb = " + " ".join(["0"] * 31),
+        "# Stated: an ideal counter, and the fitted polarity offset in the high polarity.",
+        f"tdc_boundary_low_ps = {ideal_boundaries(corner, 0)}",
+        f"tdc_boundary_high_ps = {ideal_boundaries(corner, corner['tdc_polarity_offset_ps'])}",
         f"tdc_latency_ns = {corner['tdc_latency_ns']}",
         f"tdc_noise_ps = {TDC_NOISE_PS:g}  # stated: the comparator's noise target",
         "",

@@ -134,79 +134,193 @@ def test_drift_runs_from_cold_to_hot():
 
 # TDC
 
-def quantised(intervals, step, offset, polarity_offset):
+def quantised(intervals, step, offset, polarity_offset, missing=()):
+    """Floor quantiser code = floor((interval + offset + pol x polarity_offset) / step); a missing code
+    reads as the next one up."""
     conversions = []
-    for clock_high, interval in intervals:
-        code = math.floor((interval + offset + clock_high * polarity_offset) / step)
-        conversions.append(measurements.Conversion(interval, clock_high, clock_high, code, 5e-9 + 0.65e-9 * code))
+    for pol, interval in intervals:
+        code = max(0, math.floor((interval + offset + pol * polarity_offset) / step))
+        while (pol, code) in missing:
+            code += 1
+        conversions.append(measurements.Conversion(interval, pol, pol, code, 5e-9 + 0.65e-9 * code))
     return conversions
 
 
-def dense_intervals():
-    return [(k % 2, 30e-12 + 4.7e-12 * k) for k in range(60)]
+def sweep(spacing=2.5e-12, start=0.0):
+    """Both polarities over the whole half period."""
+    count = int((312.5e-12 - start) / spacing)
+    return [(pol, start + spacing * k) for pol in (0, 1) for k in range(count)]
 
 
 @pytest.mark.parametrize("polarity_offset", [7e-12, -7e-12])
-def test_tdc_fit_recovers_a_known_quantiser(polarity_offset):
-    fit = measurements.fit_tdc(quantised(dense_intervals(), 16e-12, 3e-12, polarity_offset))
-    assert fit.step == pytest.approx(16e-12, rel=0.01)
-    assert fit.offset == pytest.approx(3e-12, abs=1.5e-12)
-    assert fit.polarity_offset == pytest.approx(polarity_offset, abs=2e-12)
-    assert fit.residual_lsb < 0.7
+def test_tdc_line_recovers_a_known_quantiser(polarity_offset):
+    transfer = measurements.tdc_transfer(quantised(sweep(), 16e-12, 3e-12, polarity_offset))
+    assert transfer.line.step == pytest.approx(16e-12, rel=0.01)
+    assert transfer.line.offset == pytest.approx(3e-12, abs=1e-12)
+    assert transfer.line.polarity_offset == pytest.approx(polarity_offset, abs=1e-12)
+    assert transfer.missing_codes == 0
+    assert transfer.off_line_lsb == pytest.approx(0.0, abs=0.1)
+    assert transfer.bracket_lsb == pytest.approx(2.5 / 16, rel=0.01)
 
 
-def test_tdc_fit_from_the_benchs_six_intervals():
-    intervals = [(0, 60e-12), (1, 105e-12), (0, 150e-12), (1, 195e-12), (0, 240e-12), (1, 280e-12)]
-    fit = measurements.fit_tdc(quantised(intervals, 16.5e-12, -6e-12, 4e-12))
-    assert fit.step == pytest.approx(16.5e-12, rel=0.05)
-    assert fit.offset == pytest.approx(-6e-12, abs=0.4 * 16.5e-12)
-    assert fit.polarity_offset == pytest.approx(4e-12, abs=0.5 * 16.5e-12)
+def test_tdc_boundaries_sit_in_their_brackets():
+    transfer = measurements.tdc_transfer(quantised(sweep(5e-12, 1.25e-12), 15e-12, 40e-12, 4e-12))
+    low, high = transfer.boundaries(0), transfer.boundaries(1)
+    assert len(low) == len(high) == 31
+    # code 12 starts at 12 x 15 - 40 = 140 ps, and 4 ps earlier with pol 1
+    assert low[11] == pytest.approx(140e-12, abs=2.5e-12)
+    assert high[11] == pytest.approx(136e-12, abs=2.5e-12)
+    # the offset hides codes 0 and 1, and they and the codes past the sweep follow the line outside it
+    assert min(transfer.polarities[0].codes) == 2
+    assert low[0] == pytest.approx(-25e-12, abs=2.5e-12) and low[1] == pytest.approx(-10e-12, abs=2.5e-12)
+    assert max(transfer.polarities[0].codes) == 23
+    assert low[30] == pytest.approx(31 * 15e-12 - 40e-12, abs=5e-12)
+    assert all(later >= earlier for earlier, later in zip(low, low[1:]))
 
 
-def test_tdc_fit_refuses_a_wrong_polarity_bit():
-    conversions = quantised(dense_intervals(), 16e-12, 3e-12, 0.0)
-    conversions[3].pol = 1 - conversions[3].pol
-    with pytest.raises(ValueError, match="pol"):
-        measurements.fit_tdc(conversions)
+def test_tdc_missing_codes_have_zero_width_and_pass():
+    missing = {(1, code) for code in range(1, 10)}
+    transfer = measurements.tdc_transfer(quantised(sweep(), 12.24e-12, 0.0, 0.0, missing))
+    assert transfer.polarities[1].missing == list(range(1, 10))
+    assert transfer.polarities[0].missing == []
+    assert transfer.missing_codes == 9
+    high = transfer.boundaries(1)
+    # code 0 ends at 12.24 ps and code 10 starts there
+    assert high[0] == high[8] == high[9] == pytest.approx(12.24e-12, abs=1.5e-12)
+    assert high[10] > high[9]
+    assert transfer.line.step == pytest.approx(12.24e-12, rel=0.01)
+    assert transfer.off_line_lsb <= 0.5
 
 
-def test_tdc_fit_needs_both_polarities():
+def test_tdc_a_conversion_off_the_line_fails():
+    conversions = quantised(sweep(), 16e-12, 3e-12, 0.0)
+    conversions[60].code += 2
+    with pytest.raises(ValueError, match="off the line"):
+        measurements.tdc_transfer(conversions)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_tdc_the_worst_conversion_is_picked_in_either_order(order):
+    conversions = quantised(sweep(), 16e-12, 3e-12, 0.0)
+    conversions[40].code += 2
+    conversions[90].code -= 3
+    bad = {id(conversions[40]), id(conversions[90])}
+    conversions = conversions[::order]
+    transfer = measurements.tdc_transfer(conversions, limit_lsb=10)
+    assert id(transfer.worst) in bad and transfer.worst.code == quantised([(transfer.worst.pol, transfer.worst.interval)],
+                                                                          16e-12, 3e-12, 0.0)[0].code - 3
+    assert transfer.off_line_lsb > 1.5
+
+
+@pytest.mark.parametrize("position, code, missing, expected", [
+    (4.3, 0, {1, 2, 3, 4}, -0.7),   # across missing codes 1 to 4
+    (4.3, 0, {1, 2, 3}, 0.3),       # one present code in the way
+    (4.3, 4, set(), 0.0),           # inside its own code
+    (5.6, 4, set(), 0.6),           # late by 0.6
+    (2.4, 4, set(), 1.6),           # early by 1.6
+    (2.4, 4, {2, 3}, -0.4),
+])
+def test_tdc_distance_off_the_line(position, code, missing, expected):
+    line = measurements.TdcLine(10e-12, 0.0, 0.0)
+    conversion = measurements.Conversion(position * 10e-12, 0, 0, code, 5e-9)
+    assert measurements.off_line(conversion, line, missing) == pytest.approx(expected)
+
+
+def test_tdc_line_sign_and_polarity():
+    line = measurements.TdcLine(16e-12, 3e-12, -5e-12)
+    assert line.position(29e-12, 0) == pytest.approx(2.0)
+    assert line.position(29e-12, 1) == pytest.approx(27e-12 / 16e-12)
+    assert line.boundary(2, 1) == pytest.approx(34e-12)
+
+
+@pytest.mark.parametrize("change", [
+    lambda conversions: conversions[5].__setattr__("pol", 2),
+    lambda conversions: conversions[5].__setattr__("code", 32),
+    lambda conversions: conversions[5].__setattr__("code", -1),
+    lambda conversions: [conversion.__setattr__("pol", 0) for conversion in conversions],
+    lambda conversions: conversions.__delitem__(slice(1, None)),
+])
+def test_tdc_transfer_refuses_garbled_input(change):
+    conversions = quantised(sweep(), 16e-12, 3e-12, 0.0)
+    change(conversions)
     with pytest.raises(ValueError):
-        measurements.fit_tdc(quantised([(0, 40e-12 * k) for k in range(1, 7)], 16e-12, 0.0, 0.0))
+        measurements.tdc_transfer(conversions)
 
 
-def test_tdc_fit_refuses_codes_that_fall():
-    conversions = quantised(dense_intervals(), 16e-12, 3e-12, 0.0)
+def test_tdc_transfer_refuses_codes_that_fall():
+    conversions = quantised(sweep(), 16e-12, 3e-12, 0.0)
     for conversion in conversions:
         conversion.code = 31 - conversion.code
     with pytest.raises(ValueError):
-        measurements.fit_tdc(conversions)
+        measurements.tdc_transfer(conversions)
 
 
-def test_tdc_latency_extrapolates_to_the_longest_interval():
-    conversions = quantised([(0, 60e-12), (1, 105e-12), (0, 150e-12)], 16e-12, 0.0, 0.0)
-    fit = measurements.TdcFit(16e-12, 0.0, 0.0, 0.0)
-    # 312.5 ps is code 19, so 5 ns + 19 x 0.65 ns
-    assert measurements.tdc_latency(conversions, fit, 312.5e-12) == pytest.approx(17.35e-9, rel=1e-6)
+def test_tdc_latency_extrapolates_to_the_largest_code_at_half_a_period():
+    conversions = quantised([(pol, interval) for pol, interval in sweep() if interval < 150e-12], 16e-12, 0.0, 0.0)
+    transfer = measurements.tdc_transfer(conversions)
+    # 312.5 ps is code 19 on the line, so 5 ns + 19 x 0.65 ns
+    assert measurements.tdc_latency(conversions, transfer, 312.5e-12) == pytest.approx(17.35e-9, rel=1e-6)
 
 
-def test_read_conversion_from_pins():
-    t = np.arange(0.0, 8e-9, 1e-12)
+def pins(codes, pols, intervals, period=20.0e-9, clock=625e-12, step=1e-12, lead=1e-9, start=2e-9, dones=None):
+    """Pins of back-to-back conversions: clock edges fixed, each reference edge placed so that the edge
+    that pol names comes the given interval later, the word changing 2 ns before the reading."""
     vdd = 1.8
-    clock = vdd * (np.sin(2 * math.pi * 1.6e9 * t) > 0)
-    waves = {
-        "ref": vdd * (t > 1.0e-9), "ck": clock, "ckb": vdd - clock, "pol": np.zeros_like(t),
-        "q0": np.full_like(t, vdd), "q1": np.zeros_like(t), "q2": np.full_like(t, vdd), "q3": np.zeros_like(t),
-        "q4": np.zeros_like(t), "done": vdd * (t > 6.5e-9),
-    }
-    conversion = measurements.read_conversion(t, waves, vdd)
-    assert conversion.code == 5
-    assert conversion.clock_high == 0
-    assert conversion.interval == pytest.approx(1.25e-9 - 1.0e-9, abs=2e-12)
-    assert conversion.done == pytest.approx(5.5e-9, abs=2e-12)
-    waves["done"] = np.zeros_like(t)
-    with pytest.raises(ValueError):
-        measurements.read_conversion(t, waves, vdd)
+    references = []
+    for k, (pol, interval) in enumerate(zip(pols, intervals)):
+        nominal = start + k * period + 3 * clock
+        shift = clock / 2 * pol
+        references.append(shift + clock * math.ceil((nominal - shift) / clock) - interval)
+    stop = references[-1] + period
+    t = np.arange(0.0, stop, step)
+    square = (np.sin(2 * math.pi * t / clock) > 0).astype(float)
+    waves = {"ck": vdd * square, "ckb": vdd * (1 - square), "ref": np.zeros_like(t), "pol": np.zeros_like(t),
+             "done": np.zeros_like(t)}
+    for bit in range(5):
+        waves[f"q{bit}"] = np.zeros_like(t)
+    for k, reference in enumerate(references):
+        waves["ref"][(t >= reference) & (t < reference + period / 2)] = vdd
+        change = reference + period - lead - 2e-9
+        after = t >= change
+        waves["pol"][after] = vdd * pols[k]
+        for bit in range(5):
+            waves[f"q{bit}"][after] = vdd * (codes[k] >> bit & 1)
+        finish = reference + (dones[k] if dones else 5e-9 + 0.65e-9 * codes[k])
+        waves["done"][(t >= finish) & (t < finish + 1e-9)] = vdd
+    return t, waves, vdd, references
+
+
+def test_read_conversions_from_pins():
+    codes, pols, intervals = [7, 19, 3], [0, 1, 1], [100e-12, 290e-12, 40e-12]
+    t, waves, vdd, references = pins(codes, pols, intervals)
+    conversions = measurements.read_conversions(t, waves, vdd, 20e-9, 625e-12, 1e-9)
+    assert [conversion.code for conversion in conversions] == codes
+    assert [conversion.pol for conversion in conversions] == pols
+    for conversion, interval in zip(conversions, intervals):
+        assert conversion.interval == pytest.approx(interval, abs=2e-12)
+    assert [conversion.clock_high for conversion in conversions] == pols
+    assert conversions[1].done == pytest.approx(5e-9 + 0.65e-9 * 19, abs=2e-12)
+
+
+def test_read_conversions_takes_the_edge_just_before_ref():
+    t, waves, vdd, _ = pins([0], [1], [-5e-12])
+    conversion, = measurements.read_conversions(t, waves, vdd, 20e-9, 625e-12, 1e-9)
+    assert conversion.interval == pytest.approx(-5e-12, abs=2e-12)
+    assert conversion.pol == 1 and conversion.clock_high == 0
+
+
+def test_read_conversions_fails_on_a_short_run_or_no_done():
+    t, waves, vdd, _ = pins([7, 8], [0, 0], [100e-12, 110e-12])
+    keep = t < t[-1] - 2e-9
+    with pytest.raises(ValueError, match="before the word"):
+        measurements.read_conversions(t[keep], {name: values[keep] for name, values in waves.items()}, vdd,
+                                      20e-9, 625e-12, 1e-9)
+    waves["done"][:] = 0
+    with pytest.raises(ValueError, match="did not end"):
+        measurements.read_conversions(t, waves, vdd, 20e-9, 625e-12, 1e-9)
+    waves["ref"][:] = 0
+    with pytest.raises(ValueError, match="no reference"):
+        measurements.read_conversions(t, waves, vdd, 20e-9, 625e-12, 1e-9)
 
 
 # DIVIDER
@@ -243,8 +357,8 @@ def parameter_values():
         "reference_mhz": 50, "reference_floor_dbc": -150, "band_mid_ghz": [1.75 - 0.0125 * k for k in range(32)],
         "band_temperature_c": 125, "fine_gain_khz": -118.4, "fine_gain_at_ghz": 1.5996, "drift_mhz": -27.1,
         "phase_noise_dbc": -116.7, "flicker_corner_khz": 1304, "bank_delay_ns": 1, "div8_delay_ps": 412.5,
-        "tdc_step_ps": 16.1, "tdc_offset_ps": -3.2, "tdc_polarity_offset_ps": 1.5,
-        "tdc_carry_error_lsb": [0.0] * 31, "tdc_latency_ns": 16.2, "tdc_noise_ps": 0.8, "seed": 1,
+        "tdc_step_ps": 16.1, "tdc_offset_ps": -3.2, "tdc_boundary_low_ps": [16.1 * k + 3.2 for k in range(1, 32)],
+        "tdc_boundary_high_ps": [16.1 * k + 1.7 for k in range(1, 32)], "tdc_latency_ns": 16.2, "tdc_noise_ps": 0.8, "seed": 1,
     }
 
 
@@ -272,7 +386,7 @@ def test_parameter_file_keys_in_the_documented_order():
     lambda text: text.replace("drift_mhz = -27.1", "drift_mhz = -27.1\ndrift_mhz = -27.1"),
     lambda text: text.replace("drift_mhz = -27.1", "drift_mhz -27.1"),
     lambda text: text.replace("drift_mhz = -27.1", "drift_khz = -27100"),
-    lambda text: text.replace("tdc_carry_error_lsb = 0 0", "tdc_carry_error_lsb = 0"),
+    lambda text: text.replace("tdc_boundary_low_ps = 19.3 35.4", "tdc_boundary_low_ps = 19.3"),
     lambda text: "",
 ])
 def test_parameter_file_refuses_a_garbled_or_missing_value(change):

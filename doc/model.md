@@ -48,9 +48,19 @@ walk over one reference period is about 0.16 ps at −115 dBc/Hz.
 ## TDC and reference
 
 At each rising reference edge the TDC measures the time to the next oscillator edge of either polarity.
-The polarity bit is the oscillator's level at the edge. The offset, the polarity offset and the
-comparator noise are added to the interval, which is then quantised against code boundaries that carry
-the measured carry errors. The TDC is never modelled as added white noise on the code.
+The polarity bit is the oscillator's level at the edge. The comparator noise is added to the interval,
+which is then quantised against the measured code boundaries of that polarity. A missing code starts
+where the next one does, so it is never read. The TDC is never modelled as added white noise on the
+code. The step and offset of the line through the codes present set only the loop's scales (the span
+estimate, the modulation amplitudes and the one-step phase limit).
+
+The model bench measures the boundaries in steady state. Two runs side by side each convert once to
+warm up and then 40 times back to back, clocked through cml2cmos from a tank stand-in, at a reference
+period one fortieth of an oscillator period longer than 32 of them. Each run sweeps the fraction over a
+whole oscillator period, both polarities, and the second starts half a sweep step later, so every
+boundary lies in a bracket of 7.8 ps. A boundary sits in the middle of its bracket. The bench fails
+when a conversion lies more than 0.5 LSB outside the span that the line gives its code, after one LSB
+is allowed for each missing code in between.
 
 The comparator noise stands for all of the TDC's own noise in one conversion, referred to its input. The
 model bench estimates it at its corner from .noise on the stretcher, comparator and bias (schematic),
@@ -98,10 +108,10 @@ such as a positive fine gain or a TDC latency longer than the reference period.
 | flicker_corner_khz | kHz | corner below which L(f) falls as 1/f³, 0 for none |
 | bank_delay_ns | ns | from the controller's bank register to the new frequency |
 | div8_delay_ps | ps | from the oscillator edge to the div8 edge |
-| tdc_step_ps | ps | TDC step before normalisation |
-| tdc_offset_ps | ps | added to every interval |
-| tdc_polarity_offset_ps | ps | added when the oscillator is high at the reference edge |
-| tdc_carry_error_lsb | LSB | 31 values, the shift of the lower boundary of codes 1 to 31 |
+| tdc_step_ps | ps | TDC step before normalisation, of the line through the codes present |
+| tdc_offset_ps | ps | added to every interval on that line |
+| tdc_boundary_low_ps | ps | 31 values, the interval where codes 1 to 31 start with the oscillator low at the reference edge; a missing code starts where the next one does |
+| tdc_boundary_high_ps | ps | the same with the oscillator high |
 | tdc_latency_ns | ns | from the reference edge to a stable TDC word |
 | tdc_noise_ps | ps | noise of one conversion referred to the TDC input, rms |
 | seed | | seed of every noise sequence and start condition |
@@ -218,7 +228,8 @@ logic-bench` runs the logic bench into build/model/logic.
 
 The unit tests check known answers tight enough to catch a factor of 2, a swapped edge or a flipped
 sign: a free-running oscillator's phase, div8 edges and TDC words after 1000 reference periods, the
-tuning law, the quantiser on both sides of a code, carry and polarity boundary, the integral of white-FM
+tuning law, the quantiser on both sides of a code, carry and polarity boundary, missing codes of zero
+width, calibration on a transfer with missing codes, the integral of white-FM
 and flicker-FM spectra against their closed forms, the lock-in, bandwidth, parabola and period
 estimators, the worst-of picker in both orders, and bad parameter files. The bandwidth cases include a
 one-pole filter at 500 kHz read through the lock-in as the locked sweep reads the loop, a point that
