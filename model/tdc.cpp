@@ -15,6 +15,12 @@ std::vector<double> with_code_zero(const std::vector<double>& boundaries) {
 
 }  // namespace
 
+std::vector<double> line_boundaries(double step_s, double offset_s) {
+  std::vector<double> boundaries;
+  for (int code = 1; code < kCodes; ++code) boundaries.push_back(code * step_s - offset_s);
+  return boundaries;
+}
+
 Tdc::Tdc(const Parameters& parameters)
     : step_s_(parameters.tdc_step_s),
       boundary_low_s_(with_code_zero(parameters.tdc_boundary_low_s)),

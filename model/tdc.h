@@ -11,6 +11,9 @@ struct TdcWord {
   int code = 0;
 };
 
+// Boundaries of an ideal counter on a line, code k from k x step - offset
+std::vector<double> line_boundaries(double step_s, double offset_s);
+
 class Tdc {
  public:
   explicit Tdc(const Parameters& parameters);

@@ -241,6 +241,8 @@ void calibration_offset(Check& check, const Parameters& parameters, double offse
 void span_case(Check& check, const Parameters& typical, double step_ps, int expected_span, bool accepted) {
   Parameters parameters = typical;
   parameters.tdc_step_s = step_ps * 1e-12;
+  parameters.tdc_boundary_low_s = line_boundaries(parameters.tdc_step_s, parameters.tdc_offset_s);
+  parameters.tdc_boundary_high_s = parameters.tdc_boundary_low_s;
   ClosedLoop run(parameters, start_options(parameters, 4, true));
   Trace trace(run);
   start_from_reset(run);
