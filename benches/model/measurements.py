@@ -256,6 +256,8 @@ class TdcTransfer:
     polarities: dict  # pol: Polarity
     worst: Conversion  # the conversion furthest off the line
     off_line_lsb: float
+    coincidences: list  # conversions inside the stop flop's coincidence window, left out of the rest
+    coincidence_off_line_lsb: float  # the furthest of those off the line, 0 for none
 
     @property
     def missing_codes(self):
@@ -283,19 +285,28 @@ class TdcTransfer:
         return list(np.maximum.accumulate(values))
 
 
-def tdc_transfer(conversions, limit_lsb=0.5):
+def tdc_transfer(conversions, limit_lsb=0.5, coincidence=0.0):
     """Measured transfer of both polarities and the line through the codes present. A conversion more
-    than limit_lsb off the line, other than through a missing code, fails."""
+    than limit_lsb off the line, other than through a missing code, fails. Conversions with an interval
+    below coincidence, where a stop flop resolves the coincidence of the edge with ref, are kept apart:
+    they place no boundary and fail nothing, and the furthest of them off the line is reported."""
     pairs = {0: [], 1: []}
+    kept, coincidences = [], []
     for conversion in conversions:
         if conversion.pol not in pairs or not 0 <= conversion.code < CODES:
             raise ValueError(f"word pol {conversion.pol} code {conversion.code} is out of range")
+        if conversion.interval < coincidence:
+            coincidences.append(conversion)
+            continue
+        kept.append(conversion)
         pairs[conversion.pol].append((conversion.interval, conversion.code))
     polarities = {pol: polarity_transfer(pairs[pol]) for pol in (0, 1)}
     line = tdc_line(polarities)
-    distances = [off_line(conversion, line, polarities[conversion.pol].missing) for conversion in conversions]
+    distances = [off_line(conversion, line, polarities[conversion.pol].missing) for conversion in kept]
     worst = int(np.argmax(distances))
-    transfer = TdcTransfer(line, polarities, conversions[worst], float(distances[worst]))
+    apart = [off_line(conversion, line, polarities[conversion.pol].missing) for conversion in coincidences]
+    transfer = TdcTransfer(line, polarities, kept[worst], float(distances[worst]), coincidences,
+                           max([0.0] + apart))
     if transfer.off_line_lsb > limit_lsb:
         conversion = transfer.worst
         raise ValueError(f"the conversion at {conversion.interval * 1e12:.1f} ps with pol {conversion.pol} reads "

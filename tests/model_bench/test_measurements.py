@@ -212,6 +212,22 @@ def test_tdc_the_worst_conversion_is_picked_in_either_order(order):
     assert transfer.off_line_lsb > 1.5
 
 
+def test_tdc_coincidence_window_is_kept_apart():
+    conversions = quantised(sweep(start=1e-12), 16e-12, 3e-12, 0.0)
+    early = next(conversion for conversion in conversions if conversion.pol == 1 and conversion.interval < 10e-12)
+    early.code = 8
+    with pytest.raises(ValueError, match="off the line"):
+        measurements.tdc_transfer(conversions)
+    transfer = measurements.tdc_transfer(conversions, coincidence=20e-12)
+    assert early in transfer.coincidences
+    assert all(conversion.interval < 20e-12 for conversion in transfer.coincidences)
+    assert len(transfer.coincidences) == 16
+    # 8 read at about 0.3 LSB on the line: 7 LSB early of code 8's span
+    assert transfer.coincidence_off_line_lsb == pytest.approx(8 - (early.interval + 3e-12) / 16e-12, abs=0.1)
+    assert transfer.off_line_lsb <= 0.5
+    assert transfer.polarities[1].shortest >= 20e-12
+
+
 @pytest.mark.parametrize("position, code, missing, expected", [
     (4.3, 0, {1, 2, 3, 4}, -0.7),   # across missing codes 1 to 4
     (4.3, 0, {1, 2, 3}, 0.3),       # one present code in the way
