@@ -330,6 +330,26 @@ Each entry is a first-cut attempt that missed, with its cause and the fix now in
 - **Narrow tracking gains lose the drift ramp.** KI_TRACK 1 and KP_TRACK 7 put the in-lock loop at
   876 kHz at tt, but their integral step falls far short of the ramp and lock fell for 4817 cycles of it.
   The gains stay, and the 500 kHz waits for a slow third integrator that follows the ramp.
+- **Model TDC from six idle conversions.** The model bench fitted a floor quantiser to six conversions
+  from an idle start, accepted any residual and gave the model an ideal counter, so missing codes and a
+  bent transfer never reached the model (12.24 ps with a 2.96 LSB residual at ss and -40 C while codes 1
+  to 9 were missing). The bench now converts back to back through cml2cmos after a warm-up, in two
+  sweeps of 40 conversions over a whole oscillator period, and the model takes the measured boundaries of
+  each polarity, a missing code as a zero-width code. A conversion more than 0.5 LSB off the line through
+  the codes present, other than through a missing code, fails the bench. At tt it reads 16.12 ps, an
+  offset of 51.6 ps, no missing code and 0.29 LSB off the line (signoff sim of the model bench, extracted
+  tdc_interp), and the sweeps take 966 of the bench's 1271 CPU seconds.
+- **Codes well above the line next to the clock edge.** The sweeps reach fractions of a few picoseconds,
+  which the idle-start bench never converted. At tt 4.8 ps read 8 with pol 1 and 5.2 ps read 6 with
+  pol 0, where the line gives code 3, 4.78 LSB off it. This is the stop flop resolving the coincidence of
+  the edge with ref, the window that the tdc bench also leaves out. Conversions below 20 ps place no
+  boundary and fail nothing, and the bench prints how far the worst of them lies off the line
+  (tdc_coincidence_off_line_lsb). The model follows the line there, so a loop that crosses the polarity
+  boundary sees a cleaner TDC in the model than on transistors. This stays open until the splitter keeps
+  its word consistent there or the model carries the window's codes.
+- **Logic bench span cases on the old quantiser.** The span cases set only the TDC step, which the
+  model's quantiser no longer reads, so every case saw a span of 20. They now give the model the
+  boundaries of their own step.
 - **Loop states without a bound.** A preset start two bands off the target pinned the fine integral at an
   end, and the sequencer stayed in ACQUIRE with lock low and no fail reason; a drift past the fine range
   with hops disabled, or a hold across a large drift, stayed in ACQUIRE or RELOCK the same way. An
