@@ -272,3 +272,18 @@ signoff/pending under its own key until the run exists.
        within three half codes. The fine word now moves 0.6 to 1.7 LSB at tt and 0.8 to 1.9 LSB at ff.
      - Logic bench case late_reference_edge_r26 (fine word within 2 LSB of its mean, lock held); Icarus
        loop filter bench tb_loop_logic, section tracking limit.
+   * - R30
+     - The model bench fitted the TDC to six conversions from an idle start, accepted any residual and
+       modelled an ideal counter, so missing codes and a bent transfer never reached the model. At ss,
+       1.71 V and -40 C with high passives it fitted 12.24 ps with a 2.96 LSB residual while codes 1 to 9
+       were missing.
+     - serious
+     - The model bench converts back to back at the reference period after a warm-up, clocked through
+       cml2cmos, in two sweeps of 40 conversions over a whole oscillator period, and the model takes the
+       measured boundaries of both polarities with a missing code as a zero-width code. A conversion more
+       than 0.5 LSB off the line through the codes present, other than through a missing code, fails the
+       bench. The latency comes from the same conversions.
+     - Model bench at every corner and at ss and -40 C (tdc_off_line_lsb, tdc_missing_codes and the
+       boundaries in params.txt); unit tests in tests/model_bench; GoogleTest Calibration cases with codes
+       missing below the target (calibrates on the middle of the seen range) and codes 1 to 9 missing
+       (FAIL on span coverage).
