@@ -126,11 +126,13 @@ class Conversion:
     pol: int
     code: int
     done: float  # reference edge to the TDC's done
+    late: bool = False  # done came after the time the logic reads the word
 
 
 def read_conversions(t, waves, vdd, reference_period, clock_period, read_lead):
     """Every conversion of a back-to-back run from the pins: ref, ck, ckb, pol, q0 to q4 and done, as
-    {name: values}. The word is read read_lead before the next reference edge, where the logic takes it.
+    {name: values}. The word is read read_lead before the next reference edge, where the logic takes it,
+    or once done has risen if that is later. A conversion must end before the next reference edge.
     The interval runs to the first edge of the polarity that pol names from a quarter period before the
     reference edge, so that a stop flop that still catches the edge just before ref reads a small
     negative interval."""
@@ -145,18 +147,23 @@ def read_conversions(t, waves, vdd, reference_period, clock_period, read_lead):
     dones = measure.crossings(t, waves["done"], level)
     conversions = []
     for index, reference in enumerate(references):
-        read = (references[index + 1] if index + 1 < len(references) else reference + reference_period) - read_lead
+        following = references[index + 1] if index + 1 < len(references) else reference + reference_period
+        read = following - read_lead
         if read > t[-1]:
             raise ValueError(f"the run ends before the word of conversion {index} is read")
+        ended = dones[(dones > reference) & (dones < following)]
+        if not len(ended):
+            raise ValueError(f"conversion {index}, from the reference edge at {reference * 1e9:.3f} ns, did not end "
+                             "before the next reference edge")
+        late = bool(ended[0] > read)
+        if late:
+            read = min(ended[0] + read_lead / 10, following)
         at = int(np.searchsorted(t, read, side="right")) - 1
         bits = [int(waves[f"q{bit}"][at] > level) for bit in range(5)]
         pol = int(waves["pol"][at] > level)
         named = edges[pol][edges[pol] > reference - clock_period / 4]
         if not len(named):
             raise ValueError(f"no clock edge after reference edge {index}")
-        ended = dones[(dones > reference) & (dones < read)]
-        if not len(ended):
-            raise ValueError(f"conversion {index} did not end before its word is read")
         level_at_edge = np.interp(reference, t, difference)
         conversions.append(Conversion(
             interval=float(named[0] - reference),
@@ -164,6 +171,7 @@ def read_conversions(t, waves, vdd, reference_period, clock_period, read_lead):
             pol=pol,
             code=sum(bit << k for k, bit in enumerate(bits)),
             done=float(ended[0] - reference),
+            late=late,
         ))
     return conversions
 
@@ -256,8 +264,9 @@ class TdcTransfer:
     polarities: dict  # pol: Polarity
     worst: Conversion  # the conversion furthest off the line
     off_line_lsb: float
-    coincidences: list  # conversions inside the stop flop's coincidence window, left out of the rest
-    coincidence_off_line_lsb: float  # the furthest of those off the line, 0 for none
+    short: list  # conversions in the short-pulse region, left out of the rest
+    short_off_line_lsb: float  # the furthest of those off the line, 0 for none
+    short_ends: dict  # pol: the longest interval of the short-pulse region
 
     @property
     def missing_codes(self):
@@ -285,28 +294,38 @@ class TdcTransfer:
         return list(np.maximum.accumulate(values))
 
 
-def tdc_transfer(conversions, limit_lsb=0.5, coincidence=0.0):
+def short_pulse_end(pairs, coincidence, reach):
+    """Longest interval of the short-pulse region of one polarity: at least coincidence, and up to the
+    last conversion below reach that reads a higher code than the next longer one."""
+    ordered = sorted(pairs)
+    end = coincidence
+    for (interval, code), (_, later) in zip(ordered, ordered[1:]):
+        if interval < reach and code > later:
+            end = max(end, interval)
+    return end
+
+
+def tdc_transfer(conversions, limit_lsb=0.5, coincidence=0.0, reach=0.0):
     """Measured transfer of both polarities and the line through the codes present. A conversion more
-    than limit_lsb off the line, other than through a missing code, fails. Conversions with an interval
-    below coincidence, where a stop flop resolves the coincidence of the edge with ref, are kept apart:
-    they place no boundary and fail nothing, and the furthest of them off the line is reported."""
+    than limit_lsb off the line, other than through a missing code, fails. Conversions in the short-pulse
+    region are kept apart: they place no boundary and fail nothing, and the furthest of them off the line
+    is reported. The region covers intervals below coincidence, where a stop flop resolves the
+    coincidence of the edge with ref, and any fold below reach where a code falls as the interval grows."""
     pairs = {0: [], 1: []}
-    kept, coincidences = [], []
     for conversion in conversions:
         if conversion.pol not in pairs or not 0 <= conversion.code < CODES:
             raise ValueError(f"word pol {conversion.pol} code {conversion.code} is out of range")
-        if conversion.interval < coincidence:
-            coincidences.append(conversion)
-            continue
-        kept.append(conversion)
         pairs[conversion.pol].append((conversion.interval, conversion.code))
-    polarities = {pol: polarity_transfer(pairs[pol]) for pol in (0, 1)}
+    ends = {pol: short_pulse_end(pairs[pol], coincidence, reach) for pol in pairs}
+    kept = [conversion for conversion in conversions if conversion.interval > ends[conversion.pol]]
+    short = [conversion for conversion in conversions if conversion.interval <= ends[conversion.pol]]
+    polarities = {pol: polarity_transfer([(conversion.interval, conversion.code) for conversion in kept
+                                          if conversion.pol == pol]) for pol in pairs}
     line = tdc_line(polarities)
     distances = [off_line(conversion, line, polarities[conversion.pol].missing) for conversion in kept]
     worst = int(np.argmax(distances))
-    apart = [off_line(conversion, line, polarities[conversion.pol].missing) for conversion in coincidences]
-    transfer = TdcTransfer(line, polarities, kept[worst], float(distances[worst]), coincidences,
-                           max([0.0] + apart))
+    apart = [off_line(conversion, line, polarities[conversion.pol].missing) for conversion in short]
+    transfer = TdcTransfer(line, polarities, kept[worst], float(distances[worst]), short, max([0.0] + apart), ends)
     if transfer.off_line_lsb > limit_lsb:
         conversion = transfer.worst
         raise ValueError(f"the conversion at {conversion.interval * 1e12:.1f} ps with pol {conversion.pol} reads "

@@ -56,9 +56,13 @@ SWEEP_PERIOD = 1 / REFERENCE_FREQUENCY + SWEEP_STEP
 # The self-biased buffers settle in about 8 ns from the operating point (cml2cmos bench).
 FIRST_REFERENCE = 8e-9
 READ_LEAD = 1e-9
-# Below 20 ps a stop flop resolves the coincidence of the clock edge with ref, as in the tdc bench. Those
-# conversions place no boundary and fail nothing, and the furthest of them off the line is printed.
+# SHORT-PULSE REGION
+# Below 20 ps a stop flop resolves the coincidence of the clock edge with ref, as in the tdc bench, and a
+# short frac pulse can read a higher code than a longer one, as far as 80 ps from the edge at ss (the trip
+# sweep starts there). Conversions up to the last such fold place no boundary and fail nothing, and the
+# region's length and the furthest of them off the line are printed.
 COINCIDENCE = 20e-12
+SHORT_PULSE_REACH = 80e-12
 TANK_COMMON = 0.7
 TANK_SWING = 0.5
 
@@ -426,9 +430,9 @@ def transfer_note(tdc, count):
             f"{tdc.bracket_lsb:.2f} LSB (schematic, extracted tdc_interp where the netlist holds it). This is the",
             "step of the line through the boundaries between codes that were both read. The conversion",
             f"furthest off it, outside the missing codes, lies {tdc.off_line_lsb:.2f} LSB outside its code.",
-            f"{len(tdc.coincidences)} conversions below {COINCIDENCE * 1e12:g} ps, where a stop flop resolves the coincidence of",
-            "the clock edge with ref, place no boundary, and the model follows the line there. The furthest",
-            f"of them lies {tdc.coincidence_off_line_lsb:.2f} LSB outside its code."]
+            f"{len(tdc.short)} conversions in the short-pulse region, up to {tdc.short_ends[0] * 1e12:.1f} ps (oscillator low) and",
+            f"{tdc.short_ends[1] * 1e12:.1f} ps (high), place no boundary, and the model follows the line there. The",
+            f"furthest of them lies {tdc.short_off_line_lsb:.2f} LSB outside its code."]
 
 
 def missing_note(missing):
@@ -534,7 +538,7 @@ def gather_blocks(bench, pool):
         raise SimulationError("phase noise: flicker FM dominates at every offset, so no corner can be given")
     blocks["flicker_corner"] = 0.0 if math.isnan(corner) else corner
     try:
-        blocks["tdc"] = measurements.tdc_transfer(converted, coincidence=COINCIDENCE)
+        blocks["tdc"] = measurements.tdc_transfer(converted, coincidence=COINCIDENCE, reach=SHORT_PULSE_REACH)
         blocks["tdc_latency"] = measurements.tdc_latency(converted, blocks["tdc"], CLOCK_PERIOD / 2)
     except ValueError as failure:
         raise SimulationError(f"TDC: {failure}") from None
@@ -571,8 +575,11 @@ def print_blocks(figure, blocks):
         figure(f"tdc_{name}_largest_code", max(transfer.codes))
         figure(f"tdc_{name}_missing_codes", len(transfer.missing))
     figure("tdc_bracket_lsb", tdc.bracket_lsb)
-    figure("tdc_coincidences", len(tdc.coincidences))
-    figure("tdc_coincidence_off_line_lsb", tdc.coincidence_off_line_lsb)
+    figure("tdc_low_short_pulse_ps", tdc.short_ends[0] * 1e12)
+    figure("tdc_high_short_pulse_ps", tdc.short_ends[1] * 1e12)
+    figure("tdc_short_pulse_conversions", len(tdc.short))
+    figure("tdc_short_pulse_off_line_lsb", tdc.short_off_line_lsb)
+    figure("tdc_late_conversions", sum(conversion.late for conversion in blocks["conversions"]))
     figure("tdc_latency_ns", blocks["tdc_latency"] * 1e9)
     figure("tdc_conversions", len(blocks["conversions"]))
     noise, run = blocks["tdc_noise"], blocks["tdc_noise_run"]
@@ -599,9 +606,14 @@ def print_blocks(figure, blocks):
         missing = tdc.polarities[pol].missing
         if missing:
             print(f"model bench: pol {pol} misses codes {missing}; the model takes them as measured", file=sys.stderr)
-    for conversion in tdc.coincidences:
-        print(f"model bench: inside the coincidence window, {conversion.interval * 1e12:.1f} ps with pol "
+    for conversion in tdc.short:
+        print(f"model bench: in the short-pulse region, {conversion.interval * 1e12:.1f} ps with pol "
               f"{conversion.pol} reads {conversion.code}", file=sys.stderr)
+    for conversion in blocks["conversions"]:
+        if conversion.late:
+            print(f"model bench: the conversion at {conversion.interval * 1e12:.1f} ps with pol {conversion.pol} "
+                  f"ended {conversion.done * 1e9:.2f} ns after its reference edge, after the logic reads its word",
+                  file=sys.stderr)
     if tdc.bracket_lsb > 0.5:
         print(f"model bench: a TDC boundary is placed only within {tdc.bracket_lsb:.2f} LSB", file=sys.stderr)
 

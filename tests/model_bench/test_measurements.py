@@ -218,14 +218,40 @@ def test_tdc_coincidence_window_is_kept_apart():
     early.code = 8
     with pytest.raises(ValueError, match="off the line"):
         measurements.tdc_transfer(conversions)
-    transfer = measurements.tdc_transfer(conversions, coincidence=20e-12)
-    assert early in transfer.coincidences
-    assert all(conversion.interval < 20e-12 for conversion in transfer.coincidences)
-    assert len(transfer.coincidences) == 16
+    transfer = measurements.tdc_transfer(conversions, coincidence=20e-12, reach=80e-12)
+    assert early in transfer.short
+    assert transfer.short_ends == {0: 20e-12, 1: 20e-12}
+    assert len(transfer.short) == 16
     # 8 read at about 0.3 LSB on the line: 7 LSB early of code 8's span
-    assert transfer.coincidence_off_line_lsb == pytest.approx(8 - (early.interval + 3e-12) / 16e-12, abs=0.1)
+    assert transfer.short_off_line_lsb == pytest.approx(8 - (early.interval + 3e-12) / 16e-12, abs=0.1)
     assert transfer.off_line_lsb <= 0.5
-    assert transfer.polarities[1].shortest >= 20e-12
+    assert transfer.polarities[1].shortest > 20e-12
+
+
+def test_tdc_short_pulse_fold_is_kept_apart_below_its_reach():
+    conversions = quantised(sweep(start=1e-12), 16e-12, 3e-12, 0.0)
+    # codes 2 and 3 read as 4 up to 41 ps, then 3 at 43.5 ps: a fold that ends at 41 ps
+    folded = [conversion for conversion in conversions if conversion.pol == 0 and conversion.interval < 42e-12]
+    for conversion in folded:
+        conversion.code = 4
+    with pytest.raises(ValueError, match="off the line"):
+        measurements.tdc_transfer(conversions, coincidence=20e-12)
+    transfer = measurements.tdc_transfer(conversions, coincidence=20e-12, reach=80e-12)
+    assert transfer.short_ends[0] == pytest.approx(41e-12)
+    assert transfer.short_ends[1] == 20e-12
+    # the same fold beyond the reach fails
+    with pytest.raises(ValueError, match="off the line"):
+        measurements.tdc_transfer(conversions, coincidence=20e-12, reach=40e-12)
+
+
+@pytest.mark.parametrize("pairs, expected", [
+    ([(10e-12, 5), (30e-12, 4), (50e-12, 4), (70e-12, 5)], 20e-12),   # fold inside the coincidence window
+    ([(10e-12, 5), (30e-12, 6), (50e-12, 5), (70e-12, 6)], 30e-12),   # fold ends at 30 ps
+    ([(50e-12, 5), (30e-12, 6), (70e-12, 6), (10e-12, 5)], 30e-12),   # the same out of order
+    ([(10e-12, 5), (30e-12, 6), (85e-12, 7), (90e-12, 4)], 20e-12),   # a fall beyond the reach
+])
+def test_tdc_short_pulse_end(pairs, expected):
+    assert measurements.short_pulse_end(pairs, 20e-12, 80e-12) == pytest.approx(expected)
 
 
 @pytest.mark.parametrize("position, code, missing, expected", [
@@ -323,6 +349,19 @@ def test_read_conversions_takes_the_edge_just_before_ref():
     conversion, = measurements.read_conversions(t, waves, vdd, 20e-9, 625e-12, 1e-9)
     assert conversion.interval == pytest.approx(-5e-12, abs=2e-12)
     assert conversion.pol == 1 and conversion.clock_high == 0
+
+
+def test_read_conversions_reads_a_late_word_once_done():
+    dones = [5e-9 + 0.65e-9 * 7, 19.4e-9]
+    t, waves, vdd, references = pins([7, 25], [0, 1], [100e-12, 300e-12], dones=dones)
+    # the late word changes only after its done, past the usual reading time
+    late = (t >= references[1] + 19.3e-9)
+    for bit in range(5):
+        waves[f"q{bit}"][(t >= references[1] + 17e-9) & ~late] = 0.0
+    conversions = measurements.read_conversions(t, waves, vdd, 20e-9, 625e-12, 1e-9)
+    assert [conversion.late for conversion in conversions] == [False, True]
+    assert conversions[1].code == 25
+    assert conversions[1].done == pytest.approx(19.4e-9, abs=2e-12)
 
 
 def test_read_conversions_fails_on_a_short_run_or_no_done():
