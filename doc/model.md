@@ -60,10 +60,14 @@ period one fortieth of an oscillator period longer than 32 of them. Each run swe
 whole oscillator period, both polarities, and the second starts half a sweep step later, so every
 boundary lies in a bracket of 7.8 ps. A boundary sits in the middle of its bracket. The bench fails
 when a conversion lies more than 0.5 LSB outside the span that the line gives its code, after one LSB
-is allowed for each missing code in between. Conversions within 20 ps of the clock edge, where a stop
-flop resolves the coincidence of the edge with ref, place no boundary and fail nothing. The bench prints
-how far the worst of them lies off the line (tdc_coincidence_off_line_lsb), and the model follows the
-line there.
+is allowed for each missing code in between. Conversions in the short-pulse region place no boundary
+and fail nothing. The region covers the first 20 ps after the clock edge, where a stop flop resolves the
+coincidence of the edge with ref, and reaches to the last conversion below 80 ps that reads a higher
+code than the next longer one. The bench prints the region's length in each polarity and how far the
+worst of its conversions lies off the line (tdc_short_pulse_off_line_lsb), and the model follows the
+line there. A word is read 1 ns before the next reference edge, or once done has risen if the conversion
+ends later (tdc_late_conversions), and a conversion still running at the next reference edge fails the
+bench.
 
 The comparator noise stands for all of the TDC's own noise in one conversion, referred to its input. The
 model bench estimates it at its corner from .noise on the stretcher, comparator and bias (schematic),
