@@ -580,6 +580,8 @@ def print_blocks(figure, blocks):
     figure("tdc_short_pulse_conversions", len(tdc.short))
     figure("tdc_short_pulse_off_line_lsb", tdc.short_off_line_lsb)
     figure("tdc_late_conversions", sum(conversion.late for conversion in blocks["conversions"]))
+    # The splitter took the edge of the other polarity, next to the polarity boundary.
+    figure("tdc_polarity_swaps", sum(conversion.pol != conversion.clock_high for conversion in blocks["conversions"]))
     figure("tdc_latency_ns", blocks["tdc_latency"] * 1e9)
     figure("tdc_conversions", len(blocks["conversions"]))
     noise, run = blocks["tdc_noise"], blocks["tdc_noise_run"]
