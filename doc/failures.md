@@ -336,9 +336,16 @@ Each entry is a first-cut attempt that missed, with its cause and the fix now in
   to 9 were missing). The bench now converts back to back through cml2cmos after a warm-up, in two
   sweeps of 40 conversions over a whole oscillator period, and the model takes the measured boundaries of
   each polarity, a missing code as a zero-width code. A conversion more than 0.5 LSB off the line through
-  the codes present, other than through a missing code, fails the bench. At tt it reads 16.12 ps, an
-  offset of 51.6 ps, no missing code and 0.29 LSB off the line (signoff sim of the model bench, extracted
-  tdc_interp), and the sweeps take 966 of the bench's 1271 CPU seconds.
+  the codes present, other than through a missing code, fails the bench. Signoff sim of the model bench
+  (extracted tdc_interp, model for the loop figures) gave:
+
+  | Corner | Step (ps) | Offset (ps) | Missing codes | Off the line (LSB) | Cold lock (us) | Relock (us) | Jitter (ps) | CPU s (sweeps) |
+  |---|---|---|---|---|---|---|---|---|
+  | tt | 16.12 | 51.6 | 0 | 0.29 | 14.78 | 2.34 | 0.79 | 1101 (844) |
+  | ss | 16.22 | 75.1 | 0 | 0.28 | 14.48 | 2.88 | 0.87 | 1008 (757) |
+  | ff | 16.24 | 45.3 | 0 | 0.41 | 12.71 | 2.02 | 0.77 | 1163 (891) |
+
+  At ss and -40 C the bench fails (below).
 - **Codes well above the line next to the clock edge.** The sweeps reach fractions of a few picoseconds,
   which the idle-start bench never converted. At tt 4.8 ps read 8 with pol 1 and 5.2 ps read 6 with
   pol 0, where the line gives code 3, 4.78 LSB off it. At ss the short frac pulse reads high further out,
