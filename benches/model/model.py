@@ -58,9 +58,9 @@ FIRST_REFERENCE = 8e-9
 READ_LEAD = 1e-9
 # SHORT-PULSE REGION
 # Below 20 ps a stop flop resolves the coincidence of the clock edge with ref, as in the tdc bench, and a
-# short frac pulse can read a higher code than a longer one, as far as 80 ps from the edge at ss (the trip
-# sweep starts there). Conversions up to the last such fold place no boundary and fail nothing, and the
-# region's length and the furthest of them off the line are printed.
+# short frac pulse can read a higher code than a longer one (up to 23 ps at ss). The trip-sweep bench
+# keeps 80 ps clear of such fractions, so conversions up to the last fold below 80 ps place no boundary
+# and fail nothing. The region's length and the furthest of them off the line are printed.
 COINCIDENCE = 20e-12
 SHORT_PULSE_REACH = 80e-12
 TANK_COMMON = 0.7
