@@ -106,11 +106,26 @@ int fine_for_target(const Parameters& parameters, int band) {
   return best;
 }
 
+// The cases' TDC is an ideal counter on a line in each polarity, and the high polarity's boundaries sit
+// earlier by the polarity offset.
+double polarity_offset(const Parameters& parameters) {
+  return parameters.tdc_boundary_low_s[0] - parameters.tdc_boundary_high_s[0];
+}
+
+Parameters with_line(Parameters parameters, double step_s, double offset_s) {
+  const double shift = polarity_offset(parameters);
+  parameters.tdc_step_s = step_s;
+  parameters.tdc_offset_s = offset_s;
+  parameters.tdc_boundary_low_s = line_boundaries(step_s, offset_s);
+  parameters.tdc_boundary_high_s = line_boundaries(step_s, offset_s + shift);
+  return parameters;
+}
+
 // Smallest codes that the span ramp can report. The code at zero fraction covers only the part of a step
 // above the offset, so below half a step it may go unseen and the next code read as the smallest.
 std::pair<int, int> smallest_range(const Parameters& parameters) {
   const double bottom =
-      (parameters.tdc_offset_s + std::min(0.0, parameters.tdc_polarity_offset_s)) / parameters.tdc_step_s;
+      (parameters.tdc_offset_s + std::min(0.0, polarity_offset(parameters))) / parameters.tdc_step_s;
   const int first = std::max(0, static_cast<int>(std::floor(bottom)));
   return {first, first + 1 - bottom < 0.5 ? first + 1 : first};
 }
@@ -122,7 +137,7 @@ std::pair<int, int> span_range(const Parameters& parameters, int band, double pu
   const Tuning tuning(parameters);
   const auto top = [&](int fine) {
     const double frequency = tuning.frequency(band, fine, parameters.band_temperature_c) + pull_hz;
-    return (0.5 / frequency + parameters.tdc_offset_s + std::max(0.0, parameters.tdc_polarity_offset_s)) /
+    return (0.5 / frequency + parameters.tdc_offset_s + std::max(0.0, polarity_offset(parameters))) /
            parameters.tdc_step_s;
   };
   const auto [first, last] = smallest_range(parameters);
@@ -252,8 +267,7 @@ void calibration_offset(Check& check, const Parameters& parameters, double offse
 
 // The steps put the top code of the half period at least half a step wide, so that the ramp sees it.
 void span_case(Check& check, const Parameters& typical, double step_ps, int expected_span, bool accepted) {
-  Parameters parameters = typical;
-  parameters.tdc_step_s = step_ps * 1e-12;
+  const Parameters parameters = with_line(typical, step_ps * 1e-12, typical.tdc_offset_s);
   ClosedLoop run(parameters, start_options(parameters, 4, true));
   Trace trace(run);
   start_from_reset(run);
@@ -277,7 +291,8 @@ void span_case(Check& check, const Parameters& typical, double step_ps, int expe
 // Codes first to last read as the code below them: their lower boundaries coincide with the next
 // code's, and the code below the gap covers it.
 Parameters with_missing_codes(Parameters parameters, int first, int last) {
-  for (int code = first; code <= last + 1; ++code) parameters.tdc_carry_error_lsb[code - 1] = last + 1 - code;
+  for (auto* boundaries : {&parameters.tdc_boundary_low_s, &parameters.tdc_boundary_high_s})
+    for (int code = first; code <= last; ++code) (*boundaries)[code - 1] = (*boundaries)[last];
   return parameters;
 }
 
@@ -294,8 +309,7 @@ double error_at_target(ClosedLoop& run, Trace& trace) {
 void hidden_codes(Check& check, const Parameters& base, double offset_codes, int index) {
   // The offset puts code offset_codes at zero fraction, so every code below it is hidden. The span must
   // run from the smallest code seen, and the loop must lock on the middle of the half period.
-  Parameters parameters = base;
-  parameters.tdc_offset_s = offset_codes * parameters.tdc_step_s;
+  const Parameters parameters = with_line(base, base.tdc_step_s, offset_codes * base.tdc_step_s);
   ClosedLoop run(parameters, start_options(parameters, index, true));
   Trace trace(run);
   run.loop.run_until(kReset);
@@ -359,9 +373,7 @@ void missing_below_target(Check& check, const Parameters& typical, int first, in
 void past_timing_count(Check& check, const Parameters& typical) {
   // An offset of 4.3 codes and a 13 ps step put the largest code at 27 or 28, past the 24 that the
   // steady-state timing allows, while the span from the smallest code, 24 or 25, is in range.
-  Parameters parameters = typical;
-  parameters.tdc_step_s = 13e-12;
-  parameters.tdc_offset_s = 4.3 * parameters.tdc_step_s;
+  const Parameters parameters = with_line(typical, 13e-12, 4.3 * 13e-12);
   ClosedLoop run(parameters, start_options(parameters, 28, true));
   Trace trace(run);
   start_from_reset(run);

@@ -347,6 +347,43 @@ Each entry is a first-cut attempt that missed, with its cause and the fix now in
 - **Narrow tracking gains lose the drift ramp.** KI_TRACK 1 and KP_TRACK 7 put the in-lock loop at
   876 kHz at tt, but their integral step falls far short of the ramp and lock fell for 4817 cycles of it.
   The gains stay, and the 500 kHz waits for a slow third integrator that follows the ramp.
+- **Model TDC from six idle conversions.** The model bench fitted a floor quantiser to six conversions
+  from an idle start, accepted any residual and gave the model an ideal counter, so missing codes and a
+  bent transfer never reached the model (12.24 ps with a 2.96 LSB residual at ss and -40 C while codes 1
+  to 9 were missing). The bench now converts back to back through cml2cmos after a warm-up, in two
+  sweeps of 40 conversions over a whole oscillator period, and the model takes the measured boundaries of
+  each polarity, a missing code as a zero-width code. A conversion more than 0.5 LSB off the line through
+  the codes present, other than through a missing code, fails the bench. Signoff sim of the model bench
+  (extracted tdc_interp, model for the loop figures) gave:
+
+  | Corner | Step (ps) | Offset (ps) | Missing codes | Off the line (LSB) | Cold lock (us) | Relock (us) | Jitter (ps) | CPU s (sweeps) |
+  |---|---|---|---|---|---|---|---|---|
+  | tt | 16.12 | 51.6 | 0 | 0.29 | 14.78 | 2.34 | 0.79 | 1101 (844) |
+  | ss | 16.22 | 75.1 | 0 | 0.28 | 14.48 | 2.88 | 0.87 | 1008 (757) |
+  | ff | 16.24 | 45.3 | 0 | 0.41 | 12.71 | 2.02 | 0.77 | 1163 (891) |
+
+  At ss and -40 C the bench fails (below).
+- **Codes well above the line next to the clock edge.** The sweeps reach fractions of a few picoseconds,
+  which the idle-start bench never converted. At tt 4.8 ps read 8 with pol 1 and 5.2 ps read 6 with
+  pol 0, where the line gives code 3, 4.78 LSB off it. At ss the short frac pulse reads high further out,
+  23.1 ps read 7 where the line gives 6 (1.13 LSB off), and 15 to 23 ps read 7 while 31 ps read 6, and
+  the first bench with a fixed 20 ps window failed there. Conversions in the short-pulse region (the
+  first 20 ps, where a stop flop resolves the coincidence of the edge with ref as in the tdc bench, and
+  up to the last fold below 80 ps) place no boundary and fail nothing. The bench prints the region's
+  length in each polarity and the worst of its conversions off the line. The model follows the line
+  there, so a loop that crosses the polarity boundary sees a cleaner TDC in the model than on
+  transistors. This stays open until the stretcher reads short pulses in order or the model carries the
+  region's codes.
+- **Steady-state TDC at ss and -40 C.** Back to back at cold, the first model bench with the sweeps read
+  code 0 and high codes in turn below about 120 ps (104 ps read 0 with done 4.2 ns, then 88 ps read 15,
+  73 ps read 0, 57 ps read 11), so a conversion's word depends on the one before by many codes. A
+  306 ps conversion ended 20.01 ns after its reference edge, after the logic reads the word, and the next
+  conversion did not end before the following edge. The bench fails there with that reason and gives
+  the model nothing, so the cold rows of the model are not measured until the TDC converts in steady
+  state at cold.
+- **Logic bench span cases on the old quantiser.** The span cases set only the TDC step, which the
+  model's quantiser no longer reads, so every case saw a span of 20. They now give the model the
+  boundaries of their own step.
 - **Loop states without a bound.** A preset start two bands off the target pinned the fine integral at an
   end, and the sequencer stayed in ACQUIRE with lock low and no fail reason; a drift past the fine range
   with hops disabled, or a hold across a large drift, stayed in ACQUIRE or RELOCK the same way. An
