@@ -246,6 +246,68 @@ Each entry is a first-cut attempt that missed, with its cause and the fix now in
   splitter's inv_1 drives convb and the NMOS gate and its wire add to that load. Neither was kept. A
   stronger convb driver in the splitter, or a local inverter of conv for the NMOS gate, is the next
   step. Either way, the short conversion at ss has only about 20 mV of margin.
+- **Conversion memory back to back.** We wrote a scratch deck from the tdc bench that runs a warm-up
+  conversion and then converts back to back at the 20 ns reference period, and ran it on the extracted
+  netlist of the drawn block. At tt a 155 ps fraction read 12 after a 301 ps conversion and 13 after a
+  31 ps one, and C_s started 62.1 mV above vt after the long conversion against 54.8 mV otherwise. The
+  longest conversion lets conv fall 18.2 ns after the reference edge, which leaves 1.8 ns for the
+  reset, and C_s settled through the 10.4 kOhm resistor with a time constant of about 1.7 ns. The
+  reset node itself stood 5 mV high, because the charge of C_s had gone into it. Two smaller causes
+  sit beside it. The comparator's bias filter (22 kOhm and 200 fF, 4.4 ns) stood 12 mV low after a
+  long conversion, from the kick of o2 through the second-stage sink, and slowed the next trip. y1,
+  the source of the cap cascode, started up to 25 mV lower after a long conversion. vcn moved by less
+  than 1 mV and is not a cause. We then took the reset level from four I2 copies through a quarter of
+  the resistance. Drawn (DRC and LVS clean), the sweep bench (tdc_sweep) found no missing code at tt, ss
+  and ff (codes 4 to 22, 7 to 23 and 3 to 22) and a memory of 0.025, 0.223 and 0.045 LSB, where the
+  block before gave 0.046, 0.010 and 0.256. At ss the C_s residue had offset the other two causes, so
+  the memory there rose once the residue was gone. y1 and the comparator filter are left, and each
+  needs a level that does not depend on the time since the last trip. The interp bench gives steps of
+  15.45, 14.91 and 15.62 ps at tt, ss and ff, and at ss, 1.71 V and -40 C with low passives its second
+  conversion now starts 12.2 mV from the first, against 20.3 mV before. The first conversion from idle
+  still reads 9 against 13 at tt in the scratch deck, because its frac starts 50 ps later, which comes
+  from the splitter and not from the stretcher. The quartered resistor is not in the signed-off block.
+  It raised the memory at ss from 0.010 to 0.223 LSB, left the full half period's capture at ss at
+  18.26 ns, did not touch the dead zone at cold, and there was no time to rerun the loop and model
+  benches on it at every corner, where cold lock at tt stands at 14.78 us against 15.
+- **Comparator bias filter cut to 1.1 ns, not kept.** With the filter resistor at a fifth (5.3 kOhm),
+  the scratch deck on the extracted netlist moved the 155 ps fraction's trip by 0.07 periods at tt and
+  0.19 periods at ss between a long and a short conversion ahead of it. The kick of o2 then reaches
+  vbn, and the sweep bench on the drawn block gave memories of 0.234, 0.065 and 0.284 LSB at tt, ss
+  and ff, against 0.025 at tt with the 22 kOhm filter kept. It was taken out.
+- **y1 held while idle, not kept.** A minimum low-Vt PMOS tied y1 to the reset level while conv was
+  low, so that y1 started every conversion at one level. After the longest conversion it pulled the
+  reset node down by 50 mV when conv fell, and C_s started 7.7 mV low at ss, so a 155 ps fraction read
+  14 after a 301 ps conversion and 13 otherwise. The sweep bench (tdc_sweep) on the drawn block gave a
+  memory of 0.17 LSB at tt and 0.46 LSB at ss with it. It was taken out.
+- **Conversion memory when slow and cold.** At ss, 1.71 V and -40 C with high passives the same deck
+  on the new block still gave C_s 24 to 56 mV above vt at the start of a conversion, against a reset
+  level of 39 mV, and fractions of 16 and 31 ps read 0 with C_s 14 mV under vt. The standard reset
+  PMOS, its source near 0.95 V, is nearly off there. A low-Vt PMOS (w=2, l=0.35) with the quartered
+  resistor, tried in the extracted netlist, left 10 mV after the longest conversion at that crossing,
+  and drawn it stopped the interp bench at the signed-off ss corner, whose short conversion did not
+  trip, as in the earlier attempt. A 4 um low-Vt PMOS left 9 mV. The reset has to start at the trip,
+  as the architecture's timing table has it, rather than when conv falls, because the longest
+  conversion leaves under 2 ns before the next reference edge.
+- **A bias of its own for the TDC.** We drew up a Vgs-over-R reference (a low-Vt NMOS in strong
+  inversion whose Vgs falls with temperature about as fast as the poly resistor does), and ran its
+  operating point at -40, 27 and 125 C with high and low resistors. Its output moved from 83.9 to
+  118.7 uA at ss, 77.6 to 114.5 uA at ff and 95 to 99 uA at tt, within 17 and 19 % of the middle,
+  where the main beta multiplier moves from 61.5 to 178 uA at ss. Feeding the whole of tdc_interp from
+  it, on the extracted netlist, took the dips of the smallest fractions at the signed-off ss corner
+  down with the current (with the low-Vt reset switch as well, a 31 ps fraction read 0 at 100 uA). With
+  125 uA at tt, ss read 6 and 7 for fractions of 16 to 31 ps, but at ss and -40 C those fractions still read
+  0, and C_s started 27 to 79 mV above vt. In a step test of the comparator alone (schematic, 39 mV
+  under vt), twice the comparator current took the delay of below from 0.69 to 0.62 ns at ss. The
+  current is not what limits the comparator, so the block was not kept.
+- **Comparator on small dips.** C_s rests 47 to 60 mV above vt between conversions, so the first stage
+  sits saturated with o1 at 1.44 V at ss. On a dip o1 has to slew 0.7 V before xm6 conducts, which
+  takes 0.3 ns, and o2 another 0.3 ns. In the extracted TDC at ss below rose 1.1 ns after C_s crossed
+  vt on a 31 ps fraction, past the two periods that the retime allows, and the conversion ended with
+  0. A resistor from o1 to o1n kept o1 lower but left the second stage without the gain to switch. A
+  second stage that takes o1 against o1n, with diode loads on both sides of the first stage, cut the
+  delay on the dip to 0.46 ns at ss but lengthened the trip on the recovery ramp from 0.59 to 0.71 ns,
+  and to 0.90 ns at -40 C (schematic step tests), which the conversion time can't spare. Neither was
+  kept.
 
 - **Back-to-back benches, stop and resume.** The trip sweep's search places each reference edge from
   the word before it. A pulse source's delay altered between a stop and a resume of one ngspice
