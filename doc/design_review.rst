@@ -273,6 +273,22 @@ signoff/pending under its own key until the run exists.
        within three half codes. The fine word now moves 0.6 to 1.7 LSB at tt and 0.8 to 1.9 LSB at ff.
      - Logic bench case late_reference_edge_r26 (fine word within 2 LSB of its mean, lock held); Icarus
        loop filter bench tb_loop_logic, section tracking limit.
+   * - R27
+     - At ss, 1.71 V and -40 C with high passives, inside the specified range, the TDC read 0 up to 73 ps
+       and 10 at 108 ps, so codes 1 to 9 were missing. The model bench's fit hid it, and with those codes
+       in the model every cold-lock start stopped in FAIL on span coverage (15 codes seen of 24). The bias
+       current falls about 40 % there, and the signed corners paired high resistors only with 125 C.
+     - serious
+     - The rows that the cold end threatens run again at ss and -40 C with high passives, and
+       calibration counts the codes it sees (R28). The circuit is not mended yet. A TDC bias of its own,
+       within 17 to 19 % over temperature and both resistor corners, did not bring the small fractions
+       back, because the comparator's first stage sits saturated between conversions and its delay on a
+       small dip, not its current, loses them. The cold rows stand in signoff/pending with the attempts
+       in the design failures, section TDC.
+     - tdc_sweep bench missing_codes at tt, ss and ff (row tdc_missing_codes) and at ss and -40 C (row
+       tdc_missing_codes_cold); tdc bench step at ss and -40 C (tdc_step_cold); model bench cold_lock_us,
+       relock_us and jitter_ps at ss and -40 C; logic bench cases codes_6_to_8_missing_calibrates_r27 and
+       codes_1_to_9_missing_fails_coverage_r27.
    * - R28
      - The span was the largest code plus one, coverage needed 5 x codes seen >= 4 x span and the target
        was span/2. A TDC offset hides the lowest codes (code 3.6 at zero fraction at ss from idle, 4.6 in
