@@ -30,8 +30,12 @@ through Verilator with parameters that its own bench measures at each corner. Th
 (tdc_interp) are drawn by a short gdstk script, pass DRC and LVS, and every bench that holds them simulates
 their extracted layout. The controller goes through the kit's stock OpenROAD flow (flow/run.sh), and the
 power, detector, clock-buffer and trip-sweep benches run in the sign-off. The crossings of process, supply,
-temperature and passives are run outside CI by `make crossings`. Every row and part that is still open
-stands in signoff/pending with its reason.
+temperature and passives are run outside CI by `make crossings`. Every TDC bench converts back to back
+at the reference period after a warm-up conversion, the model's TDC is the measured steady-state transfer,
+and calibration takes the span from the smallest to the largest code it sees. The rows that the cold end
+threatens run again at ss, 1.71 V and -40 C with high passives. There the TDC still loses its short
+fractions, so the TDC's cold rows and the model's cold lock, relock and jitter are open. Every row and
+part that is still open stands in signoff/pending with its reason.
 
 ## Results
 
