@@ -639,6 +639,13 @@ and the osc runs that left the faults' phase ran beside the model bench's fault 
 (1091 s of wall time in the f378cc4 run, more with the measured transfer). The loop bench (a fifth of the
 total) and the model bench (a third, with its three fault runs) are where the rest must come from.
 
+The clean-clone CI of a9a4692, with all of the above, took 5189 s of wall time and 461 CPU minutes: 3540 s
+for the rows and 1493 s for the faults. The loop bench took 1245 to 1372 CPU s a corner there, less than
+half the 2879 of the budget, and the model bench 1768 to 1905. The faults run their corners one after
+another, and the model fault is caught only at ff, its last corner, so three model benches in series set
+that phase. The trip sweep (tdc_meta), the last row of the project's own, ran alone at the end of the rows'
+phase.
+
 ## Planted faults
 
 - **Model fault absorbed by the loop.** A tail filter resistor drawn too short raised the ff phase noise
