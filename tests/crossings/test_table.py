@@ -150,3 +150,18 @@ def test_garbled_configuration_fails(tmp_path):
                          "--root", str(ROOT), "--output", str(output)])
     assert status == 1
     assert not output.exists()
+
+
+def test_extra_point_copy_is_left_out(tmp_path):
+    folder = runs(tmp_path)
+    path = folder / "osc" / "hot" / "spec" / "values.csv"
+    path.write_text(path.read_text() + "fmin,hot temp=-40,9.99,GHz,schematic\nfmin_cold,hot temp=-40,9.99,GHz,schematic\n")
+    status, output = make_table(folder, tmp_path)
+    assert status == 0
+    assert "9.99" not in output.read_text()
+    assert "1.58" in output.read_text()
+
+
+def test_row_with_an_extra_point_is_not_tabled():
+    rows = [{"name": "fmin", "figure": "osc.fmin"}, {"name": "fmin_cold", "figure": "osc.fmin", "at": {"temp": [-40]}}]
+    assert [row["name"] for row in table.bench_rows(rows, "osc")] == ["fmin"]

@@ -40,8 +40,9 @@ def read_toml(path):
 
 
 def bench_rows(rows, bench):
-    """Rows judged on this bench at one corner; mismatch rows need samples and are left out."""
-    chosen = [row for row in rows if row["figure"].split(".")[0] == bench and "samples" not in row]
+    """Rows judged on this bench at one corner; mismatch rows need samples and rows held at an extra
+    point (at) are judged there, so both are left out."""
+    chosen = [row for row in rows if row["figure"].split(".")[0] == bench and "samples" not in row and "at" not in row]
     if not chosen:
         raise TableError(f"no row reads a figure of the {bench} bench")
     return chosen
@@ -62,6 +63,9 @@ def read_values(folder, bench, corner):
         return None
     values = {}
     for line in lines:
+        # A row with an extra point runs the bench again there, under the corner's name and the point.
+        if line["where"].startswith(f"{corner} ") and "=" in line["where"]:
+            continue
         if line["where"] != corner:
             raise TableError(f"{path}: row {line['row']} is from {line['where']}, not {corner}")
         try:

@@ -41,7 +41,7 @@ part that is still open stands in signoff/pending with its reason.
 
 <!-- Written by tools/datasheet/fill.py from tools/datasheet/results.md.in and the figures of a signoff run. -->
 Figures at the typical corner (tt, 1.8 V, 27 C) from `signoff run signoff/wicta.toml` in `.ci/run` on a
-clean clone of commit f378cc4. doc/datasheet.md has every corner. "Extracted tdc_interp" means
+clean clone of commit a9a4692. doc/datasheet.md has every corner. "Extracted tdc_interp" means
 the TDC's drawn stretcher and comparator simulated from their extracted layout (capacitance only) and the
 other blocks from their schematics. "Schematic" means transistor netlists with junction areas and
 estimated wire loads, "behavioural" a block replaced by a model fitted to
@@ -57,22 +57,22 @@ simulated sensitivities and device noise.
 | Fine-bank gain (kHz a LSB) | | 115.3 | osc bench | schematic |
 | Frequency change from 20 to 400 ns after a code change (LSB) | at most 0.5 | 0.064 | settle bench | schematic |
 | Phase noise at 1 MHz (dBc/Hz) | at most -110 | -122.8 | pn bench | schematic, estimate |
-| TDC step before normalisation (ps) | 13 to 18 | 15.41 | tdc bench | extracted tdc_interp |
-| Largest code error across the carries (LSB) | | 0.61 | tdc bench | extracted tdc_interp |
+| TDC step before normalisation (ps) | 13 to 18 | 15.66 | tdc bench | extracted tdc_interp |
+| Missing codes in the sweep of the fraction | 0 | 0 | tdc_sweep bench | extracted tdc_interp |
 | Reference cycles held in lock at the end of the settling run | at least 32 | 37 | loop bench, settling run | extracted tdc_interp, schematic TDC and bias, behavioural oscillator and dividers |
 | Largest count error in ten reference cycles | at most 0 | 0 | loop bench, ten cycles | extracted tdc_interp |
 | Sign of the correction against a preset error | 1 | 1 | loop bench, ten cycles | extracted tdc_interp |
 | Model against the settling run, largest difference of the step responses (% of the step) | at most 20 | 8.5 | loop bench, settling run and model | model and extracted tdc_interp |
-| Integrated jitter, 10 kHz to 20 MHz (ps rms) | at most 2.5 | 0.78 | model bench | model, estimate |
-| Cold lock from reset, worst of 32 (us) | at most 15 | 14.06 | model bench | model |
-| Relock after a 200-cycle loss, worst of 32 (us) | at most 3 | 2.06 | model bench | model |
-| Bandwidth acquiring / locked, in lock | 2 MHz / 500 kHz, stretch | 1.86 MHz / 3526 kHz | model bench | model |
-| Bandwidth once locked at one TDC step of modulation (kHz) | | 468 | model bench | model, large-signal |
-| TDC noise of a conversion at its input (ps rms) | | 0.85 | model bench | extracted tdc_interp, estimate from .noise |
+| Integrated jitter, 10 kHz to 20 MHz (ps rms) | at most 2.5 | 0.79 | model bench | model, estimate |
+| Cold lock from reset, worst of 32 (us) | at most 15 | 14.78 | model bench | model |
+| Relock after a 200-cycle loss, worst of 32 (us) | at most 3 | 2.34 | model bench | model |
+| Bandwidth acquiring / locked, in lock | 2 MHz / 500 kHz, stretch | 2.14 MHz / 3565 kHz | model bench | model |
+| Bandwidth once locked at one TDC step of modulation (kHz) | | 522 | model bench | model, large-signal |
+| TDC noise of a conversion at its input (ps rms) | | 0.82 | model bench | extracted tdc_interp, estimate from .noise |
 | Drift ramp -40 to 125 C and back, largest phase error (ps) | one TDC step | 8.7 | model bench | model |
-| The same with the band steps 3 LSB too large / too small (ps) | one TDC step | 9.2 / 9.8 | model bench | model |
-| Total power in lock (mW) | at most 24 | 17.86 | power bench | extracted tdc_interp, schematic, logic from the synthesised netlist |
-| Controller's share of the power (mW) | | 6.99 | power bench | synthesised netlist, traced activity |
+| The same with the band steps 3 LSB too large / too small (ps) | one TDC step | 9.8 / 12.2 | model bench | model |
+| Total power in lock (mW) | at most 24 | 18.93 | power bench | extracted tdc_interp, schematic, logic from the synthesised netlist |
+| Controller's share of the power (mW) | | 8.06 | power bench | synthesised netlist, traced activity |
 | Reference spur (dBc) | at most -60, stretch | -83.5 | pd bench | extracted tdc_interp |
 | Static phase error of the detector (ps) | stretch, printed | 21.5 | pd bench | extracted tdc_interp |
 | Clock buffers from 0.25 V a side: low / high level (of vdd), duty (%) | 0.1 / 0.9, 45 to 55 | -0.013 / 1.031, 51.8 | cml bench | schematic, extracted tdc_interp as load |
@@ -81,9 +81,9 @@ simulated sensitivities and device noise.
 | Step of the drawn tdc_interp, 625 ps over its stretch (ps) | 13 to 18 | 15.81 | interp bench, signoff/tdc_interp.toml | extracted |
 | Area of the drawn tdc_interp (um2) | | 6080 | signoff/tdc_interp.toml | layout |
 | Logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | logic bench | RTL in the model, Icarus |
-| Loop bench CPU time (s) | | 2850 | loop bench | |
+| Loop bench CPU time (s) | | 1245 | loop bench | |
 
-That CI run took 5685 s (94.8 minutes) of wall time and 546 CPU minutes on 8 cores, against the 40 minutes and 25 CPU minutes a
+That CI run took 5189 s (86.5 minutes) of wall time and 461 CPU minutes on 8 cores, against the 40 minutes and 25 CPU minutes a
 corner for the loop bench of the Wicta architecture (section Benches and CPU time); both stand in
 signoff/pending.
 

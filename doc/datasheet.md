@@ -2,7 +2,7 @@
 
 Wicta is a 1.6 GHz integer-N all-digital PLL on SKY130 with a 50 MHz reference and a feedback ratio of
 32. It runs from 1.8 V +-5 % at -40 to 125 C. Every figure below comes from `signoff run
-signoff/wicta.toml` in `.ci/run` on a clean clone of commit f378cc4,
+signoff/wicta.toml` in `.ci/run` on a clean clone of commit a9a4692,
 unless a line says otherwise. The stretcher and comparator (tdc_interp) are the one drawn block. Every
 bench that holds them simulates their extracted layout (capacitance only), so a figure of the tdc, model or
 loop bench is labelled "extracted tdc_interp": the TDC's stretcher and comparator extracted, every other
@@ -20,20 +20,21 @@ the model bench measures at the same corner.
 
 ## Oscillator
 
-From the osc bench, schematic.
+From the osc bench, schematic. The cold column is the slow corner again at -40 C (ss, 1.71 V, high
+passives), where the range rows are held a second time.
 
-| Figure | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| Lowest frequency, every bank bit on (GHz) | at most 1.56 | 1.4243 | 1.3365 | 1.5194 |
-| Highest frequency, every bank bit off (GHz) | at least 1.64 | 1.7502 | 1.6613 | 1.8457 |
-| Least overlap of adjacent coarse bands (% of fine range) | at least 20 | 64.9 | 68.7 | 60.2 |
-| Band nearest 1.6 GHz at fine word 128 | | 12 | 3 | 22 |
-| Fine-bank gain (kHz a LSB) | at most 200 | 115.3 | 151.2 | 87.4 |
-| Fine range (MHz) | | 29.4 | 38.6 | 22.3 |
-| Largest coarse step (MHz) | | 12.67 | 12.87 | 12.63 |
-| Differential tank amplitude (V) | | 0.993 | 0.996 | 0.996 |
-| Core and bank current (mA) | | 3.87 | 4.03 | 3.79 |
-| Both cml2cmos buffers (mA) | | 1.34 | 1.24 | 1.53 |
+| Figure | Limit | tt | ss | ff | cold |
+|---|---|---|---|---|---|
+| Lowest frequency, every bank bit on (GHz) | at most 1.56 | 1.4243 | 1.3365 | 1.5194 | 1.3441 |
+| Highest frequency, every bank bit off (GHz) | at least 1.64 | 1.7502 | 1.6613 | 1.8457 | 1.6891 |
+| Least overlap of adjacent coarse bands (% of fine range) | at least 20 | 64.9 | 68.7 | 60.2 | 67.6 |
+| Band nearest 1.6 GHz at fine word 128 | | 12 | 3 | 22 | 5 |
+| Fine-bank gain (kHz a LSB) | at most 200 | 115.3 | 151.2 | 87.4 | 157.1 |
+| Fine range (MHz) | | 29.4 | 38.6 | 22.3 | 40.0 |
+| Largest coarse step (MHz) | | 12.67 | 12.87 | 12.63 | 13.71 |
+| Differential tank amplitude (V) | | 0.993 | 0.996 | 0.996 | 0.707 |
+| Core and bank current (mA) | | 3.87 | 4.03 | 3.79 | 2.36 |
+| Both cml2cmos buffers (mA) | | 1.34 | 1.24 | 1.53 | 1.12 |
 
 Adjacent band steps near 1.6 GHz, in fine LSBs at mid-scale (osc bench, schematic):
 
@@ -54,6 +55,15 @@ against a third oscillator whose code does not change (schematic).
 | Frequency change from 20 to 400 ns after a coarse change (LSB) | | 0.064 | 0.022 | 0.019 |
 | The same after a fine change (LSB) | | 0.045 | 0.093 | 0.044 |
 | Larger of the two (project row bank_settle) | at most 0.5 | 0.064 | 0.093 | 0.044 |
+
+The bank bench takes the coarse bank alone, its tank nodes held at 0.7 V of common mode, and reads its
+capacitance across the tank at 1.6 GHz for each of the 32 codes from one AC point a code (schematic).
+The differential nonlinearity of a step is its share of the mean step, less one.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Mean step across the tank (fF) | | 63.0 | 72.6 | 54.3 |
+| Largest differential nonlinearity (LSB, project row coarse_dnl) | at most 0.5 | 5.6e-07 | 4.8e-06 | 2.5e-08 |
 
 A band change with its fine compensation, as the band hop makes it (band 12 at fine 128 to band 11 at
 fine 214 and back), leaves a phase kick of +4.3 and +3.7 ps at tt, +2.5 and +2.1 ps at ss and +7.6 and
@@ -123,16 +133,20 @@ same commit.
 
 ## TDC
 
-From the tdc bench, extracted tdc_interp, with 16 mismatch samples at tt.
+From the tdc bench, extracted tdc_interp, with 16 mismatch samples at tt. The bench clocks the TDC
+through cml2cmos and converts back to back at the reference period after a warm-up conversion. Missing codes and the memory
+of the last conversion come from the tdc_sweep bench, which sweeps the fraction over the half period in
+7 ps steps. The cold column is the slow corner again at -40 C (ss, 1.71 V, high passives).
 
-| Figure | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| Step before normalisation (ps) | 13 to 18 | 15.41 | 16.42 | 16.12 |
-| Offset (ps) | | -23.0 | -59.6 | -29.5 |
-| Largest deviation from the linear fit (LSB) | | 0.97 | 0.53 | 0.47 |
-| Largest code error in the carry sweep (LSB) | | 0.61 | 0.60 | 0.58 |
-| Worst conversion time from the reference edge (ns) | | 16.25 | 16.97 | 16.17 |
-| Supply current (mA) | | 0.70 | 0.69 | 0.73 |
+| Figure | Limit | tt | ss | ff | cold |
+|---|---|---|---|---|---|
+| Step before normalisation (ps) | 13 to 18 | 15.66 | 16.34 | 16.53 | 20.02 |
+| Offset (ps) | | -33.6 | -66.5 | -38.4 | -95.3 |
+| Largest deviation from the linear fit (LSB) | | 0.63 | 0.46 | 0.51 | 1.07 |
+| Conversion time from the reference edge at the largest code (ns) | | 17.50 | 18.22 | 16.80 | 17.01 |
+| Missing codes in the sweep | 0 | 0 | 0 | 0 | 8 |
+| Change of a word with the conversion before it (LSB) | at most 0.5 | 0.05 | 0.01 | 0.26 | 4.23 |
+| Supply current (mA) | | 0.68 | 0.68 | 0.69 | 0.46 |
 
 The tdc_meta bench runs the whole TDC on transistors (extracted tdc_interp) and sweeps the comparator's
 trip across the oscillator edge that decides between two words k and k + 1. It finds that edge by
@@ -142,10 +156,10 @@ Only k and k + 1 may appear (project row tdc_metastability).
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Words other than k and k + 1 | 0 | 0 | 0 | 0 |
-| k | | 6 | 8 | 6 |
-| Conversions within 10 ps of the edge | at least 21 | 28 | 22 | 22 |
-| Largest step of the simulated trip near the edge (ps) | | 5.63 | 1.50 | 1.04 |
-| CPU time of the bench (s) | | 515 | 495 | 734 |
+| k | | 8 | 9 | 7 |
+| Conversions within 10 ps of the edge | at least 21 | 22 | 22 | 22 |
+| Largest step of the simulated trip near the edge (ps) | | 1.30 | 1.60 | 1.81 |
+| CPU time of the bench (s) | | 625 | 615 | 648 |
 
 At the bench's 12.5 ps time step the simulated trip scatters about the grid, so the largest step of the
 trip itself can exceed 1 ps, and the case stands in signoff/pending until the conversions near the edge
@@ -172,7 +186,7 @@ and not its jitter.
 | Sideband of the dither at half the reference rate (dBc) | | -56.8 | -54.6 | -59.2 |
 | Fine LSB measured in the same run (kHz) | | -115.1 | -147.3 | -90.1 |
 | Supply ripple at the reference rate / peak to peak (mV) | | 0.26 / 4.77 | 0.23 / 3.89 | 0.28 / 5.24 |
-| CPU time of the bench (s) | | 506 | 466 | 521 |
+| CPU time of the bench (s) | | 307 | 278 | 331 |
 
 The fit of the spur is steady within about 1 dB against the trend's order and the number of dither
 harmonics. A looser fit that also admits a quarter of the reference rate reads no better than -77 dBc at
@@ -214,7 +228,7 @@ run has every analog block on transistors and counts oscillator edges from the a
 | Largest count error in ten reference cycles | at most 0 | 0 | 0 | 0 | ten cycles on transistors |
 | Sign of the correction against the preset error | 1 | 1 | 1 | 1 | ten cycles on transistors |
 | Frequency change over the ten cycles (MHz) | | 0.24 | 0.31 | 0.22 | ten cycles on transistors |
-| CPU time of the bench (s) | | 2850 | 2793 | 2993 | fits and all three runs |
+| CPU time of the bench (s) | | 1245 | 1240 | 1372 | fits and all three runs |
 
 After the settling run the loop model runs on the same fits from the same phase step. Its TDC comes from
 the loop bench's own transfer run at the corner, which places the target boundary and its two neighbours
@@ -232,25 +246,30 @@ trip, below), so it is an estimate.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Integrated jitter (ps rms) | at most 2.5 | 0.78 | 0.84 | 0.73 |
-| Cold lock from reset, worst of 32 start phases (us) | at most 15 | 14.06 | 14.60 | 12.62 |
-| Relock after 200 missing cycles, worst of 32 (us) | at most 3 | 2.06 | 2.10 | 2.02 |
-| Bandwidth while acquiring (MHz) | 1.5 to 2.5, stretch | 1.86 | 1.72 | 1.99 |
-| Bandwidth once locked, a quarter of the rms phase error as modulation (kHz) | 375 to 625, stretch | 3526 | 3183 | 3745 |
-| The loop's own rms phase error and the modulation (ps) | | 1.10, 0.27 | 1.12, 0.28 | 1.04, 0.26 |
-| Bandwidth once locked, one TDC step of modulation (kHz), and refused points | | 468, 0 | 439, 0 | 492, 0 |
-| Drift ramp -40 to 125 C and back in 2 ms: largest phase error (ps) | one TDC step | 8.7 | 7.3 | 8.8 |
+| Integrated jitter (ps rms) | at most 2.5 | 0.79 | 0.87 | 0.77 |
+| Cold lock from reset, worst of 32 start phases (us) | at most 15 | 14.78 | 14.48 | 12.71 |
+| Relock after 200 missing cycles, worst of 32 (us) | at most 3 | 2.34 | 2.88 | 2.02 |
+| Bandwidth while acquiring (MHz) | 1.5 to 2.5, stretch | 2.14 | 2.11 | 2.14 |
+| Bandwidth once locked, a quarter of the rms phase error as modulation (kHz) | 375 to 625, stretch | 3565 | 3593 | 3969 |
+| The loop's own rms phase error and the modulation (ps) | | 1.11, 0.28 | 1.18, 0.30 | 1.09, 0.27 |
+| Bandwidth once locked, one TDC step of modulation (kHz), and refused points | | 522, 0 | 586, 0 | 540, 0 |
+| Drift ramp -40 to 125 C and back in 2 ms: largest phase error (ps) | one TDC step | 8.7 | 8.3 | 8.0 |
 | Hops in the drift ramp | | 6 | 2 | 6 |
-| Same with the band step 3 LSB too large (ps) | one TDC step | 9.2 | 7.5 | 9.3 |
-| Same with the band step 3 LSB too small (ps) | one TDC step | 9.8 | 10.7 | 9.0 |
+| Same with the band step 3 LSB too large (ps) | one TDC step | 9.8 | 8.9 | 10.0 |
+| Same with the band step 3 LSB too small (ps) | one TDC step | 12.2 | 11.0 | 9.6 |
 | Lock held through the ramp: steps right, 3 LSB large, 3 LSB small (1 = yes) | 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 |
-| Tracking-gear limit cycle, noiseless: amplitude (ps) and period (cycles) | | 1.64, 9.9 | 1.78, 12.5 | 1.52, 6.4 |
-| The same with noise | | 4.17, 14.6 | 3.99, 14.4 | 3.97, 30.1 |
-| Slew of a half-code error (ps a cycle) | above the walk | 0.325 | 0.301 | 0.333 |
+| Tracking-gear limit cycle, noiseless: amplitude (ps) and period (cycles) | | 1.64, 11.3 | 1.77, 12.5 | 1.60, 12.0 |
+| The same with noise | | 4.08, 22.8 | 4.27, 16.3 | 4.02, 22.3 |
+| Slew of a half-code error (ps a cycle) | above the walk | 0.336 | 0.342 | 0.370 |
 | Oscillator random walk (ps a cycle) | | 0.060 | 0.043 | 0.081 |
-| TDC noise of a conversion at its input: comparator, recharge, discharge, kT/C (ps rms) | | 0.30, 0.54, 0.57, 0.15 | 0.39, 0.53, 0.52, 0.19 | 0.22, 0.52, 0.53, 0.11 |
-| TDC noise of a conversion, root sum square (ps rms) | | 0.85 | 0.86 | 0.78 |
-| CPU time of the bench (s) | | 1079 | 1115 | 1205 |
+| TDC noise of a conversion at its input: comparator, recharge, discharge, kT/C (ps rms) | | 0.29, 0.53, 0.54, 0.14 | 0.37, 0.52, 0.50, 0.18 | 0.23, 0.52, 0.54, 0.11 |
+| TDC noise of a conversion, root sum square (ps rms) | | 0.82 | 0.83 | 0.79 |
+| CPU time of the bench (s) | | 1797 | 1768 | 1904 |
+
+The cold rows (cold lock, relock and jitter at ss, 1.71 V and -40 C with high passives) have no figure yet.
+At that point the model bench's steady-state TDC sweep reads 0 and high codes in turn below about 120 ps,
+and its longest conversion ends after the next reference edge, so the bench stops before the loop model
+runs. The rows stand in signoff/pending with the TDC's dead zone at cold.
 
 The tracking gear gives a half-code error three linear integral steps and 5/4 of the proportional step,
 so its slew stays above the oscillator's random walk and the drift ramp is followed. In lock, with a
@@ -274,26 +293,26 @@ wiring yet.
 
 | Block | Budget (mW) | Power (mW) | Share (%) |
 |---|---|---|---|
-| Oscillator core, tail and start-up | 7.2 | 6.88 | 38.5 |
+| Oscillator core, tail and start-up | 7.2 | 6.88 | 36.4 |
 | Coarse and fine banks with their drivers | | 0.003 | 0.02 |
-| Internal cml2cmos with the divider and TDC clock loads | 3.4 for both | 1.08 | 6.0 |
-| Output cml2cmos into a clkbuf_16 input and 100 fF | | 1.32 | 7.4 |
-| Divider | 0.8 | 0.122 | 0.7 |
-| TDC | 1.5 | 1.10 | 6.2 |
-| Bias | 0.4 | 0.361 | 2.0 |
-| Controller, synthesised | 1.5 | 6.99 | 39.1 |
-| Total (limit 24) | 14.8 | 17.86 | |
+| Internal cml2cmos with the divider and TDC clock loads | 3.4 for both | 1.08 | 5.7 |
+| Output cml2cmos into a clkbuf_16 input and 100 fF | | 1.32 | 7.0 |
+| Divider | 0.8 | 0.122 | 0.6 |
+| TDC | 1.5 | 1.10 | 5.8 |
+| Bias | 0.4 | 0.361 | 1.9 |
+| Controller, synthesised | 1.5 | 8.06 | 42.6 |
+| Total (limit 24) | 14.8 | 18.93 | |
 
 The controller takes about five times its budget. About half of it is the clock pin power of its
-1392 flip-flops (3.19 mW), most of which hold still in
+1407 flip-flops (3.22 mW), most of which hold still in
 lock, and the rest is the loop filter's arithmetic. Clock gating of the registers that hold still is the
 mend, and doc/failures.md records it. The two halves of
-the analog window differ by 0.03 %. The bench took 826 s of CPU.
+the analog window differ by 0.03 %. The bench took 486 s of CPU.
 
 ## Controller
 
 From the logic bench (Verilated controller in the loop model, on typical parameters in tests/cases and,
-for the cold lock within the loop bounds, on slow and fast ones) and its Icarus reset test: 39 cases, 0 failures, 0 unknown outputs after reset. The register map
+for the cold lock within the loop bounds, on slow and fast ones) and its Icarus reset test: 45 cases, 0 failures, 0 unknown outputs after reset. The register map
 and ports are in doc/registers.md.
 
 ## Controller through the OpenROAD flow
@@ -342,7 +361,7 @@ Each block's shortest bench ran once at every crossing below (`make -j 2 crossin
 
 ### osc
 
-Netlists: schematic. Commit: 5aa4623, 7befe9d.
+Netlists: schematic. Commit: 60a9ea0.
 
 | Figure | Limit | ss_cold | ff_hot | ff_passives_high | ss_passives_low | ff_passives_high_hot |
 |---|---|---|---|---|---|---|
@@ -352,31 +371,40 @@ Netlists: schematic. Commit: 5aa4623, 7befe9d.
 | Differential tank amplitude in the band nearest 1.6 GHz (schematic) (V) |  | 0.70735 | 1.2051 | 0.64606 | 1.0465 | 0.85827 |
 | Core and bank current (schematic) (mA) |  | 2.363 | 5.8405 | 2.2626 | 3.8125 | 3.8015 |
 | Bias block supply current (schematic) (mA) |  | 0.12474 | 0.33314 | 0.11656 | 0.19853 | 0.19605 |
-| CPU time of the osc bench (s) |  | 621.3 | 600.7 | 594.2 | 587.6 | 511.5 |
+| CPU time of the osc bench (s) |  | 227.8 | 230.2 | 213.2 | 234.5 | 220.5 |
 
 ### tdc
 
-Netlists: schematic, extracted tdc_interp. Commit: 7befe9d.
+Netlists: schematic, extracted tdc_interp. Commit: 0175a07, 60a9ea0.
 
 | Figure | Limit | ss_cold | ff_hot | ff_passives_high | ss_passives_low | ff_passives_high_hot |
 |---|---|---|---|---|---|---|
-| TDC step before normalisation (schematic) (ps) | at least 13 ps, at most 18 ps (specification) | 16.642 met | 16.78 met | 16.358 met | 16.696 met | 15.719 met |
-| Largest deviation from the linear fit, codes 1 to 30 (LSB) |  | 0.67555 | 0.58767 | 0.54086 | 0.61571 | 0.50833 |
-| Largest code error at the carry points, 1 ps either side of the 7 to 8, 11 to 12 and 15 to 16 steps of the fit (LSB) | at most 1 LSB (project) | 7.5113 missed | 0.58473 met | 0.59845 met | 0.61214 met | 0.59028 met |
-| Offset of the linear fit (ps) |  | -60.599 | -35.01 | -9.5075 | -82.309 | -26.473 |
-| Worst conversion time from the reference edge, for a word stable 2 ns before the next (ns) | at most 18 ns (project) | 17.002 met | 15.591 met | 14.976 met | 17.627 met | 16.217 met |
-| CPU time of the tdc bench (s) |  | 251.4 | 269.2 | 370.6 | 310.3 | 270.9 |
+| TDC step before normalisation (schematic) (ps) | at least 13 ps, at most 18 ps (specification) | 20.02 missed | 17.096 met | 16.265 met | 19.282 missed | 15.334 met |
+| Largest deviation from the linear fit, codes 1 to 30 (LSB) |  | 1.0692 | 0.71542 | 0.30996 | 0.95144 | 0.53535 |
+| Offset of the linear fit (ps) |  | -95.301 | -38.869 | -27.399 | -79.74 | -40.768 |
+| Conversion time from the reference edge at the largest code, conversions back to back, for a word stable 2 ns before the next (ns) | at most 18 ns (project) | 17.007 met | 16.218 met | 16.853 met | 17.007 met | 18.094 missed |
+| CPU time of the tdc bench (s) |  | 122.9 | 97.8 | 119.9 | 96.8 | 87.6 |
+
+### tdc_sweep
+
+Netlists: schematic, extracted tdc_interp. Commit: 0175a07.
+
+| Figure | Limit | ss_cold | ff_hot | ff_passives_high | ss_passives_low | ff_passives_high_hot |
+|---|---|---|---|---|---|---|
+| Codes between the smallest and the largest that a sweep of the fraction over the half period in steps of at most half a code, conversions back to back, never reads (transistors) | at most 0 (specification) | 8 missed | 0 met | 3 missed | 5 missed | 0 met |
+| Codes between the smallest and the largest that a sweep of the fraction in half-code steps, conversions back to back, never reads | at most 0 (project) | 8 missed | 0 met | 3 missed | 5 missed | 0 met |
+| Change of a conversion's stretched interval between a short and a long conversion ahead of it (LSB) | at most 0.5 LSB (project) | 4.2293 missed | 0.039639 met | 0.12156 met | 3.6605 missed | 0.63761 missed |
 
 ### interp
 
-Netlists: extracted tdc_interp. Commit: acb96c1.
+Netlists: extracted tdc_interp. Commit: 0175a07.
 
 | Figure | Limit | ss_cold | ff_hot | ff_passives_high | ss_passives_low | ff_passives_high_hot |
 |---|---|---|---|---|---|---|
 | TDC step before normalisation, 625 ps over the stretch of the extracted stretcher and comparator (ps) | at least 13 ps, at most 18 ps (specification) | no figure | 17.06 met | 14.87 met | no figure | 15.29 met |
 | Stretch of the extracted stretcher and comparator |  | no figure | 36.635 | 42.029 | no figure | 40.875 |
 | End of the short fraction to the fall of below (ns) |  | no figure | 5.1717 | 4.5241 | no figure | 5.2752 |
-| CPU time of the interp bench (s) |  | no figure | 24.1 | 22.6 | no figure | 22.6 |
+| CPU time of the interp bench (s) |  | no figure | 12.5 | 13.4 | no figure | 11.2 |
 
 At ss_cold the interp bench gave no figure: conversion 1: below did not fall within the conversion
 
@@ -384,22 +412,33 @@ At ss_passives_low the interp bench gave no figure: C_s did not return to its re
 
 ### divider
 
-Netlists: schematic. Commit: 7befe9d.
+Netlists: schematic. Commit: 0175a07.
 
 | Figure | Limit | ss_cold | ff_hot | ff_passives_high | ss_passives_low | ff_passives_high_hot |
 |---|---|---|---|---|---|---|
 | Divides by 32 at 1.6 and 1.76 GHz, 1 for yes (schematic) | at least 1 (project) | 1 met | 1 met | 1 met | 1 met | 1 met |
 | Clock to d32 delay at 1.6 GHz (schematic) (ps) |  | 699.44 | 518.18 | 498.35 | 699.44 | 518.18 |
 | Highest input frequency found that divides right (schematic) (GHz) |  | 3.44 | 5.37 | 5.37 | 3.44 | 5.37 |
-| CPU time of the divider bench (s) |  | 70.49 | 87.35 | 85.34 | 64.07 | 80.25 |
+| CPU time of the divider bench (s) |  | 25.21 | 34.91 | 35.22 | 27.16 | 39.04 |
 
 ### Misses
 
-- tdc at ss_cold: crossing_tdc_carry, 7.5113 missed
+- tdc at ss_cold: tdc_step, 20.02 missed
+- tdc at ss_passives_low: tdc_step, 19.282 missed
+- tdc at ff_passives_high_hot: crossing_tdc_conversion, 18.094 missed
+- tdc_sweep at ss_cold: tdc_missing_codes, 8 missed
+- tdc_sweep at ff_passives_high: tdc_missing_codes, 3 missed
+- tdc_sweep at ss_passives_low: tdc_missing_codes, 5 missed
+- tdc_sweep at ss_cold: crossing_tdc_missing_codes, 8 missed
+- tdc_sweep at ff_passives_high: crossing_tdc_missing_codes, 3 missed
+- tdc_sweep at ss_passives_low: crossing_tdc_missing_codes, 5 missed
+- tdc_sweep at ss_cold: crossing_tdc_memory, 4.2293 missed
+- tdc_sweep at ss_passives_low: crossing_tdc_memory, 3.6605 missed
+- tdc_sweep at ff_passives_high_hot: crossing_tdc_memory, 0.63761 missed
 - interp at ss_cold: interp_step, no figure
 - interp at ss_passives_low: interp_step, no figure
 
-The benches' own CPU time adds up to 4845 s, counting only the runs that gave figures.
+The benches' own CPU time adds up to 1850 s, counting only the runs that gave figures.
 
 ## Planted faults
 
@@ -408,9 +447,9 @@ fail on the copy (faults checks of the same signoff runs of both configurations)
 
 | Fault | Caught | What the row showed |
 |---|---|---|
-| coarse_word_late | yes | caught by spec:logic_bench: 3 (at most 0) at tt |
-| tail_precharge_left_on | yes | caught by spec:jitter: 3.43419 ps (at most 2.5) at ff; 3 values from 1.23 to 3.4342, 1 outside |
-| coarse_msb_units | yes | caught by spec:osc_fmin: 1.601794 GHz (at most 1.56) at ff; 3 values from 1.4133 to 1.6018, 1 outside |
+| coarse_msb_units | yes | caught by spec:coarse_dnl: 13.2474 LSB (at most 0.5) at ff; 3 values from 12.946 to 13.247, 3 outside |
+| coarse_word_late | yes | caught by spec:logic_bench: 4 (at most 0) at tt |
+| tail_precharge_left_on | yes | caught by spec:jitter: 2.67424 ps (at most 2.5) at ff; 3 values from 1.2097 to 2.6742, 1 outside |
 | recharge_finger_short | yes | caught by lvs:tdc_interp: xstretcher/xm14 is nfet_01v8 W=2 L=2 in the schematic and W=2 L=4 in the layout |
 | i2_drain_strip | yes | caught by lvs:tdc_interp: nfet_01v8: 19 in the layout, 20 in the schematic (parallel ones as one); in the layout, port vbn lacks 1 nfet_01v8 gate; in the layout, port vss lacks 1 nfet_01v8 body, 1 nfet_01v8 source/drain; unmatched nets of the layout: net@(14.96,2) (4 nfet_01v8 source/drain), net@(12.75,24.58) (4 pfet_01v8 gate, 1 pfet_01v8 source/drain); unmatched nets of the schematic: xstretcher/p2 (2 nfet_01v8 source/drain, 4 pfet_01v8 gate, 1 pfet_01v8 source/drain), xstretcher/x (3 nfet_01v8 source/drain), xcomparator/tail (3 nfet_01v8 source/drain) |
 
