@@ -1,5 +1,4 @@
 import argparse
-import resource
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -8,8 +7,8 @@ import numpy as np
 
 import agreement
 import measure
-from simulation import (LOAD_SUBCIRCUITS, MODEL, CommandBench, SimulationError, build_model, fill, load_lines,
-                        run_bench, run_counted)
+from simulation import (LOAD_SUBCIRCUITS, MODEL, CommandBench, SimulationError, build_model, cpu_seconds, fill,
+                        load_lines, run_bench, run_counted)
 
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
@@ -359,12 +358,6 @@ def on_transistors(bench, band, fine, fit):
         "delay_start": float(measure.next_rise_delays(reference[:1], clock)[0]),
         "frequency_change": measure.frequency_change(reference, clock),
     }
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def cpu_figures(bench):

@@ -1,6 +1,7 @@
 import fcntl
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -170,6 +171,13 @@ def inner_net(netlist, cell, instance, net):
 
 
 # PROCESSES
+
+def cpu_seconds():
+    """CPU seconds of this process and of every child it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
 
 def run_counted(command, folder, log):
     """Return code and CPU seconds of one child. Each part's CPU time is taken from its own child,

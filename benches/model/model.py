@@ -18,8 +18,8 @@ import measure  # noqa: E402
 import measurements  # noqa: E402
 import phase_noise  # noqa: E402
 import simulation  # noqa: E402
-from simulation import (LOAD_SUBCIRCUITS, MODEL, CommandBench, SimulationError, fill, run_bench,  # noqa: E402
-                        run_counted)
+from simulation import (LOAD_SUBCIRCUITS, MODEL, CommandBench, SimulationError, cpu_seconds, fill,  # noqa: E402
+                        run_bench, run_counted)
 
 
 REFERENCE_FREQUENCY = 50e6
@@ -486,12 +486,6 @@ class Figures:
             raise SimulationError(f"figure {name} is {value}")
         self.printed.add(name)
         print(f"{name} = {value:.6g}", flush=True)
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def measure_blocks(bench):

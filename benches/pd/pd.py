@@ -1,5 +1,4 @@
 import math
-import resource
 import sys
 from pathlib import Path
 
@@ -11,7 +10,7 @@ sys.path.insert(0, str(ROOT / "benches" / "loop"))
 import detector  # noqa: E402
 import loop  # noqa: E402
 import measure  # noqa: E402
-from simulation import LOAD_SUBCIRCUITS, SimulationError, load_lines, run_bench  # noqa: E402
+from simulation import LOAD_SUBCIRCUITS, SimulationError, cpu_seconds, load_lines, run_bench  # noqa: E402
 
 TARGET_FREQUENCY = 1.6e9
 RATIO = 32
@@ -124,12 +123,6 @@ def start_run(bench, band):
     if abs(tank_period - period) > 1e-3 * period:
         raise SimulationError(f"ck runs at {1 / period:g} Hz and the tank at {1 / tank_period:g} Hz")
     return period, first
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main():

@@ -1,4 +1,3 @@
-import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -14,7 +13,7 @@ import loop  # noqa: E402
 import measure  # noqa: E402
 import logic_power  # noqa: E402
 import supplies  # noqa: E402
-from simulation import SimulationError, run_bench  # noqa: E402
+from simulation import SimulationError, cpu_seconds, run_bench  # noqa: E402
 
 # BLOCKS
 # Each block of wicta_pll gets its own supply net and ammeter. The oscillator's parent is split too, so
@@ -97,12 +96,6 @@ def evaluate(folder, vdd):
         "fine_changes": int(np.count_nonzero(np.diff([row["fine_out"] for row in window]))),
         "frequency": sum(counts) / (edges[-1] - edges[0]),
     }
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main():

@@ -1,5 +1,4 @@
 import math
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -11,7 +10,7 @@ sys.path.insert(0, str(ROOT / "benches" / "tdc"))
 import conversions as cv  # noqa: E402
 import loop  # noqa: E402
 import measure  # noqa: E402
-from simulation import SimulationError, fill, run_bench, run_counted  # noqa: E402
+from simulation import cpu_seconds, SimulationError, fill, run_bench, run_counted  # noqa: E402
 
 PERIOD = 625e-12
 HALF = PERIOD / 2
@@ -146,12 +145,6 @@ def figures(after_short, after_long, period):
         "ahead_short_ps": after_short[0].fraction * 1e12,
         "ahead_long_ps": after_long[0].fraction * 1e12,
     }, missing
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main():
