@@ -25,7 +25,7 @@ from simulation import (LOAD_SUBCIRCUITS, MODEL, CommandBench, SimulationError, 
 REFERENCE_FREQUENCY = 50e6
 TARGET_FREQUENCY = 32 * REFERENCE_FREQUENCY
 MAX_STEP = 12.5e-12
-WORKERS = 2
+WORKERS = 4
 CODE_EDGE = 50e-12
 
 # BAND TABLE
@@ -43,13 +43,17 @@ COLD = -40
 HOT = 125
 
 # TDC
-# Two runs side by side, each a warm-up conversion and then 40 back to back. The reference period is
-# one fortieth of an oscillator period longer than 32 of them, so that each run sweeps the fraction over
-# a whole oscillator period, both polarities, and the second run starts half a sweep step later. Together
-# they place every boundary within 7.8 ps, half a code of 15.6 ps.
+# Two sweeps of 40 conversions back to back. The reference period is one fortieth of an oscillator period
+# longer than 32 of them, so that each sweep takes the fraction over a whole oscillator period, both
+# polarities, and the second sweep starts half a sweep step later. Together they place every boundary
+# within 7.8 ps, half a code of 15.6 ps. Each sweep runs as two halves side by side, each half after a
+# warm-up conversion at the fraction just ahead of its first, which leaves the conversions as in one
+# run and halves the bench's wall time for two more conversions.
 CLOCK_PERIOD = 1 / TARGET_FREQUENCY
 SWEEP_CONVERSIONS = 40
 SWEEP_RUNS = 2
+SWEEP_PARTS = 2
+PART_CONVERSIONS = SWEEP_CONVERSIONS // SWEEP_PARTS
 WARM_UP = 1
 SWEEP_STEP = CLOCK_PERIOD / SWEEP_CONVERSIONS
 SWEEP_PERIOD = 1 / REFERENCE_FREQUENCY + SWEEP_STEP
@@ -212,11 +216,11 @@ def tank_at(bench, band, temperature):
 
 # TDC
 
-def sweep(bench, run):
-    folder = bench.folder(f"tdc{run}")
+def sweep(bench, run, part):
+    folder = bench.folder(f"tdc{run}_{part}")
     names = ["ref", "ck", "ckb", "pol", "q0", "q1", "q2", "q3", "q4", "done"]
-    first = FIRST_REFERENCE + run * SWEEP_STEP / SWEEP_RUNS
-    stop = first + (WARM_UP + SWEEP_CONVERSIONS) * SWEEP_PERIOD - READ_LEAD / 2
+    first = FIRST_REFERENCE + (run / SWEEP_RUNS + part * PART_CONVERSIONS) * SWEEP_STEP
+    stop = first + (WARM_UP + PART_CONVERSIONS) * SWEEP_PERIOD - READ_LEAD / 2
     bench.run(folder, "conversion.sp", {
         "PARENTS": bench.parents(["tdc_interp", "tdc"]),
         "COMMON": f"{TANK_COMMON:g}",
@@ -236,8 +240,8 @@ def sweep(bench, run):
                                                   bench.vdd, SWEEP_PERIOD, CLOCK_PERIOD, READ_LEAD)
     except ValueError as failure:
         raise SimulationError(f"{folder}: {failure}") from None
-    if len(converted) != WARM_UP + SWEEP_CONVERSIONS:
-        raise SimulationError(f"{folder}: {len(converted)} conversions, {WARM_UP + SWEEP_CONVERSIONS} expected")
+    if len(converted) != WARM_UP + PART_CONVERSIONS:
+        raise SimulationError(f"{folder}: {len(converted)} conversions, {WARM_UP + PART_CONVERSIONS} expected")
     return converted[WARM_UP:]
 
 
@@ -499,11 +503,11 @@ def measure_blocks(bench):
 
 
 def gather_blocks(bench, pool):
-    # Two simulations at a time. The two TDC sweeps are the longest runs and go first, side by side. The
-    # phase-noise estimate then runs its own sequence in one worker, and the other runs take the other.
-    # The fine and drift runs need the band nearest the target, so they are queued once the band table
-    # is in.
-    sweeps = [pool.submit(sweep, bench, run) for run in range(SWEEP_RUNS)]
+    # Four simulations at a time. The four halves of the TDC sweeps are the longest runs and go first,
+    # side by side. The phase-noise estimate then runs its own sequence in one worker, and the other runs
+    # take the others. The fine and drift runs need the band nearest the target, so they are queued once
+    # the band table is in.
+    sweeps = [pool.submit(sweep, bench, run, part) for run in range(SWEEP_RUNS) for part in range(SWEEP_PARTS)]
     noise = pool.submit(phase_noise_estimate)
     table = pool.submit(band_table, bench)
     division = pool.submit(divider, bench)
