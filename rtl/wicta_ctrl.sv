@@ -22,13 +22,14 @@ module wicta_ctrl (
   reset_sync div8_reset (.clk(div8_clk), .rst_n, .sync_rst_n(div8_rst_n));
 
   // REFERENCE MONITOR AND COUNT
-  logic       hold, count_restart, count_valid;
+  logic       hold, count_restart, count_valid, count_idle;
   logic [9:0] count;
 
   ref_monitor monitor (.ref_clk, .ref_rst_n, .div8_clk, .div8_rst_n, .ref_lost, .hold);
 
   freq_counter counter (
-    .div8_clk, .div8_rst_n, .ref_clk, .ref_rst_n, .restart(count_restart), .count, .valid(count_valid)
+    .div8_clk, .div8_rst_n, .ref_clk, .ref_rst_n, .restart(count_restart), .idle(count_idle), .count,
+    .valid(count_valid)
   );
 
   // TDC WORD
@@ -135,7 +136,7 @@ module wicta_ctrl (
   // A loss that the sequencer finds from the integral clears the detector as its own loss does.
   lock_detect detector (
     .clk(ref_clk), .rst_n(ref_rst_n), .active(loop_active && !hold && !loop_reacquire), .error, .count,
-    .count_valid, .count_restart(lock_restart), .locked, .slip, .loss
+    .count_valid, .count_restart(lock_restart), .count_idle, .locked, .slip, .loss
   );
 
   assign count_restart = calibrating ? search_restart || ramp_restart : lock_restart;

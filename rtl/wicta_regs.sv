@@ -83,91 +83,160 @@ module wicta_regs (
 
   assign target = target_auto ? span >> 1 : target_word;
 
-  // WRITES
-  // A calibration result overwrites a write of the same cycle.
+  // WRITE ENABLES
+  // Each group of registers is clocked only when it is written, from the port or by calibration. A
+  // calibration result overwrites a port write of the same cycle.
+  logic control_write, start_write, gains_write, windows_write, span_group_write, scale_write;
+  logic reference_write, result_group_write, steps_group_write, count_write, events_write;
+
+  assign control_write      = we && addr == CONTROL;
+  assign start_write        = we && addr == START || result_write;
+  assign gains_write        = we && addr == GAINS;
+  assign windows_write      = we && addr == WINDOWS;
+  assign span_group_write   = we && addr == SPAN || span_write;
+  assign scale_write        = we && addr == GAIN_SCALE || result_write;
+  assign reference_write    = we && addr == GAIN_REFERENCE;
+  assign result_group_write = result_write;
+  assign steps_group_write  = we && (addr == STEP_UP || addr == STEP_DOWN) || steps_write;
+  assign count_write        = count_valid;
+  assign events_write       = clear || lock_event && locks != 8'hff || loss_event && losses != 8'hff;
+
+  logic control_clock, start_clock, gains_clock, windows_clock, span_clock, scale_clock;
+  logic reference_clock, result_clock, steps_clock, count_clock, events_clock;
+
+  clock_gate control_gate (.clk, .enable(control_write), .gated(control_clock));
+  clock_gate start_gate (.clk, .enable(start_write), .gated(start_clock));
+  clock_gate gains_gate (.clk, .enable(gains_write), .gated(gains_clock));
+  clock_gate windows_gate (.clk, .enable(windows_write), .gated(windows_clock));
+  clock_gate span_gate (.clk, .enable(span_group_write), .gated(span_clock));
+  clock_gate scale_gate (.clk, .enable(scale_write), .gated(scale_clock));
+  clock_gate reference_gate (.clk, .enable(reference_write), .gated(reference_clock));
+  clock_gate result_gate (.clk, .enable(result_group_write), .gated(result_clock));
+  clock_gate steps_gate (.clk, .enable(steps_group_write), .gated(steps_clock));
+  clock_gate count_gate (.clk, .enable(count_write), .gated(count_clock));
+  clock_gate events_gate (.clk, .enable(events_write), .gated(events_clock));
+
+  // START PULSE
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      enable         <= 1'b1;
-      start          <= 1'b0;
-      preset         <= 1'b0;
-      hop_enable     <= 1'b1;
-      target_auto    <= 1'b1;
-      target_word    <= 5'd10;
-      start_band     <= 5'd16;
-      start_fine     <= 8'd128;
-      kp_acquire     <= 4'd11;
-      ki_acquire     <= 4'd6;
-      kp_track       <= 4'd9;
-      ki_track       <= 4'd3;
-      acquire_cycles <= 8'd32;
-      hop_cycles     <= 8'd64;
-      span           <= 5'd20;
-      smallest       <= '0;
-      codes          <= '0;
-      gain_scale     <= 8'd64;
-      gain_reference <= 10'd295;
-      measured_gain  <= '0;
-      step_up        <= '0;
-      step_down      <= '0;
-      last_count     <= '0;
-      offset         <= '0;
-      locks          <= '0;
-      losses         <= '0;
-    end else begin
+    if (!rst_n)
+      start <= 1'b0;
+    else
       start <= we && addr == CONTROL && wdata[1];
 
-      if (we)
-        case (addr)
-          CONTROL: begin
-            enable      <= wdata[0];
-            preset      <= wdata[2];
-            hop_enable  <= wdata[3];
-            target_auto <= wdata[4];
-            target_word <= wdata[9:5];
-          end
-          START: begin
-            start_band <= wdata[4:0];
-            start_fine <= wdata[15:8];
-          end
-          GAINS: {ki_track, kp_track, ki_acquire, kp_acquire} <= wdata;
-          WINDOWS: {hop_cycles, acquire_cycles} <= wdata;
-          SPAN: {smallest, span} <= wdata[9:0];
-          GAIN_SCALE: gain_scale <= wdata[7:0];
-          GAIN_REFERENCE: gain_reference <= wdata[9:0];
-          STEP_UP: step_up <= wdata[11:0];
-          STEP_DOWN: step_down <= wdata[11:0];
-          default: ;
-        endcase
+  // CONTROL
+  always_ff @(posedge control_clock or negedge rst_n)
+    if (!rst_n) begin
+      enable      <= 1'b1;
+      preset      <= 1'b0;
+      hop_enable  <= 1'b1;
+      target_auto <= 1'b1;
+      target_word <= 5'd10;
+    end else begin
+      enable      <= wdata[0];
+      preset      <= wdata[2];
+      hop_enable  <= wdata[3];
+      target_auto <= wdata[4];
+      target_word <= wdata[9:5];
+    end
 
-      if (span_write) begin
-        span     <= span_found;
-        smallest <= smallest_found;
-        codes    <= codes_seen;
-      end
-      if (result_write) begin
-        start_band    <= band_found;
-        start_fine    <= 8'd128;
-        gain_scale    <= gain_scale_found;
-        measured_gain <= fine_gain;
-        offset        <= drift_found;
-      end
-      if (steps_write) begin
-        step_up   <= step_up_found;
-        step_down <= step_down_found;
-      end
+  // START
+  always_ff @(posedge start_clock or negedge rst_n)
+    if (!rst_n) begin
+      start_band <= 5'd16;
+      start_fine <= 8'd128;
+    end else if (result_write) begin
+      start_band <= band_found;
+      start_fine <= 8'd128;
+    end else begin
+      start_band <= wdata[4:0];
+      start_fine <= wdata[15:8];
+    end
 
-      if (count_valid)
-        last_count <= count;
+  // GAINS AND WINDOWS
+  always_ff @(posedge gains_clock or negedge rst_n)
+    if (!rst_n) begin
+      kp_acquire <= 4'd11;
+      ki_acquire <= 4'd6;
+      kp_track   <= 4'd9;
+      ki_track   <= 4'd3;
+    end else
+      {ki_track, kp_track, ki_acquire, kp_acquire} <= wdata;
 
-      if (clear) begin
-        locks  <= '0;
-        losses <= '0;
-      end else begin
-        if (lock_event && locks != 8'hff)
-          locks <= locks + 8'd1;
-        if (loss_event && losses != 8'hff)
-          losses <= losses + 8'd1;
-      end
+  always_ff @(posedge windows_clock or negedge rst_n)
+    if (!rst_n) begin
+      acquire_cycles <= 8'd32;
+      hop_cycles     <= 8'd64;
+    end else
+      {hop_cycles, acquire_cycles} <= wdata;
+
+  // SPAN
+  // The codes seen are read only, so a port write leaves them.
+  always_ff @(posedge span_clock or negedge rst_n)
+    if (!rst_n) begin
+      span     <= 5'd20;
+      smallest <= '0;
+      codes    <= '0;
+    end else if (span_write) begin
+      span     <= span_found;
+      smallest <= smallest_found;
+      codes    <= codes_seen;
+    end else
+      {smallest, span} <= wdata[9:0];
+
+  // GAIN SCALE, GAIN REFERENCE AND CALIBRATION RESULTS
+  always_ff @(posedge scale_clock or negedge rst_n)
+    if (!rst_n)
+      gain_scale <= 8'd64;
+    else
+      gain_scale <= result_write ? gain_scale_found : wdata[7:0];
+
+  always_ff @(posedge reference_clock or negedge rst_n)
+    if (!rst_n)
+      gain_reference <= 10'd295;
+    else
+      gain_reference <= wdata[9:0];
+
+  always_ff @(posedge result_clock or negedge rst_n)
+    if (!rst_n) begin
+      measured_gain <= '0;
+      offset        <= '0;
+    end else begin
+      measured_gain <= fine_gain;
+      offset        <= drift_found;
+    end
+
+  // BAND STEPS
+  always_ff @(posedge steps_clock or negedge rst_n)
+    if (!rst_n) begin
+      step_up   <= '0;
+      step_down <= '0;
+    end else if (steps_write) begin
+      step_up   <= step_up_found;
+      step_down <= step_down_found;
+    end else if (addr == STEP_UP)
+      step_up <= wdata[11:0];
+    else
+      step_down <= wdata[11:0];
+
+  // COUNT AND LOCK EVENTS
+  always_ff @(posedge count_clock or negedge rst_n)
+    if (!rst_n)
+      last_count <= '0;
+    else
+      last_count <= count;
+
+  always_ff @(posedge events_clock or negedge rst_n)
+    if (!rst_n) begin
+      locks  <= '0;
+      losses <= '0;
+    end else if (clear) begin
+      locks  <= '0;
+      losses <= '0;
+    end else begin
+      if (lock_event && locks != 8'hff)
+        locks <= locks + 8'd1;
+      if (loss_event && losses != 8'hff)
+        losses <= losses + 8'd1;
     end
 
   // READS

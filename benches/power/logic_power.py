@@ -114,14 +114,85 @@ def parse_counts(text, names=("registers", "registers_annotated", "inputs_annota
         if len(values) != 1:
             raise LogicError(f"power report: expected one line '{name} = N', found {len(values)}")
         counts[name] = int(values[0])
-    if counts["registers"] == 0:
+    if counts.get("registers", 1) == 0:
         raise LogicError("power report: the netlist has no registers")
     return counts
 
 
-def measure_logic(folder):
-    netlist = synthesise(folder)
-    table, duration = trace(folder)
+def parse_gates(text):
+    """Clock gates and the activity that each one's output was given, in transitions a nanosecond. A gate
+    whose enable is not in the trace would leave STA with the clock's own activity, so it fails."""
+    counts = parse_counts(text, ("clock_gates", "clock_gates_annotated"))
+    gated = {}
+    for line in text.splitlines():
+        if line.startswith("gated_clock"):
+            fields = line.split()
+            try:
+                name, density, duty = fields[1], float(fields[2]), float(fields[3])
+            except (IndexError, ValueError):
+                raise LogicError(f"power report: {line.strip()!r}") from None
+            if len(fields) != 4 or name in gated or density < 0 or not 0 <= duty <= 1:
+                raise LogicError(f"power report: {line.strip()!r}")
+            gated[name] = (density, duty)
+    if counts["clock_gates_annotated"] != counts["clock_gates"] or len(gated) != counts["clock_gates"]:
+        raise LogicError(f"power report: {counts['clock_gates'] - len(gated)} of {counts['clock_gates']} "
+                         "clock gates have no enable in the trace")
+    return gated
+
+
+def parse_modules(text, total):
+    """Each module's instance, cells, flip-flops and power in watts. The top's own cells take what the
+    total leaves after the modules."""
+    lines = text.splitlines()
+    try:
+        first = lines.index("modules")
+        power_start = lines.index("module_power")
+        power_end = lines.index("end_module_power")
+    except ValueError:
+        raise LogicError("power report: no module section") from None
+    if not first < power_start < power_end:
+        raise LogicError("power report: module sections out of order")
+
+    modules = {}
+    for line in lines[first + 1:power_start]:
+        fields = line.split()
+        if len(fields) != 5 or fields[0] != "module" or not fields[3].isdigit() or not fields[4].isdigit():
+            raise LogicError(f"power report: module line {line.strip()!r}")
+        if fields[1] in modules:
+            raise LogicError(f"power report: module {fields[1]} twice")
+        modules[fields[1]] = {"instance": fields[1], "module": fields[2], "cells": int(fields[3]),
+                              "flops": int(fields[4]), "power_w": None}
+    if "top" not in modules:
+        raise LogicError("power report: no line for the top's own cells")
+
+    for line in lines[power_start + 1:power_end]:
+        fields = line.split()
+        if not fields or fields[0].startswith("-") or fields[0] in ("Internal", "Power"):
+            continue
+        if len(fields) != 5 or fields[4] not in modules or fields[4] == "top":
+            raise LogicError(f"power report: module power {line.strip()!r}")
+        try:
+            internal, switching, leakage, power = (float(value) for value in fields[:4])
+        except ValueError:
+            raise LogicError(f"power report: module power {line.strip()!r}") from None
+        if modules[fields[4]]["power_w"] is not None:
+            raise LogicError(f"power report: power of {fields[4]} twice")
+        if min(internal, switching, leakage, power) < 0 or abs(internal + switching + leakage - power) > 1e-3 * max(power, 1e-12):
+            raise LogicError(f"power report: module power {line.strip()!r}")
+        modules[fields[4]]["power_w"] = power
+
+    missing = [name for name, module in modules.items() if module["power_w"] is None and name != "top"]
+    if missing:
+        raise LogicError(f"power report: no power for {', '.join(missing)}")
+    rest = total - sum(module["power_w"] for name, module in modules.items() if name != "top")
+    if rest < -1e-3 * total:
+        raise LogicError("power report: the modules take more than the total")
+    modules["top"]["power_w"] = max(rest, 0.0)
+    return list(modules.values())
+
+
+def report_power(folder, netlist, table):
+    """OpenSTA's power of a netlist at the activity of a table of bits."""
     script = (HERE / "power.tcl").read_text()
     script = script.replace("@LIBERTY@", str(LIBERTY)).replace("@NETLIST@", str(netlist))
     script = script.replace("@ACTIVITY@", str(table))
@@ -132,5 +203,12 @@ def measure_logic(folder):
     return {
         "total_w": groups["Total"], "groups": groups, "registers": counts["registers"],
         "annotated_pct": 100 * counts["registers_annotated"] / counts["registers"],
-        "inputs": counts["inputs_annotated"], "trace_s": duration,
+        "inputs": counts["inputs_annotated"], "gated_clocks": parse_gates(report),
+        "modules": parse_modules(report, groups["Total"]),
     }
+
+
+def measure_logic(folder):
+    netlist = synthesise(folder)
+    table, duration = trace(folder)
+    return {**report_power(folder, netlist, table), "trace_s": duration}

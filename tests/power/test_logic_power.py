@@ -152,3 +152,55 @@ def test_vcd_array_reaches_its_packed_name():
     bits, _ = activity.read_vcd(text, "wicta_ctrl/wicta_ctrl")
     assert bits["word[3]"] == bits["word[0][1]"] == pytest.approx((2 / 40e-12, 0.5))
     assert bits["word[1]"] == bits["word[1][1]"] == (0.0, 0.0)
+
+
+# GATED CLOCKS
+# A register bank on ref_clk behind a gate whose enable is on 1 cycle in 100, and one on div8_clk whose
+# gate is always open. The banks hold still, so the difference between runs is their clock alone.
+BANK = ROOT / "tests" / "cases" / "power" / "gated_bank.v"
+REF_DENSITY = 2 / 20.0  # transitions a nanosecond
+DIV8_DENSITY = 2 / 5.0
+
+
+def bank_table(folder, slow_duty, name="slow/enable"):
+    rows = [f"{name} {REF_DENSITY * min(slow_duty, 1 - slow_duty):.6g} {slow_duty}", "fast/enable 0 1", "flag 0 0"]
+    rows += [f"{bank}/q[{bit}] 0 0" for bank in ("slow", "fast") for bit in range(4)]
+    table = folder / f"activity_{slow_duty}.txt"
+    table.write_text("\n".join(rows) + "\n")
+    return table
+
+
+def bank_power(tmp_path, slow_duty):
+    folder = tmp_path / str(slow_duty)
+    folder.mkdir()
+    result = logic_power.report_power(folder, BANK, bank_table(folder, slow_duty))
+    return result, {module["instance"]: module for module in result["modules"]}
+
+
+def test_gated_clock_takes_the_enable_duty(tmp_path):
+    result, modules = bank_power(tmp_path, 0.01)
+    assert result["gated_clocks"]["slow/gate"] == pytest.approx((0.01 * REF_DENSITY, 0.005), rel=1e-3)
+    assert result["gated_clocks"]["fast/gate"] == pytest.approx((DIV8_DENSITY, 0.5), rel=1e-3)
+    assert result["registers"] == 9 and result["annotated_pct"] == 100
+    assert {name: (module["cells"], module["flops"]) for name, module in modules.items()} == {
+        "slow": (9, 4), "fast": (9, 4), "top": (1, 1)}
+    assert sum(module["power_w"] for module in modules.values()) == pytest.approx(result["total_w"], rel=1e-6)
+
+
+def test_gated_bank_power_follows_the_enable(tmp_path):
+    _, closed = bank_power(tmp_path, 0.0)
+    _, rare = bank_power(tmp_path, 0.01)
+    _, half = bank_power(tmp_path, 0.5)
+    _, open_ = bank_power(tmp_path, 1.0)
+    full = open_["slow"]["power_w"] - closed["slow"]["power_w"]
+    assert full > 0
+    assert (rare["slow"]["power_w"] - closed["slow"]["power_w"]) / full == pytest.approx(0.01, rel=0.2)
+    assert (half["slow"]["power_w"] - closed["slow"]["power_w"]) / full == pytest.approx(0.5, rel=0.2)
+    # The bank on div8_clk is four times as fast and doesn't move with the other gate.
+    assert open_["fast"]["power_w"] == pytest.approx(rare["fast"]["power_w"], rel=1e-6)
+    assert open_["fast"]["power_w"] > 3 * full
+
+
+def test_gate_without_its_enable_in_the_trace_fails(tmp_path):
+    with pytest.raises(logic_power.LogicError, match="1 of 2 clock gates"):
+        logic_power.report_power(tmp_path, BANK, bank_table(tmp_path, 0.01, name="slow/other"))

@@ -5,7 +5,7 @@ module tb_lock_detect;
   logic        clk = 0, rst_n = 0, active = 0, count_valid = 0;
   logic signed [15:0] error = 0;
   logic [9:0]  count = 128;
-  logic        count_restart, locked, slip, loss;
+  logic        count_restart, count_idle, locked, slip, loss;
 
   lock_detect dut (.*);
 
@@ -61,8 +61,20 @@ module tb_lock_detect;
     check(lock_at >= 33 && lock_at <= 35, $sformatf("lock after %0d cycles within one code", lock_at));
     check(locked, "locked");
 
+    // THE COUNT STOPS IN LOCK ON TARGET, AND RUNS FROM THE FIRST CYCLE BEYOND FOUR CODES
+    hold_error(1, 2, lock_at);
+    check(count_idle, "count idle in lock");
+    hold_error(-8, 1, lock_at);
+    check(count_idle, "count idle at four codes");
+    hold_error(9, 1, lock_at);
+    check(!count_idle && locked, "count runs at the first cycle beyond four codes, lock held");
+    hold_error(1, 1, lock_at);
+    check(count_idle, "count idle again on target");
+    check(dut.run == 6'd1 && dut.beyond == 2'd0, "run and loss counters start again");
+
     // LOSS AFTER FOUR CYCLES BEYOND FOUR CODES, NOT THREE, NOT AT FOUR CODES
     hold_error(9, 3, lock_at);
+    check(dut.beyond == 2'd3 && !count_idle, "loss counter at three");
     hold_error(1, 1, lock_at);
     check(locked, "three cycles beyond four codes keep lock");
     hold_error(-8, 10, lock_at);
@@ -74,7 +86,7 @@ module tb_lock_detect;
       end
       hold_error(-9, 4, lock_at);
     join
-    check(!locked && lost, "four cycles beyond four codes drop lock with a loss pulse");
+    check(!locked && lost && !count_idle, "four cycles beyond four codes drop lock with a loss pulse");
 
     // TWO CODES OFF DOES NOT LOCK
     hold_error(3, 80, lock_at);
@@ -97,7 +109,7 @@ module tb_lock_detect;
     window_count = 127;
     active = 0;
     @(posedge clk) #1;
-    check(!locked, "inactive clears lock");
+    check(!locked && !count_idle, "inactive clears lock and runs the count");
     active = 1;
     hold_error(-1, 40, lock_at);
     check(lock_at > 0, "count 127 locks");

@@ -2,14 +2,14 @@
 // Self-checking bench of freq_counter and ref_monitor across the two clock domains.
 module tb_ref_monitor;
 
-  logic       ref_clk = 0, div8_clk = 0, rst_n = 1, restart = 0;
+  logic       ref_clk = 0, div8_clk = 0, rst_n = 1, restart = 0, idle = 0;
   logic       ref_run = 1;
   real        div8_half = 2.5, ref_half = 10.0;
   logic [9:0] count;
   logic       valid, ref_lost, hold;
 
   freq_counter counter (
-    .div8_clk, .div8_rst_n(rst_n), .ref_clk, .ref_rst_n(rst_n), .restart, .count, .valid
+    .div8_clk, .div8_rst_n(rst_n), .ref_clk, .ref_rst_n(rst_n), .restart, .idle, .count, .valid
   );
   ref_monitor monitor (.ref_clk, .ref_rst_n(rst_n), .div8_clk, .div8_rst_n(rst_n), .ref_lost, .hold);
 
@@ -33,10 +33,14 @@ module tb_ref_monitor;
   endtask
 
   // ONE BIT A DIV8 CYCLE
-  // Behavioural flops never go metastable, so the Gray property is checked on the word itself.
+  // Behavioural flops never go metastable, so the Gray property is checked on the word itself. The word
+  // stands still exactly while the synchronised idle was high before the edge.
   logic [9:0] gray_before, gray_change;
+  logic       running = 1;
   bit         reset_done = 0;
-  int         gray_errors = 0, changed;
+  int         gray_errors = 0, changed, idle_valids = 0, first, second;
+
+  always @(negedge div8_clk) running = !counter.idle_sync;
 
   always @(posedge div8_clk) begin
     gray_before = counter.gray;
@@ -44,8 +48,10 @@ module tb_ref_monitor;
     gray_change = counter.gray ^ gray_before;
     changed = 0;
     for (int i = 0; i < 10; i++) changed += gray_change[i];
-    if (reset_done && changed != 1) gray_errors++;
+    if (reset_done && changed != int'(running)) gray_errors++;
   end
+
+  always @(posedge ref_clk) if (idle && valid) idle_valids++;
 
   int   low, high, edges;
   real  stopped, took;
@@ -94,8 +100,34 @@ module tb_ref_monitor;
     check(edges == 32, $sformatf("window of %0d cycles after a restart", edges));
     check(!ref_lost && !hold, "no loss while the reference runs at 220 MHz div8");
 
-    // LOSS
+    // IDLE STOPS BOTH SIDES, AND THE FIRST WINDOW AFTER IT IS WHOLE
     div8_half = 2.5;
+    counts(2, low, high);
+    @(negedge ref_clk) idle = 1;
+    repeat (3) @(posedge ref_clk);
+    gray_before = counter.gray;
+    repeat (100) @(posedge ref_clk);
+    check(counter.gray == gray_before, "the div8 count stands still while idle");
+    check(idle_valids == 0, $sformatf("%0d counts while idle", idle_valids));
+    for (int phase = 0; phase < 5; phase++) begin
+      #(0.9);
+      @(negedge ref_clk) idle = 0;
+      edges = 0;
+      do begin
+        @(posedge ref_clk) #0.1;
+        edges++;
+      end while (!valid);
+      first = count;
+      counts(1, second, second);
+      check(first >= 127 && first <= 129 && second >= 127 && second <= 129 && edges >= 33 && edges <= 37,
+            $sformatf("first counts %0d and %0d, %0d edges after idle", first, second, edges));
+      @(negedge ref_clk) idle = 1;
+      repeat (20) @(posedge ref_clk);
+    end
+    @(negedge ref_clk) idle = 0;
+    counts(2, low, high);
+
+    // LOSS
     repeat (4) @(posedge ref_clk);
     @(negedge ref_clk);
     ref_run = 0;
