@@ -11,6 +11,8 @@ module freq_counter (
 );
 
   // IDLE SYNCHRONISER
+  // Both gates also open in reset, so that a simulation that starts in reset clears the registers behind
+  // them.
   logic idle_meta, idle_sync, div8_gated;
 
   always_ff @(posedge div8_clk or negedge div8_rst_n)
@@ -22,7 +24,7 @@ module freq_counter (
       idle_sync <= idle_meta;
     end
 
-  clock_gate div8_gate (.clk(div8_clk), .enable(!idle_sync), .gated(div8_gated));
+  clock_gate div8_gate (.clk(div8_clk), .enable(!idle_sync || !div8_rst_n), .gated(div8_gated));
 
   // DIV8 DOMAIN
   logic [9:0] binary, binary_next, gray;
@@ -53,7 +55,7 @@ module freq_counter (
 
   assign renew = restart || idle || !awake[3];
 
-  clock_gate ref_gate (.clk(ref_clk), .enable(!idle), .gated(ref_gated));
+  clock_gate ref_gate (.clk(ref_clk), .enable(!idle || !ref_rst_n), .gated(ref_gated));
 
   // SYNCHRONISER
   // One bit of the Gray word changes a div8 cycle, so a sample caught mid-change reads the old or the

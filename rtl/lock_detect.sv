@@ -25,6 +25,7 @@ module lock_detect (
 
   // RUN AND LOSS COUNTERS
   // Each counter is clocked only when it moves: the run stands at 32 in lock, and the loss counter at 0.
+  // The gates also open in reset, so that a simulation that starts in reset clears the counters.
   always_comb begin
     run_next    = run;
     beyond_next = beyond;
@@ -44,8 +45,8 @@ module lock_detect (
     end
   end
 
-  clock_gate run_gate (.clk, .enable(run_next != run), .gated(run_clock));
-  clock_gate beyond_gate (.clk, .enable(beyond_next != beyond), .gated(beyond_clock));
+  clock_gate run_gate (.clk, .enable(run_next != run || !rst_n), .gated(run_clock));
+  clock_gate beyond_gate (.clk, .enable(beyond_next != beyond || !rst_n), .gated(beyond_clock));
 
   always_ff @(posedge run_clock or negedge rst_n)
     if (!rst_n)

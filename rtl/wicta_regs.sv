@@ -85,7 +85,9 @@ module wicta_regs (
 
   // WRITE ENABLES
   // Each group of registers is clocked only when it is written, from the port or by calibration. A
-  // calibration result overwrites a port write of the same cycle.
+  // calibration result overwrites a port write of the same cycle. The gates also open in reset, because a
+  // simulation that starts with reset already low sees no reset edge and clears these registers only at
+  // a clock edge.
   logic control_write, start_write, gains_write, windows_write, span_group_write, scale_write;
   logic reference_write, result_group_write, steps_group_write, count_write, events_write;
 
@@ -104,17 +106,17 @@ module wicta_regs (
   logic control_clock, start_clock, gains_clock, windows_clock, span_clock, scale_clock;
   logic reference_clock, result_clock, steps_clock, count_clock, events_clock;
 
-  clock_gate control_gate (.clk, .enable(control_write), .gated(control_clock));
-  clock_gate start_gate (.clk, .enable(start_write), .gated(start_clock));
-  clock_gate gains_gate (.clk, .enable(gains_write), .gated(gains_clock));
-  clock_gate windows_gate (.clk, .enable(windows_write), .gated(windows_clock));
-  clock_gate span_gate (.clk, .enable(span_group_write), .gated(span_clock));
-  clock_gate scale_gate (.clk, .enable(scale_write), .gated(scale_clock));
-  clock_gate reference_gate (.clk, .enable(reference_write), .gated(reference_clock));
-  clock_gate result_gate (.clk, .enable(result_group_write), .gated(result_clock));
-  clock_gate steps_gate (.clk, .enable(steps_group_write), .gated(steps_clock));
-  clock_gate count_gate (.clk, .enable(count_write), .gated(count_clock));
-  clock_gate events_gate (.clk, .enable(events_write), .gated(events_clock));
+  clock_gate control_gate (.clk, .enable(control_write || !rst_n), .gated(control_clock));
+  clock_gate start_gate (.clk, .enable(start_write || !rst_n), .gated(start_clock));
+  clock_gate gains_gate (.clk, .enable(gains_write || !rst_n), .gated(gains_clock));
+  clock_gate windows_gate (.clk, .enable(windows_write || !rst_n), .gated(windows_clock));
+  clock_gate span_gate (.clk, .enable(span_group_write || !rst_n), .gated(span_clock));
+  clock_gate scale_gate (.clk, .enable(scale_write || !rst_n), .gated(scale_clock));
+  clock_gate reference_gate (.clk, .enable(reference_write || !rst_n), .gated(reference_clock));
+  clock_gate result_gate (.clk, .enable(result_group_write || !rst_n), .gated(result_clock));
+  clock_gate steps_gate (.clk, .enable(steps_group_write || !rst_n), .gated(steps_clock));
+  clock_gate count_gate (.clk, .enable(count_write || !rst_n), .gated(count_clock));
+  clock_gate events_gate (.clk, .enable(events_write || !rst_n), .gated(events_clock));
 
   // START PULSE
   always_ff @(posedge clk or negedge rst_n)
