@@ -13,14 +13,22 @@ module bank_register (
 );
 
   logic [7:0] fine_q;
+  logic       coarse_clock;
+
+  // The coarse word changes only at a band hop, so it is clocked only then, and in reset.
+  clock_gate coarse_gate (.clk, .enable(coarse_next != coarse || !rst_n), .gated(coarse_clock));
+
+  always_ff @(posedge coarse_clock or negedge rst_n)
+    if (!rst_n)
+      coarse <= 5'd16;
+    else
+      coarse <= coarse_next;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      coarse <= 5'd16;
       fine_q <= 8'd128;
       dither <= '0;
     end else begin
-      coarse <= coarse_next;
       fine_q <= hold ? fine_held : fine_next;
       if (!hold)
         dither <= dither_next;

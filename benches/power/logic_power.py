@@ -160,7 +160,8 @@ def parse_modules(text, total):
             raise LogicError(f"power report: module line {line.strip()!r}")
         if fields[1] in modules:
             raise LogicError(f"power report: module {fields[1]} twice")
-        modules[fields[1]] = {"instance": fields[1], "module": fields[2], "cells": int(fields[3]),
+        # yosys names each elaborated module after its instance too (loop_filter$wicta_ctrl.filter).
+        modules[fields[1]] = {"instance": fields[1], "module": fields[2].split("$")[0], "cells": int(fields[3]),
                               "flops": int(fields[4]), "power_w": None}
     if "top" not in modules:
         raise LogicError("power report: no line for the top's own cells")

@@ -136,6 +136,12 @@ def main():
     figure("logic_sequential_mw", logic_result["groups"]["Sequential"] * 1e3)
     figure("logic_combinational_mw", logic_result["groups"]["Combinational"] * 1e3)
     figure("logic_trace_us", logic_result["trace_s"] * 1e6)
+    figure("logic_clock_gates", len(logic_result["gated_clocks"]))
+    # Each module by its instance in wicta_ctrl, for the datasheet
+    for module in sorted(logic_result["modules"], key=lambda module: -module["power_w"]):
+        figure(f"logic_{module['instance']}_uw", module["power_w"] * 1e6)
+        figure(f"logic_{module['instance']}_cells", module["cells"])
+        figure(f"logic_{module['instance']}_flops", module["flops"])
     figure("cpu_analog_s", bench.cpu.get("analog", 0.0))
     figure("cpu_fit_s", bench.cpu.get("fit", 0.0))
     figure("cpu_s", cpu_seconds())
