@@ -682,6 +682,19 @@ phase.
   traced register activity. Nothing was changed, because the limit holds. Clock gating of the registers
   that hold still in lock (calibration results, band steps, gain tables) is the step that would bring
   the controller towards its budget.
+- **Gated clocks counted at the full clock rate.** With the first clock gates in, OpenSTA gave each gate's
+  output an activity of its own, the clock's density times the enable's duty plus the enable's density
+  times the clock's duty, with that duty propagated through the enable's logic as if its inputs were
+  independent. For an enable on 1 cycle in 100 that is 1.5 times the true rate. The power bench now gives
+  each gate's output the traced duty of its enable times the clock's activity, and fails when a gate's
+  enable is not in the trace. A unit test with a register bank behind such a gate checks that its clock
+  power is 1 % of the open gate's.
+- **Gated registers left unreset in the Verilated controller.** The logic bench failed 16 of its 45 cases
+  (no lock, the sequencer stuck in RESET or TRACK) once the register groups were clock-gated by their
+  write enables, while every Icarus bench passed. The Verilated controller starts with random values and
+  with rst_n already low, so the reset synchroniser's output falls only when its random start value was
+  1. Otherwise there is no reset edge, and a flop on a closed gated clock never sees a clock edge in
+  reset either. The gates now open while reset is asserted, and all 45 cases pass again.
 
 ## Detector and retiming flop
 

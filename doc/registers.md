@@ -148,7 +148,7 @@ These steps load the band hop's table of steps when the loop starts, and again w
 |---|---|---|
 | HOPS | 7:0 | band hops since the loop started, counted as each hop starts, up to 255 |
 | HOPS | 15:8 | last step learned, in fine LSB, rounded |
-| COUNT | 9:0 | div8 cycles in the last 32 reference cycles, 128 at 1.6 GHz |
+| COUNT | 9:0 | div8 cycles in the last 32-cycle window, 128 at 1.6 GHz; in lock, the window that confirmed it |
 | LOCKS | 7:0 | times LOCKED was entered since the last start, up to 255 |
 | LOCKS | 15:8 | times lock was lost since the last start, up to 255 |
 | OFFSET | 15:0 | drift of the calibrated band at fine word 128, TDC codes over 64 cycles, signed, positive for a slow oscillator |
@@ -165,6 +165,8 @@ TDCCAL follows in four steps:
 - The results are stored, and the loop starts in ACQUIRE. The band steps are worked out from the neighbour drifts, corrected for the f^3 law of the fine gain, while the loop acquires.
 
 The count of each 32-cycle window starts again at every cycle where the phase is more than one code from the target. Lock is asserted when the phase has stayed within one code for 32 cycles and the count of those cycles is 127 to 129. A loop that holds its phase with any other count has slipped to another multiple of the reference, and the sequencer starts calibration again from BIAS. Lock is lost after 4 cycles beyond 4 codes, and the loop goes back to ACQUIRE from its present words.
+
+While the loop is locked with the phase within 4 codes, nothing reads the count, so the frequency counter stops on both sides of the crossing and COUNT keeps the window that confirmed the lock. It runs again from the first cycle beyond 4 codes, three cycles before a loss can be declared, and from any exit from the loop. Its windows start again for four reference edges after it wakes, so that the first count covers a running counter.
 
 In TRACK and LOCKED the loop hops band when its integral stays outside 128 ± (S/2 + 16) fine LSB for 64 cycles, S being the step to the band it would hop to. A hop is spread over 512 reference cycles. A first-order sigma-delta, whose input ramps from 0 to 1 over those cycles, picks for each edge either the old band or the new one, so the banks spend a growing share of the edges in the new band and stay there from the last cycle on. At every change of band the coarse word and the integral move together on one edge, the integral by S. An error in S therefore reaches the loop as a frequency ramp of the error over 512 cycles, which the integral follows, plus a dither of at most half a cycle of the error in the phase. Every change of band restarts the acquisition gear, which runs for HOP_CYCLES after the last one. 128 cycles after the spread ends the loop learns the step it made. A hold or a loss of lock during the spread ends it in whichever band the banks are then in. Lock is judged through a hop by the loss rule alone.
 
@@ -188,3 +190,23 @@ When ref_lost rises, the reference domain holds at once: lock falls, the fine wo
 The span reasons are given in the order 1, 2, 7, because a range or coverage failure leaves the largest code untrusted. A span counted from the smallest code no longer bounds the conversion time, so reason 7 holds the largest code to the steady-state timing budget. The word must be captured by 18 ns with the oscillator 3 % below 1.6 GHz, which leaves 16.15 ns after the pulse, the trip and the capture delay. That is 25.1 periods, and code n can count n + 1 of them.
 
 Reasons 5 and 6 stop the sequencer in FAIL only at a loop's second bound since its last lock, or at the first one when it was started with PRESET. The band reason is given ahead of the gain reason. A band beyond the TDC's range also spoils the fine-gain runs, so a failed gain there says nothing about the fine bank.
+
+## Clock gating
+
+Registers that hold still in lock are clocked through the kit's latch-based gate (sky130_fd_sc_hd__dlclkp_1), each group by its own write enable and never by a sequencer state. Every gate also opens while its reset is asserted, and the gated flip-flops keep their asynchronous reset.
+
+| Group | Clock | Enable |
+|---|---|---|
+| CONTROL | ref_clk | port write to CONTROL |
+| START | ref_clk | port write to START, or calibration's result |
+| GAINS, WINDOWS, GAIN_REFERENCE | ref_clk | port write to that register |
+| SPAN and CODES | ref_clk | port write to SPAN, or the span ramp's result |
+| GAIN_SCALE | ref_clk | port write to GAIN_SCALE, or calibration's result |
+| FINE_GAIN and OFFSET | ref_clk | calibration's result |
+| STEP_UP and STEP_DOWN | ref_clk | port write to either, or the band steps from calibration |
+| COUNT | ref_clk | a new 32-cycle count |
+| LOCKS | ref_clk | a lock or loss while its count is below 255, or a start |
+| lock detector's run and loss counters | ref_clk | the counter moves |
+| coarse bank word | ref_clk | the word changes |
+| frequency counter, reference side | ref_clk | a count is needed |
+| frequency counter, div8 side | div8_clk | a count is needed, through a two-flop synchroniser |
