@@ -204,3 +204,67 @@ def test_gated_bank_power_follows_the_enable(tmp_path):
 def test_gate_without_its_enable_in_the_trace_fails(tmp_path):
     with pytest.raises(logic_power.LogicError, match="1 of 2 clock gates"):
         logic_power.report_power(tmp_path, BANK, bank_table(tmp_path, 0.01, name="slow/other"))
+
+
+# MODULES
+MODULES = """\
+clock_gates = 1
+clock_gates_annotated = 1
+gated_clock registers/control_gate/kit_gate 0.001 0.005
+modules
+module top wicta_ctrl 50 7
+module filter loop_filter$wicta_ctrl.filter 12455 415
+module registers wicta_regs$wicta_ctrl.registers 527 165
+module_power
+     Internal    Switching      Leakage        Total
+        Power        Power        Power        Power (Watts)
+----------------------------------------------------
+ 3.0e-03 2.0e-03 1.0e-08 5.00001e-03 filter
+ 1.0e-05 6.0e-06 0.0e+00 1.6e-05 registers
+end_module_power
+"""
+
+
+def test_modules_take_their_power_and_the_top_the_rest():
+    modules = {module["instance"]: module for module in logic_power.parse_modules(MODULES, 5.1e-3)}
+    assert modules["filter"] == {"instance": "filter", "module": "loop_filter", "cells": 12455, "flops": 415,
+                                 "power_w": pytest.approx(5.00001e-3)}
+    assert modules["registers"]["power_w"] == pytest.approx(16e-6)
+    assert modules["top"]["power_w"] == pytest.approx(5.1e-3 - 5.00001e-3 - 16e-6)
+    assert modules["top"]["cells"] == 50 and modules["registers"]["flops"] == 165
+
+
+def test_gated_clock_lines():
+    assert logic_power.parse_gates(MODULES) == {"registers/control_gate/kit_gate": (0.001, 0.005)}
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    MODULES.replace("end_module_power\n", ""),
+    MODULES.replace("module top wicta_ctrl 50 7\n", ""),
+    MODULES.replace(" 1.0e-05 6.0e-06 0.0e+00 1.6e-05 registers\n", ""),
+    MODULES.replace("1.6e-05 registers", "1.6e-05 other"),
+    MODULES.replace("527 165", "527 x"),
+    MODULES.replace("1.6e-05 registers", "3.2e-05 registers"),
+    MODULES.replace("end_module_power", " 1.0e-05 6.0e-06 0.0e+00 1.6e-05 filter\nend_module_power"),
+])
+def test_module_report_garbled_fails(text):
+    with pytest.raises(logic_power.LogicError):
+        logic_power.parse_modules(text, 5.1e-3)
+
+
+def test_modules_above_the_total_fail():
+    with pytest.raises(logic_power.LogicError, match="more than the total"):
+        logic_power.parse_modules(MODULES, 4e-3)
+
+
+@pytest.mark.parametrize("text", [
+    MODULES.replace("clock_gates_annotated = 1", "clock_gates_annotated = 0"),
+    MODULES.replace("clock_gates = 1", "clock_gates = 2"),
+    MODULES.replace("0.001 0.005", "0.001 1.5"),
+    MODULES.replace("0.001 0.005", "0.001"),
+    MODULES + "gated_clock registers/control_gate/kit_gate 0.001 0.005\n",
+])
+def test_gated_clock_lines_garbled_fail(text):
+    with pytest.raises(logic_power.LogicError):
+        logic_power.parse_gates(text)
