@@ -1,60 +1,99 @@
-// Restoring divider, one quotient bit a cycle, rounded to nearest and saturating.
+// Shift-and-add multiplier and restoring divider on one pair of registers, one bit a cycle.
 module serial_divider #(
-  parameter int QUOTIENT = 12,
-  parameter int NUMERATOR = 30,
-  parameter int DIVISOR = 19
+  parameter int HIGH = 18,
+  parameter int LOW = 12
 ) (
   input  logic                 clk,
   input  logic                 rst_n,
-  input  logic                 start,
-  input  logic [NUMERATOR-1:0] numerator,
-  input  logic [DIVISOR-1:0]   divisor,
-  output logic [QUOTIENT-1:0]  quotient,
+  input  logic                 multiply,       // start: product, then a divide if divide_after
+  input  logic                 divide,         // start: divide the numerator loaded with it
+  input  logic                 divide_after,
+  input  logic [HIGH-1:0]      multiplicand,   // both held through the run
+  input  logic [HIGH-1:0]      divisor,
+  input  logic [HIGH-1:0]      offset,         // added to the product
+  input  logic [LOW-1:0]       multiplier,
+  input  logic [HIGH+LOW-1:0]  numerator,
+  output logic [HIGH+LOW-1:0]  result,         // product over 16, or LOW bits of quotient
+  output logic                 busy,
   output logic                 done
 );
 
-  localparam int WIDTH = (NUMERATOR > DIVISOR + QUOTIENT ? NUMERATOR : DIVISOR + QUOTIENT) + 1;
+  // A product runs LOW cycles of add and shift and four of shift alone, so it leaves
+  // (multiplicand * multiplier + offset) / 16 in the registers. A divide then shifts its remainder left
+  // against the held divisor. Its first cycle only compares, because a numerator at or above the
+  // divisor times 2^LOW would overflow the quotient, which then saturates.
+  localparam int EXTRA = 4;
+  localparam logic [3:0] LAST = 4'(LOW + EXTRA - 1), CHECK = 4'(LAST - LOW);
 
-  logic [WIDTH-1:0] remainder, shifted, rounded, limit;
-  logic [QUOTIENT-1:0] position;       // one-hot quotient bit
-  logic busy;
+  logic [HIGH-1:0] high;
+  logic [LOW-1:0]  low;
+  logic [3:0]      count;
+  logic            dividing, chained;
 
-  // Half the divisor is added first, so the quotient rounds to nearest. A result too wide for the
-  // quotient returns its largest value.
-  assign rounded = WIDTH'(numerator) + WIDTH'(divisor >> 1);
-  assign limit   = WIDTH'(divisor) << QUOTIENT;
+  assign result = {high, low};
+
+  // SHARED ADDER
+  // A divide adds the inverted divisor and a carry in, and the carry out says that it fits.
+  logic [HIGH:0] left, right, total;
+  logic          carry, shifting, checking;
+
+  assign checking = dividing && count == CHECK;
+  assign shifting = dividing && !checking;
+  assign left     = shifting ? {high, low[LOW-1]} : {1'b0, high};
+  assign right    = dividing ? ~{1'b0, divisor} :
+                    low[0] && count < 4'(LOW) ? {1'b0, multiplicand} : '0;
+  assign {carry, total} = {1'b0, left} + {1'b0, right} + (HIGH + 2)'(dividing);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      remainder <= '0;
-      shifted   <= '0;
-      position  <= '0;
-      quotient  <= '0;
-      busy      <= 1'b0;
-      done      <= 1'b0;
+      high     <= '0;
+      low      <= '0;
+      count    <= '0;
+      dividing <= 1'b0;
+      chained  <= 1'b0;
+      busy     <= 1'b0;
+      done     <= 1'b0;
     end else begin
       done <= 1'b0;
-      if (start) begin
-        if (divisor == '0 || rounded >= limit) begin
-          quotient <= '1;
-          done     <= 1'b1;
-        end else begin
-          quotient  <= '0;
-          remainder <= rounded;
-          shifted   <= WIDTH'(divisor) << (QUOTIENT - 1);
-          position  <= 1'b1 << (QUOTIENT - 1);
-          busy      <= 1'b1;
-        end
+
+      if (multiply) begin
+        {high, low} <= {offset, multiplier};
+        count       <= '0;
+        dividing    <= 1'b0;
+        chained     <= divide_after;
+        busy        <= 1'b1;
+      end else if (divide) begin
+        {high, low} <= numerator;
+        count       <= CHECK + 4'd1;
+        dividing    <= 1'b1;
+        busy        <= 1'b1;
       end else if (busy) begin
-        if (remainder >= shifted) begin
-          remainder <= remainder - shifted;
-          quotient  <= quotient | position;
-        end
-        shifted  <= shifted >> 1;
-        position <= position >> 1;
-        if (position[0]) begin
-          busy <= 1'b0;
-          done <= 1'b1;
+        count <= count + 4'd1;
+
+        if (!dividing) begin
+          {high, low} <= {total[HIGH:1], total[0], low[LOW-1:1]};
+          if (count == LAST) begin
+            if (chained) begin
+              dividing <= 1'b1;
+              count    <= CHECK;
+            end else begin
+              busy <= 1'b0;
+              done <= 1'b1;
+            end
+          end
+        end else if (checking) begin
+          if (carry) begin
+            low  <= '1;
+            busy <= 1'b0;
+            done <= 1'b1;
+          end
+        end else begin
+          high <= carry ? total[HIGH-1:0] : left[HIGH-1:0];
+          low  <= {low[LOW-2:0], carry};
+          if (count == LAST) begin
+            busy <= 1'b0;
+            done <= 1'b1;
+          end
         end
       end
     end

@@ -42,30 +42,31 @@ module tdc_norm (
 
   localparam logic [3:0] IDLE = 4'd0, RAMP = 4'd1, RAMP_CHECK = 4'd2, LOW_SETTLE = 4'd3, LOW_RUN = 4'd4,
                          HIGH_SETTLE = 4'd5, HIGH_RUN = 4'd6, GAIN_CHECK = 4'd7, SCALE = 4'd8,
-                         STEP_UP = 4'd9, STEP_DOWN = 4'd10, MULTIPLY = 4'd11, STEP_WAIT = 4'd12;
+                         DIVISOR = 4'd9, STEP = 4'd10;
 
   // The ramp runs through the middle of the fine range, where the frequency stays within the TDC's
   // range, and the count window covers its middle 32 words.
   localparam logic [7:0] RAMP_FIRST = 8'd96;
   localparam logic [6:0] RAMP_WORDS = 7'd64, SAMPLE_FIRST = 7'd3, RAMP_LAST = 7'd66, COUNT_START = 7'd18;
-  localparam logic [1:0] SETTLE = 2'd2;
+  localparam logic [6:0] SETTLE = 7'd2;
 
   // 18 ns less 1.85 ns of pulse, trip and capture is 25.1 periods at 1.552 GHz, and code n may count n + 1
   localparam logic [4:0] LARGEST_CODE = 5'd24;
 
   logic [3:0]  phase;
   logic [6:0]  cycle;
-  logic        retried;
-  logic [1:0]  wait_cycles;
+  logic        retried, step_is_up;
   logic [31:0] seen;
   logic [1:0]  polarities;
   logic [4:0]  smallest, largest;
   logic signed [15:0] drift_first;
+  logic [14:0] divisor;             // fine gain, then fine gain times span
+  logic        gain_in_range_q;
 
   // DRIFT RUNS
   // Both ends are read about the mid-scale drift, which lies within half a band step of the target, so
   // the ends stay within 25 MHz of it.
-  assign meter_start   = (phase == LOW_SETTLE || phase == HIGH_SETTLE) && wait_cycles == '0;
+  assign meter_start   = (phase == LOW_SETTLE || phase == HIGH_SETTLE) && cycle == SETTLE;
   assign meter_center  = 8'(drift_mid >>> 6);
   assign count_restart = phase == RAMP && cycle == COUNT_START;
 
@@ -80,11 +81,15 @@ module tdc_norm (
 
   assign span_value    = {1'b0, largest} - {1'b0, smallest} + 6'd1;
   assign span_in_range = span_value >= 6'd16 && span_value <= 6'd25;
-  assign covered       = polarities == 2'b11 && 8'd5 * {2'd0, codes_seen} >= 8'd4 * {2'd0, span_value};
+  assign covered       = polarities == 2'b11 && {1'b0, codes_seen, 2'd0} + {3'd0, codes_seen} >= {1'b0, span_value, 2'd0};
   assign in_time       = largest <= LARGEST_CODE;
   assign accepted      = span_in_range && covered && in_time;
   assign span_reason   = !span_in_range ? FAIL_SPAN_RANGE : !covered ? FAIL_SPAN_COVERAGE :
                          !in_time ? FAIL_CONVERSION_TIME : 3'd0;
+
+  // The results stand in the code registers until the next ramp.
+  assign span_found     = span_value[5] ? 5'd31 : span_value[4:0];
+  assign smallest_found = smallest;
 
   // GAIN CHECKS
   // The target lies outside every band when even the nearest band's mid-scale is more than 127 fine LSB
@@ -93,12 +98,12 @@ module tdc_norm (
   // taken from the count alone and wins over a failed gain.
   logic signed [15:0] gain_raw;
   logic [21:0]        offset_lsb32, range_limit;
-  logic               gain_in_range, gain_in_range_q, count_far, outside_bands;
+  logic               gain_in_range, count_far, outside_bands;
 
   assign gain_raw      = meter_drift - drift_first;
   assign gain_in_range = gain_raw >= 16'sd32 && gain_raw <= 16'sd1023;
   assign offset_lsb32  = {1'b0, drift_mid < 0 ? -drift_mid : drift_mid, 5'd0};
-  assign range_limit   = 22'd127 * {12'd0, fine_gain};
+  assign range_limit   = {5'd0, fine_gain, 7'd0} - {12'd0, fine_gain};
   assign count_far     = ramp_count < 10'd125 || ramp_count > 10'd131;
   assign outside_bands = count_far || (gain_in_range_q && offset_lsb32 > range_limit);
 
@@ -106,85 +111,160 @@ module tdc_norm (
   // S = 32 dN / fine_gain in LSB, dN the drift step over 64 cycles. The fine gain was measured at the
   // chosen band and goes as f^3, so the step towards a lower frequency is 1.5 df/f larger and the other
   // smaller: in 1/16 LSB, S = dN (8192 span +- 3 dN) / (16 fine_gain span).
-  logic signed [15:0] rise_up, rise_down;
-  logic [10:0]        delta, delta_up, delta_down;
+  logic signed [15:0] rise;
+  logic [10:0]        delta;
+  logic [12:0]        triple;
   logic [17:0]        curvature;
-  logic               step_exists, step_is_up;
+  logic               step_exists;
 
-  assign rise_up   = drift_high - drift_mid;
-  assign rise_down = drift_mid - drift_low;
-  assign delta_up   = rise_up > 16'sd2047 ? 11'd2047 : rise_up[10:0];
-  assign delta_down = rise_down > 16'sd2047 ? 11'd2047 : rise_down[10:0];
-
-  always_comb begin
-    if (phase == STEP_UP) begin
-      step_exists = has_high && rise_up > 16'sd0;
-      delta       = delta_up;
-    end else begin
-      step_exists = has_low && rise_down > 16'sd0;
-      delta       = delta_down;
-    end
-    if (phase == STEP_UP)
-      curvature = {span, 13'd0} + 18'd3 * {7'd0, delta};
-    else
-      curvature = {span, 13'd0} - 18'd3 * {7'd0, delta};
-  end
+  assign rise        = step_is_up ? drift_high - drift_mid : drift_mid - drift_low;
+  assign delta       = rise > 16'sd2047 ? 11'd2047 : rise[10:0];
+  assign step_exists = (step_is_up ? has_high : has_low) && rise > 16'sd0;
+  assign triple      = {1'b0, delta, 1'b0} + {2'd0, delta};
+  assign curvature   = step_is_up ? {span, triple} : {span - 5'd1, 13'd0 - triple};
 
   // MULTIPLY AND DIVIDE
-  // The numerator of a step is multiplied a bit a cycle, then divided a quotient bit a cycle, while
-  // the loop acquires. The step table is needed only once the loop tracks.
-  logic        divide_start, divide_done;
+  // The gain scale is a divide alone. Each step is a product and a divide on the same registers, by
+  // fine_gain times span, itself a product, while the loop acquires. Half the divisor goes in first,
+  // so both quotients round to nearest.
+  logic        unit_multiply, unit_divide, unit_busy, unit_done;
+  logic [17:0] multiplicand;
+  logic [11:0] multiplier;
   logic [29:0] numerator;
-  logic [18:0] divisor;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [29:0] result;              // a product of fine gain and span fits 15 bits
+  /* verilator lint_on UNUSEDSIGNAL */
   logic [11:0] quotient;
-  logic [28:0] product, multiplicand;
-  logic [10:0] multiplier;
 
-  always_comb
-    if (phase == GAIN_CHECK) begin
-      numerator = {14'd0, gain_reference, 6'd0};
-      divisor   = {9'd0, fine_gain};
+  assign unit_divide   = phase == GAIN_CHECK && gain_in_range_q && !outside_bands;
+  assign unit_multiply = !unit_busy && !unit_done && (phase == DIVISOR || (phase == STEP && step_exists));
+  assign numerator     = 30'({gain_reference, 6'd0}) + 30'(fine_gain >> 1);
+  assign multiplicand  = phase == STEP ? curvature : 18'(fine_gain);
+  assign multiplier    = phase == STEP ? 12'(delta) : 12'({span, 4'd0});
+  assign quotient      = result[11:0];
+
+  serial_divider unit (
+    .clk, .rst_n, .multiply(unit_multiply), .divide(unit_divide), .divide_after(phase == STEP),
+    .multiplicand, .divisor(18'(divisor)), .offset(phase == STEP ? 18'({divisor, 3'd0}) : '0), .multiplier,
+    .numerator, .result, .busy(unit_busy), .done(unit_done)
+  );
+
+  // GATED RESULTS
+  // Calibration results hold still once the loop runs, so each group takes its clock only with its own
+  // write enable.
+  logic codes_write, count_write, first_write, gain_write, scale_write, divisor_write, up_write, down_write;
+  logic codes_clk, count_clk, first_clk, gain_clk, scale_clk, divisor_clk, up_clk, down_clk;
+
+  logic running, step_end;
+
+  assign running       = !abort && !span_start && !gain_start;
+  assign step_end      = running && phase == STEP && (unit_done || (!unit_busy && !step_exists));
+  assign codes_write   = (span_start && !abort) || (running && phase == RAMP && cycle >= SAMPLE_FIRST);
+  assign count_write   = running && phase == RAMP && count_valid && cycle > COUNT_START;
+  assign first_write   = running && phase == LOW_RUN && meter_done;
+  assign gain_write    = running && phase == HIGH_RUN && meter_done;
+  assign scale_write   = running && phase == SCALE && unit_done;
+  assign divisor_write = gain_write || (running && phase == DIVISOR && unit_done);
+  assign up_write      = step_end && step_is_up;
+  assign down_write    = step_end && !step_is_up;
+
+  clock_gate codes_gate (.clk, .enable(codes_write), .gated(codes_clk));
+  clock_gate count_gate (.clk, .enable(count_write), .gated(count_clk));
+  clock_gate first_gate (.clk, .enable(first_write), .gated(first_clk));
+  clock_gate gain_gate (.clk, .enable(gain_write), .gated(gain_clk));
+  clock_gate scale_gate (.clk, .enable(scale_write), .gated(scale_clk));
+  clock_gate divisor_gate (.clk, .enable(divisor_write), .gated(divisor_clk));
+  clock_gate up_gate (.clk, .enable(up_write), .gated(up_clk));
+  clock_gate down_gate (.clk, .enable(down_write), .gated(down_clk));
+
+  // CODES SEEN
+  logic [31:0] code_bit;
+
+  assign code_bit = 32'd1 << tdc_code;
+
+  always_ff @(posedge codes_clk or negedge rst_n)
+    if (!rst_n) begin
+      seen       <= '0;
+      polarities <= '0;
+      smallest   <= '1;
+      largest    <= '0;
+      codes_seen <= '0;
+    end else if (span_start) begin
+      seen       <= '0;
+      polarities <= '0;
+      smallest   <= '1;
+      largest    <= '0;
+      codes_seen <= '0;
     end else begin
-      numerator = {1'b0, product};
-      divisor   = 19'({9'd0, fine_gain} * {14'd0, span}) << 4;
+      seen                <= seen | code_bit;
+      polarities[tdc_pol] <= 1'b1;
+      if ((code_bit & ~seen) != '0)
+        codes_seen <= codes_seen + 6'd1;
+      if (tdc_code < smallest)
+        smallest <= tdc_code;
+      if (tdc_code > largest)
+        largest <= tdc_code;
     end
 
-  assign divide_start = (phase == GAIN_CHECK && gain_in_range_q && !outside_bands) ||
-                        (phase == MULTIPLY && multiplier == '0);
+  always_ff @(posedge count_clk or negedge rst_n)
+    if (!rst_n)
+      ramp_count <= '0;
+    else
+      ramp_count <= count;
 
-  serial_divider divider (.clk, .rst_n, .start(divide_start), .numerator, .divisor, .quotient, .done(divide_done));
+  // FINE GAIN, SCALE AND STEPS
+  always_ff @(posedge first_clk or negedge rst_n)
+    if (!rst_n)
+      drift_first <= '0;
+    else
+      drift_first <= meter_drift;
+
+  always_ff @(posedge gain_clk or negedge rst_n)
+    if (!rst_n) begin
+      fine_gain       <= '0;
+      gain_in_range_q <= 1'b0;
+    end else begin
+      fine_gain       <= gain_in_range ? gain_raw[9:0] : '0;
+      gain_in_range_q <= gain_in_range;
+    end
+
+  always_ff @(posedge divisor_clk or negedge rst_n)
+    if (!rst_n)
+      divisor <= '0;
+    else
+      divisor <= gain_write ? 15'(gain_in_range ? gain_raw[9:0] : '0) : result[14:0];
+
+  always_ff @(posedge scale_clk or negedge rst_n)
+    if (!rst_n)
+      gain_scale <= 8'd64;
+    else
+      gain_scale <= quotient[11:8] != '0 ? 8'd255 : quotient[7:0];
+
+  always_ff @(posedge up_clk or negedge rst_n)
+    if (!rst_n)
+      step_up <= '0;
+    else
+      step_up <= unit_done ? quotient : '0;
+
+  always_ff @(posedge down_clk or negedge rst_n)
+    if (!rst_n)
+      step_down <= '0;
+    else
+      step_down <= unit_done ? quotient : '0;
 
   // SEQUENCE
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      phase           <= IDLE;
-      cycle           <= '0;
-      retried         <= 1'b0;
-      wait_cycles     <= '0;
-      seen            <= '0;
-      polarities      <= '0;
-      smallest        <= '1;
-      largest         <= '0;
-      codes_seen      <= '0;
-      fine            <= 8'd128;
-      ramp_count      <= '0;
-      span_done       <= 1'b0;
-      span_found      <= '0;
-      smallest_found  <= '0;
-      gain_done       <= 1'b0;
-      fail            <= 1'b0;
-      fail_reason     <= '0;
-      drift_first     <= '0;
-      fine_gain       <= '0;
-      gain_in_range_q <= 1'b0;
-      gain_scale      <= 8'd64;
-      steps_done      <= 1'b0;
-      step_up         <= '0;
-      step_down       <= '0;
-      step_is_up      <= 1'b0;
-      product         <= '0;
-      multiplicand    <= '0;
-      multiplier      <= '0;
+      phase       <= IDLE;
+      cycle       <= '0;
+      retried     <= 1'b0;
+      step_is_up  <= 1'b0;
+      fine        <= 8'd128;
+      span_done   <= 1'b0;
+      gain_done   <= 1'b0;
+      steps_done  <= 1'b0;
+      fail        <= 1'b0;
+      fail_reason <= '0;
     end else begin
       span_done  <= 1'b0;
       gain_done  <= 1'b0;
@@ -194,19 +274,14 @@ module tdc_norm (
         phase <= IDLE;
         fine  <= 8'd128;
       end else if (span_start) begin
-        phase      <= RAMP;
-        retried    <= 1'b0;
-        cycle      <= '0;
-        fine       <= RAMP_FIRST;
-        seen       <= '0;
-        polarities <= '0;
-        smallest   <= '1;
-        largest    <= '0;
-        codes_seen <= '0;
+        phase   <= RAMP;
+        retried <= 1'b0;
+        cycle   <= '0;
+        fine    <= RAMP_FIRST;
       end else if (gain_start) begin
-        phase       <= LOW_SETTLE;
-        fine        <= 8'd64;
-        wait_cycles <= SETTLE;
+        phase <= LOW_SETTLE;
+        fine  <= 8'd64;
+        cycle <= '0;
       end else
         case (phase)
           // SPAN RAMP
@@ -214,18 +289,6 @@ module tdc_norm (
             cycle <= cycle + 7'd1;
             if (cycle < RAMP_WORDS - 7'd1)
               fine <= fine + 8'd1;
-            if (count_valid && cycle > COUNT_START)
-              ramp_count <= count;
-            if (cycle >= SAMPLE_FIRST) begin
-              seen[tdc_code]      <= 1'b1;
-              polarities[tdc_pol] <= 1'b1;
-              if (!seen[tdc_code])
-                codes_seen <= codes_seen + 6'd1;
-              if (tdc_code < smallest)
-                smallest <= tdc_code;
-              if (tdc_code > largest)
-                largest <= tdc_code;
-            end
             if (cycle == RAMP_LAST)
               phase <= RAMP_CHECK;
           end
@@ -239,36 +302,31 @@ module tdc_norm (
               fine    <= RAMP_FIRST;
               phase   <= RAMP;
             end else begin
-              fine           <= 8'd128;
-              span_done      <= 1'b1;
-              span_found     <= span_value[5] ? 5'd31 : span_value[4:0];
-              smallest_found <= smallest;
-              fail           <= !accepted;
-              fail_reason    <= span_reason;
-              phase          <= IDLE;
+              fine        <= 8'd128;
+              span_done   <= 1'b1;
+              fail        <= !accepted;
+              fail_reason <= span_reason;
+              phase       <= IDLE;
             end
 
           // FINE GAIN AT BOTH ENDS OF THE MIDDLE HALF
           LOW_SETTLE, HIGH_SETTLE:
-            if (wait_cycles != '0)
-              wait_cycles <= wait_cycles - 2'd1;
+            if (cycle != SETTLE)
+              cycle <= cycle + 7'd1;
             else
               phase <= phase == LOW_SETTLE ? LOW_RUN : HIGH_RUN;
 
           LOW_RUN:
             if (meter_done) begin
-              drift_first <= meter_drift;
-              fine        <= 8'd192;
-              wait_cycles <= SETTLE;
-              phase       <= HIGH_SETTLE;
+              fine  <= 8'd192;
+              cycle <= '0;
+              phase <= HIGH_SETTLE;
             end
 
           HIGH_RUN:
             if (meter_done) begin
-              fine            <= 8'd128;
-              fine_gain       <= gain_in_range ? gain_raw[9:0] : '0;
-              gain_in_range_q <= gain_in_range;
-              phase           <= GAIN_CHECK;
+              fine  <= 8'd128;
+              phase <= GAIN_CHECK;
             end
 
           GAIN_CHECK:
@@ -281,49 +339,24 @@ module tdc_norm (
               phase <= SCALE;
 
           SCALE:
-            if (divide_done) begin
-              gain_scale  <= quotient > 12'd255 ? 8'd255 : quotient[7:0];
+            if (unit_done) begin
               gain_done   <= 1'b1;
               fail        <= 1'b0;
               fail_reason <= '0;
-              phase       <= STEP_UP;
+              phase       <= DIVISOR;
             end
 
           // BAND STEPS, AFTER THE LOOP HAS STARTED
-          STEP_UP, STEP_DOWN: begin
-            step_is_up <= phase == STEP_UP;
-            if (step_exists) begin
-              product      <= '0;
-              multiplicand <= {11'd0, curvature};
-              multiplier   <= delta;
-              phase        <= MULTIPLY;
-            end else begin
-              if (phase == STEP_UP)
-                step_up <= '0;
-              else
-                step_down <= '0;
-              phase <= phase == STEP_UP ? STEP_DOWN : IDLE;
-              steps_done <= phase == STEP_DOWN;
-            end
-          end
-
-          MULTIPLY:
-            if (multiplier == '0)
-              phase <= STEP_WAIT;
-            else begin
-              if (multiplier[0])
-                product <= product + multiplicand;
-              multiplicand <= multiplicand << 1;
-              multiplier   <= multiplier >> 1;
+          DIVISOR:
+            if (unit_done) begin
+              step_is_up <= 1'b1;
+              phase      <= STEP;
             end
 
-          STEP_WAIT:
-            if (divide_done) begin
-              if (step_is_up) begin
-                step_up <= quotient;
-                phase   <= STEP_DOWN;
-              end else begin
-                step_down  <= quotient;
+          STEP:
+            if (unit_done || (!unit_busy && !step_exists)) begin
+              step_is_up <= 1'b0;
+              if (!step_is_up) begin
                 steps_done <= 1'b1;
                 phase      <= IDLE;
               end
