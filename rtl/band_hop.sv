@@ -1,9 +1,9 @@
-// Band hop for temperature drift, with the table of band steps that each hop corrects.
+// Band hop for temperature drift, with the two band steps next to the band where the last step was learned.
 module band_hop (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        clear,         // loop loading its presets
-  input  logic        load,          // table reloaded from the calibrated steps
+  input  logic        load,          // steps reloaded from the calibrated steps
   input  logic        run,           // loop running on a present reference
   input  logic        allow,         // hops allowed in this state
   input  logic [4:0]  band,          // coarse word of the loop
@@ -20,52 +20,49 @@ module band_hop (
   output logic [11:0] learned_step
 );
 
-  // STEP TABLE
-  // Slot i holds the step between bands base + i and base + i + 1, which covers three hops either way
-  // from the calibrated band. A slot outside the calibrated pair starts as a copy of its nearer neighbour
-  // and counts as never taken until a hop across it has been learned.
-  logic signed [6:0] base, slot_up, slot_down, learn_slot;
-  logic [11:0]       steps [8];
-  logic [7:0]        known;
+  // HOP STEPS
+  // step_above and step_below are the steps from the center band to its neighbours. A learned hop moves
+  // the center to the band it reached: the step back is the one just learned, and the step onwards
+  // starts as a copy of it and counts as never taken. A band off the center uses the nearer step, taken
+  // only across the center's own neighbour pair, so a hop cut short by a hold still finds its step.
+  logic [4:0]  center;
+  logic [11:0] step_above, step_below;
+  logic        known_above, known_below;
 
-  function automatic logic [2:0] clamp(input logic signed [6:0] slot);
-    if (slot < 7'sd0)
-      return 3'd0;
-    else if (slot > 7'sd7)
-      return 3'd7;
-    else
-      return slot[2:0];
-  endfunction
+  logic        beyond, below_center, at_center, over_center, under_center;
+  logic [11:0] up_step, down_step;
+  logic        up_known, down_known;
 
-  function automatic logic in_table(input logic signed [6:0] slot);
-    return slot >= 7'sd0 && slot <= 7'sd7;
-  endfunction
+  assign beyond       = band > center;
+  assign below_center = band < center;
+  assign at_center    = band == center;
+  assign over_center  = band == center + 5'd1;
+  assign under_center = band + 5'd1 == center;
 
-  assign slot_up   = $signed({2'b00, band}) - base;
-  assign slot_down = slot_up - 7'sd1;
+  assign up_step    = below_center ? step_below : step_above;
+  assign down_step  = beyond ? step_above : step_below;
+  assign up_known   = (at_center && known_above) || (under_center && known_below);
+  assign down_known = (at_center && known_below) || (over_center && known_above);
 
   // WINDOW
-  logic [11:0] step_above, step_below;
-  logic        known_above, known_below, above, below;
+  logic above, below;
 
-  assign step_above  = steps[clamp(slot_up)];
-  assign step_below  = steps[clamp(slot_down)];
-  assign known_above = in_table(slot_up) && known[clamp(slot_up)];
-  assign known_below = in_table(slot_down) && known[clamp(slot_down)];
-  assign above = band != 5'd31 && step_above != '0 && {1'b0, level} > 13'd2304 + {2'b00, step_above[11:1]};
-  assign below = band != 5'd0 && step_below != '0 &&
-                 {1'b0, level} + 13'd256 + {2'b00, step_below[11:1]} < 13'd2048;
+  assign above = band != 5'd31 && up_step != '0 && {1'b0, level} > 13'd2304 + {2'b00, up_step[11:1]};
+  assign below = band != 5'd0 && down_step != '0 &&
+                 {1'b0, level} + 13'd256 + {2'b00, down_step[11:1]} < 13'd2048;
 
   // HOP AND LEARNING
-  logic [5:0]         outside;      // cycles outside the window on one side
-  logic               outside_up;
-  logic               learning, learn_down;
-  logic [6:0]         learn_cycles;
+  // One counter times the cycles outside the window, the spread and the wait before learning.
+  logic [8:0]         cycles;
+  logic               upward, spreading, learning, start, learn;
   logic [11:0]        learn_from;
   logic signed [12:0] made;
 
-  assign made = learn_down ? $signed({1'b0, level}) - $signed({1'b0, learn_from})
-                           : $signed({1'b0, learn_from}) - $signed({1'b0, level});
+  assign made  = upward ? $signed({1'b0, learn_from}) - $signed({1'b0, level})
+                        : $signed({1'b0, level}) - $signed({1'b0, learn_from});
+  assign start = !clear && run && !spreading && !learning && allow && (above || below) &&
+                 cycles == 9'd63 && upward == above;
+  assign learn = !clear && run && learning && cycles == 9'd127 && made > 13'sd0;
 
   // SPREAD
   // A hop takes the banks to the new band over 512 cycles. A first-order sigma-delta, whose input ramps
@@ -74,110 +71,127 @@ module band_hop (
   // instead of a frequency step that the two cycles of loop latency turn into a phase step. The
   // accumulator starts at one half, so the dither leaves at most half a cycle of the step error in the
   // phase, and the last cycle of the ramp always carries, which leaves the banks in the new band.
-  localparam int RAMP_BITS = 9;
+  logic       entered, want;
+  logic [8:0] sigma;
+  logic [9:0] sigma_sum;
 
-  logic                 spreading, spread_up, entered, want;
-  logic [RAMP_BITS-1:0] ramp, sigma;
-  logic [RAMP_BITS:0]   sigma_sum;
-
-  assign sigma_sum = {1'b0, sigma} + {1'b0, ramp};
-  assign want      = sigma_sum[RAMP_BITS];
+  assign sigma_sum = {1'b0, sigma} + {1'b0, cycles};
+  assign want      = sigma_sum[9];
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      base         <= 7'sd12;
-      known        <= '0;
-      for (int i = 0; i < 8; i++)
-        steps[i] <= '0;
-      outside      <= '0;
-      outside_up   <= 1'b0;
-      learning     <= 1'b0;
-      learn_down   <= 1'b0;
-      learn_cycles <= '0;
-      learn_from   <= '0;
-      learn_slot   <= '0;
-      spreading    <= 1'b0;
-      entered      <= 1'b0;
-      spread_up    <= 1'b0;
-      ramp         <= '0;
-      sigma        <= '0;
-      hop_up       <= 1'b0;
-      hop_down     <= 1'b0;
-      hop_step     <= '0;
-      hop_window   <= '0;
-      hop_count    <= '0;
-      learned_step <= '0;
+      cycles    <= '0;
+      upward    <= 1'b0;
+      spreading <= 1'b0;
+      learning  <= 1'b0;
+      entered   <= 1'b0;
+      sigma     <= '0;
+      hop_up    <= 1'b0;
+      hop_down  <= 1'b0;
     end else begin
       hop_up   <= 1'b0;
       hop_down <= 1'b0;
 
       if (clear || !run) begin
-        outside   <= '0;
+        cycles    <= '0;
         learning  <= 1'b0;
         spreading <= 1'b0;
       end else if (spreading) begin
-        ramp  <= ramp + 1'b1;
-        sigma <= sigma_sum[RAMP_BITS-1:0];
+        cycles <= cycles + 9'd1;
+        sigma  <= sigma_sum[8:0];
         if (want != entered) begin
-          hop_up   <= want == spread_up;
-          hop_down <= want != spread_up;
+          hop_up   <= want == upward;
+          hop_down <= want != upward;
           entered  <= want;
         end
-        if (ramp == '1) begin
-          spreading    <= 1'b0;
-          learning     <= 1'b1;
-          learn_cycles <= '0;
+        if (cycles == '1) begin
+          spreading <= 1'b0;
+          learning  <= 1'b1;
         end
       end else if (learning) begin
-        learn_cycles <= learn_cycles + 7'd1;
-        if (learn_cycles == 7'd127) begin
+        cycles <= cycles + 9'd1;
+        if (cycles == 9'd127) begin
+          cycles   <= '0;
           learning <= 1'b0;
-          if (made > 13'sd0) begin
-            learned_step <= made[11:0];
-            if (in_table(learn_slot)) begin
-              steps[clamp(learn_slot)] <= made[11:0];
-              known[clamp(learn_slot)] <= 1'b1;
-            end
-          end
         end
       end else if (allow && (above || below)) begin
-        outside_up <= above;
-        if (outside != '0 && outside_up != above)
-          outside <= 6'd1;
-        else if (outside == 6'd63) begin
-          outside    <= '0;
-          spreading  <= 1'b1;
-          entered    <= 1'b0;
-          spread_up  <= above;
-          ramp       <= '0;
-          sigma      <= {1'b1, (RAMP_BITS - 1)'(0)};
-          learn_from <= level;
-          learn_down <= !above;
-          learn_slot <= above ? slot_up : slot_down;
-          hop_step   <= above ? step_above : step_below;
-          if (above ? known_above : known_below)
-            hop_window <= hop_cycles;
-          else
-            hop_window <= hop_cycles[7] ? 8'hff : {hop_cycles[6:0], 1'b0};
-          if (hop_count != 8'hff)
-            hop_count <= hop_count + 8'd1;
+        upward <= above;
+        if (cycles != '0 && upward != above)
+          cycles <= 9'd1;
+        else if (start) begin
+          cycles    <= '0;
+          spreading <= 1'b1;
+          entered   <= 1'b0;
+          sigma     <= 9'h100;
         end else
-          outside <= outside + 6'd1;
+          cycles <= cycles + 9'd1;
       end else
-        outside <= '0;
-
-      if (clear)
-        hop_count <= '0;
-
-      if (clear || load) begin
-        base <= $signed({2'b00, load_band}) - 7'sd4;
-        for (int i = 0; i < 8; i++) begin
-          steps[i] <= i < 4 ? step_down : step_up;
-          known[i] <= 1'b0;
-        end
-        known[3] <= step_down != '0;
-        known[4] <= step_up != '0;
-      end
+        cycles <= '0;
     end
+
+  // GATED HOP REGISTERS
+  // The steps, the hop in progress, the learned step and the count hold still between hops, so each
+  // group takes its clock only with its own write enable.
+  logic steps_write, count_write;
+  logic steps_clk, hop_clk, learned_clk, count_clk;
+
+  assign steps_write = clear || load || learn;
+  assign count_write = clear || (start && hop_count != 8'hff);
+
+  clock_gate steps_gate (.clk, .enable(steps_write), .gated(steps_clk));
+  clock_gate hop_gate (.clk, .enable(start), .gated(hop_clk));
+  clock_gate learned_gate (.clk, .enable(learn), .gated(learned_clk));
+  clock_gate count_gate (.clk, .enable(count_write), .gated(count_clk));
+
+  // A learned step replaces both steps, except that a step onwards that was zero, for a band that is
+  // not there, stays zero.
+  always_ff @(posedge steps_clk or negedge rst_n)
+    if (!rst_n) begin
+      center      <= 5'd16;
+      step_above  <= '0;
+      step_below  <= '0;
+      known_above <= 1'b0;
+      known_below <= 1'b0;
+    end else if (clear || load) begin
+      center      <= load_band;
+      step_above  <= step_up;
+      step_below  <= step_down;
+      known_above <= step_up != '0;
+      known_below <= step_down != '0;
+    end else begin
+      center      <= band;
+      step_above  <= upward && step_above == '0 ? '0 : made[11:0];
+      step_below  <= !upward && step_below == '0 ? '0 : made[11:0];
+      known_above <= !upward;
+      known_below <= upward;
+    end
+
+  always_ff @(posedge hop_clk or negedge rst_n)
+    if (!rst_n) begin
+      learn_from <= '0;
+      hop_step   <= '0;
+      hop_window <= '0;
+    end else begin
+      learn_from <= level;
+      hop_step   <= above ? up_step : down_step;
+      if (above ? up_known : down_known)
+        hop_window <= hop_cycles;
+      else
+        hop_window <= hop_cycles[7] ? 8'hff : {hop_cycles[6:0], 1'b0};
+    end
+
+  always_ff @(posedge learned_clk or negedge rst_n)
+    if (!rst_n)
+      learned_step <= '0;
+    else
+      learned_step <= made[11:0];
+
+  always_ff @(posedge count_clk or negedge rst_n)
+    if (!rst_n)
+      hop_count <= '0;
+    else if (clear)
+      hop_count <= '0;
+    else
+      hop_count <= hop_count + 8'd1;
 
 endmodule

@@ -1,29 +1,29 @@
 // Shift-and-add multiplier and restoring divider on one pair of registers, one bit a cycle.
 module serial_divider #(
-  parameter int HIGH = 18,
+  parameter int HIGH = 19,
   parameter int LOW = 12
 ) (
   input  logic                 clk,
   input  logic                 rst_n,
-  input  logic                 multiply,       // start: product, then a divide if divide_after
-  input  logic                 divide,         // start: divide the numerator loaded with it
-  input  logic                 divide_after,
+  input  logic                 multiply,       // start: {offset, multiplier} loaded with either
+  input  logic                 divide,
+  input  logic                 divide_after,   // a divide follows the product
+  input  logic [3:0]           bits,           // multiplier bits
   input  logic [HIGH-1:0]      multiplicand,   // both held through the run
   input  logic [HIGH-1:0]      divisor,
-  input  logic [HIGH-1:0]      offset,         // added to the product
+  input  logic [HIGH-1:0]      offset,
   input  logic [LOW-1:0]       multiplier,
-  input  logic [HIGH+LOW-1:0]  numerator,
-  output logic [HIGH+LOW-1:0]  result,         // product over 16, or LOW bits of quotient
+  output logic [HIGH+LOW-1:0]  result,
   output logic                 busy,
   output logic                 done
 );
 
-  // A product runs LOW cycles of add and shift and four of shift alone, so it leaves
-  // (multiplicand * multiplier + offset) / 16 in the registers. A divide then shifts its remainder left
-  // against the held divisor. Its first cycle only compares, because a numerator at or above the
-  // divisor times 2^LOW would overflow the quotient, which then saturates.
-  localparam int EXTRA = 4;
-  localparam logic [3:0] LAST = 4'(LOW + EXTRA - 1), CHECK = 4'(LAST - LOW);
+  // A product of all LOW bits leaves multiplicand * multiplier + offset in the registers, and one of
+  // fewer bits leaves it shifted up by the bits left out. A divide shifts the remainder left against
+  // the held divisor, one quotient bit a cycle into the low register. A divide that follows a product
+  // spends its first cycle on a compare alone, because a numerator at or above the divisor times
+  // 2^LOW would overflow the quotient, which then saturates.
+  localparam logic [3:0] PRODUCT_LAST = 4'(LOW - 1), DIVIDE_LAST = 4'd15, CHECK = 4'(15 - LOW);
 
   logic [HIGH-1:0] high;
   logic [LOW-1:0]  low;
@@ -40,8 +40,7 @@ module serial_divider #(
   assign checking = dividing && count == CHECK;
   assign shifting = dividing && !checking;
   assign left     = shifting ? {high, low[LOW-1]} : {1'b0, high};
-  assign right    = dividing ? ~{1'b0, divisor} :
-                    low[0] && count < 4'(LOW) ? {1'b0, multiplicand} : '0;
+  assign right    = dividing ? ~{1'b0, divisor} : low[0] ? {1'b0, multiplicand} : '0;
   assign {carry, total} = {1'b0, left} + {1'b0, right} + (HIGH + 2)'(dividing);
 
   always_ff @(posedge clk or negedge rst_n)
@@ -56,23 +55,18 @@ module serial_divider #(
     end else begin
       done <= 1'b0;
 
-      if (multiply) begin
+      if (multiply || divide) begin
         {high, low} <= {offset, multiplier};
-        count       <= '0;
-        dividing    <= 1'b0;
+        count       <= divide ? CHECK + 4'd1 : PRODUCT_LAST + 4'd1 - bits;
+        dividing    <= divide;
         chained     <= divide_after;
-        busy        <= 1'b1;
-      end else if (divide) begin
-        {high, low} <= numerator;
-        count       <= CHECK + 4'd1;
-        dividing    <= 1'b1;
         busy        <= 1'b1;
       end else if (busy) begin
         count <= count + 4'd1;
 
         if (!dividing) begin
           {high, low} <= {total[HIGH:1], total[0], low[LOW-1:1]};
-          if (count == LAST) begin
+          if (count == PRODUCT_LAST) begin
             if (chained) begin
               dividing <= 1'b1;
               count    <= CHECK;
@@ -90,7 +84,7 @@ module serial_divider #(
         end else begin
           high <= carry ? total[HIGH-1:0] : left[HIGH-1:0];
           low  <= {low[LOW-2:0], carry};
-          if (count == LAST) begin
+          if (count == DIVIDE_LAST) begin
             busy <= 1'b0;
             done <= 1'b1;
           end

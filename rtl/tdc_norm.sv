@@ -60,7 +60,7 @@ module tdc_norm (
   logic [1:0]  polarities;
   logic [4:0]  smallest, largest;
   logic signed [15:0] drift_first;
-  logic [14:0] divisor;             // fine gain, then fine gain times span
+  logic [18:0] divisor;             // fine gain, then 16 fine_gain span
   logic        gain_in_range_q;
 
   // DRIFT RUNS
@@ -125,28 +125,29 @@ module tdc_norm (
 
   // MULTIPLY AND DIVIDE
   // The gain scale is a divide alone. Each step is a product and a divide on the same registers, by
-  // fine_gain times span, itself a product, while the loop acquires. Half the divisor goes in first,
-  // so both quotients round to nearest.
+  // 16 fine_gain span, itself a short product, while the loop acquires. Half the divisor goes in
+  // first, so both quotients round to nearest.
   logic        unit_multiply, unit_divide, unit_busy, unit_done;
-  logic [17:0] multiplicand;
+  logic [16:0] numerator;
+  logic [18:0] multiplicand, offset;
   logic [11:0] multiplier;
-  logic [29:0] numerator;
-  /* verilator lint_off UNUSEDSIGNAL */
-  logic [29:0] result;              // a product of fine gain and span fits 15 bits
-  /* verilator lint_on UNUSEDSIGNAL */
   logic [11:0] quotient;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [30:0] result;              // 16 fine_gain span fits 19 bits
+  /* verilator lint_on UNUSEDSIGNAL */
 
+  assign numerator     = {1'b0, gain_reference, 6'd0} + {8'd0, fine_gain[9:1]};
   assign unit_divide   = phase == GAIN_CHECK && gain_in_range_q && !outside_bands;
   assign unit_multiply = !unit_busy && !unit_done && (phase == DIVISOR || (phase == STEP && step_exists));
-  assign numerator     = 30'({gain_reference, 6'd0}) + 30'(fine_gain >> 1);
-  assign multiplicand  = phase == STEP ? curvature : 18'(fine_gain);
-  assign multiplier    = phase == STEP ? 12'(delta) : 12'({span, 4'd0});
+  assign multiplicand  = phase == STEP ? {1'b0, curvature} : 19'(fine_gain);
+  assign multiplier    = phase == GAIN_CHECK ? numerator[11:0] : phase == STEP ? 12'(delta) : 12'(span);
+  assign offset        = phase == GAIN_CHECK ? 19'(numerator[16:12]) : phase == STEP ? divisor >> 1 : '0;
   assign quotient      = result[11:0];
 
   serial_divider unit (
     .clk, .rst_n, .multiply(unit_multiply), .divide(unit_divide), .divide_after(phase == STEP),
-    .multiplicand, .divisor(18'(divisor)), .offset(phase == STEP ? 18'({divisor, 3'd0}) : '0), .multiplier,
-    .numerator, .result, .busy(unit_busy), .done(unit_done)
+    .bits(phase == STEP ? 4'd12 : 4'd5), .multiplicand, .divisor, .offset, .multiplier, .result,
+    .busy(unit_busy), .done(unit_done)
   );
 
   // GATED RESULTS
@@ -232,7 +233,7 @@ module tdc_norm (
     if (!rst_n)
       divisor <= '0;
     else
-      divisor <= gain_write ? 15'(gain_in_range ? gain_raw[9:0] : '0) : result[14:0];
+      divisor <= gain_write ? 19'(gain_in_range ? gain_raw[9:0] : '0) : result[21:3];
 
   always_ff @(posedge scale_clk or negedge rst_n)
     if (!rst_n)

@@ -61,10 +61,13 @@ test-rtl-reset: build/rtl/reset_tb.vvp
 	grep -q '^unknown_outputs = 0$$' build/rtl/reset_tb.log
 
 # LINT AND SYNTHESIS
+# read_slang defines SYNTHESIS, so the clock gate's kit cell is read from the kit's Liberty as a black box.
+KIT_LIBERTY ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
 .PHONY: lint-rtl
 lint-rtl:
 	mkdir -p build/rtl
 	verilator --lint-only -Wall --top-module wicta_ctrl $(RTL_SOURCES)
 	TMPDIR=/tmp yosys -q -l build/rtl/yosys.log \
-	    -p "read_slang $(RTL_SOURCES) --top wicta_ctrl; hierarchy -top wicta_ctrl; proc; synth -top wicta_ctrl; stat"
+	    -p "read_liberty -lib $(KIT_LIBERTY); read_slang $(RTL_SOURCES) --top wicta_ctrl; hierarchy -top wicta_ctrl; proc; synth -top wicta_ctrl; stat"
 	grep -E '^ +[0-9]+ cells$$' build/rtl/yosys.log | tail -n 1

@@ -2,7 +2,7 @@
 // Self-checking bench of band_hop: window, spread, step table, learning and band ends.
 module tb_band_hop;
 
-  logic        clk = 0, rst_n = 0, clear = 1, load = 0, run = 1, allow = 1;
+  logic        clk = 0, rst_n = 1, clear = 1, load = 0, run = 1, allow = 1;
   logic [4:0]  band = 13, load_band = 13;
   logic [11:0] level = 12'd2048, step_up = 12'd1440, step_down = 12'd1456;
   logic [7:0]  hop_cycles = 8'd64;
@@ -100,6 +100,8 @@ module tb_band_hop;
   int hop_at, changes_before;
 
   initial begin
+    // A falling reset, so that the clock-gated registers reset with their gates closed
+    #1 rst_n = 0;
     repeat (2) @(negedge clk);
     rst_n = 1;
     @(negedge clk) clear = 0;
@@ -145,8 +147,9 @@ module tb_band_hop;
           $sformatf("learned %0.2f LSB, made %0.2f", learned_step / 16.0, true_step));
 
     // A NEVER-TAKEN TRANSITION RUNS THE LONG WINDOW, THE LEARNED ONE BACK THE SHORT ONE
+    // The step onwards from 14 starts as the step learned from 13, not the calibrated one.
     hold_level(200.0, 70, hop_at);
-    check(hop_at == 64 && hop_window == 8'd128 && hop_step == 12'd1440,
+    check(hop_at == 64 && hop_window == 8'd128 && hop_step == learned_step && hop_step != 12'd1440,
           $sformatf("untaken 14 to 15: step %0d window %0d", hop_step, hop_window));
     settle(RAMP + 140);
     check(band == 15, "band 15");
@@ -233,7 +236,7 @@ module tb_band_hop;
     step_up = 12'd1000;
     @(posedge clk) #2;
     load = 0;
-    check(dut.steps[4] == 12'd1000 && dut.known[4], "load writes the calibrated step up");
+    check(dut.step_above == 12'd1000 && dut.known_above && dut.center == band, "load writes the calibrated step up");
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0)

@@ -2,7 +2,7 @@
 // Self-checking bench of tdc_norm: span acceptance, fine gain, gain scale and band steps.
 module tb_tdc_norm;
 
-  logic        clk = 0, rst_n = 0, abort = 0, span_start = 0, gain_start = 0;
+  logic        clk = 0, rst_n = 1, abort = 0, span_start = 0, gain_start = 0;
   logic        tdc_pol = 0;
   logic [4:0]  tdc_code = 0, span = 20;
   logic [9:0]  count = 128, gain_reference = 295;
@@ -95,6 +95,8 @@ module tb_tdc_norm;
   real expected, numerator;
 
   initial begin
+    // A falling reset, so that the clock-gated registers reset with their gates closed
+    #1 rst_n = 0;
     repeat (2) @(negedge clk);
     rst_n = 1;
 
