@@ -23,33 +23,30 @@ module band_hop (
   // HOP STEPS
   // step_above and step_below are the steps from the center band to its neighbours. A learned hop moves
   // the center to the band it reached: the step back is the one just learned, and the step onwards
-  // starts as a copy of it and counts as never taken. A band off the center uses the nearer step, taken
-  // only across the center's own neighbour pair, so a hop cut short by a hold still finds its step.
+  // starts as a copy of it and counts as never taken. A hop cut short by a hold can leave the loop a
+  // band off the center, where both steps serve as estimates and count as never taken.
   logic [4:0]  center;
   logic [11:0] step_above, step_below;
-  logic        known_above, known_below;
+  logic        known_above, known_below, at_center;
 
-  logic        beyond, below_center, at_center, over_center, under_center;
-  logic [11:0] up_step, down_step;
-  logic        up_known, down_known;
-
-  assign beyond       = band > center;
-  assign below_center = band < center;
-  assign at_center    = band == center;
-  assign over_center  = band == center + 5'd1;
-  assign under_center = band + 5'd1 == center;
-
-  assign up_step    = below_center ? step_below : step_above;
-  assign down_step  = beyond ? step_above : step_below;
-  assign up_known   = (at_center && known_above) || (under_center && known_below);
-  assign down_known = (at_center && known_below) || (over_center && known_above);
+  assign at_center = band == center;
 
   // WINDOW
-  logic above, below;
+  // The level's offset from mid-scale, in one's complement below it, is held against S/2 + 16 LSB of
+  // the step on its own side. One's complement turns the strict limit below into an inclusive one,
+  // so the limit above takes one more.
+  logic        under;
+  logic [10:0] distance;
+  logic [11:0] half_step, limit;
+  logic        beyond, above, below;
 
-  assign above = band != 5'd31 && up_step != '0 && {1'b0, level} > 13'd2304 + {2'b00, up_step[11:1]};
-  assign below = band != 5'd0 && down_step != '0 &&
-                 {1'b0, level} + 13'd256 + {2'b00, down_step[11:1]} < 13'd2048;
+  assign under     = !level[11];
+  assign distance  = under ? ~level[10:0] : level[10:0];
+  assign half_step = {1'b0, under ? step_below[11:1] : step_above[11:1]};
+  assign limit     = half_step + 12'd256 + {11'd0, !under};
+  assign beyond    = {1'b0, distance} >= limit;
+  assign above     = beyond && !under && band != 5'd31 && step_above != '0;
+  assign below     = beyond && under && band != 5'd0 && step_below != '0;
 
   // HOP AND LEARNING
   // One counter times the cycles outside the window, the spread and the wait before learning.
@@ -58,8 +55,11 @@ module band_hop (
   logic [11:0]        learn_from;
   logic signed [12:0] made;
 
-  assign made  = upward ? $signed({1'b0, learn_from}) - $signed({1'b0, level})
-                        : $signed({1'b0, level}) - $signed({1'b0, learn_from});
+  // level - learn_from down, and its one's complement up, with the carry in that makes it learn_from - level
+  logic signed [12:0] change;
+
+  assign change = $signed({1'b0, level}) + $signed({1'b1, ~learn_from}) + 13'(!upward);
+  assign made   = upward ? ~change : change;
   assign start = !clear && run && !spreading && !learning && allow && (above || below) &&
                  cycles == 9'd63 && upward == above;
   assign learn = !clear && run && learning && cycles == 9'd127 && made > 13'sd0;
@@ -160,8 +160,8 @@ module band_hop (
       known_below <= step_down != '0;
     end else begin
       center      <= band;
-      step_above  <= upward && step_above == '0 ? '0 : made[11:0];
-      step_below  <= !upward && step_below == '0 ? '0 : made[11:0];
+      step_above  <= made[11:0] & {12{!upward || step_above != '0}};
+      step_below  <= made[11:0] & {12{upward || step_below != '0}};
       known_above <= !upward;
       known_below <= upward;
     end
@@ -173,8 +173,8 @@ module band_hop (
       hop_window <= '0;
     end else begin
       learn_from <= level;
-      hop_step   <= above ? up_step : down_step;
-      if (above ? up_known : down_known)
+      hop_step   <= above ? step_above : step_below;
+      if (at_center && (above ? known_above : known_below))
         hop_window <= hop_cycles;
       else
         hop_window <= hop_cycles[7] ? 8'hff : {hop_cycles[6:0], 1'b0};

@@ -965,6 +965,60 @@ void registers_write_read(Check& check, const Parameters& parameters) {
   }
 }
 
+// LEARNED HOP STEP
+
+// Heats from -40 to 125 C over 1 ms, as in the model's drift rows, which takes two hops down. The first
+// hop learns its step in LOCKED, and the second, onto a pair of bands never taken, moves the fine word by
+// that learned step.
+void hop_learned_step(Check& check, const Parameters& parameters) {
+  HopRun hop = lock_cold(check, parameters, 25);
+  ClosedLoop& run = *hop.run;
+  const int learned_before = run.read(reg::kHops) >> 8;
+  const double calibrated_lsb = (run.read(reg::kStepDown) & 0xfff) / 16.0;
+  std::vector<int> coarse, fine;
+  long unlocked = 0;
+  hop.trace->after = [&](const ReferenceEdge& edge, const reg::Status&) {
+    coarse.push_back(edge.coarse);
+    fine.push_back(edge.fine);
+    unlocked += edge.lock ? 0 : 1;
+  };
+  const auto hops = [&run] { return reg::hop_count(run.read(reg::kHops)); };
+  const double start = run.loop.time();
+  run.loop.set_temperature_profile({{start, -40.0}, {start + 1e-3, 125.0}});
+
+  // FIRST HOP, LEARNED 128 CYCLES AFTER ITS SPREAD
+  while (hops() < 1 && run.loop.time() < start + 1e-3) run.loop.run_cycles(1);
+  check.expect(hops() == 1, "no hop while heating");
+  run.loop.run_cycles(700);
+  const int learned = run.read(reg::kHops) >> 8;
+  const std::size_t learned_at = coarse.size();
+  check.expect(run.status().state == reg::State::kLocked, "state " + reg::state_name(run.status().state) + " after the first hop");
+  check.expect(learned_before == 0 && learned != 0,
+               "learned step " + std::to_string(learned_before) + " before the hop and " + std::to_string(learned) + " after");
+  check.expect(std::fabs(learned - calibrated_lsb) <= 4,
+               "learned " + std::to_string(learned) + " LSB against a calibrated " + text(calibrated_lsb));
+
+  // SECOND HOP ON THE LEARNED STEP
+  // The spread's first change of band comes about 25 cycles after the hop is counted.
+  while (hops() < 2 && run.loop.time() < start + 1.2e-3) run.loop.run_cycles(1);
+  run.loop.run_cycles(60);
+  check.expect(hops() == 2, std::to_string(hops()) + " hops, not two");
+  std::size_t edge = 0;
+  for (std::size_t i = learned_at; i < coarse.size(); ++i)
+    if (coarse[i] != coarse[i - 1]) {
+      edge = i;
+      break;
+    }
+  check.expect(edge > 0, "no change of band in the second hop");
+  if (edge > 0) {
+    const int jump = fine[edge] - fine[edge - 1];
+    check.expect(coarse[edge] == hop.band - 2, "second hop to band " + std::to_string(coarse[edge]));
+    check.expect(std::abs(jump - learned) <= 3,
+                 "second hop moved the fine word " + std::to_string(jump) + " LSB, learned " + std::to_string(learned));
+  }
+  check.expect(unlocked == 0, std::to_string(unlocked) + " cycles with lock low");
+}
+
 struct Case {
   const char* name;
   std::function<void(Check&, const Parameters&)> run;
@@ -1033,6 +1087,7 @@ int main(int argc, char** argv) {
       {"gains_override", gains_override},
       {"registers_after_reset", registers_after_reset},
       {"registers_write_read", registers_write_read},
+      {"hop_learned_step_in_lock", hop_learned_step},
   };
 
   int failures = 0;
