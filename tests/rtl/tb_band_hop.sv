@@ -146,6 +146,13 @@ module tb_band_hop;
     check(learned_step > 12'($rtoi((true_step - 0.2) * 16.0)) && learned_step < 12'($rtoi((true_step + 0.2) * 16.0)),
           $sformatf("learned %0.2f LSB, made %0.2f", learned_step / 16.0, true_step));
 
+    // TWO STEPS ABOUT THE NEW CENTER
+    // The step back to 13 is the learned one and known, the step onwards a copy that is not.
+    check(dut.center == 14 && dut.step_below == learned_step && dut.known_below,
+          $sformatf("center %0d, step back %0d known %b", dut.center, dut.step_below, dut.known_below));
+    check(dut.step_above == learned_step && !dut.known_above,
+          $sformatf("step onwards %0d known %b", dut.step_above, dut.known_above));
+
     // A NEVER-TAKEN TRANSITION RUNS THE LONG WINDOW, THE LEARNED ONE BACK THE SHORT ONE
     // The step onwards from 14 starts as the step learned from 13, not the calibrated one.
     hold_level(200.0, 70, hop_at);

@@ -242,6 +242,20 @@ module tb_tdc_norm;
     check(step_up == 0 && step_down != 0, "no step to a missing band");
     has_high = 1;
 
+    // A step past the quotient's range saturates: 512 x 2000 / 205 is about 5000 sixteenths. The
+    // step down of 640 stays exact beside it.
+    drift_high = drift_mid + 16'sd2000;
+    drift_low = drift_mid - 16'sd640;
+    @(negedge clk) gain_start = 1;
+    @(negedge clk) gain_start = 0;
+    wait (steps_done);
+    @(negedge clk);
+    numerator = 640.0;
+    expected = 16.0 * 32.0 * numerator / fine_gain * (1.0 - 3.0 * numerator / (8192.0 * 20.0));
+    check(step_up == 12'hfff && step_down >= $rtoi(expected) - 1 && step_down <= $rtoi(expected) + 1,
+          $sformatf("saturated step up %0d, step down %0d, expected %0.1f", step_up, step_down, expected));
+    drift_high = drift_mid + 16'sd650;
+
     // Fine gain of the wrong sign fails with reason 3.
     slope = -0.1;
     @(negedge clk) gain_start = 1;

@@ -495,6 +495,18 @@ Each entry is a first-cut attempt that missed, with its cause and the fix now in
   missing, as measured at that point, stop in FAIL on coverage in the logic bench, which only a TDC
   without missing codes mends.
 
+- **Band steps too late for the lock.** The first lean TDC normalisation divided each step by 16 times
+  fine gain times span after a full 12-bit product of fine gain and span, so the steps reached the
+  registers 80 cycles after the gain result. In the band-edge case of the controller bench (RTL
+  around a behavioural tank, `make test-rtl-control`) the loop locked at 11.58 us, before the steps were written, and
+  both read 0. The product of fine gain and span now runs on its 5 bits of span alone and leaves 16 times
+  the product in the registers, so the steps are written about 60 cycles after the gain result, and the
+  case reads its steps at lock.
+- **Clock-gated registers unknown in the unit benches.** The tdc_norm and band_hop benches held reset
+  low from time 0, so no falling edge reached the asynchronous reset of the gated registers, whose gates
+  stay closed in reset, and the learned step read unknown. The benches now drive a falling reset, as the
+  reset synchroniser does in the controller.
+
 - **Flow too long for CI.** At 40 % utilisation the router's first pass left 18,238 violations after
   19 minutes on 2 threads, and the run hit the bench's time-out. At 30 % on 5 threads, beside a CI run at
   the lowest priority, global routing took 7 minutes (pin access 4) and detailed routing 84 minutes over

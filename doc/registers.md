@@ -140,7 +140,7 @@ FINE_GAIN is the product of the fine-bank gain and the TDC gain, so GAIN_SCALE n
 |---|---|
 | 11:0 | band step in 1/16 fine LSB, to the band one code up (STEP_UP) or down (STEP_DOWN) from START.BAND; 0 means no hop that way |
 
-These steps load the band hop's table of steps when the loop starts, and again when calibration writes them during ACQUIRE. Each hop then learns the step it made, for that pair of bands.
+These steps load the band hop's two steps, to the band above and below START.BAND, when the loop starts, and again when calibration writes them during ACQUIRE. Each hop then learns the step it made. The band it reached becomes the hop's center band: its step back is the learned one, and its step onwards starts as a copy of the learned one and counts as never taken, except that a step onwards of 0 stays 0.
 
 ### HOPS (0xC), COUNT (0xD), LOCKS (0xE) and OFFSET (0xF)
 
@@ -166,7 +166,7 @@ TDCCAL follows in four steps:
 
 The count of each 32-cycle window starts again at every cycle where the phase is more than one code from the target. Lock is asserted when the phase has stayed within one code for 32 cycles and the count of those cycles is 127 to 129. A loop that holds its phase with any other count has slipped to another multiple of the reference, and the sequencer starts calibration again from BIAS. Lock is lost after 4 cycles beyond 4 codes, and the loop goes back to ACQUIRE from its present words.
 
-In TRACK and LOCKED the loop hops band when its integral stays outside 128 ± (S/2 + 16) fine LSB for 64 cycles, S being the step to the band it would hop to. A hop is spread over 512 reference cycles. A first-order sigma-delta, whose input ramps from 0 to 1 over those cycles, picks for each edge either the old band or the new one, so the banks spend a growing share of the edges in the new band and stay there from the last cycle on. At every change of band the coarse word and the integral move together on one edge, the integral by S. An error in S therefore reaches the loop as a frequency ramp of the error over 512 cycles, which the integral follows, plus a dither of at most half a cycle of the error in the phase. Every change of band restarts the acquisition gear, which runs for HOP_CYCLES after the last one. 128 cycles after the spread ends the loop learns the step it made. A hold or a loss of lock during the spread ends it in whichever band the banks are then in. Lock is judged through a hop by the loss rule alone.
+In TRACK and LOCKED the loop hops band when its integral stays outside 128 ± (S/2 + 16) fine LSB for 64 cycles, S being the step to the band it would hop to. A hop is spread over 512 reference cycles. A first-order sigma-delta, whose input ramps from 0 to 1 over those cycles, picks for each edge either the old band or the new one, so the banks spend a growing share of the edges in the new band and stay there from the last cycle on. At every change of band the coarse word and the integral move together on one edge, the integral by S. An error in S therefore reaches the loop as a frequency ramp of the error over 512 cycles, which the integral follows, plus a dither of at most half a cycle of the error in the phase. Every change of band restarts the acquisition gear, which runs for HOP_CYCLES after the last one. 128 cycles after the spread ends the loop learns the step it made. A hold or a loss of lock during the spread ends it in whichever band the banks are then in. A loop left a band off the center band hops on the center's steps, each counted as never taken. Lock is judged through a hop by the loss rule alone.
 
 The loop states are bounded. The fine integral is at an end when its whole-LSB part reads 0 or 255. An integral that stays at an end for 64 reference cycles is a loss of lock in LOCKED, and ends ACQUIRE, TRACK and RELOCK with reason 5. The count runs on through that loss, so the loop leaves ACQUIRE at the next edge unless the integral has come off the end. A loop that has not locked 4096 cycles (82 µs) after entering ACQUIRE or RELOCK ends with reason 6. A calibrated loop that reaches a bound starts a full calibration from BIAS and sets RECALIBRATED. A second bound without a lock in between, or any bound of a loop started with PRESET, stops in FAIL with its reason. Both counts stop while the reference is lost. The end count carries on in RELOCK from where it stood, and the lock wait starts again there. A healthy cold lock, a band hop and a relock after a 200-cycle loss all stay well clear of both bounds.
 
