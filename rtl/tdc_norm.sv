@@ -91,6 +91,24 @@ module tdc_norm (
   assign span_found     = span_value[5] ? 5'd31 : span_value[4:0];
   assign smallest_found = smallest;
 
+  // DRIFT DIFFERENCES
+  // The fine gain and the band steps take turns on one subtractor, the steps once the gain is known.
+  logic signed [15:0] minuend, subtrahend, difference;
+
+  always_comb
+    if (phase != STEP) begin
+      minuend    = meter_drift;
+      subtrahend = drift_first;
+    end else if (step_is_up) begin
+      minuend    = drift_high;
+      subtrahend = drift_mid;
+    end else begin
+      minuend    = drift_mid;
+      subtrahend = drift_low;
+    end
+
+  assign difference = minuend - subtrahend;
+
   // GAIN CHECKS
   // The target lies outside every band when even the nearest band's mid-scale is more than 127 fine LSB
   // from it: 32 drift_mid / fine_gain in LSB. A ramp count more than three from 128 puts the band beyond
@@ -100,7 +118,7 @@ module tdc_norm (
   logic [21:0]        offset_lsb32, range_limit;
   logic               gain_in_range, count_far, outside_bands;
 
-  assign gain_raw      = meter_drift - drift_first;
+  assign gain_raw      = difference;
   assign gain_in_range = gain_raw >= 16'sd32 && gain_raw <= 16'sd1023;
   assign offset_lsb32  = {1'b0, drift_mid < 0 ? -drift_mid : drift_mid, 5'd0};
   assign range_limit   = {5'd0, fine_gain, 7'd0} - {12'd0, fine_gain};
@@ -117,7 +135,7 @@ module tdc_norm (
   logic [17:0]        curvature;
   logic               step_exists;
 
-  assign rise        = step_is_up ? drift_high - drift_mid : drift_mid - drift_low;
+  assign rise        = difference;
   assign delta       = rise > 16'sd2047 ? 11'd2047 : rise[10:0];
   assign step_exists = (step_is_up ? has_high : has_low) && rise > 16'sd0;
   assign triple      = {1'b0, delta, 1'b0} + {2'd0, delta};
