@@ -69,7 +69,15 @@ module band_search (
     return 8'(drift >>> 6);
   endfunction
 
-  always_ff @(posedge clk or negedge rst_n)
+  // The search rests from the end of the walk to the next calibration, so its results take a clock only
+  // while a search or walk starts, runs or ends.
+  logic active, gated_clk;
+
+  assign active = search_start || walk_start || busy || search_done || walk_done;
+
+  clock_gate gate (.clk, .enable(active), .gated(gated_clk));
+
+  always_ff @(posedge gated_clk or negedge rst_n)
     if (!rst_n) begin
       band         <= 5'd16;
       busy         <= 1'b0;

@@ -39,10 +39,16 @@ module drift_meter (
   end
 
   // RUN
-  logic       busy;
+  // The meter rests between calibration runs, so its registers take a clock only while a run starts,
+  // runs or ends.
+  logic       busy, active, gated_clk;
   logic [6:0] remaining;
 
-  always_ff @(posedge clk or negedge rst_n)
+  assign active = start || busy || done;
+
+  clock_gate gate (.clk, .enable(active), .gated(gated_clk));
+
+  always_ff @(posedge gated_clk or negedge rst_n)
     if (!rst_n) begin
       busy      <= 1'b0;
       remaining <= '0;

@@ -62,18 +62,34 @@ module wicta_seq (
   assign bound        = pinned || timed_out;
   assign bound_reason = pinned ? RANGE : LOCK;
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  // Each counter takes a clock only when it can change: the end count while the integral sits at an end
+  // or the count is still to be cleared, which holds in LOCKED too, and the lock wait while it counts or
+  // is still to be cleared.
+  logic lock_counting, end_active, wait_active, end_clk, wait_clk;
+
+  assign lock_counting = enable && !start && (state == ACQUIRE || state == TRACK || state == RELOCK);
+  assign end_active    = !hold && (at_end || end_cycles != '0);
+  assign wait_active   = !hold && (lock_counting || lock_wait != '0);
+
+  clock_gate end_gate (.clk, .enable(end_active), .gated(end_clk));
+  clock_gate wait_gate (.clk, .enable(wait_active), .gated(wait_clk));
+
+  always_ff @(posedge end_clk or negedge rst_n)
+    if (!rst_n)
       end_cycles <= '0;
-      lock_wait  <= '0;
-    end else if (!hold) begin
+    else if (!hold) begin
       if (!enable || start || loading || !at_end ||
           !(state == ACQUIRE || state == TRACK || state == LOCKED || state == RELOCK || state == HOLD))
         end_cycles <= '0;
       else if (state != HOLD && !pinned)
         end_cycles <= end_cycles + 7'd1;
+    end
 
-      if (!enable || start || !(state == ACQUIRE || state == TRACK || state == RELOCK))
+  always_ff @(posedge wait_clk or negedge rst_n)
+    if (!rst_n)
+      lock_wait <= '0;
+    else if (!hold) begin
+      if (!lock_counting)
         lock_wait <= '0;
       else if (!timed_out)
         lock_wait <= lock_wait + 12'd1;

@@ -61,10 +61,14 @@ test-rtl-reset: build/rtl/reset_tb.vvp
 	grep -q '^unknown_outputs = 0$$' build/rtl/reset_tb.log
 
 # LINT AND SYNTHESIS
+# The clock gate is the kit's cell in synthesis, so yosys reads the kit's cells first.
+RTL_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
 .PHONY: lint-rtl
 lint-rtl:
 	mkdir -p build/rtl
+	@test -f "$(RTL_LIBERTY)" || { echo "rtl.mk: $(RTL_LIBERTY) is missing" >&2; exit 1; }
 	verilator --lint-only -Wall --top-module wicta_ctrl $(RTL_SOURCES)
 	TMPDIR=/tmp yosys -q -l build/rtl/yosys.log \
-	    -p "read_slang $(RTL_SOURCES) --top wicta_ctrl; hierarchy -top wicta_ctrl; proc; synth -top wicta_ctrl; stat"
+	    -p "read_liberty -lib $(RTL_LIBERTY); read_slang $(RTL_SOURCES) --top wicta_ctrl; hierarchy -top wicta_ctrl; proc; synth -top wicta_ctrl; stat"
 	grep -E '^ +[0-9]+ cells$$' build/rtl/yosys.log | tail -n 1
