@@ -760,6 +760,52 @@ void drift_past_range(Check& check, const Parameters& parameters) {
   check.expect(reg::hop_count(run.read(reg::kHops)) == 0, "a hop with hops disabled");
 }
 
+void range_exit_from_locked(Check& check, const Parameters& parameters) {
+  // With hops disabled, a pull that rises over 0.6 ms asks for fine word 255.4, so the integral settles
+  // on its top end while the phase still holds. The gated end count must run in LOCKED, end the lock
+  // 64 cycles later with the phase error within the loss rule, and restart the calibration.
+  HopRun hop = lock_for_hop(check, parameters, 24);
+  ClosedLoop& run = *hop.run;
+  run.write(reg::kControl, run.read(reg::kControl) & ~reg::kHopEnable & ~reg::kStartPulse);
+  const Tuning tuning(parameters);
+  const double top = tuning.frequency(hop.band, 255.4, parameters.band_temperature_c);
+  const double pull = parameters.target_hz() - top;
+
+  bool locked_before = false, left_locked = false, lost_by_phase = false;
+  long locked_edges = 0;
+  double exit_error_s = 0;
+  hop.trace->after = [&](const ReferenceEdge& edge, const reg::Status& status) {
+    if (status.state == reg::State::kLocked) {
+      locked_before = true;
+      ++locked_edges;
+    } else if (locked_before && !left_locked) {
+      left_locked = true;
+      exit_error_s = edge.phase_error_s;
+    }
+    if (status.state == reg::State::kLocked && std::fabs(edge.phase_error_s) > 4 * parameters.tdc_step_s)
+      lost_by_phase = true;
+  };
+  hop.trace->states.clear();
+  locked_before = false;
+  const long ramp_cycles = 30000;
+  for (long cycle = 0; cycle < ramp_cycles && !left_locked; ++cycle) {
+    run.loop.set_pull(pull * (cycle + 1) / ramp_cycles);
+    run.loop.run_cycles(1);
+  }
+  for (int cycle = 0; cycle < 2000 && !left_locked; ++cycle) run.loop.run_cycles(1);
+  const int fine = reg::bank_fine(run.read(reg::kBank));
+  check.expect(left_locked, "still LOCKED 2000 cycles after the pull, fine word " + std::to_string(fine));
+  check.expect(locked_edges > 64, "LOCKED for only " + std::to_string(locked_edges) + " edges of the pull");
+  check.expect(!lost_by_phase, "phase error beyond 4 codes while LOCKED, a loss and not the range bound");
+  check.expect(std::fabs(exit_error_s) <= 4 * parameters.tdc_step_s,
+               "phase error " + text(exit_error_s * 1e12, 3) + " ps when LOCKED ended");
+  run.loop.run_cycles(4);
+  const auto status = run.status();
+  check.expect(status.recalibrated, "no recalibration after the range exit, state " + reg::state_name(status.state));
+  check.expect((run.read(reg::kLocks) >> 8) >= 1, "no loss of lock counted");
+  check.expect(!hop.trace->visited(reg::State::kFail), "FAIL after one range exit");
+}
+
 void hold_across_drift(Check& check, const Parameters& parameters) {
   // The reference stops for 100 us while the tank heats from -40 to 125 C, 27 MHz, so the held words are
   // beyond the fine range at the return. RELOCK must end at a bound and restart the calibration.
@@ -1033,6 +1079,7 @@ int main(int argc, char** argv) {
       {"gains_override", gains_override},
       {"registers_after_reset", registers_after_reset},
       {"registers_write_read", registers_write_read},
+      {"range_exit_from_locked_gated", range_exit_from_locked},
   };
 
   int failures = 0;
