@@ -495,6 +495,16 @@ Each entry is a first-cut attempt that missed, with its cause and the fix now in
   missing, as measured at that point, stop in FAIL on coverage in the logic bench, which only a TDC
   without missing codes mends.
 
+- **Band search by interpolated counts moved the relock tail.** A count search from band 16 that moves
+  the band by 1.25 bands a count off 128, kept inside the bands that earlier counts leave open, found the
+  same bands in two counts and cut the model's cold lock to 12.19, 12.11 and 10.54 µs at tt, ss and ff
+  (model, parameters of the clean-clone run of a9a4692). The worst relock of the 32 runs then read
+  3.70 µs at tt and 3.02 µs at ss with the same calibration words. In the worst run the tracking gear took
+  2.1 µs after the gear shift to hold within one code, so the tail depends on where the loss falls in the
+  noise and not on the search: the landed controller reads 3.20 µs at tt when the loss comes 22 µs after
+  lock instead of 20. The same search also put the span ramp on a band within 0.4 MHz of the target in
+  two cases that a single ramp there can fail (the lowest three codes hidden, and missing codes below the
+  target, 17 codes seen of 18). The binary search stays until the relock tail is bounded.
 - **Flow too long for CI.** At 40 % utilisation the router's first pass left 18,238 violations after
   19 minutes on 2 threads, and the run hit the bench's time-out. At 30 % on 5 threads, beside a CI run at
   the lowest priority, global routing took 7 minutes (pin access 4) and detailed routing 84 minutes over
