@@ -11,6 +11,23 @@ test-loop-logic: build/rtl/tb_loop_logic.vvp
 	grep -q '^[0-9]* passed, 0 failed$$' build/rtl/tb_loop_logic.log
 	grep -q '^unknown_outputs = 0$$' build/rtl/tb_loop_logic.log
 
+# RANDOM FILTER TEST
+# A million random cycles of loop_filter against a behavioural model of its equations, run with the
+# loop logic bench.
+FILTER_RANDOM_SOURCES := rtl/loop_filter.sv tests/rtl/tb_loop_filter_random.sv
+
+build/rtl/tb_loop_filter_random.vvp: $(FILTER_RANDOM_SOURCES) tests/rtl/check.svh
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -Wno-timescale -I tests/rtl -o $@ $(FILTER_RANDOM_SOURCES)
+
+.PHONY: test-filter-random
+test-filter-random: build/rtl/tb_loop_filter_random.vvp
+	vvp -n $< > build/rtl/tb_loop_filter_random.log
+	cat build/rtl/tb_loop_filter_random.log
+	grep -q '^[0-9]* passed, 0 failed$$' build/rtl/tb_loop_filter_random.log
+
+test-loop-logic: test-filter-random
+
 # CONTROLLER BENCHES
 # Every bench is built against the whole of rtl/ with its own top, and fails with a non-zero exit.
 RTL_SOURCES := $(wildcard rtl/*.sv)
