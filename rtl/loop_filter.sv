@@ -38,42 +38,11 @@ module loop_filter #(
 );
 
   localparam int TOP = 8 + FRAC;
-  localparam int W = 32;                               // sums in 1/64 of an integral unit
-  localparam logic signed [16:0] BASE_MAX = 17'sd1023;
+  localparam int SCALED = 20;                          // gain_scale times the error, signed
+  localparam int ERROR = 12;                           // half codes, signed
+  localparam logic signed [ERROR-1:0] BASE_MAX = 12'sd1023;
   localparam logic [3:0] SHIFT_MAX = 4'd12;
-  localparam int FALLING_ERROR = 1;                    // integral's error while the error falls, half codes
-  localparam int BANG_ACQUIRE = 3;                     // half-code integral step over the linear one
   localparam int TRACK_LIMIT = 5;                      // largest error of the tracking gear, half codes
-
-  // ARITHMETIC
-  // The loop has one reference cycle from the TDC register to the bank register, which the slow corner
-  // cannot meet with ripple carries. The sums are therefore built as carry-save trees that end in one
-  // parallel-prefix adder.
-  function automatic logic [2*W-1:0] compress(input logic [W-1:0] a, b, c);
-    return {((a & b) | (a & c) | (b & c)) << 1, a ^ b ^ c};
-  endfunction
-
-  function automatic logic [W-1:0] prefix_add(input logic [W-1:0] a, b);
-    logic [W-1:0] carry_generate, carry_propagate;
-    carry_generate  = a & b;
-    carry_propagate = a ^ b;
-    for (int distance = 1; distance < W; distance = distance * 2) begin
-      carry_generate  = carry_generate | (carry_propagate & (carry_generate << distance));
-      carry_propagate = carry_propagate & (carry_propagate << distance);
-    end
-    return a ^ b ^ (carry_generate << 1);
-  endfunction
-
-  // Shifts by a register are built from fixed stages, so that synthesis does not share one shifter
-  // between the gears behind the late gear select.
-  function automatic logic [W-1:0] shift_left(input logic [W-1:0] value, input logic [4:0] amount);
-    logic [W-1:0] result;
-    result = value;
-    for (int stage = 0; stage < 5; stage++)
-      if (amount[stage])
-        result = result << (1 << stage);
-    return result;
-  endfunction
 
   // TDC WORD REGISTER
   logic       pol_q;
@@ -89,16 +58,12 @@ module loop_filter #(
     end
 
   // STATIC TERMS
-  // Registered from the span, the gains and the scale, which change only while the loop is stopped.
-  // Shifts above 12 act as 12, which keeps every sum within 32 bits.
-  logic [3:0]  ki_a, kp_a, ki_t, kp_t;
-  logic [7:0]  span_2, span_4, span_6;
-  logic [15:0] step_1, step_2;                        // 2 span gain_scale and twice that
-  logic [25:0] code_gain [2];                         // 2 gain_scale (2^ki + 2^kp), each gear
-  logic [W-1:0] wrap_gain [2];                        // 4 span gain_scale (2^ki + 2^kp), each gear
-  logic [W-1:0] bang_i [2], bang_p [2];               // half-code steps, each gear
-  logic [W-1:0] falling_i [2];                        // integral step while the error falls
-  logic [W-1:0] limit_i, limit_p;                     // steps of the tracking gear's largest error
+  // These follow the span, the gains and the scale, which change only while the loop is stopped, so
+  // they are formed without registers. Shifts above 12 act as 12.
+  logic [3:0]              ki_a, kp_a, ki_t, kp_t;
+  logic [7:0]              span_2, span_4;
+  logic signed [11:0]      scale_1, scale_3, scale_5;  // small multiples of gain_scale
+  logic signed [11:0]      scale_1_minus, scale_3_minus, scale_5_minus;
 
   function automatic logic [3:0] limit_shift(input logic [3:0] shift);
     return shift > SHIFT_MAX ? SHIFT_MAX : shift;
@@ -109,105 +74,57 @@ module loop_filter #(
   assign ki_t = limit_shift(ki_track);
   assign kp_t = limit_shift(kp_track);
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      span_2    <= '0;
-      span_4    <= '0;
-      span_6    <= '0;
-      step_1    <= '0;
-      step_2    <= '0;
-      code_gain[0] <= '0;
-      code_gain[1] <= '0;
-      wrap_gain[0] <= '0;
-      wrap_gain[1] <= '0;
-      falling_i[0]    <= '0;
-      falling_i[1]    <= '0;
-      bang_i[0]    <= '0;
-      bang_i[1]    <= '0;
-      bang_p[0]    <= '0;
-      bang_p[1]    <= '0;
-      limit_i      <= '0;
-      limit_p      <= '0;
-    end else begin
-      span_2       <= {2'd0, span, 1'b0};
-      span_4       <= {1'b0, span, 2'b0};
-      span_6       <= {2'd0, span, 1'b0} + {1'b0, span, 2'b0};
-      step_1       <= 16'({span, 1'b0} * gain_scale);
-      step_2       <= 16'({span, 2'b0} * gain_scale);
-      code_gain[0] <= (26'(gain_scale) << (ki_a + 4'd1)) + (26'(gain_scale) << (kp_a + 4'd1));
-      code_gain[1] <= (26'(gain_scale) << (ki_t + 4'd1)) + (26'(gain_scale) << (kp_t + 4'd1));
-      wrap_gain[0] <= (W'(step_2) << ki_a) + (W'(step_2) << kp_a);
-      wrap_gain[1] <= (W'(step_2) << ki_t) + (W'(step_2) << kp_t);
-      falling_i[0]    <= W'(W'(gain_scale) * FALLING_ERROR) << ki_a;
-      falling_i[1]    <= W'(W'(gain_scale) * FALLING_ERROR) << ki_t;
-      bang_i[0]    <= W'(W'(gain_scale) * BANG_ACQUIRE) << ki_a;
-      bang_p[0]    <= W'(gain_scale) << kp_a;
-      bang_i[1]    <= (W'(gain_scale) << ki_t) + (W'(gain_scale) << (ki_t + 4'd1));
-      bang_p[1]    <= (W'(gain_scale) << kp_t) + ((W'(gain_scale) << kp_t) >> 2);
-      limit_i      <= W'(W'(gain_scale) * TRACK_LIMIT) << ki_t;
-      limit_p      <= W'(W'(gain_scale) * TRACK_LIMIT) << kp_t;
-    end
+  assign span_2 = {2'd0, span, 1'b0};
+  assign span_4 = {1'b0, span, 2'b0};
+
+  assign scale_1       = 12'(gain_scale);
+  assign scale_3       = 12'(gain_scale) + 12'({gain_scale, 1'b0});
+  assign scale_5       = 12'(gain_scale) + 12'({gain_scale, 2'b0});
+  assign scale_1_minus = -scale_1;
+  assign scale_3_minus = -scale_3;
+  assign scale_5_minus = -scale_5;
 
   // UNWRAP
   // The phase is theta = base + x, x = pol ? code + span : code, and a step of x beyond half a period
-  // wraps by a whole one. The error e2 = 2 theta - 2 target - 1 is kept as its base part, e2 = base_error
-  // + (pick - 2) 2 span + 2 code, and again scaled by gain_scale, so that only the new code and the pick
-  // of wrap and polarity come late. The wrap thresholds of the last x are registered for each polarity.
-  // The target is read at the start of each run. A TDC offset hides the codes below the smallest, so the
-  // phase counts from the smallest code, which the base subtracts when it starts.
+  // wraps by a whole one. The error e2 = 2 theta - 2 target - 1 is kept as its base part, so that only
+  // the new code, its polarity and the wrap come late, and gain_scale is applied once to e2. The wrap
+  // thresholds of the last x are registered for each polarity. The target is read at the start of each
+  // run. A TDC offset hides the codes below the smallest, so the phase counts from the smallest code,
+  // which the base subtracts when it starts.
   logic               running;
-  logic signed [16:0] base_error, base_error_next;
-  logic signed [21:0] base_scaled, base_scaled_next;  // gain_scale base_error
+  logic signed [ERROR-1:0] base_error, base_error_next;
   logic signed [7:0]  up_low, up_high, down_low, down_high;
   logic [4:0]         target_code;
   logic               wrap_down, wrap_up;
-  logic [2:0]         pick;
-  logic signed [16:0] e2_next;
+  logic signed [ERROR-1:0] e2_next;
   logic [7:0]         x;
 
   assign wrap_down = running && $signed({3'd0, code_q}) >= (pol_q ? up_high : up_low);
   assign wrap_up   = running && $signed({3'd0, code_q}) < (pol_q ? down_high : down_low);
-  assign pick      = {2'd0, pol_q} + (wrap_down ? 3'd0 : wrap_up ? 3'd4 : 3'd2);
   assign x         = {3'd0, code_q} + (pol_q ? {3'd0, span} : 8'd0);
   assign target_code = target + smallest;
 
-  // The error of each pick is formed at once, and the pick selects among them, as it does their
-  // comparisons with the tracking gear's limit.
-  logic signed [16:0] e2_pick [6];
-  logic [5:0]         beyond_pick;
-  logic               beyond;
+  logic [ERROR-1:0]         error_wrap;
+  logic signed [SCALED-1:0] scaled;                    // gain_scale e2
 
-  for (genvar j = 0; j < 6; j++) begin : picks
-    logic signed [16:0] offset;
-
-    assign offset = j == 0 ? -17'(span_4) : j == 1 ? -17'(span_2) : j == 2 ? '0 : j == 3 ? 17'(span_2) :
-                    j == 4 ? 17'(span_4) : 17'(span_6);
-    assign e2_pick[j] = base_error + offset + 17'({code_q, 1'b0});
-    assign beyond_pick[j] = e2_pick[j] > 17'(TRACK_LIMIT) || e2_pick[j] < -17'(TRACK_LIMIT);
-  end
-
-  assign e2_next = e2_pick[pick];
-  assign beyond  = beyond_pick[pick];
+  // The base stays within 1023 half codes and a wrap and x add at most 248, so twelve bits hold the
+  // error.
+  assign error_wrap = wrap_down ? -ERROR'(span_4) : wrap_up ? ERROR'(span_4) : '0;
+  assign e2_next    = base_error + ERROR'({code_q, 1'b0}) + (pol_q ? ERROR'(span_2) : '0) + error_wrap;
+  assign scaled     = SCALED'(e2_next * $signed({1'b0, gain_scale}));
 
   // A wrap moves the base by a whole period. The base is limited to 1023 half codes, a phase that only a
-  // loop that never locks reaches, and its scaled copy with it.
-  logic signed [16:0] base_moved;
-  logic signed [21:0] scaled_moved, scaled_limit;
+  // loop that never locks reaches.
+  logic signed [ERROR-1:0] base_moved;
 
   always_comb begin
-    base_moved   = base_error + (wrap_down ? -17'(span_4) : wrap_up ? 17'(span_4) : '0);
-    scaled_moved = base_scaled + (wrap_down ? -22'(step_2) : wrap_up ? 22'(step_2) : '0);
-    scaled_limit = 22'(BASE_MAX * $signed({1'b0, gain_scale}));
-    if (base_moved > BASE_MAX) begin
-      base_error_next  = BASE_MAX;
-      base_scaled_next = scaled_limit;
-    end else if (base_moved < -BASE_MAX) begin
-      base_error_next  = -BASE_MAX;
-      base_scaled_next = -scaled_limit;
-    end else begin
-      base_error_next  = base_moved;
-      base_scaled_next = scaled_moved;
-    end
+    base_moved = base_error + error_wrap;
+    if (base_moved > BASE_MAX)
+      base_error_next = BASE_MAX;
+    else if (base_moved < -BASE_MAX)
+      base_error_next = -BASE_MAX;
+    else
+      base_error_next = base_moved;
   end
 
   // GEAR
@@ -220,189 +137,123 @@ module loop_filter #(
   // the integral takes only a half-code error of the same sign. A full step would only store the
   // overshoot that a type-II loop must then work off, one half code at a time once inside the target's
   // codes.
-  logic        gear_next, crossing, hop, bang, falling_step;
+  // One wild edge in lock, such as a late reference edge, would move the word by its whole error. In the
+  // tracking gear an error beyond the limit therefore takes the limit's steps. A locked loop's own errors
+  // stay well inside it, and a loss of lock returns to the acquisition gear, which has no limit.
+  logic        gear_next, crossing, hop, bang, beyond, limited, falling_step, negative;
   logic [7:0]  count, window;
-  logic [15:0] error_last;
-  logic        falling;
+  logic signed [ERROR-1:0] error_q;
+  logic [ERROR-2:0]        error_size, error_last_size;
+  logic                    falling;
 
-  assign falling = running && ((error[15] ? -error : error) < (error_last[15] ? -error_last : error_last));
+  assign error_size = error_q[ERROR-1] ? (ERROR - 1)'(-error_q) : error_q[ERROR-2:0];
+  assign falling    = running && error_size < error_last_size;
+  assign error      = 16'(error_q);
 
+  assign negative     = e2_next[ERROR-1];
   assign hop          = hop_up || hop_down;
-  assign crossing     = running && (e2_next[16] != error[15]);
+  assign crossing     = running && (negative != error_q[ERROR-1]);
   assign gear_next    = gear || (crossing && count >= window);
-  assign bang         = e2_next == 17'sd1 || e2_next == -17'sd1;
-  assign falling_step = !gear_next && falling;
+  assign bang         = e2_next == 12'sd1 || e2_next == -12'sd1;
+  assign beyond       = e2_next > ERROR'(TRACK_LIMIT) || e2_next < -ERROR'(TRACK_LIMIT);
+  assign limited      = gear_next && beyond && !bang;
+  assign falling_step = !gear_next && falling && !bang;
 
   // PI
   // A bit at 1 in the fine bank lowers the frequency, so a late oscillator (e2 > 0) needs a lower word.
   // A hop to the next band up in code adds coarse capacitance, so the integral gives back its step.
-  // With s = gain_scale e2, the integral takes floor(s 2^ki / 64) and the word a further s 2^kp / 64;
-  // both sums carry 63/64 so that the floor of the integral is exact. Each gear has its own tree, and
-  // the half-code error of each gear, a constant, its own adder.
-  logic [TOP-1:0]   integral;
-  logic [12:0]      word;              // fine word with five fraction bits
-  logic [W-1:0]     held, hop_row, dither_row;
-  // Every alternative is kept as a net of its own. Otherwise synthesis merges the adders behind the
-  // late selects and puts the selects back in front of them.
-  (* keep *) logic [W-1:0] word_sum [2][3], integral_sum [2][3];   // gear, then no wrap, down and up
-  (* keep *) logic [W-1:0] bang_word [2][2], bang_integral [2][2];  // gear, then sign
-  (* keep *) logic [W-1:0] falling_integral [2][2];
-  (* keep *) logic [W-1:0] limit_word [2], limit_integral [2];      // sign
+  // Both gears share one datapath. The fixed steps are small multiples of gain_scale that replace the
+  // scaled error ahead of the shifts. The proportional term is formed in quarters, which holds the
+  // tracking gear's 1.25 half-code step exactly; its floor towards zero becomes the 3 that a negative
+  // error adds below the integral unit.
+  logic [3:0]               ki, kp;
+  logic signed [SCALED-1:0] error_integral, error_proportional;
+  logic signed [11:0]       error_sign_1, error_sign_5;
+  logic signed [SCALED+1:0] error_quarters;
+  logic signed [28:0]       term_integral, term_falling, term_held;
+  logic signed [30:0]       term_proportional;
+  logic                     overflow, overflow_held;
 
-  assign held       = W'({integral, 6'd0});
-  assign hop_row    = hop_up ? ~W'({hop_step, (FRAC + 2)'(0)}) : hop_down ? W'({hop_step, (FRAC + 2)'(0)}) : '0;
-  assign dither_row = W'({dither, (FRAC + 1)'(0)});
+  assign ki = gear_next ? ki_t : ki_a;
+  assign kp = gear_next ? kp_t : kp_a;
 
-  for (genvar g = 0; g < 2; g++) begin : gears
-    logic [3:0]   ki, kp;
-    logic [W-1:0] base_i, base_p, step_i, step_p, pol_i, pol_p, wrap_i, scale_i;
-    logic [W-1:0] code_word [5], code_integral [5];
-    logic [W-1:0] constant_word, constant_integral;
+  assign error_sign_1 = negative ? scale_1_minus : scale_1;
+  assign error_sign_5 = negative ? scale_5_minus : scale_5;
 
-    assign ki = g == 0 ? ki_a : ki_t;
-    assign kp = g == 0 ? kp_a : kp_t;
-
-    // The pick adds (pol + 2 wrap) 2 span gain_scale to the scaled error. The polarity part is a row of
-    // the tree. A wrap adds or takes a whole period, so each tree ends in three adders, one for each wrap,
-    // and the wrap selects among them, which keeps the wrap decision out of the tree.
-    always_comb begin
-      base_i   = ~shift_left(W'(base_scaled), {1'b0, ki});
-      base_p   = ~shift_left(W'(base_scaled), {1'b0, kp});
-      step_i   = shift_left(W'(step_1), {1'b0, ki});
-      step_p   = shift_left(W'(step_1), {1'b0, kp});
-      pol_i    = ~(pol_q ? step_i : '0);
-      pol_p    = ~(pol_q ? step_p : '0);
-      wrap_i   = step_i << 1;
-      scale_i  = shift_left(W'(gain_scale), 5'(ki) + 5'd1);
-      for (int i = 0; i < 5; i++) begin
-        code_word[i]     = ~(code_q[i] ? W'(code_gain[g]) << i : '0);
-        code_integral[i] = ~(code_q[i] ? scale_i << i : '0);
-      end
-      constant_word     = W'(63 + 9) + W'(hop_up);
-      constant_integral = W'(63 + 7) + W'(hop_up);
-    end
-
-    // WORD TREE
-    logic [W-1:0] a [2], b [2], c [2], d [2], e [2], f [2], h [2], j [2], k [2], l [2], n [2];
-
-    always_comb begin
-      {a[1], a[0]} = compress(held, hop_row, constant_word);
-      {b[1], b[0]} = compress(base_i, base_p, dither_row);
-      {c[1], c[0]} = compress(pol_i, pol_p, code_word[0]);
-      {d[1], d[0]} = compress(code_word[1], code_word[2], code_word[3]);
-      {e[1], e[0]} = compress(a[0], a[1], b[0]);
-      {f[1], f[0]} = compress(b[1], c[0], c[1]);
-      {h[1], h[0]} = compress(d[0], d[1], code_word[4]);
-      {j[1], j[0]} = compress(e[0], e[1], f[0]);
-      {k[1], k[0]} = compress(f[1], h[0], h[1]);
-      {l[1], l[0]} = compress(j[0], j[1], k[0]);
-      {n[1], n[0]} = compress(l[0], l[1], k[1]);
-    end
-
-    logic [W-1:0] down [2], up [2];
-
-    always_comb begin
-      {down[1], down[0]} = compress(n[0], n[1], wrap_gain[g]);
-      {up[1], up[0]}     = compress(n[0], n[1], ~wrap_gain[g]);
-    end
-
-    assign word_sum[g][0] = prefix_add(n[0], n[1]);
-    assign word_sum[g][1] = prefix_add(down[0], down[1]);
-    assign word_sum[g][2] = prefix_add(up[0], up[1] | W'(1));
-
-    // INTEGRAL TREE
-    logic [W-1:0] ia [2], ib [2], ic [2], id [2], ie [2], if_ [2], ig [2], ih [2];
-
-    always_comb begin
-      {ia[1], ia[0]} = compress(held, hop_row, constant_integral);
-      {ib[1], ib[0]} = compress(base_i, pol_i, code_integral[0]);
-      {ic[1], ic[0]} = compress(code_integral[1], code_integral[2], code_integral[3]);
-      {id[1], id[0]} = compress(ia[0], ia[1], ib[0]);
-      {ie[1], ie[0]} = compress(ib[1], ic[0], ic[1]);
-      {if_[1], if_[0]} = compress(id[0], id[1], ie[0]);
-      {ig[1], ig[0]} = compress(if_[0], if_[1], ie[1]);
-      {ih[1], ih[0]} = compress(ig[0], ig[1], code_integral[4]);
-    end
-
-    logic [W-1:0] integral_down [2], integral_up [2];
-
-    always_comb begin
-      {integral_down[1], integral_down[0]} = compress(ih[0], ih[1], wrap_i);
-      {integral_up[1], integral_up[0]}     = compress(ih[0], ih[1], ~wrap_i);
-    end
-
-    assign integral_sum[g][0] = prefix_add(ih[0], ih[1]);
-    assign integral_sum[g][1] = prefix_add(integral_down[0], integral_down[1]);
-    assign integral_sum[g][2] = prefix_add(integral_up[0], integral_up[1] | W'(1));
+  always_comb begin
+    if (bang)
+      error_integral = SCALED'(negative ? scale_3_minus : scale_3);
+    else if (limited)
+      error_integral = SCALED'(error_sign_5);
+    else
+      error_integral = scaled;
+    if (bang)
+      error_proportional = SCALED'(gear_next ? error_sign_5 : error_sign_1);
+    else if (limited)
+      error_proportional = SCALED'(error_sign_5);
+    else
+      error_proportional = scaled;
+    error_quarters = bang && gear_next ? (SCALED + 2)'(error_proportional) : {error_proportional, 2'b00};
   end
 
-  // A half-code error of either sign moves both sums by a constant.
-  logic [W-1:0] bang_base;
+  assign term_integral     = 29'(error_integral) <<< ki;
+  assign term_proportional = 31'(error_quarters) <<< kp;
+  assign term_falling      = 29'(error_sign_1) <<< ki_a;
+  assign term_held         = falling_step ? term_falling : term_integral;
 
-  assign bang_base = held + hop_row + W'(63) + W'(hop_up);
+  // Both terms take the sign of the error. A term beyond these widths therefore saturates both sums
+  // whatever the rest, and the sums need not carry it. Only shifts of 10 to 12 can reach that far.
+  logic overflow_integral, overflow_proportional;
 
-  for (genvar g = 0; g < 2; g++) begin : bangs
-    assign bang_integral[g][0] = bang_base - bang_i[g];
-    assign bang_integral[g][1] = bang_base + bang_i[g];
-    assign bang_word[g][0]     = bang_base + dither_row - bang_i[g] - bang_p[g];
-    assign bang_word[g][1]     = bang_base + dither_row + bang_i[g] + bang_p[g];
-    assign falling_integral[g][0] = bang_base - falling_i[g];
-    assign falling_integral[g][1] = bang_base + falling_i[g];
-  end
+  function automatic logic beyond_width(input logic [3:0] shift, input logic [3:0] top_bits);
+    return shift == 4'd10 ? top_bits[3] != top_bits[2] :
+           shift == 4'd11 ? top_bits[3:1] != {3{top_bits[3]}} :
+           shift == 4'd12 ? top_bits != {4{top_bits[3]}} : 1'b0;
+  endfunction
 
-  // One wild edge in lock, such as a late reference edge, would move the word by its whole error. In the
-  // tracking gear an error beyond the limit therefore takes the limit's steps. A locked loop's own errors
-  // stay well inside it, and a loss of lock returns to the acquisition gear, which has no limit.
-  assign limit_integral[0] = bang_base - limit_i;
-  assign limit_integral[1] = bang_base + limit_i;
-  assign limit_word[0]     = bang_base + dither_row - limit_i - limit_p;
-  assign limit_word[1]     = bang_base + dither_row + limit_i + limit_p;
+  assign overflow_integral     = beyond_width(ki, error_integral[SCALED-1:SCALED-4]);
+  assign overflow_proportional = beyond_width(kp, error_quarters[SCALED+1:SCALED-2]);
+  assign overflow              = overflow_integral || overflow_proportional;
+  assign overflow_held         = !falling_step && overflow_integral;
 
-  // SELECTION AND SATURATION
+  // SUMS AND SATURATION
   // The word sum includes the dither. Its top bits are the dithered bank word and the next five bits
   // the new accumulator, so the sigma-delta adds no carry of its own.
-  logic [W-1:0]   word_total, integral_total;
-  logic [W-7:0]   word_units, integral_units;
-  logic [1:0]     wrap_pick;
-  logic           e2_negative, word_low, word_high, integral_low, integral_high;
-  logic [TOP-1:0] integral_next, integral_value;
-  logic [12:0]    word_next, word_value;
-  logic [7:0]     bank_next, bank_value;
-  logic [4:0]     dither_after, dither_value;
+  logic [TOP-1:0]           integral;
+  logic [12:0]              word;                      // fine word with five fraction bits
+  logic [22:0]              hop_add, hop_take;
+  logic signed [32:0]       word_total;
+  logic signed [29:0]       integral_total;
+  logic signed [24:FRAC-5]  word_units;                // bits below the fraction dropped
+  logic signed [23:0]       integral_units;
+  logic                     word_low, word_high, integral_low, integral_high;
+  logic [TOP-1:0]           integral_next;
+  logic [12:0]              word_next;
+  logic [7:0]               bank_next;
+  logic [4:0]               dither_after;
 
-  assign e2_negative = e2_next[16];
-  assign wrap_pick   = wrap_down ? 2'd1 : wrap_up ? 2'd2 : 2'd0;
+  assign hop_take = hop_up ? 23'({hop_step, 8'd0}) : '0;
+  assign hop_add  = hop_down && !hop_up ? 23'({hop_step, 8'd0}) : '0;
 
-  // Both fixed steps are picked ahead of the trees' sums, so that the sums pass one select alone.
-  logic         fixed_step;
-  logic [W-1:0] fixed_word, fixed_integral;
+  // In units of 1/256 and 1/64 of the integral. The low ones floor the terms together.
+  assign word_total     = 33'({integral, 8'hff}) + 33'({hop_add, 8'd0}) - 33'({hop_take, 8'd0})
+                          + 33'({dither, 15'd0}) - 33'($signed({term_integral, negative, negative}))
+                          - 33'(term_proportional);
+  assign integral_total = 30'({integral, 6'h3f}) + 30'({hop_add, 6'd0}) - 30'({hop_take, 6'd0})
+                          - 30'(term_held);
 
-  assign fixed_step = bang || (gear_next && beyond);
+  assign word_units     = (25 - FRAC + 5)'(word_total >>> (FRAC + 3));
+  assign integral_units = 24'(integral_total >>> 6);
+  assign word_low       = overflow ? !negative : word_units[24];
+  assign word_high      = overflow ? negative : !word_units[24] && word_units[23:TOP] != '0;
+  assign integral_low   = overflow_held ? !negative : integral_units[23];
+  assign integral_high  = overflow_held ? negative : !integral_units[23] && integral_units[22:TOP] != '0;
 
-  always_comb
-    if (bang) begin
-      fixed_word     = bang_word[gear_next][e2_negative];
-      fixed_integral = bang_integral[gear_next][e2_negative];
-    end else begin
-      fixed_word     = limit_word[e2_negative];
-      fixed_integral = limit_integral[e2_negative];
-    end
+  logic [TOP-1:0] integral_value;
+  logic [12:0]    word_value;
+  logic [7:0]     bank_value;
+  logic [4:0]     dither_value;
 
-  always_comb
-    if (fixed_step) begin
-      word_total     = fixed_word;
-      integral_total = fixed_integral;
-    end else begin
-      word_total     = word_sum[gear_next][wrap_pick];
-      integral_total = falling_step ? falling_integral[gear_next][e2_negative] : integral_sum[gear_next][wrap_pick];
-    end
-
-  assign word_units     = (W - 6)'(word_total >> 6);
-  assign integral_units = (W - 6)'(integral_total >> 6);
-  assign word_low       = word_units[W-7];
-  assign word_high      = word_units[W-8:TOP] != '0;
-  assign integral_low   = integral_units[W-7];
-  assign integral_high  = integral_units[W-8:TOP] != '0;
   assign integral_value = integral_units[TOP-1:0];
   assign word_value     = word_units[TOP-1:FRAC-5];
   assign bank_value     = word_units[TOP-1:FRAC];
@@ -460,13 +311,12 @@ module loop_filter #(
     if (!rst_n) begin
       running     <= 1'b0;
       base_error  <= '0;
-      base_scaled <= '0;
       up_low      <= '0;
       up_high     <= '0;
       down_low    <= '0;
       down_high   <= '0;
-      error       <= '0;
-      error_last  <= '0;
+      error_q     <= '0;
+      error_last_size <= '0;
       gear        <= 1'b0;
       count       <= '0;
       window      <= '0;
@@ -476,23 +326,21 @@ module loop_filter #(
     end else begin
       if (!enable || hold || reacquire) begin
         running     <= 1'b0;
-        base_error  <= -17'(2 * target_code + 1);
-        base_scaled <= -22'($signed({1'b0, gain_scale}) * $signed({11'd0, target_code, 1'b1}));
+        base_error  <= -ERROR'({target_code, 1'b1});
         gear        <= 1'b0;
         count       <= '0;
         window      <= acquire_cycles;
-        error       <= '0;
-        error_last  <= '0;
+        error_q     <= '0;
+        error_last_size <= '0;
       end else begin
         running     <= 1'b1;
         base_error  <= base_error_next;
-        base_scaled <= base_scaled_next;
         up_low      <= $signed(x + {3'd0, span});
         up_high     <= $signed(x);
         down_low    <= $signed(x - {3'd0, span});
         down_high   <= $signed(x - {2'd0, span, 1'b0});
-        error       <= e2_next[15:0];
-        error_last  <= error;
+        error_q     <= e2_next;
+        error_last_size <= error_size;
         gear        <= gear_next && !hop;
         count       <= hop ? '0 : (count == 8'hff) ? count : count + 8'd1;
         window      <= hop ? hop_window : window;

@@ -220,9 +220,11 @@ module tb_loop_filter_random;
   // STIMULUS
   // The span, gains, scale and target change only while the loop is stopped, as in the controller.
   // A run either hovers near the target, where the half-code, falling and limited steps happen, or
-  // walks the phase off through many wraps until the base and the sums saturate.
+  // walks the phase off through many wraps until the base and the sums saturate. Some walks take the
+  // largest acquisition gains, where the sums pass 32 bits; the filter before the shared datapath
+  // wrapped its sums there.
   int  stop_cycles, run_cycles, stop_kind, walk, phase, seed;
-  bit  near;
+  bit  near, steep;
 
   task automatic new_parameters();
     span = $urandom_range(31, 1);
@@ -234,6 +236,12 @@ module tb_loop_filter_random;
     acquire_cycles = $urandom_range(3, 0) == 0 ? 8'($urandom) : 8'($urandom_range(40, 0));
     fine_preset = $urandom;
     coarse_preset = $urandom;
+    if (steep) begin
+      kp_acquire = 4'($urandom_range(15, 12));
+      ki_acquire = 4'($urandom_range(15, 12));
+      gain_scale = 8'($urandom_range(255, 200));
+      acquire_cycles = 255;
+    end
   endtask
 
   task automatic new_word();
@@ -254,8 +262,9 @@ module tb_loop_filter_random;
       stop_cycles = $urandom_range(3, 1);
       run_cycles = $urandom_range(3, 0) == 0 ? $urandom_range(3000, 300) : $urandom_range(300, 2);
       stop_kind = $urandom_range(3, 0);
-      near = $urandom_range(2, 0) != 0;
-      walk = $urandom_range(6, 0) - 3;
+      steep = $urandom_range(11, 0) == 0;
+      near = !steep && $urandom_range(2, 0) != 0;
+      walk = steep ? ($urandom_range(1, 0) ? 3 : -3) : $urandom_range(6, 0) - 3;
     end
     if (stop_cycles > 0) begin
       case (stop_kind)
@@ -337,6 +346,7 @@ module tb_loop_filter_random;
     check(cases_wrap[0] > 0 && cases_wrap[1] > 0 && cases_base_limit > 0, "wraps and the base limit reached");
     check(cases_word_low > 0 && cases_word_high > 0 && cases_integral_low > 0 && cases_integral_high > 0,
           "saturation reached");
+    check(cases_wide > 0 && cases_quarter > 0, "sums beyond 32 bits and quarter steps reached");
     $display("%0d passed, %0d failed", passed, failed);
     $finish;
   end

@@ -504,6 +504,13 @@ Each entry is a first-cut attempt that missed, with its cause and the fix now in
   parasitics, 155 clock-tree load cells whose outputs drive nothing and 3 tie cells, and the bench takes
   any unannotated driver as a failed extraction. The check must pass a driver that has no load.
 
+- **Filter sums wrapped at 32 bits.** With both acquisition shifts at 12, gain_scale above about 200 and
+  the phase walked out to the base limit, the two terms of the per-gear trees passed 2^31 and the 32-bit
+  sums wrapped, so the word saturated at the opposite end. The random filter test found it against its
+  behavioural model of the equations (106 misses in 200,000 cycles, all in such walks). The shared
+  datapath keeps 29- and 31-bit terms and saturates both sums when a term passes them, which is exact
+  because both terms carry the sign of the error. The register defaults (shifts 6 and 11) never reach it.
+
 ## Layout
 
 - **Comparator far from C_s.** With the comparator at the far end of the sink row, the vcap track ran
