@@ -503,7 +503,6 @@ Each entry is a first-cut attempt that missed, with its cause and the fix now in
 - **Flow bench refused a clean run.** The per-corner timing found 158 drivers without extracted
   parasitics, 155 clock-tree load cells whose outputs drive nothing and 3 tie cells, and the bench takes
   any unannotated driver as a failed extraction. The check must pass a driver that has no load.
-
 - **Filter sums wrapped at 32 bits.** With both acquisition shifts at 12, gain_scale above about 200 and
   the phase walked out to the base limit, the two terms of the per-gear trees passed 2^31 and the 32-bit
   sums wrapped, so the word saturated at the opposite end. The random filter test found it against its
