@@ -170,6 +170,8 @@ module loop_filter #(
   logic signed [SCALED-1:0] error_integral, error_proportional;
   logic signed [11:0]       error_sign_1, error_sign_5;
   logic signed [SCALED+1:0] error_quarters;
+  logic signed [31:0]       shifted_integral;
+  logic signed [33:0]       shifted_proportional;
   logic signed [28:0]       term_integral, term_falling, term_held;
   logic signed [30:0]       term_proportional;
   logic                     overflow, overflow_held;
@@ -196,25 +198,18 @@ module loop_filter #(
     error_quarters = bang && gear_next ? (SCALED + 2)'(error_proportional) : {error_proportional, 2'b00};
   end
 
-  assign term_integral     = 29'(error_integral) <<< ki;
-  assign term_proportional = 31'(error_quarters) <<< kp;
-  assign term_falling      = 29'(error_sign_1) <<< ki_a;
-  assign term_held         = falling_step ? term_falling : term_integral;
+  assign shifted_integral     = 32'(error_integral) <<< ki;
+  assign shifted_proportional = 34'(error_quarters) <<< kp;
+  assign term_integral        = shifted_integral[28:0];
+  assign term_proportional    = shifted_proportional[30:0];
+  assign term_falling         = 29'(error_sign_1) <<< ki_a;
+  assign term_held            = falling_step ? term_falling : term_integral;
 
   // Both terms take the sign of the error. A term beyond these widths therefore saturates both sums
-  // whatever the rest, and the sums need not carry it. Only shifts of 10 to 12 can reach that far.
-  logic overflow_integral, overflow_proportional;
-
-  function automatic logic beyond_width(input logic [3:0] shift, input logic [3:0] top_bits);
-    return shift == 4'd10 ? top_bits[3] != top_bits[2] :
-           shift == 4'd11 ? top_bits[3:1] != {3{top_bits[3]}} :
-           shift == 4'd12 ? top_bits != {4{top_bits[3]}} : 1'b0;
-  endfunction
-
-  assign overflow_integral     = beyond_width(ki, error_integral[SCALED-1:SCALED-4]);
-  assign overflow_proportional = beyond_width(kp, error_quarters[SCALED+1:SCALED-2]);
-  assign overflow              = overflow_integral || overflow_proportional;
-  assign overflow_held         = !falling_step && overflow_integral;
+  // whatever the rest, and the sums need not carry it.
+  assign overflow      = shifted_integral[31:28] != {4{shifted_integral[28]}} ||
+                         shifted_proportional[33:30] != {4{shifted_proportional[30]}};
+  assign overflow_held = !falling_step && shifted_integral[31:28] != {4{shifted_integral[28]}};
 
   // SUMS AND SATURATION
   // The word sum includes the dither. Its top bits are the dithered bank word and the next five bits
@@ -237,8 +232,8 @@ module loop_filter #(
 
   // In units of 1/256 and 1/64 of the integral. The low ones floor the terms together.
   assign word_total     = 33'({integral, 8'hff}) + 33'({hop_add, 8'd0}) - 33'({hop_take, 8'd0})
-                          + 33'({dither, 15'd0}) - 33'($signed({term_integral, negative, negative}))
-                          - 33'(term_proportional);
+                          + 33'({dither, 15'd0}) - (33'(term_integral) <<< 2) - 33'(term_proportional)
+                          - 33'({negative, negative});
   assign integral_total = 30'({integral, 6'h3f}) + 30'({hop_add, 6'd0}) - 30'({hop_take, 6'd0})
                           - 30'(term_held);
 
