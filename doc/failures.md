@@ -509,6 +509,15 @@ Each entry is a first-cut attempt that missed, with its cause and the fix now in
   behavioural model of the equations (106 misses in 200,000 cycles, all in such walks). The shared
   datapath keeps 29- and 31-bit terms and saturates both sums when a term passes them, which is exact
   because both terms carry the sign of the error. The register defaults (shifts 6 and 11) never reach it.
+- **Shared filter datapath slower than a reference cycle.** The shared datapath forms
+  gain_scale e2 with a multiplier after the error sum and then one sum for the word, so two carry chains
+  lie in series on the path from the TDC word register to the bank register. In OpenSTA at
+  ss_100C_1v60 on a plain-yosys netlist without wires, the path takes 32.9 ns (the filter with a tree
+  for each gear, in the same check, 28.6 ns). After OpenROAD's repair_design and repair_timing without
+  placement it takes 28.5 ns against 17.6 ns for the filter with a tree for each gear. Carry-save trees
+  ending in prefix adders, written out for the product and both sums, gave 27.5 ns and 2,951 cells,
+  since the mapping turned the prefix logic back into majority chains, and were not kept. The path
+  still misses its period.
 
 ## Layout
 
