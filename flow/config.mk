@@ -16,14 +16,25 @@ export SDC_FILE           = $(FLOW_SOURCE)/wicta_ctrl.sdc
 export CORNERS = slow fast
 
 # FLOORPLAN
-export CORE_UTILIZATION = 30
+# Global placement spreads the cells evenly over the core, just above the utilisation, which leaves the
+# detailed router the fewest violations to clean up.
+export CORE_UTILIZATION      = 50
+export PLACE_DENSITY_LB_ADDON = 0.05
 
 # REPAIR
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.3
 export TNS_END_PERCENT    = 100
 
+# REPORTS
+# The stage metrics cost minutes at every step. flow/timing.tcl writes every figure that the bench reads.
+export SKIP_REPORT_METRICS = 1
+
 # SYNTHESIS
+# Each module keeps its own boundary, so that the synthesis report gives its cells, flip-flops and area.
+# The constraints name registers by their module path (banks/fine_q).
+export SYNTH_HIERARCHICAL = 1
+
 # The loop filter's carry-save trees and prefix adders are kept as gates. Mapped to the kit's adder
 # cells they became ripple chains, and the one-cycle path from the TDC word to the bank register took
 # 24 ns at the slow corner against 12 ns as gates. abc maps for area, since every path but the div8

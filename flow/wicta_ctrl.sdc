@@ -36,7 +36,7 @@ set_output_delay -clock div8_clk -min 0.0 [get_ports ref_lost]
 # The words must reach the banks within 5 ns of the edge that the bank register takes, so their budget
 # counts from the clock at that register, after the clock tree.
 set bank_words [get_ports {coarse[*] fine[*]}]
-set bank_clock [lindex [get_pins banks.fine_q*/CLK] 0]
+set bank_clock [lindex [get_pins banks/fine_q*/CLK] 0]
 set_output_delay -clock ref_clk -reference_pin $bank_clock -max 15.0 $bank_words
 set_output_delay -clock ref_clk -reference_pin $bank_clock -min 0.0 $bank_words
 
@@ -57,5 +57,5 @@ set_false_path -hold -from [get_clocks div8_clk] -to [get_clocks ref_clk]
 # HOLD FROM REF_LOST
 # ref_lost sets the two HOLD flops through their set pins when the reference has stopped, and they
 # resynchronise its release. HOLD then has a reference period to settle in the reference domain.
-set hold_outputs [get_pins -of_objects [get_cells monitor.hold*] -filter "direction == output"]
+set hold_outputs [get_pins -of_objects [get_cells monitor/hold*] -filter "direction == output"]
 set_max_delay 20.0 -ignore_clock_latency -from [get_clocks div8_clk] -through $hold_outputs

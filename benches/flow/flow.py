@@ -29,7 +29,7 @@ def figures(work):
     nets, pins = reports.antenna_violations(work / "logs" / DESIGN / "5_2_route.log",
                                             work / "reports" / DESIGN / "drt_antennas.log")
     timing = reports.worst_timing(work / "timing")
-    cells, area = reports.design_size(work / "logs" / DESIGN / "6_report.json")
+    modules, design = reports.synthesis_modules(work / "reports" / DESIGN / "synth_stat.txt")
 
     printed = {
         "drc_violations": drc,
@@ -41,8 +41,24 @@ def figures(work):
     for corner, (setup, hold) in timing["corners"].items():
         printed[f"setup_slack_{corner}_ns"] = setup
         printed[f"hold_slack_{corner}_ns"] = hold
-    printed["cells"] = cells
-    printed["area_um2"] = area
+    printed["clock_gates"] = timing["clock_gates"]
+    if timing["clock_gates"]:
+        printed["clock_gate_setup_slack_ns"] = timing["clock_gate_setup_slack_ns"]
+        printed["clock_gate_hold_slack_ns"] = timing["clock_gate_hold_slack_ns"]
+    for corner, count in timing["unloaded_drivers"].items():
+        printed[f"unloaded_drivers_{corner}"] = count
+    printed["cells"] = timing["cells"]
+    printed["area_um2"] = timing["area_um2"]
+    printed["utilisation_pct"] = timing["utilisation_pct"]
+
+    # SYNTHESIS
+    printed["synth_cells"] = design["cells"]
+    printed["synth_flops"] = design["flops"]
+    printed["synth_area_um2"] = design["area_um2"]
+    for name, module in sorted(modules.items()):
+        printed[f"synth_cells_{name}"] = module["cells"]
+        printed[f"synth_flops_{name}"] = module["flops"]
+        printed[f"synth_area_{name}_um2"] = module["area_um2"]
     return printed
 
 
