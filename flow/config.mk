@@ -21,6 +21,9 @@ export CORNERS = slow fast
 export CORE_UTILIZATION      = 50
 export PLACE_DENSITY_LB_ADDON = 0.05
 
+# ROUTING
+export FASTROUTE_TCL = $(FLOW_SOURCE)/fastroute.tcl
+
 # REPAIR
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.3

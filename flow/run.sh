@@ -10,7 +10,7 @@ mkdir -p "$work/timing"
 
 # Yosys's abc can hang with a long TMPDIR.
 export TMPDIR=/tmp
-export NUM_CORES=${NUM_CORES:-2}
+export NUM_CORES=${NUM_CORES:-3}
 
 # CORNERS
 # The kit has no view at 1.71 V and 125 C, so the slow corner takes 1.6 V at 100 C, which is slower,
