@@ -499,10 +499,29 @@ Each entry is a first-cut attempt that missed, with its cause and the fix now in
   19 minutes on 2 threads, and the run hit the bench's time-out. At 30 % on 5 threads, beside a CI run at
   the lowest priority, global routing took 7 minutes (pin access 4) and detailed routing 84 minutes over
   six passes to reach 0 violations, 120 minutes in all. The flow stays outside CI until the controller is
-  smaller or routing cheaper.
+  smaller or routing cheaper. With the loop filter as one shared datapath (14,695 cells after the flow's
+  synthesis), 50 % utilisation, placement spread evenly just above it, met1 and met2 held back in global
+  routing and no stage metrics, flow/run.sh took 19.3 minutes of wall time and 50 CPU minutes on 3
+  threads (scratch tree of this branch with the loop filter of commit 034f2e3, run outside signoff).
+  Global routing took 3.6 minutes (pin access 1.6, repair 1.4) and detailed routing 13.3 minutes, whose
+  first pass left 5,629 violations and whose sixth left none. The route had no DRC or antenna violation,
+  and the worst slacks were +0.526 ns setup and +0.276 ns hold at the slow corner and +1.834 and
+  +0.092 ns at the fast one, with 128 unannotated drivers that drive nothing (extracted layout).
 - **Flow bench refused a clean run.** The per-corner timing found 158 drivers without extracted
   parasitics, 155 clock-tree load cells whose outputs drive nothing and 3 tie cells, and the bench takes
-  any unannotated driver as a failed extraction. The check must pass a driver that has no load.
+  any unannotated driver as a failed extraction. The timing script now writes every unannotated driver
+  with the number of loads on its net, and the bench passes a driver only when the report shows it
+  driving nothing. A loaded driver without parasitics, a partially annotated one, or a list that does
+  not match its count still fails the bench.
+- **Met1 shorts in the first routing pass.** At 50 % utilisation with the kit's flow settings, global
+  routing used 59 % of met1 and 69 % of met2 against 15 % of met3, and the detailed router's first pass
+  left 18,617 violations, 11,412 of them met1 shorts (controller with the clock gates and the shared
+  normalisation divider, 28,817 cells after synthesis). Global routing now takes 0.45 of met1 and 0.35
+  of met2 away, and the same design left 12,525 after the first pass, 6,321 of them met1 shorts.
+- **Register names under hierarchical synthesis.** With each module kept in synthesis, the constraints'
+  register patterns (banks.fine_q, monitor.hold) matched nothing and the flow stopped on STA-0130 when
+  it read them. OpenROAD links the hierarchical netlist flat and names each register by its module
+  path with a slash (banks/fine_q), so the patterns now use that form.
 
 ## Layout
 
