@@ -128,10 +128,10 @@ layout-plot: build/gds/tdc_interp.gds
 	$(LAYOUT_PYTHON) tools/plots/layout.py build/gds/tdc_interp.gds --cell tdc_interp --output $(PLOTS)/tdc_interp_layout.png
 
 # CONTROLLER THROUGH THE OPENROAD FLOW
-# The flow bench runs outside the sign-off for now, because one run takes longer than CI allows (see
-# signoff/pending). NUM_CORES sets the flow's threads. A drawing of the controller that a run routed:
-# make flow-plot FLOW_RUN=build/flow RUN_NAME="flow bench, ..."
-NUM_CORES ?= 4
+# The flow bench alone while designing; the sign-off runs it as one of its rows. NUM_CORES sets the
+# flow's threads. A drawing of the controller that a run routed, from a signoff run folder:
+# make flow-plot FLOW_RUN=build/signoff/wicta/spec/flow/tt RUN_NAME="flow bench, ..."
+NUM_CORES ?= 3
 flow: build/.setup
 	mkdir -p build/flow
 	NUM_CORES=$(NUM_CORES) $(PYTHON) benches/flow/flow.py --work build/flow | tee build/flow/figures.txt
