@@ -516,6 +516,25 @@ Each entry is a first-cut attempt that missed, with its cause and the fix now in
   lock instead of 20. The same search also put the span ramp on a band within 0.4 MHz of the target in
   two cases that a single ramp there can fail (the lowest three codes hidden, and missing codes below the
   target, 17 codes seen of 18). The binary search stays until the relock tail is bounded.
+- **Relock tail set by where the loss falls.** The landed controller's worst relock of the 32 runs was
+  read with the model at losses 18 to 26 µs after lock instead of 20 (a build of the model with that wait
+  moved, parameters of the clean-clone run of a9a4692). It reads 1.98 to 3.26 µs at tt, 2.68 to 3.02 µs at
+  ss and 2.02 to 2.12 µs at ff, and up to 3.82 µs at ss when a port write of the default gains before the
+  loss moves it by a few cycles, so the relock row is met at tt and ss only at some loss times. In the
+  worst tt run with the loss at 22 µs, the acquisition gear brings the phase from -190 ps to -30 ps in 0.3
+  µs and holds about -30 ps for a further microsecond, while the integral gives back what the phase step
+  put into it. The gear shifts at the crossing 1.36 µs after the return, and the tracking gear then sits
+  at -6 to -11 ps, at the edge of the lock window, for 1.5 µs before the 32 cycles within one code come at
+  3.2 µs. The tail is the tracking gear working off a standing error of about half a code.
+- **Register defaults do not bound the relock tail.** Each was written before the loss in the same model
+  build and read at tt and ss over the same loss times. A proportional shift of 10 in the tracking gear
+  gives 2.0 to 2.6 µs, and 3.0 µs at one loss time at ss. As the reset value it raises the locked
+  bandwidth of large steps from 522 to 983 kHz and the jitter from 0.79 to 1.19 ps at tt (model, all
+  figures), against the 500 kHz design value. An integral shift of 4 in the tracking gear gives 2.42 to
+  2.70 µs at tt but 3.02 to 3.08 µs at ss. Acquisition shifts of 10 or 12 (proportional) and 5 or 7
+  (integral) give 3.2 to 8.8 µs. An acquisition window of 24 or 48 cycles leaves the worst at 2.98 µs at
+  tt and 3.82 µs at ss, as with the default words written. The defaults stay, and the bound needs a change
+  in the loop filter's gear shift or tracking gear.
 - **Flow too long for CI.** At 40 % utilisation the router's first pass left 18,238 violations after
   19 minutes on 2 threads, and the run hit the bench's time-out. At 30 % on 5 threads, beside a CI run at
   the lowest priority, global routing took 7 minutes (pin access 4) and detailed routing 84 minutes over
