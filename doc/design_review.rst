@@ -4,8 +4,8 @@ Design review of the plan
 The plan was reviewed before design work by reviewers who had no part in it and worked only from the
 requirements and the plan. They worked concrete cases by hand and reported faults that they could show.
 A second reading of the plan added R11 to R15, a review of the band hop added R16 to R20, and a review
-of the controller, the loop model and the corner benches added R21 to R26, and a review of the finished
-specification at slow and cold added R27 to R30. This table keeps each finding with its fix and the run
+of the controller, the loop model and the corner benches added R21 to R26, a review of the finished
+specification at slow and cold added R27 to R30, and a review of the controller's size added R33. This table keeps each finding with its fix and the run
 that covers it. Where that run belongs to a part that is not built yet, the finding stands in
 signoff/pending under its own key until the run exists.
 
@@ -330,3 +330,19 @@ signoff/pending under its own key until the run exists.
        boundaries in params.txt); unit tests in tests/model_bench; GoogleTest Calibration cases with codes
        missing below the target (calibrates on the middle of the seen range) and codes 1 to 9 missing
        (FAIL on span coverage).
+   * - R33
+     - The controller was 28,827 cells after the flow's synthesis (18,605 in plain yosys) with 1,392
+       flip-flops, of which about 1,100 hold still in lock, and took 6.99 mW against 1.5. The loop filter
+       alone was 12,131 cells, with a datapath for each gear, three wrap sums and twelve 32-bit fixed-step
+       adders. One flow run took two hours, so the four flow rows stood outside the sign-off.
+     - serious
+     - The loop filter is one datapath that both gears share, with gain_scale applied once, the gains as
+       shifts, one wrap sum and the fixed steps as small multiples of gain_scale picked ahead of the
+       shifts. tdc_norm runs its products and divides on the divider's registers, and band_hop keeps two
+       learned steps. Registers that hold still are clock-gated with the kit's clock-gate cell, each group
+       by its own write enable. The flow runs at 50 % utilisation and its bench is in the sign-off.
+     - Flow bench in every CI run (flow_drc, flow_antenna, flow_setup, flow_hold, and the cells of each
+       module after the flow's synthesis); power bench's controller share and each module's power;
+       random filter test against the filter's equations (tests/rtl/tb_loop_filter_random.sv); logic
+       bench cases hop_learned_step_in_lock and range_exit_from_locked_gated; Icarus benches
+       tb_ref_monitor and tb_lock_detect for the stopped div8 count.
