@@ -772,6 +772,21 @@ phase.
   with rst_n already low, so the reset synchroniser's output falls only when its random start value was
   1. Otherwise there is no reset edge, and a flop on a closed gated clock never sees a clock edge in
   reset either. The gates now open while reset is asserted, and all 45 cases pass again.
+- **Controller above its power budget with the gates in.** Clock gating of the registers that hold
+  still took the controller from 8.06 to 7.41 mW at tt (power bench's logic part), since most of the
+  power was the loop filter's wide datapath. With the shared filter datapath the controller takes
+  1.93 mW against 1.5 (merged controller of 7dce715), of which the loop filter takes 1.34 mW, its state
+  and datapath moving every reference cycle in lock. Isolating the datapath's operands while the tracking
+  gear takes its fixed steps is the next step, and it stands in signoff/pending (controller_power).
+- **Controller above its cell budget.** After the flow's synthesis the controller was 28,827 cells.
+  The shared filter datapath (15,705 to 2,746 cells in plain yosys), the normalisation's products and
+  divides on the divider's registers (2,750 to 2,051 cells with its divider, then 1,894 with shift-and-add
+  constants, then 1,797 with one drift subtractor), band hop's two learned steps (1,432 to 648) and
+  the clock gates brought it to 11,283 after the flow's synthesis (signoff sim of the flow bench on
+  bd60eb9) against 10,000. Synthesis without the module hierarchy saved about 5 % on the wide
+  controller, which would not close the gap and would lose each module's figures. What remains is spread
+  over the band search (1,426), the register port (880), the drift meter (806) and the normalisation's
+  codes-seen bitmap and band checks; it stands in signoff/pending (controller_cells).
 
 ## Detector and retiming flop
 
