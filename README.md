@@ -28,8 +28,10 @@ controller (register block, sequencer, band search, TDC normalisation, loop filt
 detection, reference monitor) is synthesisable SystemVerilog, and the event-driven C++ loop model runs it
 through Verilator with parameters that its own bench measures at each corner. The stretcher and comparator
 (tdc_interp) are drawn by a short gdstk script, pass DRC and LVS, and every bench that holds them simulates
-their extracted layout. The controller goes through the kit's stock OpenROAD flow (flow/run.sh), and the
-power, detector, clock-buffer and trip-sweep benches run in the sign-off. The crossings of process, supply,
+their extracted layout. The controller's loop filter is one datapath that both gears share, its
+registers that hold still in lock are clock-gated, and the flow bench takes it through the kit's stock
+OpenROAD flow (flow/run.sh) in every sign-off run, beside the power, detector, clock-buffer and
+trip-sweep benches. The crossings of process, supply,
 temperature and passives are run outside CI by `make crossings`. Every TDC bench converts back to back
 at the reference period after a warm-up conversion, the model's TDC is the measured steady-state transfer,
 and calibration takes the span from the smallest to the largest code it sees. The rows that the cold end
