@@ -518,6 +518,22 @@ Each entry is a first-cut attempt that missed, with its cause and the fix now in
   ending in prefix adders, written out for the product and both sums, gave 27.5 ns and 2,951 cells,
   since the mapping turned the prefix logic back into majority chains, and were not kept. The path
   still misses its period.
+- **Registered scaled base still slower than a reference cycle.** A second cut kept gain_scale times
+  the base error in a clock-gated register, written only at a restart or a wrap, so that the scaled
+  error became carry-save rows of that register, one row for each code bit and a multiple of
+  2 span gain_scale picked by the polarity and the wrap, ending in one adder. The error, the word and the
+  integral sums became carry-save rows ending in Sklansky adders. In the same checks the path took
+  30.4 ns in OpenSTA and 23.2 ns after repair with the prefix carries kept as nets (loop filter
+  3,667 cells in plain yosys), and 35.8 and 23.5 ns without the kept carries (3,384 cells). The
+  multiply had left the path, and the sign of the error now set it. The 12-bit error sum gives its sign
+  about 9 to 11 ns after the TDC word register, and the sign picks the gear's shifts, the fixed steps and
+  the word's correction row, after which the word sum and its saturation take 7 to 8 ns. The cut was not
+  kept, since it missed the period and passed the filter's cell budget. Taking the sign from compares of
+  twice the code against six thresholds formed from the base, one for each polarity and wrap, gave
+  22.4 ns after repair (3,600 cells) and 23.0 ns with the kept carries (3,943 cells). The path then
+  ran through the scaled error's adder, the shifts, the word sum and its saturation. The random test of
+  the filter was not run to its end on these cuts. The next cut to try keeps the scaled error in
+  carry-save form through the shifts and takes its overflow test from a sum beside the path.
 
 ## Layout
 
