@@ -532,8 +532,12 @@ Each entry is a first-cut attempt that missed, with its cause and the fix now in
   twice the code against six thresholds formed from the base, one for each polarity and wrap, gave
   22.4 ns after repair (3,600 cells) and 23.0 ns with the kept carries (3,943 cells). The path then
   ran through the scaled error's adder, the shifts, the word sum and its saturation. The random test of
-  the filter was not run to its end on these cuts. The next cut to try keeps the scaled error in
-  carry-save form through the shifts and takes its overflow test from a sum beside the path.
+  the filter was not run to its end on these cuts. Keeping the scaled error in carry-save form through
+  the shifts of the word's terms, two rows for each term and a third level of carry-save rows, gave
+  21.6 ns after repair at 4,408 cells. There the error's sign came about 6 ns after the TDC word
+  register, the gear's picks and shifts took 8 ns more, and the word sum and its saturation 7.5 ns.
+  Each cut gained 1 to 2 ns for 300 to 700 cells, so none of them brings the shared datapath within the
+  period near its cell budget.
 
 ## Layout
 
