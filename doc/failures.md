@@ -571,6 +571,27 @@ Each entry is a first-cut attempt that missed, with its cause and the fix now in
   still misses its period in these checks. The routed flow, whose repair resizes and buffers along the
   placed path, met it at both corners (+0.526 ns of setup slack at the slow corner, flow/run.sh on the
   shared filter outside signoff).
+- **Registered scaled base still slower than a reference cycle.** A second cut kept gain_scale times
+  the base error in a clock-gated register, written only at a restart or a wrap, so that the scaled
+  error became carry-save rows of that register, one row for each code bit and a multiple of
+  2 span gain_scale picked by the polarity and the wrap, ending in one adder. The error, the word and the
+  integral sums became carry-save rows ending in Sklansky adders. In the same checks the path took
+  30.4 ns in OpenSTA and 23.2 ns after repair with the prefix carries kept as nets (loop filter
+  3,667 cells in plain yosys), and 35.8 and 23.5 ns without the kept carries (3,384 cells). The
+  multiply had left the path, and the sign of the error now set it. The 12-bit error sum gives its sign
+  about 9 to 11 ns after the TDC word register, and the sign picks the gear's shifts, the fixed steps and
+  the word's correction row, after which the word sum and its saturation take 7 to 8 ns. The cut was not
+  kept, since it missed the period and passed the filter's cell budget. Taking the sign from compares of
+  twice the code against six thresholds formed from the base, one for each polarity and wrap, gave
+  22.4 ns after repair (3,600 cells) and 23.0 ns with the kept carries (3,943 cells). The path then
+  ran through the scaled error's adder, the shifts, the word sum and its saturation. The random test of
+  the filter was not run to its end on these cuts. Keeping the scaled error in carry-save form through
+  the shifts of the word's terms, two rows for each term and a third level of carry-save rows, gave
+  21.6 ns after repair at 4,408 cells. There the error's sign came about 6 ns after the TDC word
+  register, the gear's picks and shifts took 8 ns more, and the word sum and its saturation 7.5 ns.
+  Each cut gained 1 to 2 ns for 300 to 700 cells, so none of them brings the shared datapath within the
+  period near its cell budget in these checks. The routed flow meets it with the shared datapath as
+  it stands (signoff sim of the flow bench on bd60eb9: +0.589 ns of setup slack at the slow corner).
 - **Met1 shorts in the first routing pass.** At 50 % utilisation with the kit's flow settings, global
   routing used 59 % of met1 and 69 % of met2 against 15 % of met3, and the detailed router's first pass
   left 18,617 violations, 11,412 of them met1 shorts (controller with the clock gates and the shared
