@@ -43,7 +43,7 @@ part that is still open stands in signoff/pending with its reason.
 
 <!-- Written by tools/datasheet/fill.py from tools/datasheet/results.md.in and the figures of a signoff run. -->
 Figures at the typical corner (tt, 1.8 V, 27 C) from `signoff run signoff/wicta.toml` in `.ci/run` on a
-clean clone of commit a9a4692. doc/datasheet.md has every corner. "Extracted tdc_interp" means
+clean clone of commit 1391b86. doc/datasheet.md has every corner. "Extracted tdc_interp" means
 the TDC's drawn stretcher and comparator simulated from their extracted layout (capacitance only) and the
 other blocks from their schematics. "Schematic" means transistor netlists with junction areas and
 estimated wire loads, "behavioural" a block replaced by a model fitted to
@@ -65,16 +65,16 @@ simulated sensitivities and device noise.
 | Largest count error in ten reference cycles | at most 0 | 0 | loop bench, ten cycles | extracted tdc_interp |
 | Sign of the correction against a preset error | 1 | 1 | loop bench, ten cycles | extracted tdc_interp |
 | Model against the settling run, largest difference of the step responses (% of the step) | at most 20 | 8.5 | loop bench, settling run and model | model and extracted tdc_interp |
-| Integrated jitter, 10 kHz to 20 MHz (ps rms) | at most 2.5 | 0.79 | model bench | model, estimate |
+| Integrated jitter, 10 kHz to 20 MHz (ps rms) | at most 2.5 | 0.80 | model bench | model, estimate |
 | Cold lock from reset, worst of 32 (us) | at most 15 | 14.78 | model bench | model |
 | Relock after a 200-cycle loss, worst of 32 (us) | at most 3 | 2.34 | model bench | model |
-| Bandwidth acquiring / locked, in lock | 2 MHz / 500 kHz, stretch | 2.14 MHz / 3565 kHz | model bench | model |
-| Bandwidth once locked at one TDC step of modulation (kHz) | | 522 | model bench | model, large-signal |
+| Bandwidth acquiring / locked, in lock | 2 MHz / 500 kHz, stretch | 2.10 MHz / 3637 kHz | model bench | model |
+| Bandwidth once locked at one TDC step of modulation (kHz) | | 523 | model bench | model, large-signal |
 | TDC noise of a conversion at its input (ps rms) | | 0.82 | model bench | extracted tdc_interp, estimate from .noise |
 | Drift ramp -40 to 125 C and back, largest phase error (ps) | one TDC step | 8.7 | model bench | model |
-| The same with the band steps 3 LSB too large / too small (ps) | one TDC step | 9.8 / 12.2 | model bench | model |
-| Total power in lock (mW) | at most 24 | 18.93 | power bench | extracted tdc_interp, schematic, logic from the synthesised netlist |
-| Controller's share of the power (mW) | | 8.06 | power bench | synthesised netlist, traced activity |
+| The same with the band steps 3 LSB too large / too small (ps) | one TDC step | 9.4 / 12.2 | model bench | model |
+| Total power in lock (mW) | at most 24 | 12.80 | power bench | extracted tdc_interp, schematic, logic from the synthesised netlist |
+| Controller's share of the power (mW) | budget 1.5 | 1.93 | power bench | synthesised netlist, traced activity |
 | Reference spur (dBc) | at most -60, stretch | -83.5 | pd bench | extracted tdc_interp |
 | Static phase error of the detector (ps) | stretch, printed | 21.5 | pd bench | extracted tdc_interp |
 | Clock buffers from 0.25 V a side: low / high level (of vdd), duty (%) | 0.1 / 0.9, 45 to 55 | -0.013 / 1.031, 51.8 | cml bench | schematic, extracted tdc_interp as load |
@@ -82,10 +82,13 @@ simulated sensitivities and device noise.
 | Divider divides by 32 at 1.6 and 1.76 GHz | 1 | 1 | divider bench | schematic |
 | Step of the drawn tdc_interp, 625 ps over its stretch (ps) | 13 to 18 | 15.81 | interp bench, signoff/tdc_interp.toml | extracted |
 | Area of the drawn tdc_interp (um2) | | 6080 | signoff/tdc_interp.toml | layout |
+| Controller cells after the flow's synthesis | budget 10,000 | 11283 | flow bench | flow's synthesis |
+| Routing DRC / antenna violations of the controller | 0 / 0 | 0 / 0 | flow bench | routed, extracted |
+| Controller's worst setup / hold slack, slow and fast corners (ns) | at least 0 | +0.589 / +0.101 | flow bench | routed, extracted |
 | Logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | logic bench | RTL in the model, Icarus |
-| Loop bench CPU time (s) | | 1245 | loop bench | |
+| Loop bench CPU time (s) | | 1385 | loop bench | |
 
-That CI run took 5189 s (86.5 minutes) of wall time and 461 CPU minutes on 8 cores, against the 40 minutes and 25 CPU minutes a
+That CI run took 4420 s (73.7 minutes) of wall time and 499 CPU minutes on 8 cores, against the 40 minutes and 25 CPU minutes a
 corner for the loop bench of the Wicta architecture (section Benches and CPU time); both stand in
 signoff/pending.
 

@@ -2,7 +2,7 @@
 
 Wicta is a 1.6 GHz integer-N all-digital PLL on SKY130 with a 50 MHz reference and a feedback ratio of
 32. It runs from 1.8 V +-5 % at -40 to 125 C. Every figure below comes from `signoff run
-signoff/wicta.toml` in `.ci/run` on a clean clone of commit a9a4692,
+signoff/wicta.toml` in `.ci/run` on a clean clone of commit 1391b86,
 unless a line says otherwise. The stretcher and comparator (tdc_interp) are the one drawn block. Every
 bench that holds them simulates their extracted layout (capacitance only), so a figure of the tdc, model or
 loop bench is labelled "extracted tdc_interp": the TDC's stretcher and comparator extracted, every other
@@ -159,7 +159,7 @@ Only k and k + 1 may appear (project row tdc_metastability).
 | k | | 8 | 9 | 7 |
 | Conversions within 10 ps of the edge | at least 21 | 22 | 22 | 22 |
 | Largest step of the simulated trip near the edge (ps) | | 1.30 | 1.60 | 1.81 |
-| CPU time of the bench (s) | | 625 | 615 | 648 |
+| CPU time of the bench (s) | | 636 | 605 | 642 |
 
 At the bench's 12.5 ps time step the simulated trip scatters about the grid, so the largest step of the
 trip itself can exceed 1 ps, and the case stands in signoff/pending until the conversions near the edge
@@ -186,7 +186,7 @@ and not its jitter.
 | Sideband of the dither at half the reference rate (dBc) | | -56.8 | -54.6 | -59.2 |
 | Fine LSB measured in the same run (kHz) | | -115.1 | -147.3 | -90.1 |
 | Supply ripple at the reference rate / peak to peak (mV) | | 0.26 / 4.77 | 0.23 / 3.89 | 0.28 / 5.24 |
-| CPU time of the bench (s) | | 307 | 278 | 331 |
+| CPU time of the bench (s) | | 259 | 245 | 268 |
 
 The fit of the spur is steady within about 1 dB against the trend's order and the number of dither
 harmonics. A looser fit that also admits a quarter of the reference rate reads no better than -77 dBc at
@@ -228,7 +228,7 @@ run has every analog block on transistors and counts oscillator edges from the a
 | Largest count error in ten reference cycles | at most 0 | 0 | 0 | 0 | ten cycles on transistors |
 | Sign of the correction against the preset error | 1 | 1 | 1 | 1 | ten cycles on transistors |
 | Frequency change over the ten cycles (MHz) | | 0.24 | 0.31 | 0.22 | ten cycles on transistors |
-| CPU time of the bench (s) | | 1245 | 1240 | 1372 | fits and all three runs |
+| CPU time of the bench (s) | | 1385 | 1335 | 1474 | fits and all three runs |
 
 After the settling run the loop model runs on the same fits from the same phase step. Its TDC comes from
 the loop bench's own transfer run at the corner, which places the target boundary and its two neighbours
@@ -246,30 +246,37 @@ trip, below), so it is an estimate.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Integrated jitter (ps rms) | at most 2.5 | 0.79 | 0.87 | 0.77 |
-| Cold lock from reset, worst of 32 start phases (us) | at most 15 | 14.78 | 14.48 | 12.71 |
-| Relock after 200 missing cycles, worst of 32 (us) | at most 3 | 2.34 | 2.88 | 2.02 |
-| Bandwidth while acquiring (MHz) | 1.5 to 2.5, stretch | 2.14 | 2.11 | 2.14 |
-| Bandwidth once locked, a quarter of the rms phase error as modulation (kHz) | 375 to 625, stretch | 3565 | 3593 | 3969 |
-| The loop's own rms phase error and the modulation (ps) | | 1.11, 0.28 | 1.18, 0.30 | 1.09, 0.27 |
-| Bandwidth once locked, one TDC step of modulation (kHz), and refused points | | 522, 0 | 586, 0 | 540, 0 |
-| Drift ramp -40 to 125 C and back in 2 ms: largest phase error (ps) | one TDC step | 8.7 | 8.3 | 8.0 |
+| Integrated jitter (ps rms) | at most 2.5 | 0.80 | 0.87 | 0.77 |
+| Cold lock from reset, worst of 32 start phases (us) | at most 15 | 14.78 | 14.31 | 12.71 |
+| Relock after 200 missing cycles, worst of 32 (us) | at most 3 | 2.34 | 3.04 | 2.08 |
+| Bandwidth while acquiring (MHz) | 1.5 to 2.5, stretch | 2.10 | 2.15 | 2.13 |
+| Bandwidth once locked, a quarter of the rms phase error as modulation (kHz) | 375 to 625, stretch | 3637 | 3784 | 3969 |
+| The loop's own rms phase error and the modulation (ps) | | 1.09, 0.27 | 1.18, 0.29 | 1.09, 0.27 |
+| Bandwidth once locked, one TDC step of modulation (kHz), and refused points | | 523, 0 | 588, 0 | 540, 0 |
+| Drift ramp -40 to 125 C and back in 2 ms: largest phase error (ps) | one TDC step | 8.7 | 8.3 | 8.6 |
 | Hops in the drift ramp | | 6 | 2 | 6 |
-| Same with the band step 3 LSB too large (ps) | one TDC step | 9.8 | 8.9 | 10.0 |
-| Same with the band step 3 LSB too small (ps) | one TDC step | 12.2 | 11.0 | 9.6 |
+| Same with the band step 3 LSB too large (ps) | one TDC step | 9.4 | 8.1 | 10.0 |
+| Same with the band step 3 LSB too small (ps) | one TDC step | 12.2 | 9.7 | 9.2 |
 | Lock held through the ramp: steps right, 3 LSB large, 3 LSB small (1 = yes) | 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 |
-| Tracking-gear limit cycle, noiseless: amplitude (ps) and period (cycles) | | 1.64, 11.3 | 1.77, 12.5 | 1.60, 12.0 |
-| The same with noise | | 4.08, 22.8 | 4.27, 16.3 | 4.02, 22.3 |
-| Slew of a half-code error (ps a cycle) | above the walk | 0.336 | 0.342 | 0.370 |
+| Tracking-gear limit cycle, noiseless: amplitude (ps) and period (cycles) | | 1.64, 11.3 | 1.78, 12.5 | 1.60, 12.0 |
+| The same with noise | | 4.08, 22.8 | 4.19, 16.3 | 4.02, 22.3 |
+| Slew of a half-code error (ps a cycle) | above the walk | 0.336 | 0.359 | 0.370 |
 | Oscillator random walk (ps a cycle) | | 0.060 | 0.043 | 0.081 |
-| TDC noise of a conversion at its input: comparator, recharge, discharge, kT/C (ps rms) | | 0.29, 0.53, 0.54, 0.14 | 0.37, 0.52, 0.50, 0.18 | 0.23, 0.52, 0.54, 0.11 |
+| TDC noise of a conversion at its input: comparator, recharge, discharge, kT/C (ps rms) | | 0.29, 0.53, 0.54, 0.14 | 0.37, 0.52, 0.49, 0.18 | 0.23, 0.52, 0.54, 0.11 |
 | TDC noise of a conversion, root sum square (ps rms) | | 0.82 | 0.83 | 0.79 |
-| CPU time of the bench (s) | | 1797 | 1768 | 1904 |
+| CPU time of the bench (s) | | 1843 | 1790 | 1952 |
 
 The cold rows (cold lock, relock and jitter at ss, 1.71 V and -40 C with high passives) have no figure yet.
 At that point the model bench's steady-state TDC sweep reads 0 and high codes in turn below about 120 ps,
 and its longest conversion ends after the next reference edge, so the bench stops before the loop model
 runs. The rows stand in signoff/pending with the TDC's dead zone at cold.
+
+The worst cold lock misses the 13.5 us that the design aims for, to keep margin on the 15 us limit
+(signoff/pending, cold_lock_margin). A band search by interpolated counts found the same bands in two
+counts and gave 12.19, 12.11 and 10.54 us at tt, ss and ff (loop model on the parameters of the
+clean-clone run of a9a4692), but it moved the worst relock over 3 us, because the relock tail depends on
+where the loss falls (signoff/pending, relock_tail), so it is not in the controller. doc/failures.md,
+section Controller and model, has the attempts.
 
 The tracking gear gives a half-code error three linear integral steps and 5/4 of the proportional step,
 so its slew stays above the oscillator's random walk and the drift ramp is followed. In lock, with a
@@ -293,52 +300,79 @@ wiring yet.
 
 | Block | Budget (mW) | Power (mW) | Share (%) |
 |---|---|---|---|
-| Oscillator core, tail and start-up | 7.2 | 6.88 | 36.4 |
-| Coarse and fine banks with their drivers | | 0.003 | 0.02 |
-| Internal cml2cmos with the divider and TDC clock loads | 3.4 for both | 1.08 | 5.7 |
-| Output cml2cmos into a clkbuf_16 input and 100 fF | | 1.32 | 7.0 |
-| Divider | 0.8 | 0.122 | 0.6 |
-| TDC | 1.5 | 1.10 | 5.8 |
-| Bias | 0.4 | 0.361 | 1.9 |
-| Controller, synthesised | 1.5 | 8.06 | 42.6 |
-| Total (limit 24) | 14.8 | 18.93 | |
+| Oscillator core, tail and start-up | 7.2 | 6.88 | 53.8 |
+| Coarse and fine banks with their drivers | | 0.003 | 0.03 |
+| Internal cml2cmos with the divider and TDC clock loads | 3.4 for both | 1.08 | 8.4 |
+| Output cml2cmos into a clkbuf_16 input and 100 fF | | 1.32 | 10.3 |
+| Divider | 0.8 | 0.122 | 1.0 |
+| TDC | 1.5 | 1.10 | 8.6 |
+| Bias | 0.4 | 0.361 | 2.8 |
+| Controller, synthesised | 1.5 | 1.93 | 15.0 |
+| Total (limit 24) | 14.8 | 12.80 | |
 
-The controller takes about five times its budget. About half of it is the clock pin power of its
-1407 flip-flops (3.22 mW), most of which hold still in
-lock, and the rest is the loop filter's arithmetic. Clock gating of the registers that hold still is the
-mend, and doc/failures.md records it. The two halves of
-the analog window differ by 0.03 %. The bench took 486 s of CPU.
+The controller takes 1.93 mW against its budget of 1.5 mW, which it misses
+(signoff/pending, controller_power). Its 32 clock gates, the kit's latch-based cell,
+hold the registers that stand still in lock, each group behind its own write enable, and the div8 count
+stops while the loop is locked on target. The 906 flip-flops take
+0.77 mW and the combinational cells 1.11 mW. The
+loop filter, whose state and datapath move every cycle in lock, takes 1344 uW of it.
+The power of each module is in the section Controller through the OpenROAD flow. The two halves of
+the analog window differ by 0.03 %. The bench took 439 s of CPU.
 
 ## Controller
 
 From the logic bench (Verilated controller in the loop model, on typical parameters in tests/cases and,
-for the cold lock within the loop bounds, on slow and fast ones) and its Icarus reset test: 45 cases, 0 failures, 0 unknown outputs after reset. The register map
+for the cold lock within the loop bounds, on slow and fast ones) and its Icarus reset test: 47 cases, 0 failures, 0 unknown outputs after reset. The register map
 and ports are in doc/registers.md.
 
 ## Controller through the OpenROAD flow
 
-flow/run.sh takes the controller through the kit's stock OpenROAD flow on sky130hd, with read_slang for
-synthesis, 30 % utilisation, repair at the slow and fast corners together, and then times the routed
+The flow bench runs flow/run.sh in every signoff run. It takes the controller through the kit's stock
+OpenROAD flow on sky130hd, with read_slang for synthesis and the module hierarchy kept, 50 % utilisation
+with placement spread evenly, and repair at the slow and fast corners together. It then times the routed
 design at each corner alone on its own extraction (resistance and capacitance up 10 % at slow, down 10 %
-at fast) with the 5 % derate of the constraints. The reference clock is 50 MHz and the div8 clock 220 MHz,
-and the crossings between them are bounded at one div8 period. The flow is not part of the sign-off run
-yet, because one run takes longer than CI allows, so its rows stand in signoff/pending. The figures below
-come from one run of flow/run.sh outside CI on commit f378cc4, with 5 threads on a machine that ran CI
-beside it (120 minutes of wall time, 243 CPU minutes).
+at fast) with the 5 % derate of the constraints. The reference clock is 50 MHz and the div8 clock
+220 MHz, and the crossings between them are bounded at one div8 period. The slow corner is the kit's ss
+Liberty at 1.60 V and 100 C, below the specification's 1.71 V, and the fast one ff at 1.95 V and
+-40 C. The figures come from the routed and extracted layout of the run of commit 1391b86, which took
+2712 s of wall time and 3204 CPU s on three threads beside the rest of CI.
 
 | Figure | Limit | Routed layout |
 |---|---|---|
-| Cells and area (um2) | | 36,531 and 183,612 |
+| Cells after the flow's synthesis, flip-flops | 10,000 cells | 11283, 906 |
+| Cells routed, area (um2), utilisation (%) | at least 50 % | 11707, 83330, 58.6 |
 | Routing DRC violations | 0 | 0 |
 | Antenna violations, nets and pins | 0 | 0 and 0 |
-| Worst setup slack, slow / fast corner (ns) | at least 0 | +0.216 / +1.662 |
-| Worst hold slack, slow / fast corner (ns) | at least 0 | +0.312 / +0.110 |
+| Worst setup slack, slow / fast corner (ns) | at least 0 | +0.589 / +1.635 |
+| Worst hold slack, slow / fast corner (ns) | at least 0 | +0.226 / +0.101 |
+| Clock gates, worst setup / hold slack at their enables (ns) | at least 0 | 32, +2.347 / +0.464 |
 
-The slow corner is the kit's ss Liberty at 1.60 V and 100 C, below the specification's 1.71 V, and the
-fast one ff at 1.95 V and -40 C. The flow bench refused these timing reports because 158 drivers had no
-extracted parasitics: 155 clock-tree load cells whose outputs drive nothing and 3 tie cells. The figures
-above are read from the same reports. The bench's check must learn to pass a driver that has no load
-before the flow can join the sign-off.
+The controller is above its budget of 10,000 cells after the flow's synthesis, and stands in
+signoff/pending (controller_cells) with its attempts in doc/failures.md. The timing reports list
+90 drivers without extracted parasitics at each corner, each of them shown by the
+report as driving nothing, and the bench passes only such drivers.
+
+Each module after the flow's synthesis, with its power from the power bench at tt (synthesised to the
+typical Liberty, at the activity of a locked run, as in the section Power). The power of TDC
+normalisation includes its multiply and divide unit.
+
+| Module | Cells | Flip-flops | Area (um2) | Power (uW) |
+|---|---|---|---|---|
+| Loop filter | 3986 | 120 | 21170 | 1344 |
+| TDC normalisation | 1566 | 173 | 10925 | 169 |
+| Its multiply and divide unit | 669 | 39 | 3954 |  |
+| Band search | 1426 | 90 | 8447 | 2 |
+| Drift meter | 806 | 39 | 4847 | 5 |
+| Band hop | 786 | 107 | 5889 | 57 |
+| Register port | 880 | 165 | 7421 | 17 |
+| Sequencer | 403 | 47 | 2900 | 60 |
+| Frequency counter | 338 | 71 | 3148 | 34 |
+| Lock detector | 117 | 12 | 791 | 15 |
+| Reference monitor | 60 | 14 | 564 | 132 |
+| Bank register | 94 | 18 | 812 | 54 |
+| Reset synchronisers (two) | 6 | 4 | 108 |  |
+| Clock gates | 32 | 0 | 561 |  |
+| Top level | 114 | 7 | 673 | 18 |
 
 ![The routed controller](plots/wicta_ctrl_routed.png)
 
@@ -447,9 +481,9 @@ fail on the copy (faults checks of the same signoff runs of both configurations)
 
 | Fault | Caught | What the row showed |
 |---|---|---|
+| coarse_word_late | no | patch exited with 1: 1 out of 1 hunk FAILED -- saving rejects to file rtl/bank_register.sv.rej; see build/signoff/wicta/faults/coarse_word_late/patch.log |
 | coarse_msb_units | yes | caught by spec:coarse_dnl: 13.2474 LSB (at most 0.5) at ff; 3 values from 12.946 to 13.247, 3 outside |
-| coarse_word_late | yes | caught by spec:logic_bench: 4 (at most 0) at tt |
-| tail_precharge_left_on | yes | caught by spec:jitter: 2.67424 ps (at most 2.5) at ff; 3 values from 1.2097 to 2.6742, 1 outside |
+| tail_precharge_left_on | yes | caught by spec:jitter: 2.67424 ps (at most 2.5) at ff; 3 values from 1.2035 to 2.6742, 1 outside |
 | recharge_finger_short | yes | caught by lvs:tdc_interp: xstretcher/xm14 is nfet_01v8 W=2 L=2 in the schematic and W=2 L=4 in the layout |
 | i2_drain_strip | yes | caught by lvs:tdc_interp: nfet_01v8: 19 in the layout, 20 in the schematic (parallel ones as one); in the layout, port vbn lacks 1 nfet_01v8 gate; in the layout, port vss lacks 1 nfet_01v8 body, 1 nfet_01v8 source/drain; unmatched nets of the layout: net@(14.96,2) (4 nfet_01v8 source/drain), net@(12.75,24.58) (4 pfet_01v8 gate, 1 pfet_01v8 source/drain); unmatched nets of the schematic: xstretcher/p2 (2 nfet_01v8 source/drain, 4 pfet_01v8 gate, 1 pfet_01v8 source/drain), xstretcher/x (3 nfet_01v8 source/drain), xcomparator/tail (3 nfet_01v8 source/drain) |
 
