@@ -36,8 +36,9 @@ temperature and passives are run outside CI by `make crossings`. Every TDC bench
 at the reference period after a warm-up conversion, the model's TDC is the measured steady-state transfer,
 and calibration takes the span from the smallest to the largest code it sees. The rows that the cold end
 threatens run again at ss, 1.71 V and -40 C with high passives. There the TDC still loses its short
-fractions, so the TDC's cold rows and the model's cold lock, relock and jitter are open. Every row and
-part that is still open stands in signoff/pending with its reason.
+fractions, so calibration stops in FAIL and the PLL does not lock: the TDC's cold rows and the cold
+lock, relock and jitter rows fail. Every row and part that is still open stands in signoff/pending
+with its reason.
 
 ## Results
 
