@@ -145,8 +145,8 @@ signoff/pending under its own key until the run exists.
        corner. Loop bench held_cycles (lock_corners) and agree_pct at every corner, the model's step
        response on the loop bench's own fits beside the settling run. The planted fault
        tail_precharge_left_on leaves the tail gate filter bypassed, so the random walk reaches the slew
-       at ff and the model bench catches it in jitter_ps (model, 2.82 ps at ff in a faults run of the
-       sign-off on the commit that adds it).
+       at ff: the pn bench catches it in osc_phase_noise (schematic, -101.41 dBc/Hz at ff), and a model
+       test holds that its noise takes the jitter to 2.72 ps at ff (model, fast corner's parameters).
    * - R15
      - The extracted stretcher and comparator are used only in the tdc bench, so charge left on C_s from
        one conversion to the next could disturb the loop unseen.

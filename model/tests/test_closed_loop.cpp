@@ -1,6 +1,8 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <fstream>
+#include <regex>
 #include <sstream>
 #include <string>
 
@@ -69,6 +71,29 @@ TEST(ClosedLoop, LargeModulationRefusesPoints) {
   } catch (const std::runtime_error& error) {
     EXPECT_NE(std::string(error.what()).find("refused"), std::string::npos) << error.what();
   }
+}
+
+// The oscillator noise that the pn bench reads at ff with the tail gate filter bypassed (the planted fault
+// tail_precharge_left_on, caught in the sign-off by the row osc_phase_noise): white FM at -107.40 dBc/Hz
+// at 1 MHz and a flicker corner of 3598 kHz, against -120.76 dBc/Hz and 152 kHz without it. On the fast
+// corner's parameters the random walk then outruns the tracking gear's slew and the jitter row fails, so
+// the loop model shows that fault in the jitter row as well. Run from the project's root.
+TEST(ClosedLoop, BypassedTailFilterBreaksJitterAtFastCorner) {
+  std::ifstream file("tests/cases/fast.txt");
+  ASSERT_TRUE(file) << "tests/cases/fast.txt is not readable from the working folder";
+  std::stringstream text;
+  text << file.rdbuf();
+  const std::string nominal_text = text.str();
+  std::string fault_text = std::regex_replace(nominal_text, std::regex(R"(\nphase_noise_dbc = [^\n]*)"),
+                                              "\nphase_noise_dbc = -107.403");
+  fault_text = std::regex_replace(fault_text, std::regex(R"(\nflicker_corner_khz = [^\n]*)"),
+                                  "\nflicker_corner_khz = 3597.61");
+  ASSERT_NE(fault_text.find("phase_noise_dbc = -107.403"), std::string::npos);
+  ASSERT_NE(fault_text.find("flicker_corner_khz = 3597.61"), std::string::npos);
+  const Jitter nominal = jitter(test::parse(nominal_text));
+  const Jitter fault = jitter(test::parse(fault_text));
+  EXPECT_LT(nominal.rms_s, 1e-12);
+  EXPECT_GT(fault.rms_s, 2.5e-12);  // the jitter row's limit
 }
 
 }  // namespace

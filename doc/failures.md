@@ -705,6 +705,16 @@ cores. CPU times measured here run higher on a loaded machine (the tdc bench at 
   three corners, and fails jitter at ff only. Aimed at jitter_cold it would rerun one corner, but with the
   fault applied to a copy the model bench at ss and -40 C read 0.73 ps against 2.5, so the fault stays on
   jitter.
+- **Attempt 8: the model fault on the pn bench, and the model bench's time-out.** A clean-clone CI run of
+  c05cfd2 ran past its 7200 s: the model bench had not finished after 30 minutes at any corner, and the
+  run was stopped in the faults phase. Alone the model bench takes about 13 minutes a corner on its four
+  workers (signoff sim at tt: 2484 CPU s, 2051 of them in the TDC sweeps), so beside seven other workers
+  30 minutes is too short; its limit is now 60. With tail_precharge_left_on applied to a copy, the pn
+  bench reads -103.50 dBc/Hz at tt and -101.41 at ff against -110 (signoff sim, schematic, 206 and 240 s
+  of wall time), so the fault now fails osc_phase_noise, and its faults run costs three pn runs in place
+  of three model benches (about 5700 CPU s in CI). The loop model on the fast corner's typed parameters
+  with the white FM and flicker corner that the pn bench read under the fault gives 2.72 ps of jitter
+  against 0.79 without it, and the model test BypassedTailFilterBreaksJitterAtFastCorner holds that.
 
 We budget the CPU of CI with the cold rows, the TDC sweep and the model's measured transfer in, per run
 in CI terms (the CI run of f378cc4 on 8 cores, where the benches took about twice the CPU of a run alone).
