@@ -715,8 +715,10 @@ cores. CPU times measured here run higher on a loaded machine (the tdc bench at 
   of three model benches (about 5700 CPU s in CI). The loop model on the fast corner's typed parameters
   with the white FM and flicker corner that the pn bench read under the fault gives 2.72 ps of jitter
   against 0.79 without it, and the model test BypassedTailFilterBreaksJitterAtFastCorner holds that.
-  The clean-clone CI of 393774b, with both changes, still ran past 7200 s: on that machine the spec phase
-  alone took about 7300 s, because the loop, model, settle, tdc_sweep, power and flow runs each took about
+  The clean-clone CI of 393774b, with both changes, took 8784 s and 899 CPU minutes, past its 7200 s: on
+  that machine the spec phase took 7646 s (the tdc_sweep and tdc_meta runs at tt, ss and ff ran out of
+  their 30 minutes) and the faults 808 s (all three caught). The spec phase was long because the loop,
+  model, settle, tdc_sweep, power and flow runs each took about
   twice the CPU of the run of 1391b86 with the same code (loop 2699 to 2856 CPU s a corner against 1335 to
   1473, model 3740 to 4174 against 1790 to 1952), while the pn bench took the same. The model's main
   corners started about 55 minutes into the phase, after the loop rows. CI needs a cut of more than half
