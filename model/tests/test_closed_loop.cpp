@@ -1,8 +1,6 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
-#include <fstream>
-#include <regex>
 #include <sstream>
 #include <string>
 
@@ -79,21 +77,12 @@ TEST(ClosedLoop, LargeModulationRefusesPoints) {
 // corner's parameters the random walk then outruns the tracking gear's slew and the jitter row fails, so
 // the loop model shows that fault in the jitter row as well. Run from the project's root.
 TEST(ClosedLoop, BypassedTailFilterBreaksJitterAtFastCorner) {
-  std::ifstream file("tests/cases/fast.txt");
-  ASSERT_TRUE(file) << "tests/cases/fast.txt is not readable from the working folder";
-  std::stringstream text;
-  text << file.rdbuf();
-  const std::string nominal_text = text.str();
-  std::string fault_text = std::regex_replace(nominal_text, std::regex(R"(\nphase_noise_dbc = [^\n]*)"),
-                                              "\nphase_noise_dbc = -107.403");
-  fault_text = std::regex_replace(fault_text, std::regex(R"(\nflicker_corner_khz = [^\n]*)"),
-                                  "\nflicker_corner_khz = 3597.61");
-  ASSERT_NE(fault_text.find("phase_noise_dbc = -107.403"), std::string::npos);
-  ASSERT_NE(fault_text.find("flicker_corner_khz = 3597.61"), std::string::npos);
-  const Jitter nominal = jitter(test::parse(nominal_text));
-  const Jitter fault = jitter(test::parse(fault_text));
-  EXPECT_LT(nominal.rms_s, 1e-12);
-  EXPECT_GT(fault.rms_s, 2.5e-12);  // the jitter row's limit
+  const Parameters nominal = read_parameter_file("tests/cases/fast.txt");
+  Parameters fault = nominal;
+  fault.phase_noise_dbc = -107.403;
+  fault.flicker_corner_hz = 3597.61e3;
+  EXPECT_LT(jitter(nominal).rms_s, 1e-12);
+  EXPECT_GT(jitter(fault).rms_s, 2.5e-12);  // the jitter row's limit
 }
 
 }  // namespace
