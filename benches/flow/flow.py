@@ -9,12 +9,19 @@ from pathlib import Path
 import reports
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches" / "loop"))
+from simulation import core_slots  # noqa: E402
+
 SCRIPT = ROOT / "flow" / "run.sh"
+# flow/run.sh runs OpenROAD on this many threads, and the bench holds as many core slots.
+FLOW_THREADS = 3
 DESIGN = Path("sky130hd") / "wicta_ctrl" / "base"
 
 
 def run_flow(work):
-    done = subprocess.run(["bash", str(SCRIPT), str(work)], cwd=ROOT, capture_output=True, text=True)
+    with core_slots(FLOW_THREADS):
+        done = subprocess.run(["bash", str(SCRIPT), str(work)], cwd=ROOT, capture_output=True, text=True,
+                              env={**os.environ, "NUM_CORES": str(FLOW_THREADS)})
     (work / "run.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         tail = (done.stdout + done.stderr).strip().splitlines()[-5:]

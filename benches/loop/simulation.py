@@ -6,6 +6,8 @@ import shutil
 import subprocess
 import sys
 import threading
+import time
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -179,11 +181,57 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+# CORES
+# signoff runs as many benches side by side as the machine has cores, and a command bench runs up to four
+# simulations of its own side by side, so a sign-off run kept about twice as many simulations as cores
+# busy. Eight copies of one 30 ns TDC run on 8 cores took 31.7 CPU s each against 28.2 alone, and sixteen
+# took 42.4 s each, so the surplus cost a third more CPU for the same work. Every simulation of a command
+# bench therefore holds one of as many core slots as the machine has cores, a lock file each under
+# $TMPDIR, shared by every bench of every run on the machine; the flow holds one for each of its threads.
+# The kernel drops a slot's lock when its holder ends, however it ends. The slots order runs in time and
+# change no result.
+CORE_FOLDER = Path(os.environ.get("TMPDIR") or "/tmp") / f"wicta-cores-{os.getuid()}"
+CORE_SLOTS = os.cpu_count() or 1
+CORE_POLL = 0.5  # seconds between tries while every slot is held
+
+
+@contextmanager
+def core_slots(count=1):
+    """Hold count of the machine's core slots (at most all of them) while the block runs."""
+    count = max(1, min(count, CORE_SLOTS))
+    CORE_FOLDER.mkdir(parents=True, exist_ok=True)
+    held = []
+    try:
+        while len(held) < count:
+            for index in range(CORE_SLOTS):
+                if len(held) == count:
+                    break
+                slot = open(CORE_FOLDER / f"slot{index}.lock", "a")
+                try:
+                    fcntl.flock(slot, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    slot.close()
+                    continue
+                held.append(slot)
+            if len(held) < count:
+                # All or none: a partial hold is given back, so that two requests for several slots
+                # can't each keep part of what the other waits for.
+                for slot in held:
+                    slot.close()
+                held = []
+                time.sleep(CORE_POLL)
+        yield
+    finally:
+        for slot in held:
+            slot.close()
+
+
 def run_counted(command, folder, log):
-    """Return code and CPU seconds of one child. Each part's CPU time is taken from its own child,
-    because runs go side by side and share the process's children totals."""
-    process = subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    _, status, usage = os.wait4(process.pid, 0)
+    """Return code and CPU seconds of one child, run in a core slot. Each part's CPU time is taken from its
+    own child, because runs go side by side and share the process's children totals."""
+    with core_slots():
+        process = subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
     return process.returncode, usage.ru_utime + usage.ru_stime
 

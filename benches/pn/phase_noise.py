@@ -12,7 +12,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "loop"))
 import measure  # noqa: E402
-from simulation import LOAD_SUBCIRCUITS, Environment, SimulationError, fill  # noqa: E402
+from simulation import LOAD_SUBCIRCUITS, Environment, SimulationError, core_slots, fill  # noqa: E402
 
 TARGET_FREQUENCY = 1.6e9
 FINE_WORD = 128
@@ -401,7 +401,7 @@ class Setup(Environment):
                   "PARENTS": f".include {ROOT / 'analog' / 'dco.sp'}", **fields}
         (folder / "deck.sp").write_text(fill((HERE / template).read_text(), fields, template))
         before = child_seconds()
-        with open(folder / "ngspice.log", "w") as log:
+        with open(folder / "ngspice.log", "w") as log, core_slots():
             done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
         self.log.append((folder.name, child_seconds() - before))
         problems = measure.simulation_problems((folder / "ngspice.log").read_text(errors="replace"))
