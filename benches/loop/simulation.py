@@ -188,42 +188,105 @@ def cpu_seconds():
 # took 42.4 s each, so the surplus cost a third more CPU for the same work. Every simulation of a command
 # bench therefore holds one of as many core slots as the machine has cores, a lock file each under
 # $TMPDIR, shared by every bench of every run on the machine; the flow holds one for each of its threads.
-# The kernel drops a slot's lock when its holder ends, however it ends. The slots order runs in time and
-# change no result.
+# Waiting requests queue as ticket files, the bench that started first served first, as signoff starts
+# the longest benches first, and then in the order asked; a bench that runs its simulations one after
+# another would otherwise lose each free slot to the benches that keep several waiting. The kernel drops
+# a slot's or a ticket's lock when its holder ends, however it ends, and a ticket with no holder is
+# removed. The slots order runs in time and change no result.
 CORE_FOLDER = Path(os.environ.get("TMPDIR") or "/tmp") / f"wicta-cores-{os.getuid()}"
 CORE_SLOTS = os.cpu_count() or 1
-CORE_POLL = 0.5  # seconds between tries while every slot is held
+CORE_POLL = 0.5  # seconds between tries while the request waits
+BENCH_START = time.time_ns()
+
+
+def _try_lock(path):
+    """An open file holding path's lock, or None where another holds it."""
+    handle = open(path, "a")
+    try:
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        handle.close()
+        return None
+    return handle
+
+
+def _ticket(queue, count):
+    """A locked ticket file in the queue, named so that names sort in the order served."""
+    name = f"{BENCH_START:020d}.{time.time_ns():020d}.{os.getpid()}.{threading.get_ident()}.{count}"
+    draft = queue / f".{name}"
+    handle = open(draft, "w")
+    fcntl.flock(handle, fcntl.LOCK_EX)
+    # Renamed once locked, so that no other request takes a live ticket for one whose holder has ended.
+    draft.rename(queue / name)
+    return handle, queue / name
+
+
+def _slots_ahead(queue, own):
+    """Slots asked for by the live tickets ahead of own; tickets whose holder has ended are removed."""
+    ahead = 0
+    for path in sorted(queue.iterdir()):
+        if path.name.startswith(".") or path.name >= own.name:
+            continue
+        handle = _try_lock(path)
+        if handle is not None:
+            path.unlink(missing_ok=True)
+            handle.close()
+            continue
+        ahead += int(path.name.rsplit(".", 1)[1])
+    return ahead
+
+
+def _free_slots():
+    free = 0
+    for index in range(CORE_SLOTS):
+        handle = _try_lock(CORE_FOLDER / f"slot{index}.lock")
+        if handle is not None:
+            free += 1
+            handle.close()
+    return free
+
+
+def _take_slots(count):
+    """count slots, all or none: a partial hold is given back, so that two requests for several slots
+    can't each keep part of what the other waits for."""
+    held = []
+    for index in range(CORE_SLOTS):
+        if len(held) == count:
+            break
+        handle = _try_lock(CORE_FOLDER / f"slot{index}.lock")
+        if handle is not None:
+            held.append(handle)
+    if len(held) < count:
+        for handle in held:
+            handle.close()
+        return []
+    return held
 
 
 @contextmanager
 def core_slots(count=1):
     """Hold count of the machine's core slots (at most all of them) while the block runs."""
     count = max(1, min(count, CORE_SLOTS))
-    CORE_FOLDER.mkdir(parents=True, exist_ok=True)
+    queue = CORE_FOLDER / "queue"
+    queue.mkdir(parents=True, exist_ok=True)
+    ticket, ticket_path = _ticket(queue, count)
     held = []
     try:
-        while len(held) < count:
-            for index in range(CORE_SLOTS):
-                if len(held) == count:
+        while True:
+            if _slots_ahead(queue, ticket_path) + count <= _free_slots():
+                held = _take_slots(count)
+                if held:
                     break
-                slot = open(CORE_FOLDER / f"slot{index}.lock", "a")
-                try:
-                    fcntl.flock(slot, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                except BlockingIOError:
-                    slot.close()
-                    continue
-                held.append(slot)
-            if len(held) < count:
-                # All or none: a partial hold is given back, so that two requests for several slots
-                # can't each keep part of what the other waits for.
-                for slot in held:
-                    slot.close()
-                held = []
-                time.sleep(CORE_POLL)
+            time.sleep(CORE_POLL)
+        ticket_path.unlink(missing_ok=True)
+        ticket.close()
         yield
     finally:
-        for slot in held:
-            slot.close()
+        if not ticket.closed:
+            ticket_path.unlink(missing_ok=True)
+            ticket.close()
+        for handle in held:
+            handle.close()
 
 
 def run_counted(command, folder, log):

@@ -60,31 +60,74 @@ def test_a_request_waits_while_every_slot_is_held(two_slots):
     assert held_slots(two_slots) == 0
 
 
-def test_several_slots_are_taken_all_or_none(two_slots):
+def test_an_older_request_for_several_slots_is_served_first(two_slots):
+    order = []
+    release = threading.Event()
+
+    def request(name, count):
+        with simulation.core_slots(count):
+            order.append(f"{name} in")
+            release.wait(5)
+        order.append(f"{name} out")
+
     with simulation.core_slots():
-        taken = threading.Event()
-
-        def flow():
-            with simulation.core_slots(2):
-                taken.set()
-
-        thread = threading.Thread(target=flow)
-        thread.start()
+        flow = threading.Thread(target=request, args=("flow", 2))
+        flow.start()
+        time.sleep(0.1)
+        single = threading.Thread(target=request, args=("single", 1))
+        single.start()
         time.sleep(0.2)
-        assert not taken.is_set()
-        # One slot is free, and the request for two keeps none of it meanwhile.
-        other = threading.Event()
+        # One slot is free, but it is kept for the older request for two.
+        assert order == []
+    time.sleep(0.2)
+    assert order == ["flow in"]
+    release.set()
+    for thread in (flow, single):
+        thread.join(5)
+    assert order.index("single in") > order.index("flow out")
 
-        def single():
-            with simulation.core_slots():
-                other.set()
 
-        single_thread = threading.Thread(target=single)
-        single_thread.start()
-        single_thread.join(5)
-        assert other.is_set()
-    thread.join(5)
-    assert taken.is_set()
+def test_a_ticket_whose_holder_ended_is_removed(two_slots):
+    queue = two_slots / "queue"
+    queue.mkdir(parents=True)
+    stale = queue / f"{0:020d}.{0:020d}.1.1.2"
+    stale.write_text("")
+    with simulation.core_slots():
+        assert held_slots(two_slots) == 1
+    assert not stale.exists()
+    assert list(queue.iterdir()) == []
+
+
+def test_a_bench_started_earlier_is_served_first(two_slots, monkeypatch):
+    monkeypatch.setattr(simulation, "CORE_SLOTS", 1)
+    order = []
+    release = threading.Event()
+    started = threading.Event()
+
+    def holder():
+        with simulation.core_slots():
+            started.set()
+            release.wait(5)
+
+    def request(name):
+        with simulation.core_slots():
+            order.append(name)
+
+    first = threading.Thread(target=holder)
+    first.start()
+    started.wait(5)
+    # A ticket takes its bench's start time when it is made, so each request is made under its own.
+    requests = []
+    for name, bench_start in (("younger", 200), ("older", 100)):
+        monkeypatch.setattr(simulation, "BENCH_START", bench_start)
+        requests.append(threading.Thread(target=request, args=(name,)))
+        requests[-1].start()
+        time.sleep(0.1)
+    assert order == []
+    release.set()
+    for thread in [first] + requests:
+        thread.join(5)
+    assert order == ["older", "younger"]
 
 
 def test_a_request_for_more_than_the_machine_takes_every_slot(two_slots):
