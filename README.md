@@ -44,7 +44,7 @@ with its reason.
 
 <!-- Written by tools/datasheet/fill.py from tools/datasheet/results.md.in and the figures of a signoff run. -->
 Figures at the typical corner (tt, 1.8 V, 27 C) from `signoff run signoff/wicta.toml` in `.ci/run` on a
-clean clone of commit 1391b86. doc/datasheet.md has every corner. "Extracted tdc_interp" means
+clean clone of commit 6854890. doc/datasheet.md has every corner. "Extracted tdc_interp" means
 the TDC's drawn stretcher and comparator simulated from their extracted layout (capacitance only) and the
 other blocks from their schematics. "Schematic" means transistor netlists with junction areas and
 estimated wire loads, "behavioural" a block replaced by a model fitted to
@@ -87,9 +87,9 @@ simulated sensitivities and device noise.
 | Routing DRC / antenna violations of the controller | 0 / 0 | 0 / 0 | flow bench | routed, extracted |
 | Controller's worst setup / hold slack, slow and fast corners (ns) | at least 0 | +0.589 / +0.101 | flow bench | routed, extracted |
 | Logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | logic bench | RTL in the model, Icarus |
-| Loop bench CPU time (s) | | 1385 | loop bench | |
+| Loop bench CPU time (s) | | 1220 | loop bench | |
 
-That CI run took 4420 s (73.7 minutes) of wall time and 499 CPU minutes on 8 cores, against the 40 minutes and 25 CPU minutes a
+That CI run took 3464 s (57.7 minutes) of wall time and 390 CPU minutes on 8 cores, against the 40 minutes and 25 CPU minutes a
 corner for the loop bench of the Wicta architecture (section Benches and CPU time); both stand in
 signoff/pending.
 

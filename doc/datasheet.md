@@ -2,7 +2,7 @@
 
 Wicta is a 1.6 GHz integer-N all-digital PLL on SKY130 with a 50 MHz reference and a feedback ratio of
 32. It runs from 1.8 V +-5 % at -40 to 125 C. Every figure below comes from `signoff run
-signoff/wicta.toml` in `.ci/run` on a clean clone of commit 1391b86,
+signoff/wicta.toml` in `.ci/run` on a clean clone of commit 6854890,
 unless a line says otherwise. The stretcher and comparator (tdc_interp) are the one drawn block. Every
 bench that holds them simulates their extracted layout (capacitance only), so a figure of the tdc, model or
 loop bench is labelled "extracted tdc_interp": the TDC's stretcher and comparator extracted, every other
@@ -159,7 +159,7 @@ Only k and k + 1 may appear (project row tdc_metastability).
 | k | | 8 | 9 | 7 |
 | Conversions within 10 ps of the edge | at least 21 | 22 | 22 | 22 |
 | Largest step of the simulated trip near the edge (ps) | | 1.30 | 1.60 | 1.81 |
-| CPU time of the bench (s) | | 636 | 605 | 642 |
+| CPU time of the bench (s) | | 631 | 634 | 671 |
 
 At the bench's 12.5 ps time step the simulated trip scatters about the grid, so the largest step of the
 trip itself can exceed 1 ps, and the case stands in signoff/pending until the conversions near the edge
@@ -186,7 +186,7 @@ and not its jitter.
 | Sideband of the dither at half the reference rate (dBc) | | -56.8 | -54.6 | -59.2 |
 | Fine LSB measured in the same run (kHz) | | -115.1 | -147.3 | -90.1 |
 | Supply ripple at the reference rate / peak to peak (mV) | | 0.26 / 4.77 | 0.23 / 3.89 | 0.28 / 5.24 |
-| CPU time of the bench (s) | | 259 | 245 | 268 |
+| CPU time of the bench (s) | | 229 | 215 | 253 |
 
 The fit of the spur is steady within about 1 dB against the trend's order and the number of dither
 harmonics. A looser fit that also admits a quarter of the reference rate reads no better than -77 dBc at
@@ -228,7 +228,7 @@ run has every analog block on transistors and counts oscillator edges from the a
 | Largest count error in ten reference cycles | at most 0 | 0 | 0 | 0 | ten cycles on transistors |
 | Sign of the correction against the preset error | 1 | 1 | 1 | 1 | ten cycles on transistors |
 | Frequency change over the ten cycles (MHz) | | 0.24 | 0.31 | 0.22 | ten cycles on transistors |
-| CPU time of the bench (s) | | 1385 | 1335 | 1474 | fits and all three runs |
+| CPU time of the bench (s) | | 1220 | 1178 | 1281 | fits and all three runs |
 
 After the settling run the loop model runs on the same fits from the same phase step. Its TDC comes from
 the loop bench's own transfer run at the corner, which places the target boundary and its two neighbours
@@ -264,7 +264,7 @@ trip, below), so it is an estimate.
 | Oscillator random walk (ps a cycle) | | 0.060 | 0.043 | 0.081 |
 | TDC noise of a conversion at its input: comparator, recharge, discharge, kT/C (ps rms) | | 0.29, 0.53, 0.54, 0.14 | 0.37, 0.52, 0.49, 0.18 | 0.23, 0.52, 0.54, 0.11 |
 | TDC noise of a conversion, root sum square (ps rms) | | 0.82 | 0.83 | 0.79 |
-| CPU time of the bench (s) | | 1843 | 1790 | 1952 |
+| CPU time of the bench (s) | | 1363 | 1266 | 1479 |
 
 At ss, 1.71 V and -40 C with high passives the PLL does not lock: the TDC misses codes there and
 calibration stops in FAIL, so the cold lock, relock and jitter rows fail.
@@ -318,7 +318,7 @@ stops while the loop is locked on target. The 906 flip-flops take
 0.77 mW and the combinational cells 1.11 mW. The
 loop filter, whose state and datapath move every cycle in lock, takes 1344 uW of it.
 The power of each module is in the section Controller through the OpenROAD flow. The two halves of
-the analog window differ by 0.03 %. The bench took 439 s of CPU.
+the analog window differ by 0.03 %. The bench took 368 s of CPU.
 
 ## Controller
 
@@ -335,8 +335,8 @@ design at each corner alone on its own extraction (resistance and capacitance up
 at fast) with the 5 % derate of the constraints. The reference clock is 50 MHz and the div8 clock
 220 MHz, and the crossings between them are bounded at one div8 period. The slow corner is the kit's ss
 Liberty at 1.60 V and 100 C, below the specification's 1.71 V, and the fast one ff at 1.95 V and
--40 C. The figures come from the routed and extracted layout of the run of commit 1391b86, which took
-2712 s of wall time and 3204 CPU s on three threads beside the rest of CI.
+-40 C. The figures come from the routed and extracted layout of the run of commit 6854890, which took
+1452 s of wall time and 3051 CPU s on three threads beside the rest of CI.
 
 | Figure | Limit | Routed layout |
 |---|---|---|
@@ -482,9 +482,9 @@ fail on the copy (faults checks of the same signoff runs of both configurations)
 
 | Fault | Caught | What the row showed |
 |---|---|---|
-| coarse_word_late | no | patch exited with 1: 1 out of 1 hunk FAILED -- saving rejects to file rtl/bank_register.sv.rej; see build/signoff/wicta/faults/coarse_word_late/patch.log |
 | coarse_msb_units | yes | caught by spec:coarse_dnl: 13.2474 LSB (at most 0.5) at ff; 3 values from 12.946 to 13.247, 3 outside |
-| tail_precharge_left_on | yes | caught by spec:jitter: 2.67424 ps (at most 2.5) at ff; 3 values from 1.2035 to 2.6742, 1 outside |
+| coarse_word_late | yes | caught by spec:logic_bench: 5 (at most 0) at tt |
+| tail_precharge_left_on | yes | caught by spec:osc_phase_noise: -101.406 dBc/Hz (at most -110) at ff; 3 values from -107.08 to -101.41, 3 outside |
 | recharge_finger_short | yes | caught by lvs:tdc_interp: xstretcher/xm14 is nfet_01v8 W=2 L=2 in the schematic and W=2 L=4 in the layout |
 | i2_drain_strip | yes | caught by lvs:tdc_interp: nfet_01v8: 19 in the layout, 20 in the schematic (parallel ones as one); in the layout, port vbn lacks 1 nfet_01v8 gate; in the layout, port vss lacks 1 nfet_01v8 body, 1 nfet_01v8 source/drain; unmatched nets of the layout: net@(14.96,2) (4 nfet_01v8 source/drain), net@(12.75,24.58) (4 pfet_01v8 gate, 1 pfet_01v8 source/drain); unmatched nets of the schematic: xstretcher/p2 (2 nfet_01v8 source/drain, 4 pfet_01v8 gate, 1 pfet_01v8 source/drain), xstretcher/x (3 nfet_01v8 source/drain), xcomparator/tail (3 nfet_01v8 source/drain) |
 

@@ -723,6 +723,32 @@ cores. CPU times measured here run higher on a loaded machine (the tdc bench at 
   1473, model 3740 to 4174 against 1790 to 1952), while the pn bench took the same. The model's main
   corners started about 55 minutes into the phase, after the loop rows. CI needs a cut of more than half
   its CPU to fit on such a machine.
+- **Attempt 9: core slots.** signoff keeps as many benches running as the machine has cores, and the
+  loop, model, settle, tdc_sweep, power and flow benches each run two to four simulations of their own
+  side by side, so the clean-clone runs kept about twice as many simulations as cores busy. On 8 cores
+  one 30 ns TDC run took 28.2 CPU s alone, 31.7 s each as eight copies and 42.4 s each as sixteen. Every
+  simulation of a command bench now holds one of as many core slots as the machine has cores (a lock
+  file each under TMPDIR), and the flow three, for its three threads; the deck benches (osc, tdc,
+  tdc_meta, divider, bank, cml) still run outside them. The tdc_sweep and tdc_meta time-outs are 45
+  minutes. The clean-clone CI of 2b149b6 took 4101 s of wall time and 469 CPU minutes: spec phase 3609 s,
+  faults 282 s (all three caught). CPU s a corner at tt, ss and ff: loop 1482, 1452 and 1593; model 1737,
+  1639 and 1854; settle 672, 559 and 590; tdc_sweep 715, 596 and 722 (772 at ss and -40 C); flow 3514;
+  power 435; pn 177 to 190; pd 260 to 287. These are about the CPU times of the run of 1391b86 (loop 1335
+  to 1473, model 1790 to 1952), so that machine was as fast as this one, and whether the slots save what
+  the run of 393774b lost on its slower machine is not measured. Slots went to whichever
+  request polled first: pn at tt waited 11 minutes of wall time for 3 CPU minutes, pd at ss 15 minutes
+  for 4, and loop at ss ended 17 minutes after loop at ff. The last runs were the three trip sweeps
+  (tdc_meta, 16 to 17 minutes each), the first of the project's own rows, which start only once every
+  locked row's run has started.
+- **Attempt 10: a queue for the core slots.** Waiting requests now queue as ticket files, the bench that
+  started first served first and then in the order asked, so signoff's order (longest benches first)
+  holds among the slots. The clean-clone CI of 6854890 took 3464 s of wall time and 390 CPU minutes: spec
+  phase 3016 s, faults 262 s (all three caught), with the same misses, all in pending. CPU s a corner at
+  tt, ss and ff: loop 1220, 1178 and 1281; model 1363, 1266 and 1479; tdc_sweep 557, 536 and 602 (590 at
+  ss and -40 C); flow 3051 in 1452 s of wall time; power 368. The short benches that start late now wait
+  longest (pn 12 to 14 minutes of wall time for under 3 CPU minutes), and the trip sweeps, outside the
+  slots, took 10 to 12 minutes each at the end of the rows' phase. The CI time is still above the 40 minutes of the
+  Wicta architecture, and stands in signoff/pending (ci_cpu_budget).
 
 We budget the CPU of CI with the cold rows, the TDC sweep and the model's measured transfer in, per run
 in CI terms (the CI run of f378cc4 on 8 cores, where the benches took about twice the CPU of a run alone).
