@@ -236,31 +236,22 @@ def _slots_ahead(queue, own):
     return ahead
 
 
-def _free_slots():
-    free = 0
-    for index in range(CORE_SLOTS):
-        handle = _try_lock(CORE_FOLDER / f"slot{index}.lock")
-        if handle is not None:
-            free += 1
-            handle.close()
-    return free
-
-
-def _take_slots(count):
-    """count slots, all or none: a partial hold is given back, so that two requests for several slots
-    can't each keep part of what the other waits for."""
+def _take_slots(count, ahead):
+    """count slots when at least ahead + count are free, or none. One pass takes the free slots that
+    decide it and gives back the surplus; a partial hold is given back whole, so that two requests for
+    several slots can't each keep part of what the other waits for."""
     held = []
     for index in range(CORE_SLOTS):
-        if len(held) == count:
+        if len(held) == ahead + count:
             break
         handle = _try_lock(CORE_FOLDER / f"slot{index}.lock")
         if handle is not None:
             held.append(handle)
-    if len(held) < count:
-        for handle in held:
-            handle.close()
-        return []
-    return held
+    if len(held) < ahead + count:
+        count = 0
+    for handle in held[count:]:
+        handle.close()
+    return held[:count]
 
 
 @contextmanager
@@ -270,21 +261,15 @@ def core_slots(count=1):
     queue = CORE_FOLDER / "queue"
     queue.mkdir(parents=True, exist_ok=True)
     ticket, ticket_path = _ticket(queue, count)
-    held = []
     try:
-        while True:
-            if _slots_ahead(queue, ticket_path) + count <= _free_slots():
-                held = _take_slots(count)
-                if held:
-                    break
+        while not (held := _take_slots(count, _slots_ahead(queue, ticket_path))):
             time.sleep(CORE_POLL)
+    finally:
         ticket_path.unlink(missing_ok=True)
         ticket.close()
+    try:
         yield
     finally:
-        if not ticket.closed:
-            ticket_path.unlink(missing_ok=True)
-            ticket.close()
         for handle in held:
             handle.close()
 
